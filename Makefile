@@ -1,0 +1,50 @@
+# Douprim: `make` builds netlists, layouts and views; `make test` runs the tests,
+# `signoff run signoff/integrator.toml`, and prints signoff/pending.
+PYTHON ?= python3
+SIGNOFF ?= signoff
+export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH),)
+
+PRIMS := $(wildcard douprim/primitives/*.py) $(wildcard douprim/templates/*.j2)
+MAGIC_TCL := $(wildcard douprim/magic/*.tcl)
+
+.PHONY: all netlists layout test signoff pending core-bench core-startup probe clean
+
+all: netlists layout
+
+netlists: cells/cci_core.spice
+
+cells/cci_core.spice: design/integrator.toml douprim/cells.py $(PRIMS)
+	$(PYTHON) -m douprim.cells
+
+layout: build/gds/cci_core.gds
+
+build/gds/cci_core.gds: cells/cci_core.spice douprim/layout.py $(MAGIC_TCL) $(PRIMS)
+	$(PYTHON) -m douprim.layout cci_core
+
+test: all
+	$(PYTHON) -m pytest -q
+	$(MAKE) --no-print-directory signoff
+
+# signoff's own exit status stands (1 on FAIL, 2 on ERROR); the pending list is printed either way
+signoff: all
+	$(SIGNOFF) run signoff/integrator.toml; status=$$?; \
+	echo "== signoff/pending (open items)"; cat signoff/pending; exit $$status
+
+pending:
+	@cat signoff/pending
+
+# the core's operating point at every corner and its integration transient (rewrites docs/core-op-table.md
+# and docs/core-integration.png, both generated and committed)
+core-bench: netlists
+	$(PYTHON) -m douprim.corebench
+
+# second review, case 2: the core from power-up (rewrites docs/core-startup.md, generated and committed)
+core-startup: netlists
+	$(PYTHON) -m douprim.corebench --startup
+
+# design-review R6: the R-C extraction probe (one nfet, one xhigh_po, one pnp) through signoff extract
+probe:
+	bash tests/probe/run.sh
+
+clean:
+	rm -rf build

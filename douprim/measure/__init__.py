@@ -1,0 +1,1 @@
+"""Bench post-processing: figures computed from what a simulation printed."""

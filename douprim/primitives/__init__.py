@@ -1,0 +1,12 @@
+"""The layout primitives: one dataclass, one SPICE template, one Magic Tcl generator each."""
+from douprim.primitives.base import ParameterError, Primitive, fmt
+from douprim.primitives.group import TransistorGroup
+from douprim.primitives.guard import GuardRing
+from douprim.primitives.mim import MimArray
+from douprim.primitives.mirror import Mirror
+from douprim.primitives.pair import Pair
+
+KINDS = {"group": TransistorGroup, "pair": Pair, "mirror": Mirror, "mim": MimArray, "guard": GuardRing}
+
+__all__ = ["ParameterError", "Primitive", "fmt", "TransistorGroup", "Pair", "Mirror", "MimArray",
+           "GuardRing", "KINDS"]

@@ -1,0 +1,141 @@
+"""Primitives: the templates render the dataclass's sizes; bad parameter sets fail clearly."""
+import re
+
+import pytest
+
+from douprim import pdk
+from douprim.primitives import GuardRing, MimArray, Mirror, Pair, ParameterError, TransistorGroup
+
+PAIR_NETS = [("M7", ("vc", "in", "itail", "itail")), ("M8", ("d8", "isnk1", "itail", "itail"))]
+DEV = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) (\S+) W=(\S+) L=(\S+) nf=(\d+)$", re.M)
+
+
+def test_pair_template_renders_the_dataclass_sizes():
+    p = Pair(kind="pfet", w=8.0, l=1.0, multiplier=2, pattern="ABBA")
+    devices = DEV.findall(p.netlist(PAIR_NETS))
+    assert len(devices) == 4
+    names = sorted(d[0] for d in devices)
+    assert names == ["M7_0", "M7_1", "M8_0", "M8_1"]
+    for name, d, g, s, b, model, w, l, nf in devices:
+        assert model == "sky130_fd_pr__pfet_01v8"
+        assert (float(w), float(l), int(nf)) == (8.0, 1.0, 1)
+        side = PAIR_NETS[0][1] if name.startswith("M7") else PAIR_NETS[1][1]
+        assert (d, g, s, b) == side
+    assert p.order() == "ABBA"
+
+
+def test_pair_template_follows_a_changed_size():
+    p = Pair(kind="nfet", w=2.5, l=0.6, fingers=2, multiplier=1, pattern="AB")
+    devices = DEV.findall(p.netlist(PAIR_NETS))
+    assert {(float(d[6]), float(d[7]), int(d[8])) for d in devices} == {(5.0, 0.6, 2)}
+    assert len(devices) == 2
+
+
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+def test_width_just_below_the_minimum_fails_clearly(kind):
+    with pytest.raises(ParameterError, match=rf"w = 0\.41 um is below the {kind} minimum width 0\.42 um"):
+        Pair(kind=kind, w=0.41, l=1.0, multiplier=2)
+    Pair(kind=kind, w=0.42, l=1.0, multiplier=2)           # the minimum itself is legal
+
+
+def test_length_just_past_the_models_last_bin_fails():
+    with pytest.raises(ParameterError, match="longer than the models' last bin"):
+        TransistorGroup(kind="nfet", w=1.0, l=20.01)
+    TransistorGroup(kind="nfet", w=1.0, l=20.0)
+    with pytest.raises(ParameterError, match="below the nfet minimum length"):
+        TransistorGroup(kind="nfet", w=1.0, l=0.14)
+
+
+@pytest.mark.parametrize("params, message", [
+    (dict(kind="nfet", w="8u", l=1.0), "w = '8u' is not a number"),
+    (dict(kind="nfet", w=8.0, l=float("nan")), "positive finite"),
+    (dict(kind="nfet", w=8.0, l=-1.0), "positive finite"),
+    (dict(kind="nfet", w=True, l=1.0), "not a number"),
+    (dict(kind="nfet", w=8.0, l=1.0, multiplier=0), "multiplier = 0"),
+    (dict(kind="nfet", w=8.0, l=1.0, multiplier=2.0), "multiplier = 2.0"),
+    (dict(kind="nfet", w=8.0, l=1.0, fingers=-1), "fingers = -1"),
+    (dict(kind="nmos", w=8.0, l=1.0), "kind = 'nmos'"),
+    (dict(kind="nfet", w=8.0, l=1.0, pattern="BAAB"), "pattern = 'BAAB'"),
+    (dict(kind="nfet", w=8.0, l=1.0, ratio=(1, 2)), "a matched pair is"),
+    (dict(kind="nfet", w=8.0, l=1.0, ratio=[1, 1]), "must be a tuple"),
+    (dict(kind="nfet", w=8.0, l=1.0, multiplier=3, pattern="ABBA"), "even number"),
+])
+def test_garbled_parameter_sets_fail_clearly(params, message):
+    with pytest.raises(ParameterError, match=re.escape(message)):
+        Pair(**params)
+
+
+def test_unknown_field_fails():
+    with pytest.raises(TypeError):
+        Pair(kind="nfet", w=8.0, l=1.0, width=3)
+
+
+def test_netlist_members_must_match_the_ratio_and_terminals():
+    p = Pair(kind="nfet", w=1.0, l=1.0, multiplier=2)
+    with pytest.raises(ParameterError, match="2 member"):
+        p.netlist(PAIR_NETS[:1])
+    with pytest.raises(ParameterError, match="4 net names"):
+        p.netlist([("M7", ("a", "b", "c")), PAIR_NETS[1]])
+    with pytest.raises(ParameterError, match="not a plain name"):
+        p.netlist([("M 7", ("a", "b", "c", "d")), PAIR_NETS[1]])
+
+
+def test_series_group_chains_its_units():
+    g = TransistorGroup(kind="nfet", w=0.5, l=10.0, multiplier=3, pattern="series")
+    devices = DEV.findall(g.netlist([("M2", ("out", "vdd", "s2", "vss"))]))
+    chain = [(d[1], d[3]) for d in devices]
+    assert chain == [("out", "M2_x1"), ("M2_x1", "M2_x2"), ("M2_x2", "s2")]
+    assert g.w_over_l == pytest.approx(0.5 / 30)
+    assert TransistorGroup(kind="nfet", w=0.5, l=10.0, multiplier=3).w_over_l == pytest.approx(0.15)
+
+
+def test_mirror_input_must_be_a_diode_and_members_share_gate():
+    m = Mirror(kind="nfet", w=1.0, l=8.0, ratio=(1, 2))
+    text = m.netlist([("M9", ("d8", "d8", "vss", "vss")), ("M10", ("vc", "d8", "vss", "vss"))])
+    assert len(DEV.findall(text)) == 3
+    with pytest.raises(ParameterError, match="diode-connected"):
+        m.netlist([("M9", ("d8", "g", "vss", "vss")), ("M10", ("vc", "g", "vss", "vss"))])
+    with pytest.raises(ParameterError, match="share one gate"):
+        m.netlist([("M9", ("d8", "d8", "vss", "vss")), ("M10", ("vc", "x", "vss", "vss"))])
+    assert Mirror(kind="nfet", w=1.0, l=1.0, ratio=(1, 3)).order() == [1, 0, 1, 1]
+    assert Mirror(kind="nfet", w=1.0, l=1.0, ratio=(1, 3), pattern="AB").order() == [0, 1, 1, 1]
+
+
+def test_mim_sides_and_value():
+    c = MimArray(w=10.0, l=10.0, multiplier=16)
+    assert c.nominal_pf() == pytest.approx(3.2)
+    assert c.columns == 4
+    assert len(re.findall(r"^XC1_\d+ vc vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10$",
+                          c.netlist([("C1", ("vc", "vss"))]), re.M)) == 16
+    with pytest.raises(ParameterError, match="outside the unit cap's 2.0-30.0 um"):
+        MimArray(w=1.99, l=10.0)
+    with pytest.raises(ParameterError, match="outside"):
+        MimArray(w=10.0, l=30.01)
+
+
+def test_guard_ring_fields():
+    assert "closed ptap guard ring on net vss" in GuardRing().netlist([("GR1", ("vss",))])
+    with pytest.raises(ParameterError, match="below a contacted tap"):
+        GuardRing(w=0.28)
+    with pytest.raises(ParameterError, match="'ptap' or 'ntap'"):
+        GuardRing(kind="dtap")
+
+
+def test_magic_call_names_the_generator_and_parameters():
+    call = Pair(kind="pfet", w=8.0, l=1.0, multiplier=2).magic("pair_m7m8")
+    assert call.startswith("douprim::pair pair_m7m8 [dict create ")
+    assert "w {8}" in call and "l {1}" in call and "ratio {1 1}" in call and "kind {pfet}" in call
+
+
+def test_missing_pdk_root_fails_clearly(tmp_path):
+    with pytest.raises(pdk.PdkError, match="PDK_ROOT is not set"):
+        pdk.pdk_root(env={})
+    with pytest.raises(pdk.PdkError, match="PDK_ROOT is not set"):
+        pdk.model_lib(env={"PDK_ROOT": "  "})
+    with pytest.raises(pdk.PdkError, match="holds no sky130A"):
+        pdk.pdk_root(env={"PDK_ROOT": str(tmp_path)})
+    with pytest.raises(pdk.PdkError, match="unknown process kit 'nokit'"):
+        pdk.pdk_root(env={"PDK_ROOT": str(tmp_path)}, kit="nokit")
+    (tmp_path / "sky130A").mkdir()
+    with pytest.raises(pdk.PdkError, match="the kit has no libs.tech/combined/sky130.lib.spice"):
+        pdk.model_lib(env={"PDK_ROOT": str(tmp_path)})

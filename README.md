@@ -1,0 +1,46 @@
+# Douprim
+
+Python layout primitives for current-mode companding filters on SKY130 (1.8 V, MiM
+capacitors, poly resistors, PNPs). Release 1 is one block signed off: a balanced
+companding current-mode integrator (two matched cores, MiM integration, a 1:M mirror
+subtractor) with its PNP/poly-resistor bias cell, built from the project's own
+primitives. Each primitive (transistor group, matched pair, current mirror, MiM array,
+guard ring) is one Python dataclass (W, L, fingers, multiplier, ratio, pattern), one
+Jinja2 SPICE template and one Magic Tcl generator on Magic's sky130 device generators.
+
+Status: the first cell, `cci_core` (one core of the integrator), is sized by hand,
+netlisted and drawn; its operating point and integration are in
+`docs/core-operating-point.md`. Everything not built or not met yet is listed in
+`signoff/pending`.
+
+## Tools it needs
+
+- `signoff`, the project's sign-off command (`signoff help`). Only a run whose last line
+  is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on the pending
+  list, and the block is not signed off.
+- ngspice 45, Magic (with the kit's sky130A tech), netgen, KLayout (its Python module),
+  GNU make, Python 3.11 with Jinja2, NumPy, matplotlib and pytest.
+- The sky130A process kit under `$PDK_ROOT` (`$PDK_ROOT/sky130A`).
+
+## Commands
+
+    make          # netlists (cells/*.spice from design/integrator.toml) and layouts (build/gds)
+    make test     # pytest, then `signoff run signoff/integrator.toml`, then prints signoff/pending
+
+Other targets: `make core-bench` reruns the core's operating-point and integration study
+and rewrites its generated tables and plot in `docs/`.
+
+## Layout of the repository
+
+| path | holds |
+|---|---|
+| `spec/table.csv`, `signoff/integrator.limits.toml` | the locked specification (equal copies of the locked files) |
+| `signoff/integrator.toml`, `signoff/pending` | the sign-off configuration and the open items |
+| `design/integrator.toml` | the sized cells (hand-sized core for now) |
+| `douprim/primitives/`, `douprim/templates/`, `douprim/magic/` | dataclasses, SPICE templates, Magic Tcl generators |
+| `douprim/cells.py`, `douprim/layout.py` | netlists and layouts of the cells |
+| `douprim/spice.py`, `douprim/corebench.py`, `douprim/measure/` | our own ngspice runs and figures |
+| `cells/` | generated SPICE of the cells (committed, header names the generator) |
+| `benches/` | ngspice decks |
+| `docs/` | the core's operating point, the review table |
+| `tests/` | pytest cases; `tests/probe/` the R-C extraction probe |
