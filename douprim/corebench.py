@@ -27,12 +27,16 @@ NODES = ["in", "vc", "isnk1", "isnk2", "ib1a", "ib1b", "itail", "xdut.d8"]
 PHI_T = 0.025852  # kT/q at 27 C, V
 
 
-def _deck(cell, corner_name: str, tran: bool, prints: list[str]) -> str:
+def _template(name: str):
     env = Environment(loader=FileSystemLoader(str(ROOT / "benches")), undefined=StrictUndefined,
                       trim_blocks=True, lstrip_blocks=True)
+    return env.get_template(name)
+
+
+def _deck(cell, corner_name: str, tran: bool, prints: list[str]) -> str:
     s = cell.sizes
     corner = spice.corners()[corner_name]
-    return env.get_template("core.sp.j2").render(
+    return _template("core.sp.j2").render(
         corner=corner_name, header=spice.header(corner), netlist=str(ROOT / "cells" / "cci_core.spice"),
         vout=s["vout_v"], ib1=s["ib1_ua"], isnk=s["isnk_ua"], itail=s["itail_ua"], i0=s["i0_ua"],
         tran=tran, prints=prints)
@@ -200,11 +204,9 @@ def run_startup(corner: str, ramp: float, loop: bool, cell=None) -> dict:
     import numpy as np
     cell = cell or cells.load()
     op = run_corner(corner, cell=cell)
-    env = Environment(loader=FileSystemLoader(str(ROOT / "benches")), undefined=StrictUndefined,
-                      trim_blocks=True, lstrip_blocks=True)
     s = cell.sizes
     stop = 1e-6 + ramp + 1e-3
-    deck = env.get_template("core_startup.sp.j2").render(
+    deck = _template("core_startup.sp.j2").render(
         corner=corner, header=spice.header(spice.corners()[corner]),
         netlist=str(ROOT / "cells" / "cci_core.spice"), ramp=ramp, vout=s["vout_v"], i0=s["i0_ua"],
         loop=loop, step=f"{stop / 20000:.3g}", stop=f"{stop:.4g}")
