@@ -54,9 +54,9 @@ def test_tcl_error_fails(out, monkeypatch, tmp_path):
     tcl = tmp_path / "tcl"
     shutil.copytree(layout.MAGIC_DIR, tcl)
     with open(tcl / "cci_core.tcl", "a") as f:
-        f.write('proc douprim::cci_core {args} { error "planted fault" }\n')
+        f.write('proc douprim::cci_core {args} { error "deliberate test bug: a Tcl error" }\n')
     monkeypatch.setattr(layout, "MAGIC_DIR", tcl)
-    with pytest.raises(layout.LayoutError, match="planted fault"):
+    with pytest.raises(layout.LayoutError, match="deliberate test bug"):
         layout.build("cci_core")
     assert not (out / "gds" / "cci_core.gds").exists()
 
