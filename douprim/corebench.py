@@ -19,6 +19,7 @@ from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
 from douprim import cells, spice
 from douprim.measure import vdsat
+from douprim.measure.settle import settle_time
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "bench" / "core"
@@ -217,11 +218,7 @@ def run_startup(corner: str, ramp: float, loop: bool, cell=None) -> dict:
     t_up = 1e-6 + ramp
 
     def settle(x, ref):
-        outside = np.nonzero(np.abs(x - ref) > 0.02 * abs(ref))[0]
-        if len(outside) == 0:
-            return 0.0
-        last = outside[-1]
-        return None if last >= len(t) - 1 else float(t[last + 1] - t_up)
+        return settle_time(t, x, ref, band=0.02, start=t_up)
 
     vc_op, i_op = op["values"]["v(vc)"], op["iout_ua"] * 1e-6
     return {"corner": corner, "ramp": ramp, "loop": loop, "stop": stop,

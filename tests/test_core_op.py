@@ -28,3 +28,18 @@ def test_integration_slope_against_k_core_by_hand(cell):
     assert k_up > 0 and k_dn > 0
     assert 0.8 < k_up / hand["k"] < 1.25
     assert 0.8 < k_dn / hand["k"] < 1.25
+
+
+def test_a_false_operating_point_fails(cell, monkeypatch):
+    """ngspice can settle on a non-physical solution of the ideal bench (a current source into a
+    node that nothing else holds); the bench must refuse it, not judge its margins."""
+    from douprim import spice
+    real = spice.run
+
+    def false_point(deck, folder, want=(), timeout=600):
+        vals = real(deck, folder, want, timeout)
+        vals["v(ib1b)"] = 99726.58            # as seen once at ff_cold_rchigh with poor nodesets
+        return vals
+    monkeypatch.setattr(spice, "run", false_point)
+    with pytest.raises(spice.SimError, match="not physical"):
+        corebench.run_corner("tt", cell=cell)
