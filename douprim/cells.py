@@ -11,10 +11,10 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from douprim import ROOT
 from douprim.primitives import KINDS, ParameterError, Primitive
 from douprim.primitives.base import _ENV
 
-ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design" / "integrator.toml"
 CELLS = {"core": "cci_core"}
 

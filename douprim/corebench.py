@@ -17,11 +17,10 @@ from pathlib import Path
 
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
-from douprim import cells, spice
+from douprim import ROOT, cells, spice
 from douprim.measure import vdsat
 from douprim.measure.settle import settle_time
 
-ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "bench" / "core"
 REQUIRED = ["tt", "ss_cold_rclow", "ff_hot_rclow"]       # the issue's three corners
 NODES = ["in", "vc", "isnk1", "isnk2", "ib1a", "ib1b", "itail", "xdut.d8"]
@@ -60,7 +59,7 @@ def run_corner(corner: str, tran: bool = False, cell=None) -> dict:
     cell = cell or cells.load()
     us = vdsat.units(cell)
     prints = vdsat.wanted(us) + small_signal(cell)
-    want = [f"v({n})" for n in NODES] + ["i(vout)", "i(vdd)"] + prints
+    want = [f"v({n})" for n in NODES] + ["i(vout)", "i(vdd)", "v(x)"] + prints
     if tran:
         want += ["iout_up1", "iout_up2", "iout_dn1", "iout_dn2"]
     folder = RUNS / (corner + ("_tran" if tran else ""))
@@ -72,7 +71,7 @@ def run_corner(corner: str, tran: bool = False, cell=None) -> dict:
                              "rails); ngspice settled on a false solution of the ideal bench")
     result = {"corner": corner, "values": vals, "folder": folder,
               "margins": vdsat.margins(vals, us), "iout_ua": -vals["i(vout)"] * 1e6,
-              "iin_ua": vals["v(x)"] if "v(x)" in vals else float("nan"),
+              "iin_ua": vals["v(x)"],          # 1 V at the servo node injects 1 uA
               "idd_ua": -vals["i(vdd)"] * 1e6}
     result["worst"] = vdsat.worst(result["margins"])
     if tran:
@@ -99,7 +98,7 @@ def hand_k(cell, res: dict) -> dict:
     return {"ratio": ratio, "gm": gm, "gm_wi": gm_wi, "n": n, "c": c, "k": ratio * gm / (n * c)}
 
 
-def table(results: list[dict]) -> str:
+def table(results: list[dict], cell) -> tuple[str, str]:
     labels = list(results[0]["margins"])
     head = "| device | " + " | ".join(r["corner"] for r in results) + " |\n"
     head += "|---|" + "---:|" * len(results) + "\n"
@@ -109,7 +108,7 @@ def table(results: list[dict]) -> str:
     nodes = "| node (V) | " + " | ".join(r["corner"] for r in results) + " |\n|---|" + "---:|" * len(results) + "\n"
     for n in NODES:
         nodes += f"| {n.replace('xdut.', '')} | " + " | ".join(f"{r['values'][f'v({n})']:.3f}" for r in results) + " |\n"
-    us = {u.label: u.path for u in vdsat.units(cells.load())}
+    us = {u.label: u.path for u in vdsat.units(cell)}
     for lab in ("M3_0", "M5_0", "M7_0"):
         nodes += f"| {lab} vth (ngspice), V | " + " | ".join(
             f"{abs(r['values'][f'@{us[lab]}[vth]'.lower()]):.3f}" for r in results) + " |\n"
@@ -165,7 +164,7 @@ def main(argv=None) -> int:
         print(f"douprim.corebench: {exc}", file=sys.stderr)
         return 1
     ops, tran = results[:-1], results[-1]
-    nodes, regions = table(ops)
+    nodes, regions = table(ops, cell)
     hand = hand_k(cell, tran)
     bad = [r["corner"] for r in ops if r["worst"][1] <= 0]
     summary = (f"K_core by hand: ratio {hand['ratio']:.4f} x Gm {hand['gm'] * 1e6:.2f} uS "

@@ -17,11 +17,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-from douprim import pdk
+from douprim import ROOT, pdk
 from douprim.cells import CELLS, Cell, DesignError, Instance, load
 from douprim.primitives import GuardRing, MimArray, Mirror, Pair
 
-ROOT = Path(__file__).resolve().parent.parent
 MAGIC_DIR = ROOT / "douprim" / "magic"
 MAG = ROOT / "build" / "mag"
 GDS = ROOT / "build" / "gds"

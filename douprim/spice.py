@@ -14,9 +14,8 @@ import subprocess
 import tomllib
 from pathlib import Path
 
-from douprim import pdk
+from douprim import ROOT, pdk
 
-ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "integrator.limits.toml"
 
 

@@ -44,8 +44,7 @@ class Mirror(MosPrimitive):
         counts = [r * self.multiplier for r in self.ratio]
         if self.pattern == "AB":
             return [i for i, c in enumerate(counts) for _ in range(c)]
-        total = sum(counts)
         slots = []
         for i, c in enumerate(counts):
             slots += [((k + 0.5) / c, i) for k in range(c)]
-        return [i for _, i in sorted(slots)][:total]
+        return [i for _, i in sorted(slots)]
