@@ -25,8 +25,50 @@ def test_core_has_the_architecture_devices_and_ratio():
     names = {n for inst in cell.instances for n in inst.names}
     assert {"M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10", "C1", "GR1"} <= names
     dev = {i.names[0]: i.primitive for i in cell.instances}
-    assert dev["M2"].w_over_l / dev["M1"].w_over_l == pytest.approx(1 / 16)   # output over input
+    # output over input, from one unit: M1 units in parallel, M2 units in series
+    m1, m2 = dev["M1"], dev["M2"]
+    assert (m1.w, m1.l, m1.pattern, m2.pattern) == (m2.w, m2.l, "parallel", "series")
+    assert m2.w_over_l / m1.w_over_l == pytest.approx(1 / (m1.multiplier * m2.multiplier))
     assert cell.ports == ["in", "out", "vc", "ib1a", "ib1b", "isnk1", "isnk2", "itail", "vdd", "vss"]
+
+
+def _chain(text, first, last):
+    """The nets from `first` to `last` along the two-terminal devices of `text` (each
+    device line: name, two nets, body, model), and the bodies and models met."""
+    lines = re.findall(r"^X(R\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__res_\S+) L=(\S+) mult=1$", text, re.M)
+    ends = {a: (b, body, model) for _, a, b, body, model, _ in lines}
+    path, bodies, node = [first], set(), first
+    while node != last:
+        node, body, model = ends.pop(node)
+        path.append(node)
+        bodies.add((body, model))
+    assert not ends, f"resistor units off the string: {ends}"
+    return path, bodies
+
+
+def test_core_degenerates_the_pair_with_one_string():
+    cell = cells.load()
+    dev = {i.names[0]: i for i in cell.instances}
+    r = dev["R1a"].primitive
+    form = cell.sizes["tail_form"]
+    mid = {"split": "tm", "common": "tc"}[form]
+    assert dev["R1a"].members == [("R1a", ("ta", mid, "vss")), ("R1b", (mid, "tb", "vss"))]
+    path, bodies = _chain(cell.netlist("d.toml"), "ta", "tb")
+    units = [k * r.multiplier for k in r.ratio]
+    assert len(path) - 1 == sum(units) and path[units[0]] == mid
+    assert bodies == {("vss", r.model)}
+    # the pair's sources on the string's ends, its n-well on the midpoint; the tail
+    # mirror's outputs feed the ends (split) or the midpoint (common)
+    assert [m[1][2:] for m in dev["M7"].members] == [("ta", mid), ("tb", mid)]
+    outs = ["ta", "tb"] if form == "split" else [mid, mid]
+    assert [m[1][0] for m in dev["M11"].members] == ["itail"] + outs
+    assert dev["GR3"].members == [("GR3", (mid,))]
+
+
+def test_string_chain_check_fails_on_a_broken_string():
+    text = "XR1_0 a x vss sky130_fd_pr__res_high_po_0p35 L=5 mult=1\nXR1_1 y b vss sky130_fd_pr__res_high_po_0p35 L=5 mult=1\n"
+    with pytest.raises(KeyError):
+        _chain(text, "a", "b")
 
 
 def _design(tmp_path, text):
@@ -48,8 +90,36 @@ def test_a_small_design_loads(tmp_path):
     assert cells.load(_design(tmp_path, GOOD)).area_um2() == pytest.approx(1.0)
 
 
+STRING = """[core]
+ports = ["a", "b", "vss"]
+[[core.device]]
+primitive = "resistor"
+params = {kind = "xhigh_po", w = 0.69, l = 10.0, ratio = [2, 1]}
+members = [["R1", ["a", "m", "vss"]], ["R2", ["m", "b", "vss"]]]
+"""
+
+
+def test_a_resistor_string_loads_and_chains(tmp_path):
+    cell = cells.load(_design(tmp_path, STRING))
+    path, bodies = _chain(cell.netlist("d.toml"), "a", "b")
+    assert path == ["a", "R1_x1", "m", "b"]
+    assert bodies == {("vss", "sky130_fd_pr__res_xhigh_po_0p69")}
+
+
 @pytest.mark.parametrize("text, message", [
-    (GOOD.replace('"group"', '"resistor"'), "primitive 'resistor'"),
+    (STRING.replace("w = 0.69", "w = 0.7"), "w = 0.7 um is not one of the kit's widths"),
+    (STRING.replace('"m", "b", "vss"]', '"m", "b"]'), "3 net names"),
+    (STRING.replace("ratio = [2, 1]", "ratio = [2, 0]"), "ratio[1] = 0"),
+    (STRING.replace("l = 10.0", "l = 100.5"), "outside 0.51-100.0 um"),
+])
+def test_bad_resistor_designs_fail_clearly(tmp_path, text, message):
+    with pytest.raises(cells.DesignError, match=re.escape(message)):
+        cells.load(_design(tmp_path, text))
+
+
+@pytest.mark.parametrize("text, message", [
+    (GOOD.replace('"group"', '"inductor"'), "primitive 'inductor'"),
+    (GOOD.replace('"group"', '"resistor"'), "ResistorString.kind = 'nfet'"),
     (GOOD.replace("w = 1.0", "w = 0.3"), "below the nfet minimum"),
     (GOOD.replace("w = 1.0", 'w = "x"'), "not a number"),
     (GOOD.replace("l = 1.0}", "l = 1.0, colour = 2}"), "colour"),

@@ -4,7 +4,8 @@ import re
 import pytest
 
 from douprim import pdk
-from douprim.primitives import GuardRing, MimArray, Mirror, Pair, ParameterError, TransistorGroup
+from douprim.primitives import (GuardRing, MimArray, Mirror, Pair, ParameterError, ResistorString,
+                                TransistorGroup)
 
 PAIR_NETS = [("M7", ("vc", "in", "itail", "itail")), ("M8", ("d8", "isnk1", "itail", "itail"))]
 DEV = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) (\S+) W=(\S+) L=(\S+) nf=(\d+)$", re.M)
@@ -139,3 +140,93 @@ def test_missing_pdk_root_fails_clearly(tmp_path):
     (tmp_path / "sky130A").mkdir()
     with pytest.raises(pdk.PdkError, match="the kit has no libs.tech/combined/sky130.lib.spice"):
         pdk.model_lib(env={"PDK_ROOT": str(tmp_path)})
+
+
+# -- poly resistor string -------------------------------------------------------
+RES = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__res_\S+) L=(\S+) mult=(\d+)$", re.M)
+STRING = [("R1a", ("ta", "tm", "vss")), ("R1b", ("tm", "tb", "vss"))]
+
+
+def test_resistor_string_chains_each_member_in_series():
+    r = ResistorString(kind="high_po", w=0.35, l=50.0, multiplier=1, ratio=(3, 2))
+    devices = RES.findall(r.netlist(STRING))
+    assert [d[0] for d in devices] == ["R1a_0", "R1a_1", "R1a_2", "R1b_0", "R1b_1"]
+    assert [(d[1], d[2]) for d in devices] == [
+        ("ta", "R1a_x1"), ("R1a_x1", "R1a_x2"), ("R1a_x2", "tm"), ("tm", "R1b_x1"), ("R1b_x1", "tb")]
+    assert {(d[3], d[4], float(d[5]), int(d[6])) for d in devices} == {
+        ("vss", "sky130_fd_pr__res_high_po_0p35", 50.0, 1)}
+
+
+def test_resistor_multiplier_scales_every_member():
+    r = ResistorString(kind="xhigh_po", w=0.69, l=10.0, multiplier=2, ratio=(1, 3))
+    names = [d[0] for d in RES.findall(r.netlist(STRING))]
+    assert names.count("R1a_0") == 1 and len([n for n in names if n.startswith("R1a")]) == 2
+    assert len([n for n in names if n.startswith("R1b")]) == 6
+
+
+@pytest.mark.parametrize("kind, w, model", [
+    ("high_po", 0.35, "sky130_fd_pr__res_high_po_0p35"),
+    ("high_po", 0.69, "sky130_fd_pr__res_high_po_0p69"),
+    ("xhigh_po", 0.35, "sky130_fd_pr__res_xhigh_po_0p35"),
+    ("xhigh_po", 5.73, "sky130_fd_pr__res_xhigh_po_5p73"),
+])
+def test_resistor_model_name_follows_kind_and_width(kind, w, model):
+    r = ResistorString(kind=kind, w=w, l=10.0)
+    assert r.model == model
+    assert RES.findall(r.netlist([("R1", ("a", "b", "vss"))]))[0][4] == model
+
+
+def test_resistor_nominal_value_counts_units_and_squares():
+    r = ResistorString(kind="high_po", w=0.35, l=35.0, multiplier=2, ratio=(3, 1))
+    assert r.nominal_ohm(0) == pytest.approx(6 * 325.0 * 100)
+    assert r.nominal_ohm(1) == pytest.approx(2 * 325.0 * 100)
+
+
+def test_resistor_length_just_past_each_limit_fails():
+    ResistorString(kind="high_po", w=0.35, l=0.51)
+    ResistorString(kind="high_po", w=0.35, l=100.0)
+    with pytest.raises(ParameterError, match=r"l = 0\.5 um is outside 0\.51-100\.0 um"):
+        ResistorString(kind="high_po", w=0.35, l=0.5)        # drawn 0.34 um long: under poly.1a's 0.35
+    with pytest.raises(ParameterError, match=r"l = 100\.01 um is outside"):
+        ResistorString(kind="high_po", w=0.35, l=100.01)
+
+
+@pytest.mark.parametrize("params, message", [
+    (dict(kind="high_po", w=0.36, l=10.0), "w = 0.36 um is not one of the kit's widths"),
+    (dict(kind="high_po", w=0.34, l=10.0), "w = 0.34 um is not one of"),
+    (dict(kind="high_po", w=5.74, l=10.0), "w = 5.74 um is not one of"),
+    (dict(kind="nokit_po", w=0.35, l=10.0), "kind = 'nokit_po'"),
+    (dict(kind="high_po", w=0.35, l=10.0, fingers=2), "fingers is 1"),
+    (dict(kind="high_po", w=0.35, l=10.0, ratio=(3, 0)), "ratio[1] = 0"),
+    (dict(kind="high_po", w=0.35, l=10.0, ratio=[3, 3]), "must be a tuple"),
+    (dict(kind="high_po", w=0.35, l=10.0, multiplier=0), "multiplier = 0"),
+    (dict(kind="high_po", w=0.35, l="50u"), "not a number"),
+    (dict(kind="high_po", w=0.35, l=10.0, pattern="snake"), "pattern = 'snake'"),
+])
+def test_garbled_resistor_parameters_fail_clearly(params, message):
+    with pytest.raises(ParameterError, match=re.escape(message)):
+        ResistorString(**params)
+
+
+def test_resistor_netlist_needs_three_nets_a_member():
+    r = ResistorString(kind="high_po", w=0.35, l=10.0, ratio=(1, 1))
+    with pytest.raises(ParameterError, match="3 net names"):
+        r.netlist([("R1a", ("ta", "tm")), ("R1b", ("tm", "tb", "vss"))])
+    with pytest.raises(ParameterError, match="2 member"):
+        r.netlist(STRING[:1])
+
+
+def test_resistor_magic_call():
+    call = ResistorString(kind="xhigh_po", w=0.69, l=20.0, ratio=(2, 2)).magic("cci_core_r1a")
+    assert call.startswith("douprim::resistor cci_core_r1a [dict create ")
+    assert "kind {xhigh_po}" in call and "w {0.69}" in call and "l {20}" in call and "ratio {2 2}" in call
+
+
+def test_mirror_with_three_members_interdigitates_each():
+    m = Mirror(kind="pfet", w=4.0, l=4.0, ratio=(2, 1, 1))
+    assert m.order() == [0, 1, 2, 0]
+    assert Mirror(kind="pfet", w=4.0, l=4.0, ratio=(2, 1, 1), multiplier=2).order() == [0, 1, 2, 0, 0, 1, 2, 0]
+    text = m.netlist([("M11", ("itail", "itail", "vdd", "vdd")), ("M12", ("ta", "itail", "vdd", "vdd")),
+                      ("M13", ("tb", "itail", "vdd", "vdd"))])
+    assert [d[0] for d in DEV.findall(text)] == ["M11_0", "M11_1", "M12_0", "M13_0"]
+    assert "2:1:1 interdigitated mirror" in text

@@ -1,4 +1,4 @@
-# Helpers shared by the Douprim generators (group, pair, mirror, mim, guard and the
+# Helpers shared by the Douprim generators (group, pair, mirror, mim, resistor, guard and the
 # cell assemblies): internal units, painting, placing the devices that Magic's sky130
 # generators draw, and the metal2 track wiring of a row of MOS units.
 #
@@ -124,7 +124,8 @@ proc douprim::shift {r dx dy} {
 #   units  one {g s d} list of pin names for each unit. Strips alternate s, d, s, ...
 #          A strip whose pin is "" is joined on metal1 to the facing end strip of its
 #          neighbour (a series chain); d equal to g makes the unit diode-connected.
-# Returns the pins, pin name -> {metal2 x0 y0 x1 y1}.
+# Returns the pins, pin name -> {metal2 x0 y0 x1 y1}. A unit of several fingers shorter
+# than 0.26 um is drawn as one-finger devices side by side (see below).
 proc douprim::mos_row {p units} {
     set kind [dict get $p kind]
     set nf [dict get $p fingers]
@@ -142,9 +143,24 @@ proc douprim::mos_row {p units} {
     lassign [probe metal1 $cx1 $cy0 $bx1 $cy1] ex0 - - -
     lassign [probe metal1 $bx0 $cy1 $bx1 $by1] gx0 gy0 gx1 gy1
     if {[find metal1 $bx0 $by0 $bx1 [expr {$cy0 - 1}]] ne ""} {
-        error "douprim: the generator put gate contacts below the channel (it alternates\
-            them on fingers shorter than a contact row needs: [dict get $p fingers]\
-            fingers, l [dict get $p l] um); the row is wired from contacts above only"
+        # The generator alternates gate contacts above and below the channel on fingers
+        # shorter than a contact row needs (l under 0.26 um). The row is wired from
+        # contacts above only, so each finger is drawn as a device of its own (nf 1, no
+        # shared strip), its strips swapped on odd fingers to keep the unit's s, d, s, ...
+        if {$nf == 1} {
+            error "douprim: the generator put gate contacts below the channel of a\
+                one-finger device (l [dict get $p l] um); the row is wired from above only"
+        }
+        select cell u0
+        delete
+        set split {}
+        foreach u $units {
+            lassign $u g s d
+            for {set j 0} {$j < $nf} {incr j} {
+                lappend split [expr {$j % 2 ? [list $g $d $s] : [list $g $s $d]}]
+            }
+        }
+        return [mos_row [dict replace $p fingers 1] $split]
     }
     set spitch [expr {($ex0 - $sx0) / $nf}]
     set pitch [expr {$bx1 - $bx0 + [sz unit_gap]}]

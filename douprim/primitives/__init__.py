@@ -5,8 +5,10 @@ from douprim.primitives.guard import GuardRing
 from douprim.primitives.mim import MimArray
 from douprim.primitives.mirror import Mirror
 from douprim.primitives.pair import Pair
+from douprim.primitives.resistor import ResistorString
 
-KINDS = {"group": TransistorGroup, "pair": Pair, "mirror": Mirror, "mim": MimArray, "guard": GuardRing}
+KINDS = {"group": TransistorGroup, "pair": Pair, "mirror": Mirror, "mim": MimArray, "guard": GuardRing,
+         "resistor": ResistorString}
 
 __all__ = ["ParameterError", "Primitive", "fmt", "TransistorGroup", "Pair", "Mirror", "MimArray",
-           "GuardRing", "KINDS"]
+           "GuardRing", "ResistorString", "KINDS"]
