@@ -7,7 +7,7 @@ export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH),)
 PRIMS := $(wildcard douprim/primitives/*.py) $(wildcard douprim/templates/*.j2)
 MAGIC_TCL := $(wildcard douprim/magic/*.tcl)
 
-.PHONY: all netlists layout test signoff pending core-bench core-startup probe clean
+.PHONY: all netlists layout test signoff pending core-bench core-startup probe fit avt size region-check clean
 
 all: netlists layout
 
@@ -41,6 +41,24 @@ core-bench: netlists
 # second review, case 2: the core from power-up (rewrites docs/core-startup.md, generated and committed)
 core-startup: netlists
 	$(PYTHON) -m douprim.corebench --startup
+
+# the ACM fit and the kit's values per corner on a fixed grid (rewrites data/acm_fit.csv,
+# data/kit_corners.csv, data/gmid.csv; generated and committed; design review R8: `make` never runs it)
+fit:
+	$(PYTHON) -m douprim.fit
+
+# A_VT measured on the kit's tt_mm section (rewrites data/avt_tt_mm.csv, generated and committed)
+avt:
+	$(PYTHON) -m douprim.avt
+
+# the core sizer: reads only the committed data, rewrites design/integrator.toml and
+# docs/core-sizing.md (generated and committed); `make` never resizes (design review R8)
+size:
+	$(PYTHON) -m douprim.sizer
+
+# the region check against ngspice's vdsat at every corner (rewrites docs/region-check.md)
+region-check: netlists
+	$(PYTHON) -m douprim.studies.regions_check
 
 # design-review R6: the R-C extraction probe (one nfet, one xhigh_po, one pnp) through signoff extract
 probe:

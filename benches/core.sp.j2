@@ -5,7 +5,8 @@
 *   Vout           holds the output at {{ vout }} V, the level the subtractor's input is to hold
 *   IB1a, IB1b     the followers' currents, {{ ib1 }} uA each (the bias cell's, later)
 *   Isnk1, Isnk2   the flipped followers' sinks, {{ isnk }} uA each
-*   Itail          the PMOS pair's tail, {{ itail }} uA
+*   Itail          the tail mirror's reference, {{ itail }} uA drawn out of `itail` (the core's
+*                  PMOS mirror M11:M12:M13 makes the pair's whole tail of {{ tail }} uA of it)
 *   Bsrv, Bx, Cx, Rx  a servo that injects at `in` the DC current holding the output at
 *                  I0 = {{ i0 }} uA: the core alone does not define its capacitor node's
 *                  level; its integrator (Cx = 1 F) is frozen over the transient
@@ -23,7 +24,7 @@ IB1a vdd ib1a {{ ib1 }}u
 IB1b vdd ib1b {{ ib1 }}u
 Isnk1 isnk1 vss {{ isnk }}u
 Isnk2 isnk2 vss {{ isnk }}u
-Itail vdd itail {{ itail }}u
+Itail itail vss {{ itail }}u
 * servo: iout = -I(Vout); x integrates (I0 - iout); 1 V at x injects 1 uA into `in`
 Bx 0 x I = {{ i0 }}u + I(Vout)
 Cx x 0 1
@@ -34,11 +35,11 @@ Isq 0 inx PULSE(0 2u 2u 10n 10n 5u 10u)
 Ioff 0 inx PWL(0 0 2u 0 2.01u -1u)
 Vmeas inx in 0
 {% endif %}
-.nodeset v(vc)=1.0 v(in)=0.35 v(isnk1)=0.35 v(isnk2)=0.35 v(ib1a)=0.7 v(ib1b)=0.7 v(itail)=1.35 v(xdut.d8)=0.75 v(x)=0
+.nodeset {{ nodeset }} v(x)=0
 .control
 set num_threads=1
 op
-print v(in) v(vc) v(isnk1) v(isnk2) v(ib1a) v(ib1b) v(itail) v(xdut.d8)
+print {{ nodes | join(' ') }}
 print i(vout) i(vdd) v(x)
 {% for v in prints %}
 print {{ v }}

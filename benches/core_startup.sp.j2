@@ -3,7 +3,7 @@
 * Ideal elements, all in this bench only:
 *   Vdd            the supply, a ramp from 0 V to {vdd} in {{ ramp }} s starting at 1 us
 *   Vout           holds the output at {{ vout }} V once the supply is up (ramps with it)
-*   Bp, Bn         reference currents that scale with the supply (0 at 0 V, full at 1.8 V)
+*   Bp, Bn         reference currents that scale with the supply (0 at 0 V, {{ unit }} uA at 1.8 V)
 *   MP*, MN*       bench mirrors standing in for the bias cell's outputs (real devices, so
 *                  every node stays within the rails during the ramp)
 *   Bsrv, Bx, Cx, Rx  {% if loop %}a proportional-integral servo at `in` standing in for the block's
@@ -15,16 +15,16 @@ Xdut in out vc ib1a ib1b isnk1 isnk2 itail vdd vss cci_core
 Vdd vdd 0 PWL(0 0 1u 0 {{ 1e-6 + ramp }} {vdd})
 Vss vss 0 0
 Vout out 0 PWL(0 0 1u 0 {{ 1e-6 + ramp }} {{ vout }})
-* references: 0.5 uA at full supply
-Bp pb 0 I = 0.5u * min(max(V(vdd), 0), 1.8) / 1.8
-Bn vdd nb I = 0.5u * min(max(V(vdd), 0), 1.8) / 1.8
+* references: {{ unit }} uA at full supply; the bench mirrors' multipliers give the design's currents
+Bp pb 0 I = {{ unit }}u * min(max(V(vdd), 0), 1.8) / 1.8
+Bn vdd nb I = {{ unit }}u * min(max(V(vdd), 0), 1.8) / 1.8
 XMPr pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2
-XMPa ib1a pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2
-XMPb ib1b pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2
-XMPt itail pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 mult=2 m=2
+XMPa ib1a pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 mult={{ ib1_m }} m={{ ib1_m }}
+XMPb ib1b pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 mult={{ ib1_m }} m={{ ib1_m }}
 XMNr nb nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=2
-XMN1 isnk1 nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 mult=6 m=6
-XMN2 isnk2 nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 mult=6 m=6
+XMN1 isnk1 nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 mult={{ isnk_m }} m={{ isnk_m }}
+XMN2 isnk2 nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 mult={{ isnk_m }} m={{ isnk_m }}
+XMNt itail nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 mult={{ tail_m }} m={{ tail_m }}
 {% if loop %}
 Bx 0 x I = ({{ i0 }}u + I(Vout)) * (V(vdd) > 1.7 ? 1 : 0)
 Cx x 0 4e-10

@@ -17,7 +17,8 @@ def test_every_transistor_in_its_intended_region(cell, corner):
     bad = {k: round(v * 1e3) for k, v in res["margins"].items() if v <= 0}
     assert not bad, f"{corner}: out of region (mV): {bad}"
     assert res["iout_ua"] == pytest.approx(cell.sizes["i0_ua"], rel=1e-3)
-    assert len(res["margins"]) == 18
+    assert len(res["margins"]) == sum(i.primitive.units for i in cell.instances
+                                      if getattr(i.primitive, "kind", "") in ("nfet", "pfet"))
 
 
 def test_integration_slope_against_k_core_by_hand(cell):

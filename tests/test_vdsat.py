@@ -57,9 +57,13 @@ def test_missing_or_garbled_values_fail():
 
 def test_units_of_the_core_carry_the_intended_regions():
     from douprim import cells
-    us = {u.label: u for u in vdsat.units(cells.load())}
-    assert us["M1_0"].intent == TRIODE and us["M1_3"].intent == TRIODE
+    cell = cells.load()
+    us = {u.label: u for u in vdsat.units(cell)}
+    dev = {i.names[0]: i.primitive for i in cell.instances}
+    n1, n2 = dev["M1"].multiplier, dev["M2"].multiplier
+    assert all(us[f"M1_{i}"].intent == TRIODE for i in range(n1))
     assert us["M2_0"].intent == SAT                      # drain end of the series stack
-    assert all(us[f"M2_{i}"].intent == TRIODE for i in (1, 2, 3))
+    assert all(us[f"M2_{i}"].intent == TRIODE for i in range(1, n2))
     assert us["M7_1"].path == "m.xdut.xm7_1.msky130_fd_pr__pfet_01v8"
-    assert len(us) == 18
+    assert len(us) == sum(i.primitive.units for i in cell.instances
+                          if getattr(i.primitive, "kind", "") in ("nfet", "pfet"))

@@ -1,0 +1,281 @@
+"""The core sizer's closed forms, picks and limits (douprim.sizer), on the committed data files.
+
+The search itself (make size, about 20 s on four processes) is not run here; the committed design
+file is held to the sizer's build of the choice it records instead."""
+import math
+from dataclasses import replace
+
+import pytest
+
+from douprim import ROOT, acm, cells
+from douprim import sizer as sz
+from douprim.sizer import SizerError
+
+
+@pytest.fixture(scope="module")
+def data():
+    return sz.load()
+
+
+@pytest.fixture(scope="module")
+def chosen(data):
+    ch = sz.read_choice()
+    d = sz.build(data, ch)
+    return ch, d, sz.judge(data, d)
+
+
+# -- inputs --------------------------------------------------------------------------------------
+SPEC = "row,class,quantity,min,max,unit,conditions\nfu,binding,x,28,52,kHz,\nim3,binding,x,,-40,dBc,\n" \
+       "offset,binding,x,,100,nA,\nidd,binding,x,,50,uA,\nregions,binding,x,0,,mV,\n"
+
+
+def test_spec_is_read_with_its_bounds(tmp_path):
+    p = tmp_path / "t.csv"
+    p.write_text(SPEC)
+    spec = sz.read_spec(p)
+    assert (spec["fu"].lo, spec["fu"].hi, spec["regions"].lo, spec["offset"].hi) == (28, 52, 0, 100)
+    assert sz.window(spec) == (28e3, 52e3)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no specification table"),
+    (SPEC.replace("offset,binding,x,,100,nA,\n", ""), "needs row 'offset'"),
+    (SPEC.replace(",28,52,", ",28,fifty,"), "not a number"),
+    (SPEC.replace(",28,52,", ",28,,"), "lacks its bound"),
+    (SPEC.replace("row,class", "rows,class"), "columns"),
+])
+def test_a_missing_or_garbled_spec_fails(tmp_path, text, message):
+    p = tmp_path / "t.csv"
+    if text is not None:
+        p.write_text(text)
+    with pytest.raises(SizerError, match=message):
+        sz.read_spec(p)
+
+
+AVT = ("# fixture\ndevice,w_um,l_um,pairs,sigma_dvgs_mv,avt_mv_um,seeds\nnfet,5,1,240,2,3.5,1\nnfet,0.5,8,240,3,4.9,1\n"
+       "pfet,5,1,240,3,6.2,1\npfet,5,4,240,2,5.8,1\npfet,0.5,8,240,4,5.7,1\n")
+
+
+def test_avt_takes_the_largest_of_each_width_class_in_either_order(tmp_path):
+    p = tmp_path / "a.csv"
+    p.write_text(AVT)
+    a = sz.read_avt(p)
+    assert a[("pfet", "wide")] == 6.2 and a[("nfet", "narrow")] == 4.9
+    lines = AVT.splitlines()
+    p.write_text("\n".join(lines[:4] + [lines[5], lines[4]] + lines[6:]) + "\n")     # 5.8 before 6.2
+    assert sz.read_avt(p)[("pfet", "wide")] == 6.2
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda t: None, "no mismatch fixture"),
+    (lambda t: t.replace("nfet,0.5,8,240,3,4.9,1\n", ""), "no A_VT for a narrow nfet"),
+    (lambda t: t.replace("6.2", "6,2"), "has 8 values, not 7"),
+    (lambda t: t.replace("seeds", "seed"), "columns differ"),
+    (lambda t: t.replace("6.2", "six"), "not a number"),
+    (lambda t: t.replace("3.5", "-3.5"), "not physical"),
+])
+def test_a_missing_or_garbled_avt_fixture_fails(tmp_path, edit, message):
+    p = tmp_path / "a.csv"
+    text = edit(AVT)
+    if text is not None:
+        p.write_text(text)
+    with pytest.raises(SizerError, match=message):
+        sz.read_avt(p)
+
+
+# -- picks, both orders ----------------------------------------------------------------------------
+@pytest.mark.parametrize("rows", [[{"c": "a", "fu": 30.0}, {"c": "b", "fu": 50.0}],
+                                  [{"c": "b", "fu": 50.0}, {"c": "a", "fu": 30.0}]])
+def test_lowest_and_highest_in_either_order(rows):
+    assert sz.lowest(rows, "fu")["c"] == "a" and sz.highest(rows, "fu")["c"] == "b"
+
+
+def test_picks_of_nothing_fail():
+    with pytest.raises(SizerError):
+        sz.lowest([], "fu")
+    with pytest.raises(SizerError):
+        sz.highest([], "fu")
+
+
+def test_spread_just_past_the_window_fails():
+    lo, hi = 28e3, 52e3
+    inside = [{"fu": 28e3}, {"fu": 52e3}]
+    outside = [{"fu": 28e3}, {"fu": 52e3 * 1.0001}]
+    assert sz.spread_ok(inside, lo, hi)[0]
+    assert not sz.spread_ok(outside, lo, hi)[0]
+    assert sz.spread_ok(outside, lo, hi)[1] == pytest.approx(52 / 28 * 1.0001)
+
+
+def test_centring_by_hand():
+    # spread 20-80 kHz: geometric middle 40 kHz; the window's is sqrt(28 * 52) = 38.158 kHz
+    assert sz.centre_scale([{"fu": 20e3}, {"fu": 80e3}], 28e3, 52e3) == pytest.approx(math.sqrt(28 * 52) / 40)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_least_stack_margin_in_either_order(order):
+    a = {"corner": "tt", "flat": 1.0, "iout": 1e-6, "iin": 0.0, "margins": {"M3": 0.20, "M7": 0.05}}
+    b = {"corner": "fs_hot", "flat": 0.8, "iout": 0.5e-6, "iin": 0.0, "margins": {"M3": 0.04, "M7": 0.30}}
+    cases = [a, b] if order == 0 else [b, a]
+    label, dev, m = sz.least_margin(cases)
+    assert (dev, m) == ("M3", 0.04) and label.startswith("fs_hot")
+
+
+def test_a_shunt_that_stops_conducting_is_the_least_margin():
+    a = {"corner": "tt", "flat": 1.0, "iout": 1e-6, "iin": 0.0, "margins": {"M3": 0.2, "M6 conducts": 0.4}}
+    assert sz.least_margin([a])[1] == "M3"                 # a positive fraction is no voltage margin
+    b = dict(a, margins={"M3": 0.2, "M6 conducts": -0.01})
+    assert sz.least_margin([b])[1:] == ("M6 conducts", -0.01)
+    with pytest.raises(SizerError):
+        sz.least_margin([])
+
+
+def _verdict(ok, area, spread=0.1, short=0.0):
+    v = sz.Verdict(design=None, area_silicon=area, current=1.0)
+    v.slack = {"spread": spread, "offset": short}
+    if not ok:
+        v.fails = ["x"]
+    return v
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_better_prefers_a_design_that_meets_everything_then_less_area(flip):
+    good, bad = _verdict(True, 900.0), _verdict(False, 100.0, short=-0.1)
+    small, large = _verdict(True, 100.0), _verdict(True, 900.0)
+    pairs = [(good, bad), (small, large)]
+    for win, lose in pairs:
+        a, b = (lose, win) if flip else (win, lose)
+        assert sz.better(win, lose) and not sz.better(lose, win)
+        assert sz.better(a, None)
+
+
+def test_better_among_misses_prefers_a_fitting_spread_then_a_smaller_shortfall():
+    fits = _verdict(False, 900.0, spread=0.01, short=-0.5)
+    over = _verdict(False, 100.0, spread=-0.01, short=0.0)
+    assert sz.better(fits, over) and not sz.better(over, fits)
+    near = _verdict(False, 900.0, short=-0.1)
+    far = _verdict(False, 100.0, short=-0.2)
+    assert sz.better(near, far) and not sz.better(far, near)
+
+
+# -- closed forms by hand ------------------------------------------------------------------------------
+def test_tanh_im3_by_hand():
+    # n 1.5 at 27 C: 2 n phi_t = 3 * 0.0258649 = 77.595 mV; amp = 0.2 of it: (1/4)(0.2)^2 = 0.01, -40 dBc;
+    # degenerated by D = 2: divided by 8, -40 - 18.06 = -58.06 dBc
+    scale = 2 * 1.5 * acm.phi_t(27.0)
+    assert sz.im3_tanh_dbc(0.2 * scale, 1.5, 27.0, 1.0) == pytest.approx(-40.0, abs=1e-9)
+    assert sz.im3_tanh_dbc(0.2 * scale, 1.5, 27.0, 2.0) == pytest.approx(-40.0 - 20 * math.log10(8), abs=1e-9)
+    # colder is worse at the same amplitude (phi_t smaller)
+    assert sz.im3_tanh_dbc(0.01, 1.5, -40.0, 1.0) > sz.im3_tanh_dbc(0.01, 1.5, 27.0, 1.0)
+
+
+def test_square_law_im3_by_hand():
+    # 3 (10 mV)^2 / (32 (0.2 V)^2) = 3e-4 / 1.28 = 2.34375e-4: -72.60 dBc
+    assert sz.im3_square_dbc(0.01, 0.2, 1.0) == pytest.approx(20 * math.log10(2.34375e-4), abs=1e-9)
+
+
+@pytest.mark.parametrize("args", [(0.0, 1.5, 27.0, 1.0), (0.01, 0.0, 27.0, 1.0), (0.01, 1.5, 27.0, 0.9)])
+def test_im3_outside_its_domain_fails(args):
+    with pytest.raises(SizerError):
+        sz.im3_tanh_dbc(*args)
+
+
+def test_card_tc_by_hand(data):
+    # tc1 -2.47e-3, tc2 2.7e-6, tnom 25 C at 85 C: 1 - 0.1482 + 0.00972 = 0.86152
+    k = data.kit["tt"]
+    assert (k.xhigh_tc1, k.xhigh_tc2, k.xhigh_tnom) == (-2.47e-3, 2.7e-6, 25.0)
+    assert sz.xhigh_tc_factor(k, 85.0) == pytest.approx(1 - 0.1482 + 0.00972)
+
+
+def test_ptat_tail_is_one_at_tt_and_the_card_tc_raises_it_when_hot(data):
+    assert sz.tail_scale(data, "tt", True) == pytest.approx(1.0)
+    assert sz.tail_scale(data, "tt", False) == pytest.approx(1.0)
+    # the string's R falls with temperature by the card, so a PTAT current over it rises further
+    assert sz.tail_scale(data, "fs_hot", True) > sz.tail_scale(data, "fs_hot", False) > 1.0
+    assert sz.tail_scale(data, "sf_cold", True) < sz.tail_scale(data, "sf_cold", False) < 1.0
+    with pytest.raises(SizerError):
+        sz.tail_law(data, "tt", True, 1.1)
+
+
+def test_k_core_is_the_product_of_its_terms(data, chosen):
+    _, d, _ = chosen
+    t = sz.fu_terms(data, "tt", d, True)
+    assert t["k_core"] == pytest.approx(d.ratio * t["drift"] * t["gm_deg"] / (t["n"] * t["c"]))
+    assert t["fu"] == pytest.approx(2 * d.m_sub * t["k_core"] / (2 * math.pi))
+    assert t["gm_deg"] == pytest.approx(t["gm7"] / (1 + sz.row(data, "tt", d.pair).n_vsb * t["gm7"] * t["r"] / 2))
+    # output over input: (W2/L2)/(W1/L1)
+    assert d.ratio == pytest.approx((d.m2.w / d.m2.l) / (d.m1.w / d.m1.l))
+
+
+def test_offset_of_the_block_is_the_core_s_over_root_two(data, chosen):
+    _, d, v = chosen
+    o = v.offset
+    assert o["core_sigma_a"] == pytest.approx(o["gms1"] * o["vos_v"])
+    assert o["block_3sigma_a"] == pytest.approx(3 * o["core_sigma_a"] / math.sqrt(2))
+    pair = math.sqrt(2) * data.avt[("pfet", "wide")] * 1e-9 / math.sqrt(d.pair.area * 1e-12)
+    assert o["terms_v"]["pair"] == pytest.approx(pair)
+
+
+# -- each limit, just past it ------------------------------------------------------------------------------
+@pytest.mark.parametrize("name, key, attr", [
+    ("OFFSET_TARGET_NA", "offset", lambda v: v.offset["block_3sigma_a"] * 1e9),
+    ("VDS1_MAX_V", "vDS1", lambda v: sz.highest(v.lin, "vds1")["vds1"]),
+    ("IM3_PAIR_TARGET_DBC", "pair IM3", lambda v: sz.highest(v.lin, "im3_tanh")["im3_tanh"]),
+    ("C_MAX_F", "C ", lambda v: v.c_total),
+    ("REGION_MARGIN_V", "stack margin", lambda v: v.stack_least[2]),
+])
+def test_each_condition_just_past_its_limit(data, chosen, monkeypatch, name, key, attr):
+    _, d, v = chosen
+    x = attr(v)
+    lower_is_worse = name == "REGION_MARGIN_V"
+    eps = 1e-6 * abs(x)
+    # the limit just on the safe side of the design's value: met; just on the other side: failed
+    monkeypatch.setattr(sz, name, x - eps if lower_is_worse else x + eps)
+    assert not any(f.startswith(key) for f in sz.judge(data, d).fails)
+    monkeypatch.setattr(sz, name, x + eps if lower_is_worse else x - eps)
+    assert any(f.startswith(key) for f in sz.judge(data, d).fails)
+
+
+def test_a_spread_over_the_window_is_a_failure(data, chosen, monkeypatch):
+    _, d, v = chosen
+    lo, hi = sz.window(data.spec)
+    fake = dict(data.spec)
+    fake["fu"] = replace(data.spec["fu"], hi=lo * v.spread_tc * 0.9999 / 1e3)
+    assert any(f.startswith("f_u spread") for f in sz.judge(replace(data, spec=fake), d).fails)
+
+
+# -- the design file -----------------------------------------------------------------------------------
+def test_committed_design_is_the_build_of_its_recorded_choice(data, chosen):
+    ch, d, v = chosen
+    assert sz.design_toml(d, v, ch) == (ROOT / "design" / "integrator.toml").read_text()
+
+
+def test_design_file_round_trip(tmp_path, data, chosen):
+    ch, d, v = chosen
+    p = tmp_path / "d.toml"
+    p.write_text(sz.design_toml(d, v, ch))
+    assert sz.read_choice(p) == ch
+    cell = cells.load(p)
+    dev = {i.names[0]: i.primitive for i in cell.instances}
+    assert dev["M2"].w_over_l / dev["M1"].w_over_l == pytest.approx(d.ratio)
+    assert dev["C1"].multiplier == d.mim_units
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[core]\nports = []\n", "no readable"),
+    ("[sizer]\nm_sub = 2\n", "not Choice's"),
+    ("[sizer\n", "no readable"),
+])
+def test_a_design_without_a_readable_choice_fails(tmp_path, text, message):
+    p = tmp_path / "d.toml"
+    p.write_text(text)
+    with pytest.raises(SizerError, match=message):
+        sz.read_choice(p)
+
+
+def test_the_sizer_reads_only_committed_data():
+    """Design review R8: the sizer runs no simulation and make never resizes."""
+    src = (ROOT / "douprim" / "sizer.py").read_text()
+    assert "spice.run" not in src and "subprocess" not in src
+    make = (ROOT / "Makefile").read_text()
+    all_line = next(line for line in make.splitlines() if line.startswith("all:"))
+    assert "size" not in all_line and "fit" not in all_line

@@ -8,8 +8,9 @@ primitives. Each primitive (transistor group, matched pair, current mirror, MiM 
 guard ring) is one Python dataclass (W, L, fingers, multiplier, ratio, pattern), one
 Jinja2 SPICE template and one Magic Tcl generator on Magic's sky130 device generators.
 
-Status: the first cell, `cci_core` (one core of the integrator), is sized by hand,
-netlisted and drawn; its operating point and integration are in
+Status: the first cell, `cci_core` (one core of the integrator), is sized by the ACM sizer
+from a fit of the kit on a fixed grid, netlisted and drawn (DRC- and LVS-clean in `signoff`);
+its sizing is in `docs/core-sizing.md`, its operating point and integration in
 `docs/core-operating-point.md`. Everything not built or not met yet is listed in
 `signoff/pending`.
 
@@ -27,8 +28,12 @@ netlisted and drawn; its operating point and integration are in
     make          # netlists (cells/*.spice from design/integrator.toml) and layouts (build/gds)
     make test     # pytest, then `signoff run signoff/integrator.toml`, then prints signoff/pending
 
-Other targets: `make core-bench` reruns the core's operating-point and integration study
-and rewrites its generated tables and plot in `docs/`.
+Other targets (none is part of `make`; each rewrites generated, committed files):
+`make fit` (the ACM fit and the kit's values per corner, `data/`), `make avt` (A_VT on the
+kit's mismatch section, `data/avt_tt_mm.csv`), `make size` (the sizer: `design/integrator.toml`
+and `docs/core-sizing.md`, from the committed data only), `make core-bench` (the core's
+operating point and integration, `docs/`), `make region-check` (the ACM region check against
+ngspice's vdsat, `docs/region-check.md`), `make core-startup`, `make probe`.
 
 ## Layout of the repository
 
@@ -36,11 +41,14 @@ and rewrites its generated tables and plot in `docs/`.
 |---|---|
 | `spec/table.csv`, `signoff/integrator.limits.toml` | the locked specification (equal copies of the locked files) |
 | `signoff/integrator.toml`, `signoff/pending` | the sign-off configuration and the open items |
-| `design/integrator.toml` | the sized cells (hand-sized core for now) |
+| `design/integrator.toml` | the sized cells (written by the sizer) |
+| `data/` | the ACM fit, the kit's values per corner, the gm/ID table, the measured A_VT (generated) |
 | `douprim/primitives/`, `douprim/templates/`, `douprim/magic/` | dataclasses, SPICE templates, Magic Tcl generators |
 | `douprim/cells.py`, `douprim/layout.py` | netlists and layouts of the cells |
-| `douprim/spice.py`, `douprim/corebench.py`, `douprim/measure/` | our own ngspice runs and figures |
+| `douprim/acm.py`, `douprim/fit.py`, `douprim/avt.py`, `douprim/sizer.py` | ACM equations, the fit, A_VT, the core sizer |
+| `douprim/spice.py`, `douprim/corebench.py`, `douprim/measure/` | our own ngspice runs and figures (`measure/regions.py`: the region check from node voltages) |
+| `douprim/studies/` | design studies run by make targets (the region check's second opinion) |
 | `cells/` | generated SPICE of the cells (committed, header names the generator) |
 | `benches/` | ngspice decks |
-| `docs/` | the core's operating point, the review table |
+| `docs/` | the core's sizing and operating point, the ACM fit, the region check, the review table |
 | `tests/` | pytest cases; `tests/probe/` the R-C extraction probe |
