@@ -745,6 +745,19 @@ def load_gmid(path: Path = GMID_CSV, corners=None) -> dict:
     return out
 
 
+def grid_length(l: float, grid=GRID_L) -> float:
+    """The grid's length for a unit of length l: l itself when it is a grid length; the longest
+    grid length when l is longer (units in series: the long-channel ACM's VT0, n and IS per square
+    settle with L); otherwise FitError. The one rule the sizer and the region check share."""
+    grid = tuple(grid)
+    g = [x for x in grid if abs(x - l) <= 1e-9]
+    if g:
+        return g[0]
+    if grid and l > max(grid):
+        return max(grid)
+    raise FitError(f"L = {l:g} um is neither a fit grid length {grid} nor longer than the grid")
+
+
 def row_for(fit: dict, corner: str, device: str, w: float, l: float) -> FitRow:
     """The grid row for a device of W x L um: the same L exactly, and the W class (w <= 1 um: the
     0.5 um row, else the 5 um row)."""

@@ -239,21 +239,9 @@ class Design:
 
 
 # -- device physics from the fit --------------------------------------------------------------
-def _grid_l(l: float) -> float:
-    """The fit's grid length for a device of length l: the grid's own (douprim.fit.GRID_L, up to the
-    models' longest bin); a longer channel (units in series) takes the longest row (the
-    long-channel ACM: IS per square and VT0 settle with L)."""
-    g = [x for x in fitmod.GRID_L if abs(x - l) < 1e-9]
-    if g:
-        return g[0]
-    if l > max(fitmod.GRID_L):
-        return max(fitmod.GRID_L)
-    raise SizerError(f"L = {l} um is neither a grid length {fitmod.GRID_L} nor longer than the grid")
-
-
 def row(data: Data, corner: str, dev: Mos):
     try:
-        return fitmod.row_for(data.fit, corner, dev.kind, dev.unit_w, _grid_l(dev.unit_l))
+        return fitmod.row_for(data.fit, corner, dev.kind, dev.unit_w, fitmod.grid_length(dev.unit_l))
     except fitmod.FitError as exc:
         raise SizerError(str(exc)) from None
 

@@ -269,14 +269,29 @@ def _kit_csv(path: Path, corners=CORNERS, edit=None) -> Path:
     return path
 
 
+def _each_fails(load, write, cases):
+    """Each (edit, message): the loader fails with that message on the file written with the edit."""
+    for edit, match in cases:
+        with pytest.raises(fit.FitError, match=match):
+            load(write(edit), corners=CORNERS)
+
+
+def test_grid_length_exact_longer_or_missing():
+    assert fit.grid_length(8.0) == 8.0
+    assert fit.grid_length(20.0) == 20.0
+    assert fit.grid_length(20.001) == 20.0            # just past the longest: the longest row
+    for bad in (3.0, 0.49, 8.001):
+        with pytest.raises(fit.FitError, match="neither a fit grid length"):
+            fit.grid_length(bad)
+
+
 def test_kit_loader(tmp_path):
     rows = fit.load_kit(_kit_csv(tmp_path / "k.csv"), corners=CORNERS)
     assert rows["sf_cold"].xhigh_tc1 == pytest.approx(-2.47e-3) and rows["tt"].res == "typ"
-    for edit, match in [(lambda t: t.replace(",stack_drift", "", 1), "columns differ"),
-                        (lambda t: t.replace("1.007", "1.0o7", 1), "not a number"),
-                        (lambda t: t.replace("1.007", "nan", 1), "not finite")]:
-        with pytest.raises(fit.FitError, match=match):
-            fit.load_kit(_kit_csv(tmp_path / "k.csv", edit=edit), corners=CORNERS)
+    _each_fails(fit.load_kit, lambda edit: _kit_csv(tmp_path / "k.csv", edit=edit),
+                [(lambda t: t.replace(",stack_drift", "", 1), "columns differ"),
+                 (lambda t: t.replace("1.007", "1.0o7", 1), "not a number"),
+                 (lambda t: t.replace("1.007", "nan", 1), "not finite")])
     with pytest.raises(fit.FitError, match="corners missing"):
         fit.load_kit(_kit_csv(tmp_path / "k.csv", corners=["tt"]), corners=CORNERS)
     with pytest.raises(fit.FitError, match="no such file"):
@@ -298,12 +313,11 @@ def test_gmid_loader(tmp_path):
     fit.load_gmid(_gmid_csv(tmp_path / "g.csv", top=fit.GMID_MIN_TOP["nfet"]), corners=CORNERS)
     with pytest.raises(fit.FitError, match="4-a-decade"):
         fit.load_gmid(_gmid_csv(tmp_path / "g.csv", top=fit.GMID_MIN_TOP["nfet"] / 1.5), corners=CORNERS)
-    for edit, match in [(lambda t: t.replace(",gm_over_id", "", 1), "columns differ"),
-                        (lambda t: t.replace(",20\n", ",2O\n", 1), "not a number"),
-                        (lambda t: t.replace(",20\n", ",inf\n", 1), "not finite"),
-                        (lambda t: t.replace("\ntt,nfet,0.5,0.5,3.16228e-09,0.5,20", "", 1), "4-a-decade")]:
-        with pytest.raises(fit.FitError, match=match):
-            fit.load_gmid(_gmid_csv(tmp_path / "g.csv", edit=edit), corners=CORNERS)
+    _each_fails(fit.load_gmid, lambda edit: _gmid_csv(tmp_path / "g.csv", edit=edit),
+                [(lambda t: t.replace(",gm_over_id", "", 1), "columns differ"),
+                 (lambda t: t.replace(",20\n", ",2O\n", 1), "not a number"),
+                 (lambda t: t.replace(",20\n", ",inf\n", 1), "not finite"),
+                 (lambda t: t.replace("\ntt,nfet,0.5,0.5,3.16228e-09,0.5,20", "", 1), "4-a-decade")])
     with pytest.raises(fit.FitError, match="missing"):
         fit.load_gmid(_gmid_csv(tmp_path / "g.csv", corners=["tt"]), corners=CORNERS)
 

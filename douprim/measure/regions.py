@@ -248,13 +248,12 @@ def grid_l(l: float, grid=None) -> float:
     longest grid length when l is longer (the long-channel ACM: VT0, n and IS per square settle
     with L; the sizer's own rule, so the check judges with the model the design was sized on);
     otherwise there is no row (RegionError)."""
+    from douprim.fit import FitError, grid_length
     grid = tuple(_fit_module().GRID_L if grid is None else grid)
-    g = [x for x in grid if abs(x - l) <= 1e-9]
-    if g:
-        return g[0]
-    if grid and l > max(grid):
-        return max(grid)
-    raise RegionError(f"L = {l:g} um is neither a fit grid length {grid} nor longer than the grid")
+    try:
+        return grid_length(l, grid)
+    except FitError as exc:
+        raise RegionError(str(exc)) from None
 
 
 def fit_rows(fit: dict, corner: str, devs: list[Device], row_for=None, grid=None) -> dict:
