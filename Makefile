@@ -7,7 +7,7 @@ export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH),)
 PRIMS := $(wildcard douprim/primitives/*.py) $(wildcard douprim/templates/*.j2)
 MAGIC_TCL := $(wildcard douprim/magic/*.tcl)
 
-.PHONY: all netlists layout test signoff pending core-bench core-startup probe fit avt size region-check clean
+.PHONY: all netlists layout test signoff pending core-bench core-startup core-study probe fit avt size region-check clean
 
 all: netlists layout
 
@@ -37,6 +37,12 @@ pending:
 # and docs/core-integration.png, both generated and committed)
 core-bench: netlists
 	$(PYTHON) -m douprim.corebench
+
+# the core against its share of the specification (design review C1-C4, C8): IM3 in a lossy loop,
+# 40-sample offset with a hand budget, swing and bias spread at every corner, all runs in parallel
+# (rewrites docs/core-study.md, generated and committed; `make test` runs its tt points only)
+core-study: netlists
+	$(PYTHON) -m douprim.studies.core_study
 
 # second review, case 2: the core from power-up (rewrites docs/core-startup.md, generated and committed)
 core-startup: netlists

@@ -69,13 +69,14 @@ def small_signal(cell) -> list[str]:
 
 
 def run_corner(corner: str, tran: bool = False, cell=None, netlist: Path | None = None,
-               folder: Path | None = None) -> dict:
+               folder: Path | None = None, extra: list[str] = ()) -> dict:
     """The operating point (and with tran the integration transient) of one core at a corner.
     cell and netlist default to the design file's core and cells/cci_core.spice; a variant (a
-    copy of the design netlisted elsewhere) passes both, and its own run folder."""
+    copy of the design netlisted elsewhere) passes both, and its own run folder; extra names
+    more vectors to print at the operating point."""
     cell = cell or cells.load()
     us = vdsat.units(cell)
-    prints = vdsat.wanted(us) + small_signal(cell)
+    prints = vdsat.wanted(us) + small_signal(cell) + list(extra)
     names = nodes(cell)
     want = [f"v({n})" for n in names] + ["i(vout)", "i(vdd)", "v(x)"] + prints
     if tran:

@@ -486,7 +486,7 @@ def stack(data, corner: str, d: Design, flat: float, iout: float, iin: float = 0
     it = d.itail * tail_law(data, corner, tc, d.tail_veb)
     i5 = isnk - ib1 - iout
     i6 = isnk - ib1 - iin
-    out = {"corner": corner, "flat": flat, "iout": iout, "iin": iin, "itail": it}
+    out = {"corner": corner, "flat": flat, "iout": iout, "iin": iin, "itail": it, "tc": tc}
     m = {}
     m["M5 conducts"] = i5 / isnk          # a fraction: >0 is required (eq. 19's folded form)
     m["M6 conducts"] = i6 / isnk
@@ -526,22 +526,27 @@ def stack(data, corner: str, d: Design, flat: float, iout: float, iin: float = 0
     return out
 
 
+SINK_UNIT_A = 0.25e-6          # one sink unit's current (the core study's bench mirror unit)
+
+
 def sink_device(d: Design) -> Mos:
-    """The bias cell's sink the core's VS must hold (sized here for the bias cell's issue): an
-    nfet of the grid length 2 um, wide enough for a low VDSsat at the sink current."""
-    return Mos("nfet", 5.0, 2.0, units=max(1, round(d.isnk / 0.5e-6)))
+    """The bias cell's sink the core's VS must hold (sized here for the bias cell's issue): units
+    of a 5/2 um nfet at SINK_UNIT_A each (the core study's bench mirrors take the same form)."""
+    return Mos("nfet", 5.0, 2.0, units=max(1, round(d.isnk / SINK_UNIT_A)))
 
 
 def stack_cases(data, d: Design) -> list[dict]:
     """Every corner at both ends of the flat spread, the output at I0 +- 0.5/M uA (a 1 uA-peak
-    block output, review C2 and second review S1), and the input at rest and at +-2 uA."""
+    block output, review C2 and second review S1), the input at rest and at +-2 uA, and the tail
+    at its law with and without the card's TC."""
     swing = 0.5e-6 / d.m_sub
     out = []
     for c in data.corners:
         for flat in FLAT_SPREAD:
             for iout in (d.i0 * flat - swing, d.i0 * flat + swing):
                 for iin in (0.0, TONES_PEAK_A, -TONES_PEAK_A):
-                    out.append(stack(data, c, d, flat, iout, iin))
+                    for tc in (True, False):        # the tail's law with the card's TC and as ngspice has it
+                        out.append(stack(data, c, d, flat, iout, iin, tc))
     return out
 
 
@@ -552,7 +557,8 @@ def least_margin(cases: list[dict]) -> tuple[str, str, float]:
     for case in cases:
         for dev, v in case["margins"].items():
             val = v if "conducts" not in dev else (v if v <= 0 else math.inf)
-            label = f"{case['corner']} flat {case['flat']:g} iout {case['iout'] * 1e6:.2f} uA iin {case['iin'] * 1e6:+.1f} uA"
+            label = (f"{case['corner']} flat {case['flat']:g} iout {case['iout'] * 1e6:.2f} uA iin {case['iin'] * 1e6:+.1f} uA"
+                     + ("" if case.get("tc", True) else " tail without TC"))
             if best is None or val < best[2]:
                 best = (label, dev, val)
     if best is None:
@@ -586,8 +592,10 @@ PAIR_MAX_AREA = 256.0          # um2 a side: the largest gate on M1's source nod
                                # has shown the flipped follower holding (with 16/1 followers; report)
 RES_L = 40.0                   # um, one res_high_po_0p35 unit
 LOAD_L = 20.0                  # um, the load mirror: the models' longest bin (low gm/ID, review C3)
-LOAD_W = (1.0, 2.0, 4.0, 8.0)
-TAIL_SIZES = ((1.0, 16.0), (2.0, 16.0), (4.0, 16.0), (8.0, 16.0), (2.0, 8.0), (4.0, 8.0), (4.0, 4.0))   # (W, L) of one tail-mirror unit
+LOAD_UNIT_W_MAX = 16.0         # um, the widest load unit drawn (see design_toml)
+LOAD_W = (1.0, 2.0, 4.0, 8.0, 16.0, 32.0)   # um at LOAD_L (16 and 32: the core study's offset runs, load the largest share)
+TAIL_SIZES = ((1.0, 16.0), (2.0, 16.0), (4.0, 16.0), (8.0, 16.0), (2.0, 8.0), (4.0, 8.0), (4.0, 4.0),
+              (8.0, 4.0), (16.0, 4.0))   # (W, L) of one tail-mirror unit
 MIM_COUNTS = (4, 9, 16, 25, 36, 49, 64)
 FOLLOWER_W = (8.0, 16.0)       # um at L = 1: with 32/1 the flipped follower at M1's source rang
                                # in the tran bench (a loop the closed forms do not model; report)
@@ -611,6 +619,24 @@ class Choice:
     tail_veb: float = 0.0
     pair_if: float | None = None   # force the pair's inversion (a strong-inversion candidate)
     tail_form: str = "split"
+
+
+def headroom_tail(data, itail: float, veb_share: float) -> "Mos":
+    """The tail-mirror unit (of TAIL_SIZES) whose greatest VDSsat over the corners, at half the
+    tail at its law (with and without the card's TC), is least; ties: the smaller area, then the
+    first. The core study found the tail sources the stack's limit at the cold corners (design
+    review C1, C8), which a 1/16 unit in strong inversion made worse."""
+    best = None
+    for tw, tl in TAIL_SIZES:
+        tail = Mos("pfet", tw, tl, units=TAIL_RATIO[1])
+        worst = max(vdsat(data, c, tail, itail * tail_law(data, c, tc, veb_share) / 2)
+                    for c in data.corners for tc in (True, False))
+        key = (round(worst, 6), tail.area)
+        if best is None or key < best[0]:
+            best = (key, tail)
+    if best is None:
+        raise SizerError("no tail-mirror unit to choose from")
+    return best[1]
 
 
 def sink_current(ib1: float) -> float:
@@ -669,10 +695,13 @@ def build(data, ch: Choice) -> Design:
         if ch.pair_if is not None:
             break
         best = None
+        roomy = headroom_tail(data, ch.itail, ch.tail_veb)
         for lw in LOAD_W:
             load = Mos("nfet", lw, LOAD_L)
             t_load = math.sqrt(2) * avt(data, load) / math.sqrt(load.area * 1e-12) * gm(data, "tt", load, it / 2) / gmd
-            for tw, tl in TAIL_SIZES:
+            # a common tail's sources carry no offset term (both on one node): take the unit that
+            # leaves them the most headroom; a split tail's units trade their mismatch against area
+            for tw, tl in ([(roomy.unit_w, roomy.unit_l)] if ch.tail_form == "common" else TAIL_SIZES):
                 tail = Mos("pfet", tw, tl, units=TAIL_RATIO[1])
                 if ch.tail_form == "split":
                     t_tail = r / 2 * math.sqrt(2) * gm(data, "tt", tail, it / 2) * avt(data, tail) / math.sqrt(tail.area * 1e-12)
@@ -685,10 +714,15 @@ def build(data, ch: Choice) -> Design:
                 mult = max(2, 2 * math.ceil(area7 / (PAIR_UNIT_W * ch.pair_l) / 2 - 1e-9))
                 mult = min(mult, PAIR_MAX_UNITS, 2 * int(PAIR_MAX_AREA / (PAIR_UNIT_W * ch.pair_l) / 2))
                 total = 2 * mult * PAIR_UNIT_W * ch.pair_l + 2 * load.area + 4 * tail.area
-                if best is None or total < best[0]:
-                    best = (total, load, tail, mult)
+                # a pair held at its largest size may leave the budget unmet: then the least
+                # offset wins, not the least area (the core study's offset runs, load first)
+                t_pair = math.sqrt(2) * avt(data, d.pair) / math.sqrt(mult * PAIR_UNIT_W * ch.pair_l * 1e-12)
+                over = math.sqrt(t_pair ** 2 + t_load ** 2 + t_tail ** 2) > sigma_max
+                key = (over, math.sqrt(t_pair ** 2 + t_load ** 2 + t_tail ** 2) if over else total)
+                if best is None or key < best[0]:
+                    best = (key, load, tail, mult)
         if best is None:        # no split meets the budget: take the largest load and tail, 16 units a side
-            best = (0, Mos("nfet", LOAD_W[-1], LOAD_L), Mos("pfet", *TAIL_SIZES[0], units=TAIL_RATIO[1]),
+            best = (0, Mos("nfet", LOAD_W[-1], LOAD_L), roomy,
                     min(PAIR_MAX_UNITS, 2 * int(PAIR_MAX_AREA / (PAIR_UNIT_W * ch.pair_l) / 2)))
         _, load, tail, mult = best
         d = replace(d, load=load, tail=tail, pair=Mos("pfet", PAIR_UNIT_W, ch.pair_l, units=max(2, mult)))
@@ -839,7 +873,7 @@ def choices() -> list[Choice]:
     counts, the pair's length, the followers' width (the rest follows in build())."""
     out = []
     isnk = sink_current(0.5e-6)
-    for m_sub in (1, 2):
+    for m_sub, i0 in ((1, 1.0e-6), (2, 1.0e-6), (2, 1.25e-6), (2, 1.5e-6)):
         for itail in (1.0e-6, 1.5e-6):
             for degen in (2.5, 3.0, 4.0):
                 for b in range(2, 7):
@@ -849,7 +883,7 @@ def choices() -> list[Choice]:
                                 for su in (4, 8):
                                     for veb in (0.0, 0.3):
                                         for form in ("split", "common"):
-                                            out.append(Choice(m_sub, 1.0e-6, itail, degen, a, b, pl, isnk=isnk,
+                                            out.append(Choice(m_sub, i0, itail, degen, a, b, pl, isnk=isnk,
                                                               fol_w=fw, shunt_units=su, tail_veb=veb,
                                                               tail_form=form))
     return out
@@ -901,7 +935,7 @@ def report(data, v: Verdict, won: Choice, compared: list, stats: tuple) -> str:
          f"Run: `{COMMAND}` (make size). Inputs: the specification (spec/table.csv), the ACM fit and the "
          "kit's values per corner (data/acm_fit.csv, data/kit_corners.csv, douprim.fit on its fixed grid), "
          "the mismatch measured on tt_mm (data/avt_tt_mm.csv, douprim.avt). No simulation is run here; "
-         "the sized core is judged by simulation in the core study (a later issue). It writes "
+         "the sized core is judged by simulation in the core study (`make core-study`, core study document). It writes "
          "design/integrator.toml (generated, committed; `make` never rewrites it).",
          "",
          f"Search: {stats[1]} choices tried, {stats[0]} met every condition of the sizer "
@@ -1070,13 +1104,14 @@ def report(data, v: Verdict, won: Choice, compared: list, stats: tuple) -> str:
           "## Not done here",
           "",
           "- No simulation: IM3, offset, swing and the bias spread are judged on the simulated core in the core "
-          "study (the next issue); the closed forms above are the sizer's estimates.",
+          "study (`make core-study`, core study document; where the two disagree, the simulation decides); the "
+          "closed forms above are the sizer's estimates.",
           "- The nfet fit's current error reaches 26% at the top of its range (ACM fit document); the pfet's "
           "fitted n is a fit to its second gm/ID level, not a slope factor (review C7), so the sizer takes the "
           "follower slope n_vsb wherever a source moves against its bulk.",
           "- The flipped followers' loops are not modelled: with 32/1 followers the loop at M1's source rang in "
           "the transient bench (about 3 MHz, 0.7 V peak to peak on isnk1 under -1 uA), so the search keeps the "
-          "followers at 16/1 or less and the pair at 8 units a side; the core study judges the loops.",
+          "followers at 16/1 or less and the pair's gate at 256 um2 a side or less; the core study's transients ran at every corner, with no loop analysis.",
           f"- The wiring on vc is an assumed {WIRING_VC_F * 1e15:.0f} fF, not read from the extraction.",
           ""]
     return "\n".join(L)
@@ -1131,6 +1166,9 @@ def design_toml(d: Design, v: Verdict, ch: Choice | None = None) -> str:
     ref = d.itail * TAIL_RATIO[0] / (TAIL_RATIO[1] + TAIL_RATIO[2])
     tt = next(r for r in v.fu_tc if r["corner"] == "tt")
     fol_units = 2 if d.fol.unit_w >= 16 else 1
+    # a load wider than LOAD_UNIT_W_MAX is drawn as interdigitated units of that width: one
+    # 32 um finger leaves its middle more than 15 um from the ring's taps (rule LU.2)
+    load_units = max(1, math.ceil(d.load.unit_w / LOAD_UNIT_W_MAX - 1e-9))
     dev = [
         ("group", _p(kind="nfet", w=d.m1.unit_w, l=d.m1.unit_l, multiplier=d.m1.units, pattern="parallel"),
          [["M1", ["in", "vdd", "isnk1", "vss"]]]),
@@ -1149,7 +1187,8 @@ def design_toml(d: Design, v: Verdict, ch: Choice | None = None) -> str:
                       pattern="interdigitated"),
          [["M11", ["itail", "itail", "vdd", "vdd"]], ["M12", [ta_out, "itail", "vdd", "vdd"]],
           ["M13", [tb_out, "itail", "vdd", "vdd"]]]),
-        ("mirror", _p(kind="nfet", w=d.load.unit_w, l=d.load.unit_l, multiplier=1, ratio=[1, 1], pattern="AB"),
+        ("mirror", _p(kind="nfet", w=d.load.unit_w / load_units, l=d.load.unit_l, multiplier=load_units,
+                      ratio=[1, 1], pattern="AB" if load_units == 1 else "interdigitated"),
          [["M9", ["d8", "d8", "vss", "vss"]], ["M10", ["vc", "d8", "vss", "vss"]]]),
         ("mim", _p(w=d.mim_side, l=d.mim_side, multiplier=d.mim_units), [["C1", ["vc", "vss"]]]),
         ("guard", _p(kind="ptap", w=0.5, l=0.5), [["GR1", ["vss"]]]),

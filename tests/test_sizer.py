@@ -279,3 +279,31 @@ def test_the_sizer_reads_only_committed_data():
     make = (ROOT / "Makefile").read_text()
     all_line = next(line for line in make.splitlines() if line.startswith("all:"))
     assert "size" not in all_line and "fit" not in all_line
+
+
+# -- rules the core study added (core study notes) ----------------------------------------------------------
+def test_the_tail_unit_with_the_least_vdssat_wins_in_either_order(data, monkeypatch):
+    sizes = ((1.0, 16.0), (16.0, 4.0))
+    for order in (sizes, tuple(reversed(sizes))):
+        monkeypatch.setattr(sz, "TAIL_SIZES", order)
+        t = sz.headroom_tail(data, 1e-6, 0.3)
+        assert (t.unit_w, t.unit_l) == (16.0, 4.0)
+    monkeypatch.setattr(sz, "TAIL_SIZES", ())
+    with pytest.raises(sz.SizerError):
+        sz.headroom_tail(data, 1e-6, 0.3)
+
+
+def test_a_wide_load_is_drawn_as_units_of_at_most_16_um(data, chosen):
+    import tomllib
+    from dataclasses import replace
+    ch, d, v = chosen
+    for w, units in ((16.0, 1), (16.5, 2), (32.0, 2)):
+        text = sz.design_toml(replace(d, load=sz.Mos("nfet", w, sz.LOAD_L)), v, ch)
+        load = [x for x in tomllib.loads(text)["core"]["device"] if x["members"][0][0] == "M9"][0]["params"]
+        assert load["multiplier"] == units and load["w"] * units == pytest.approx(w)
+        assert load["w"] <= sz.LOAD_UNIT_W_MAX
+
+
+def test_the_sinks_are_whole_units_of_a_quarter_microamp(chosen):
+    _, d, _ = chosen
+    assert sz.sink_device(d).units == round(d.isnk / 0.25e-6)

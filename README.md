@@ -9,8 +9,10 @@ guard ring) is one Python dataclass (W, L, fingers, multiplier, ratio, pattern),
 Jinja2 SPICE template and one Magic Tcl generator on Magic's sky130 device generators.
 
 Status: the first cell, `cci_core` (one core of the integrator), is sized by the ACM sizer
-from a fit of the kit on a fixed grid, netlisted and drawn (DRC- and LVS-clean in `signoff`);
-its sizing is in `docs/core-sizing.md`, its operating point and integration in
+from a fit of the kit on a fixed grid, judged by simulation against its share of the
+specification (IM3, offset, swing, bias spread at every corner; `docs/core-study.md`, with what
+was changed and why in `docs/core-study-notes.md`), netlisted and drawn (DRC- and LVS-clean in
+`signoff`); its sizing is in `docs/core-sizing.md`, its operating point and integration in
 `docs/core-operating-point.md`. Everything not built or not met yet is listed in
 `signoff/pending`.
 
@@ -33,7 +35,9 @@ Other targets (none is part of `make`; each rewrites generated, committed files)
 kit's mismatch section, `data/avt_tt_mm.csv`), `make size` (the sizer: `design/integrator.toml`
 and `docs/core-sizing.md`, from the committed data only), `make core-bench` (the core's
 operating point and integration, `docs/`), `make region-check` (the ACM region check against
-ngspice's vdsat, `docs/region-check.md`), `make core-startup`, `make probe`.
+ngspice's vdsat, `docs/region-check.md`), `make core-study` (the core's IM3 in a lossy loop,
+40-sample offset with its hand budget, swing and bias spread at every corner,
+`docs/core-study.md`; `make test` runs its tt points), `make core-startup`, `make probe`.
 
 ## Layout of the repository
 
@@ -41,13 +45,13 @@ ngspice's vdsat, `docs/region-check.md`), `make core-startup`, `make probe`.
 |---|---|
 | `spec/table.csv`, `signoff/integrator.limits.toml` | the locked specification (equal copies of the locked files) |
 | `signoff/integrator.toml`, `signoff/pending` | the sign-off configuration and the open items |
-| `design/integrator.toml` | the sized cells (written by the sizer) |
+| `design/integrator.toml`, `design/attempts/` | the sized cells (written by the sizer); the core study's earlier attempts |
 | `data/` | the ACM fit, the kit's values per corner, the gm/ID table, the measured A_VT (generated) |
 | `douprim/primitives/`, `douprim/templates/`, `douprim/magic/` | dataclasses, SPICE templates, Magic Tcl generators |
 | `douprim/cells.py`, `douprim/layout.py` | netlists and layouts of the cells |
 | `douprim/acm.py`, `douprim/fit.py`, `douprim/avt.py`, `douprim/sizer.py` | ACM equations, the fit, A_VT, the core sizer |
-| `douprim/spice.py`, `douprim/corebench.py`, `douprim/measure/` | our own ngspice runs and figures (`measure/regions.py`: the region check from node voltages) |
-| `douprim/studies/` | design studies run by make targets (the region check's second opinion) |
+| `douprim/spice.py`, `douprim/corebench.py`, `douprim/measure/` | our own ngspice runs and figures (`measure/regions.py`: the region check from node voltages; `measure/im3.py`: IM3 from a coherent two-tone record) |
+| `douprim/studies/` | design studies run by make targets (the region check's second opinion, the core study) |
 | `cells/` | generated SPICE of the cells (committed, header names the generator) |
 | `benches/` | ngspice decks |
 | `docs/` | the core's sizing and operating point, the ACM fit, the region check, the review table |

@@ -3,7 +3,8 @@
 Design-review finding R1: the dissertation's core (its section 2.2, Fig. 4) ran at +-0.6 V
 with 0.36 V thresholds, and on SKY130 at 1.8 V its stack does not fit. The first cell was sized
 by hand for headroom; it is now sized by the ACM sizer (core sizing document), whose closed
-forms chose a degenerated pair (design review R3, C4, C5). This document records the sized
+forms chose a degenerated pair (design review R3, C4, C5), and re-sized where the core study's
+simulation said so (core study notes). This document records the sized
 core's topology, its operating point on the schematic at the corners, the integration
 transient against the sizer and the hand calculation, the power-up study and the R-C
 extraction probe of finding R6.
@@ -21,7 +22,8 @@ Every figure below comes from one of these runs (all on the schematic netlist
 
 `tests/test_core_op.py` holds the operating point at tt, ss_cold_rclow and ff_hot_rclow and the
 slope against the hand figure; `tests/test_sizer_sim.py` holds the sizer's f_u against the
-simulated core at tt and the sense of W2; both run in `make test`.
+simulated core at tt and the sense of W2; both run in `make test`. IM3, the offset, the swing
+and the bias spread are the core study's (`make core-study`, core study document).
 
 ## The core
 
@@ -49,9 +51,9 @@ mirror's reference out of itail; the subtractor (not built yet) holds `out`. Wit
 ## Topology choices for headroom and the trade
 
 1. **The sources of M1 and M2 sit low.** M2 is long and deeply inverted (i_f about 400 at I0),
-   so VS = VDD - VGS2 is 0.21-0.47 V over the seven corners (`docs/core-op-table.md`). Its price
-   is that VS moves with M2's current (design review C1): the sizer judges the stack at I0 +-
-   0.5/M and at both ends of the flat bias spread.
+   so VS = VDD - VGS2 is 0.24-0.48 V over the seven corners at I0 (`docs/core-op-table.md`). Its
+   price is that VS moves with M2's current (design review C1): the core study sweeps the output
+   at every corner and at both ends of the bias spread (VS 0.14-0.54 V there).
 2. **A PMOS input pair**, as in the first cell: an NMOS pair's tail would sit below 0 V.
 3. **Folded flipped followers**, as in the first cell: fixed sinks at the two source nodes, PMOS
    shunts M5/M6 from VDD. The sinks carry ib1 plus the two tones' 2 uA peak at the low end of
@@ -72,41 +74,35 @@ mirror's reference out of itail; the subtractor (not built yet) holds `out`. Wit
 
 `docs/core-op-table.md` has the node voltages, currents and every transistor's margin by
 ngspice's own vdsat at all seven locked corners, with every bias current at its nominal value
-from ideal sources. Five corners hold every region; at the two cold corners with the tail held
-at its tt value the tail sources M12/M13 leave saturation (ff_cold_rchigh -13 mV, sf_cold
--43 mV), which the sizer had shown in its stack budget (core sizing document). With the tail at
-the value the bias cell is to give (0.7 PTAT + 0.3 VEB/R with the card's TC: 0.76 of tt at
-sf_cold, 0.66 at ff_cold_rchigh) the same bench holds them at +13 mV and +76 mV (a run of
-`douprim.corebench.run_corner` with the tail scaled, not kept as a generated file). Pending:
-`todo:core:stack_spread`.
-
-The core draws 6.8 uA from the supply at every corner (ideal sources; the output's 1 uA comes
-through `out`).
+from ideal sources and the output at I0 = 1.25 uA: every region holds at every corner (least
+margin +131 mV, M7 at fs_hot; M12 +137 mV at sf_cold). The core draws 6.6-6.8 uA from the
+supply over the corners (ideal sources; the output's 1.25 uA comes through `out`). The swing and
+the bias spread with transistor mirrors are the core study's (core study document).
 
 ## Integration
 
 ![integration transient](core-integration.png)
 
 A 1 uA square input (+1 uA, then -1 uA, 5 us each) at tt (`make core-bench`): K_core =
-5.57e4 /s for +1 uA and 5.45e4 /s for -1 uA. By hand (the ngspice operating point's gm and gmbs
-of M7, R1 and C from the kit's values at tt, n from M3's gm and gmbs): 5.7e4 /s, simulated over
-hand 0.98. The sizer predicts f_u = 37.2 kHz at tt; the simulated slopes give 2 M K_core / 2 pi
-= 35.1 kHz (M = 2), 5.6% below (`tests/test_sizer_sim.py` holds 20%). Doubling W2 in a copy of
-the design raises the simulated K (the same test).
+5.51e4 /s for +1 uA and 5.30e4 /s for -1 uA. By hand (the ngspice operating point's gm and gmbs
+of M7, R1 and C from the kit's values at tt, n from M3's gm and gmbs): 5.70e4 /s, simulated over
+hand 0.967. The sizer predicts f_u = 37.2 kHz at tt; the simulated slopes give 2 M K_core / 2 pi
+= 34.4 kHz (M = 2), 7.5% below (`tests/test_sizer_sim.py` holds 20%; pending
+`todo:core:fu_centring`). Doubling W2 in a copy of the design raises the simulated K (the same
+test).
 
 A first sizing with 32/1 followers rang: the flipped follower at M1's source oscillated at
 about 3 MHz, 0.7 V peak to peak on isnk1, while -1 uA flowed (its shunt M6 then carries the
 most current), and the two slopes differed by 44%. The closed forms do not model that loop;
-the sizer now keeps the followers at 16/1 or less and the pair's gate at 256 um2 a side or
-less, the sizes the bench holds stable at tt (slopes within 2%). Pending:
-`todo:core:follower_loop_stability`.
+the sizer keeps the followers at 16/1 or less (it chose 8/1) and the pair's gate at 256 um2 a
+side or less. Pending: `todo:core:follower_loop_stability`.
 
 ## From power-up (second review, case 2)
 
 `docs/core-startup.md` (`make core-startup`): left alone, the core settles at the pair's own
-balance (vc 0.57-0.67 V, iout 1.57-2.07 uA), not the running state; with a loop standing in for
+balance (vc 0.49-0.61 V, iout 2.38-2.76 uA), not the running state; with a loop standing in for
 the block's DC loops (a PI servo at `in`) vc and iout reach 2% of the running values
-255-462 us after the ramp. The startup bench must judge both cores' vc and output currents
+242-452 us after the ramp. The startup bench must judge both cores' vc and output currents
 (pending `todo:bench:startup_core_states`).
 
 ## Extraction probe (design-review R6)
@@ -124,8 +120,9 @@ was not tried.
 
 ## Not run here, and open
 
-- Bias currents are ideal; the bias spread with real mirror devices, the swing sweep, IM3 and
-  the offset are simulated in the core study (the next issue); the sizer's closed forms give
-  IM3 and offset estimates only.
+- Bias currents are ideal in the core bench; the swing sweep, the bias spread with transistor
+  mirrors, IM3 and the offset are the core study's (core study document); the bias cell is not
+  built.
 - The output was held at 1.4 V only.
-- The follower loops' stability is seen in one transient at tt only.
+- The follower loops' stability has no loop analysis (the core study's transients at every
+  corner only).

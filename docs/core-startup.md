@@ -5,15 +5,15 @@ Run: `python3 -m douprim.corebench --startup` (bench benches/core_startup.sp.j2)
 
 | corner | ramp | DC loop | vc at op, V | vc at end, V | I(out) at end, uA | vc settles, us | I(out) settles, us |
 |---|---|---|---:|---:|---:|---:|---:|
-| tt | 10 us | PI servo | 0.908 | 0.908 | 1.000 | 432 | 462 |
-| tt | 10 us | none | 0.908 | 0.616 | 1.740 | never (within 1 ms) | never (within 1 ms) |
-| tt | 1000 us | PI servo | 0.908 | 0.908 | 1.000 | 324 | 376 |
-| tt | 1000 us | none | 0.908 | 0.616 | 1.739 | never (within 1 ms) | never (within 1 ms) |
-| ss_cold_rclow | 10 us | PI servo | 1.016 | 1.016 | 1.000 | 377 | 421 |
-| ss_cold_rclow | 10 us | none | 1.016 | 0.668 | 2.070 | never (within 1 ms) | never (within 1 ms) |
-| ss_cold_rclow | 1000 us | PI servo | 1.016 | 1.016 | 1.000 | 255 | 329 |
-| ss_cold_rclow | 1000 us | none | 1.016 | 0.668 | 2.070 | never (within 1 ms) | never (within 1 ms) |
-| ff_hot_rclow | 10 us | PI servo | 0.827 | 0.827 | 1.000 | 395 | 424 |
-| ff_hot_rclow | 10 us | none | 0.827 | 0.573 | 1.568 | never (within 1 ms) | never (within 1 ms) |
-| ff_hot_rclow | 1000 us | PI servo | 0.827 | 0.827 | 1.000 | 259 | 312 |
-| ff_hot_rclow | 1000 us | none | 0.827 | 0.573 | 1.568 | never (within 1 ms) | never (within 1 ms) |
+| tt | 10 us | PI servo | 0.966 | 0.966 | 1.250 | 414 | 452 |
+| tt | 10 us | none | 0.966 | 0.545 | 2.531 | never (within 1 ms) | never (within 1 ms) |
+| tt | 1000 us | PI servo | 0.966 | 0.966 | 1.250 | 330 | 386 |
+| tt | 1000 us | none | 0.966 | 0.545 | 2.531 | never (within 1 ms) | never (within 1 ms) |
+| ss_cold_rclow | 10 us | PI servo | 1.065 | 1.065 | 1.250 | 349 | 406 |
+| ss_cold_rclow | 10 us | none | 1.065 | 0.608 | 2.759 | never (within 1 ms) | never (within 1 ms) |
+| ss_cold_rclow | 1000 us | PI servo | 1.065 | 1.065 | 1.250 | 242 | 329 |
+| ss_cold_rclow | 1000 us | none | 1.065 | 0.608 | 2.759 | never (within 1 ms) | never (within 1 ms) |
+| ff_hot_rclow | 10 us | PI servo | 0.893 | 0.893 | 1.250 | 367 | 406 |
+| ff_hot_rclow | 10 us | none | 0.893 | 0.492 | 2.376 | never (within 1 ms) | never (within 1 ms) |
+| ff_hot_rclow | 1000 us | PI servo | 0.893 | 0.893 | 1.250 | 281 | 335 |
+| ff_hot_rclow | 1000 us | none | 0.893 | 0.492 | 2.376 | never (within 1 ms) | never (within 1 ms) |

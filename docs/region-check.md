@@ -9,81 +9,80 @@ The ACM margin is the check of the op bench's row "regions" (douprim.measure.reg
 
 | device | kind | meant | units | i_f | inversion | VDS, V | ngspice unit | ngspice vds, V | ngspice vdsat, mV | ACM VDSsat, mV | VDSsat ACM - ngspice, mV | ngspice margin, mV | ACM margin, mV | margin ACM - ngspice, mV | plain ACM margin, mV |
 |---|---|---|---:|---:|---|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| M1 | nfet | triode | 3 | 440 | strong | 0.002 | M1_0 | 0.002 | 721 | 620 | -101 | +719 | +618 | -101 | +568 |
-| M2 | nfet | saturation | 4 series | 436 | strong | 1.060 | M2_0 | 0.687 | 366 | 619 | n/a | +322 | +441 | +120 | +492 |
-| M3 | nfet | saturation | 2 | 0.217 | weak | 0.611 | M3_0 | 0.611 | 47 | 106 | +59 | +563 | +505 | -59 | +507 |
-| M4 | nfet | saturation | 2 | 0.218 | weak | 0.583 | M4_0 | 0.583 | 47 | 106 | +59 | +536 | +477 | -59 | +479 |
-| M5 | pfet | saturation | 4 | 0.0844 | weak | 1.460 | M5_0 | 1.460 | 49 | 105 | +55 | +1411 | +1355 | -55 | +1355 |
-| M6 | pfet | saturation | 4 | 0.139 | weak | 1.460 | M6_0 | 1.460 | 52 | 105 | +53 | +1408 | +1355 | -53 | +1355 |
-| M7 | pfet | saturation | 16 | 0.0513 | weak | 0.326 | M7_0 | 0.326 | 45 | 104 | +60 | +281 | +222 | -60 | +222 |
-| M8 | pfet | saturation | 16 | 0.0501 | weak | 0.619 | M8_0 | 0.619 | 44 | 104 | +60 | +574 | +515 | -60 | +515 |
-| M11 | pfet | saturation | 1 | 31.1 | moderate | 1.312 | M11_0 | 1.312 | 307 | 224 | -82 | +1005 | +1088 | +83 | +1088 |
-| M12 | pfet | saturation | 2 | 31.1 | moderate | 0.505 | M12_0 | 0.504 | 307 | 224 | -82 | +198 | +280 | +83 | +280 |
-| M13 | pfet | saturation | 2 | 31.1 | moderate | 0.505 | M13_0 | 0.504 | 307 | 224 | -82 | +198 | +280 | +83 | +280 |
-| M9 | nfet | saturation | 1 | 6.71 | moderate | 0.616 | M9_0 | 0.616 | 102 | 149 | +48 | +515 | +467 | -48 | +467 |
-| M10 | nfet | saturation | 1 | 6.71 | moderate | 0.908 | M10_0 | 0.908 | 102 | 149 | +48 | +807 | +759 | -48 | +759 |
+| M1 | nfet | triode | 3 | 411 | strong | 0.005 | M1_0 | 0.005 | 701 | 603 | -98 | +696 | +598 | -98 | +545 |
+| M2 | nfet | saturation | 3 series | 405 | strong | 1.036 | M2_0 | 0.730 | 406 | 599 | n/a | +324 | +437 | +113 | +491 |
+| M3 | nfet | saturation | 1 | 0.451 | weak | 0.595 | M3_0 | 0.595 | 50 | 109 | +58 | +544 | +486 | -58 | +490 |
+| M4 | nfet | saturation | 1 | 0.453 | weak | 0.557 | M4_0 | 0.557 | 50 | 109 | +58 | +507 | +449 | -58 | +453 |
+| M5 | pfet | saturation | 4 | 0.0721 | weak | 1.436 | M5_0 | 1.436 | 48 | 104 | +56 | +1387 | +1331 | -56 | +1331 |
+| M6 | pfet | saturation | 4 | 0.143 | weak | 1.436 | M6_0 | 1.436 | 52 | 105 | +53 | +1384 | +1331 | -53 | +1331 |
+| M7 | pfet | saturation | 14 | 0.0592 | weak | 0.298 | M7_0 | 0.298 | 45 | 104 | +59 | +253 | +194 | -59 | +194 |
+| M8 | pfet | saturation | 14 | 0.0565 | weak | 0.724 | M8_0 | 0.724 | 45 | 104 | +59 | +679 | +619 | -59 | +620 |
+| M11 | pfet | saturation | 1 | 0.432 | weak | 1.008 | M11_0 | 1.008 | 59 | 109 | +49 | +949 | +900 | -49 | +900 |
+| M12 | pfet | saturation | 2 | 0.432 | weak | 0.475 | M12_0 | 0.475 | 59 | 109 | +49 | +415 | +366 | -49 | +366 |
+| M13 | pfet | saturation | 2 | 0.432 | weak | 0.475 | M13_0 | 0.475 | 59 | 109 | +49 | +415 | +366 | -49 | +366 |
+| M9 | nfet | saturation | 2 | 1.81 | moderate | 0.542 | M9_0 | 0.542 | 63 | 121 | +58 | +479 | +421 | -58 | +421 |
+| M10 | nfet | saturation | 2 | 1.81 | moderate | 0.966 | M10_0 | 0.966 | 63 | 121 | +58 | +903 | +845 | -58 | +845 |
 
 ## What the difference means
 
 The two VDSsat are two definitions. The ACM's (the dissertation's appendix A, eq. A10) is the VDS at which the drain's inversion charge has fallen to e^-4 (about 2%) of the source's: phi_t (q + 4), with q = sqrt(1 + i_f) - 1 the source's normalised charge. BSIM4's vdsat is (Vgsteff + 2 phi_t)/Abulk on a long channel: in weak inversion it tends to about 2 phi_t, where the ACM's tends to 4 phi_t. So in weak inversion the ACM's VDSsat is larger by about 2 phi_t (52 mV at 27 C), whatever the device; in moderate inversion the charge terms grow at different rates (n q in Vgsteff against q) and the two meet; in strong inversion they part again through the slope: the ACM divides the gate overdrive by its constant n, BSIM4 by Abulk and the body effect at the device's own VSB.
 
-At tt: weak inversion (i_f < 1): M3, M4, M5, M6, M7, M8, VDSsat ACM - ngspice +53 to +60 mV (+2.1 to +2.3 phi_t). Moderate inversion (1 <= i_f <= 100): M11, M12, M13, M9, M10, -82 to +48 mV (-3.2 to +1.8 phi_t). Strong inversion (i_f > 100): M1, -101 mV (-3.9 phi_t).
+At tt: weak inversion (i_f < 1): M3, M4, M5, M6, M7, M8, M11, M12, M13, VDSsat ACM - ngspice +49 to +59 mV (+1.9 to +2.3 phi_t). Moderate inversion (1 <= i_f <= 100): M9, M10, +58 mV (+2.2 phi_t). Strong inversion (i_f > 100): M1, -98 mV (-3.8 phi_t).
 
-A series group's margin is compared with its drain-end unit's: the ACM judges the whole channel (VDS from the group's drain to its source), ngspice one unit (VDS from the group's drain to the first inner node), so only the margins compare, not VDS or VDSsat. On the long-channel model the two margins both measure the drain's distance from pinch-off, VD - VP, and differ by phi_t ln(q_group/q_unit) (of order phi_t). At tt: M2 margin ACM - ngspice +120 mV, plain ACM +171 mV.
+A series group's margin is compared with its drain-end unit's: the ACM judges the whole channel (VDS from the group's drain to its source), ngspice one unit (VDS from the group's drain to the first inner node), so only the margins compare, not VDS or VDSsat. On the long-channel model the two margins both measure the drain's distance from pinch-off, VD - VP, and differ by phi_t ln(q_group/q_unit) (of order phi_t). At tt: M2 margin ACM - ngspice +113 mV, plain ACM +167 mV.
 
-The column 'plain ACM' repeats the margin with the fit's n for the source too, VP = (VG - VT0)/n, the form first built; the rows used here have n 1.39-2.11 and n_vsb 1.21-1.23. Where a device's source sits at its bulk the two are equal. Where VSB is large (M1 and M2, sources near 0.2-0.45 V) the fitted n overstates the body effect, so the plain form puts VP - VS too low: it gave M2 up to about 250 mV more margin than ngspice over the corners (the check seeing less danger than there is), which is why the check takes n_vsb for the source.
+The column 'plain ACM' repeats the margin with the fit's n for the source too, VP = (VG - VT0)/n, the form first built; the rows used here have n 1.39-2.08 and n_vsb 1.21-1.23. Where a device's source sits at its bulk the two are equal. Where VSB is large (M1 and M2, sources near 0.2-0.45 V) the fitted n overstates the body effect, so the plain form puts VP - VS too low: it gave M2 up to about 250 mV more margin than ngspice over the corners (the check seeing less danger than there is), which is why the check takes n_vsb for the source.
 
 ## Known differences (more than 50 mV)
 
-- M1 (nfet, triode, i_f 440, strong inversion): margin ACM +618 mV, ngspice +719 mV, difference -101 mV; VDSsat ACM 620 mV against ngspice 721 mV; the ACM is the more cautious. Plain ACM: +568 mV (difference -151 mV).
-- M2 (nfet, saturation, i_f 436, strong inversion): margin ACM +441 mV, ngspice +322 mV, difference +120 mV; whole group against its drain-end unit M2_0; the ACM is the less cautious: it sees more margin than ngspice. Plain ACM: +492 mV (difference +171 mV).
-- M3 (nfet, saturation, i_f 0.217, weak inversion): margin ACM +505 mV, ngspice +563 mV, difference -59 mV; VDSsat ACM 106 mV against ngspice 47 mV; the ACM is the more cautious. Plain ACM: +507 mV (difference -57 mV).
-- M4 (nfet, saturation, i_f 0.218, weak inversion): margin ACM +477 mV, ngspice +536 mV, difference -59 mV; VDSsat ACM 106 mV against ngspice 47 mV; the ACM is the more cautious. Plain ACM: +479 mV (difference -57 mV).
-- M5 (pfet, saturation, i_f 0.0844, weak inversion): margin ACM +1355 mV, ngspice +1411 mV, difference -55 mV; VDSsat ACM 105 mV against ngspice 49 mV; the ACM is the more cautious. Plain ACM: +1355 mV (difference -55 mV).
-- M6 (pfet, saturation, i_f 0.139, weak inversion): margin ACM +1355 mV, ngspice +1408 mV, difference -53 mV; VDSsat ACM 105 mV against ngspice 52 mV; the ACM is the more cautious. Plain ACM: +1355 mV (difference -53 mV).
-- M7 (pfet, saturation, i_f 0.0513, weak inversion): margin ACM +222 mV, ngspice +281 mV, difference -60 mV; VDSsat ACM 104 mV against ngspice 45 mV; the ACM is the more cautious. Plain ACM: +222 mV (difference -59 mV).
-- M8 (pfet, saturation, i_f 0.0501, weak inversion): margin ACM +515 mV, ngspice +574 mV, difference -60 mV; VDSsat ACM 104 mV against ngspice 44 mV; the ACM is the more cautious. Plain ACM: +515 mV (difference -59 mV).
-- M11 (pfet, saturation, i_f 31.1, moderate inversion): margin ACM +1088 mV, ngspice +1005 mV, difference +83 mV; VDSsat ACM 224 mV against ngspice 307 mV; the ACM is the less cautious: it sees more margin than ngspice. Plain ACM: +1088 mV (difference +83 mV).
-- M12 (pfet, saturation, i_f 31.1, moderate inversion): margin ACM +280 mV, ngspice +198 mV, difference +83 mV; VDSsat ACM 224 mV against ngspice 307 mV; the ACM is the less cautious: it sees more margin than ngspice. Plain ACM: +280 mV (difference +83 mV).
-- M13 (pfet, saturation, i_f 31.1, moderate inversion): margin ACM +280 mV, ngspice +198 mV, difference +83 mV; VDSsat ACM 224 mV against ngspice 307 mV; the ACM is the less cautious: it sees more margin than ngspice. Plain ACM: +280 mV (difference +83 mV).
+- M1 (nfet, triode, i_f 411, strong inversion): margin ACM +598 mV, ngspice +696 mV, difference -98 mV; VDSsat ACM 603 mV against ngspice 701 mV; the ACM is the more cautious. Plain ACM: +545 mV (difference -151 mV).
+- M2 (nfet, saturation, i_f 405, strong inversion): margin ACM +437 mV, ngspice +324 mV, difference +113 mV; whole group against its drain-end unit M2_0; the ACM is the less cautious: it sees more margin than ngspice. Plain ACM: +491 mV (difference +167 mV).
+- M3 (nfet, saturation, i_f 0.451, weak inversion): margin ACM +486 mV, ngspice +544 mV, difference -58 mV; VDSsat ACM 109 mV against ngspice 50 mV; the ACM is the more cautious. Plain ACM: +490 mV (difference -54 mV).
+- M4 (nfet, saturation, i_f 0.453, weak inversion): margin ACM +449 mV, ngspice +507 mV, difference -58 mV; VDSsat ACM 109 mV against ngspice 50 mV; the ACM is the more cautious. Plain ACM: +453 mV (difference -54 mV).
+- M5 (pfet, saturation, i_f 0.0721, weak inversion): margin ACM +1331 mV, ngspice +1387 mV, difference -56 mV; VDSsat ACM 104 mV against ngspice 48 mV; the ACM is the more cautious. Plain ACM: +1331 mV (difference -56 mV).
+- M6 (pfet, saturation, i_f 0.143, weak inversion): margin ACM +1331 mV, ngspice +1384 mV, difference -53 mV; VDSsat ACM 105 mV against ngspice 52 mV; the ACM is the more cautious. Plain ACM: +1331 mV (difference -53 mV).
+- M7 (pfet, saturation, i_f 0.0592, weak inversion): margin ACM +194 mV, ngspice +253 mV, difference -59 mV; VDSsat ACM 104 mV against ngspice 45 mV; the ACM is the more cautious. Plain ACM: +194 mV (difference -59 mV).
+- M8 (pfet, saturation, i_f 0.0565, weak inversion): margin ACM +619 mV, ngspice +679 mV, difference -59 mV; VDSsat ACM 104 mV against ngspice 45 mV; the ACM is the more cautious. Plain ACM: +620 mV (difference -59 mV).
+- M9 (nfet, saturation, i_f 1.81, moderate inversion): margin ACM +421 mV, ngspice +479 mV, difference -58 mV; VDSsat ACM 121 mV against ngspice 63 mV; the ACM is the more cautious. Plain ACM: +421 mV (difference -58 mV).
+- M10 (nfet, saturation, i_f 1.81, moderate inversion): margin ACM +845 mV, ngspice +903 mV, difference -58 mV; VDSsat ACM 121 mV against ngspice 63 mV; the ACM is the more cautious. Plain ACM: +845 mV (difference -58 mV).
 
-The pytest cases in tests/test_regions.py run the operating point at tt once and hold every device in moderate inversion (not a series group) to |ACM VDSsat - ngspice vdsat| <= 45 mV (the largest at tt: 82 mV); that tolerance, under the issue's 50 mV, was set after this comparison was first run at tt. They also hold that a 50 mV shift of a device's drain voltage moves its ACM margin by 50 mV (every device whose drain is not also its gate or bulk), and that each weak-inversion device's ACM VDSsat lies above ngspice's.
+The pytest cases in tests/test_regions.py run the operating point at tt once and hold every device in moderate inversion (not a series group) to |ACM VDSsat - ngspice vdsat| <= 45 mV (the largest at tt: 58 mV); that tolerance, under the issue's 50 mV, was set after this comparison was first run at tt. They also hold that a 50 mV shift of a device's drain voltage moves its ACM margin by 50 mV (every device whose drain is not also its gate or bulk), and that each weak-inversion device's ACM VDSsat lies above ngspice's.
 
 ## Margin ACM - ngspice at every corner, mV (the check; the plain ACM after the slash)
 
 | device | tt | ss_hot_rchigh | ss_cold_rclow | ff_hot_rclow | ff_cold_rchigh | sf_cold | fs_hot |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| M1 | -101 / -151 | -82 / -103 | -127 / -209 | -89 / -126 | -119 / -226 | -127 / -231 | -79 / -103 |
-| M2 | +120 / +171 | +108 / +129 | +147 / +229 | +110 / +147 | +136 / +243 | +144 / +249 | +103 / +126 |
-| M3 | -59 / -57 | -72 / -70 | -45 / -43 | -71 / -69 | -45 / -43 | -45 / -43 | -71 / -70 |
-| M4 | -59 / -57 | -72 / -70 | -45 / -43 | -71 / -69 | -45 / -43 | -45 / -43 | -71 / -70 |
-| M5 | -55 / -55 | -67 / -67 | -42 / -42 | -67 / -67 | -42 / -42 | -42 / -42 | -67 / -67 |
+| M1 | -98 / -151 | -79 / -103 | -124 / -209 | -87 / -126 | -116 / -226 | -123 / -231 | -77 / -103 |
+| M2 | +113 / +167 | +102 / +126 | +139 / +226 | +104 / +144 | +128 / +240 | +137 / +246 | +96 / +123 |
+| M3 | -58 / -54 | -71 / -69 | -45 / -41 | -70 / -66 | -44 / -40 | -44 / -40 | -71 / -68 |
+| M4 | -58 / -54 | -71 / -69 | -45 / -41 | -70 / -66 | -44 / -40 | -44 / -40 | -71 / -68 |
+| M5 | -56 / -56 | -68 / -68 | -43 / -43 | -68 / -68 | -43 / -43 | -43 / -43 | -68 / -68 |
 | M6 | -53 / -53 | -65 / -65 | -40 / -40 | -65 / -65 | -40 / -40 | -40 / -40 | -65 / -65 |
-| M7 | -60 / -59 | -72 / -71 | -46 / -45 | -72 / -71 | -46 / -45 | -46 / -46 | -72 / -71 |
-| M8 | -60 / -59 | -72 / -71 | -46 / -45 | -72 / -72 | -46 / -45 | -46 / -46 | -72 / -71 |
-| M11 | +83 / +83 | +87 / +87 | +45 / +45 | +96 / +96 | +73 / +73 | +65 / +65 | +90 / +90 |
-| M12 | +83 / +83 | +87 / +87 | +45 / +45 | +96 / +96 | +73 / +73 | +65 / +65 | +90 / +90 |
-| M13 | +83 / +83 | +87 / +87 | +45 / +45 | +96 / +96 | +73 / +73 | +65 / +65 | +90 / +90 |
-| M9 | -48 / -48 | -59 / -59 | -34 / -34 | -58 / -58 | -34 / -34 | -35 / -35 | -59 / -59 |
-| M10 | -48 / -48 | -59 / -59 | -34 / -34 | -58 / -58 | -34 / -34 | -35 / -35 | -59 / -59 |
+| M7 | -59 / -59 | -71 / -71 | -45 / -45 | -71 / -71 | -45 / -45 | -45 / -45 | -71 / -71 |
+| M8 | -59 / -59 | -71 / -71 | -46 / -45 | -72 / -71 | -46 / -45 | -46 / -45 | -72 / -71 |
+| M11 | -49 / -49 | -61 / -61 | -37 / -37 | -61 / -61 | -37 / -37 | -37 / -37 | -62 / -62 |
+| M12 | -49 / -49 | -61 / -61 | -37 / -37 | -61 / -61 | -37 / -37 | -37 / -37 | -62 / -62 |
+| M13 | -49 / -49 | -61 / -61 | -37 / -37 | -61 / -61 | -37 / -37 | -37 / -37 | -62 / -62 |
+| M9 | -58 / -58 | -70 / -70 | -43 / -43 | -70 / -70 | -43 / -43 | -43 / -43 | -70 / -70 |
+| M10 | -58 / -58 | -70 / -70 | -43 / -43 | -70 / -70 | -43 / -43 | -43 / -43 | -70 / -70 |
 | phi_t, mV | 25.9 | 30.9 | 20.1 | 30.9 | 20.1 | 20.1 | 30.9 |
 
 Inversion level at each corner (i_f of the check):
 
 | device | tt | ss_hot_rchigh | ss_cold_rclow | ff_hot_rclow | ff_cold_rchigh | sf_cold | fs_hot |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| M1 | 440 | 509 | 461 | 394 | 357 | 393 | 460 |
-| M2 | 436 | 508 | 457 | 392 | 351 | 388 | 458 |
-| M3 | 0.217 | 0.208 | 0.219 | 0.199 | 0.202 | 0.211 | 0.203 |
-| M4 | 0.218 | 0.208 | 0.22 | 0.2 | 0.204 | 0.213 | 0.204 |
-| M5 | 0.0844 | 0.0865 | 0.122 | 0.0808 | 0.111 | 0.114 | 0.0849 |
-| M6 | 0.139 | 0.136 | 0.207 | 0.128 | 0.193 | 0.197 | 0.134 |
-| M7 | 0.0513 | 0.0517 | 0.0689 | 0.0495 | 0.0646 | 0.0632 | 0.0508 |
-| M8 | 0.0501 | 0.0513 | 0.0666 | 0.0486 | 0.0617 | 0.0604 | 0.0502 |
-| M11 | 31.1 | 30.1 | 62.6 | 22.6 | 35.7 | 44.5 | 26.7 |
-| M12 | 31.1 | 30.1 | 62.6 | 22.6 | 35.7 | 44.5 | 26.7 |
-| M13 | 31.1 | 30.1 | 62.6 | 22.6 | 35.7 | 44.5 | 26.7 |
-| M9 | 6.71 | 6.94 | 6.12 | 6.62 | 5.71 | 5.59 | 6.87 |
-| M10 | 6.71 | 6.94 | 6.12 | 6.62 | 5.71 | 5.59 | 6.87 |
+| M1 | 411 | 475 | 433 | 368 | 336 | 370 | 429 |
+| M2 | 405 | 471 | 425 | 363 | 326 | 360 | 425 |
+| M3 | 0.451 | 0.45 | 0.446 | 0.421 | 0.407 | 0.424 | 0.439 |
+| M4 | 0.453 | 0.453 | 0.449 | 0.423 | 0.41 | 0.428 | 0.442 |
+| M5 | 0.0721 | 0.0747 | 0.103 | 0.07 | 0.0943 | 0.0966 | 0.0733 |
+| M6 | 0.143 | 0.139 | 0.214 | 0.132 | 0.203 | 0.205 | 0.137 |
+| M7 | 0.0592 | 0.0593 | 0.0812 | 0.0567 | 0.0804 | 0.0802 | 0.0583 |
+| M8 | 0.0565 | 0.0577 | 0.0763 | 0.0546 | 0.0745 | 0.0744 | 0.0565 |
+| M11 | 0.432 | 0.398 | 0.627 | 0.39 | 0.612 | 0.609 | 0.394 |
+| M12 | 0.432 | 0.398 | 0.627 | 0.39 | 0.612 | 0.609 | 0.394 |
+| M13 | 0.432 | 0.398 | 0.627 | 0.39 | 0.612 | 0.609 | 0.394 |
+| M9 | 1.81 | 1.93 | 1.56 | 1.86 | 1.54 | 1.54 | 1.91 |
+| M10 | 1.81 | 1.93 | 1.56 | 1.86 | 1.54 | 1.54 | 1.91 |
 
-Weak-inversion devices at every corner: VDSsat ACM - ngspice from 2.0 to 2.3 phi_t (40 to 72 mV): the difference scales with temperature as phi_t does, as a difference of definitions should.
+Weak-inversion devices at every corner: VDSsat ACM - ngspice from 1.8 to 2.3 phi_t (37 to 72 mV): the difference scales with temperature as phi_t does, as a difference of definitions should.
