@@ -127,16 +127,20 @@ def a_vt(dvgs, w: float, l: float, min_pairs: int = MIN_PAIRS) -> Avt:
     return Avt(int(d.size), sigma, sigma / math.sqrt(2.0) * math.sqrt(w * l))
 
 
+def kit_global(name: str, text: str | None = None) -> float:
+    """One matching constant of the kit's models_global.spice (a `+ name = number` line); a name
+    given not once, or not as a number, fails."""
+    text = pdk.kit_file(KIT_GLOBAL).read_text() if text is None else text
+    m = re.findall(rf"^\+\s*{re.escape(name)}\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)\s*(?:;.*)?$", text, re.M)
+    if len(m) != 1:
+        raise AvtError(f"the kit's models_global has no single {name} line")
+    return float(m[0])
+
+
 def kit_coefficients(text: str | None = None) -> dict:
     """kind -> the kit's sw_mm_vth0 constant (mV um) from models_global.spice."""
     text = pdk.kit_file(KIT_GLOBAL).read_text() if text is None else text
-    out = {}
-    for kind in ("nfet", "pfet"):
-        m = re.findall(rf"^\+\s*sw_mm_vth0_sky130_fd_pr__{kind}_01v8\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)", text, re.M)
-        if len(m) != 1:
-            raise AvtError(f"the kit's models_global has no single sw_mm_vth0 line for {kind}_01v8")
-        out[kind] = float(m[0]) * 1e3
-    return out
+    return {kind: kit_global(f"sw_mm_vth0_sky130_fd_pr__{kind}_01v8", text) * 1e3 for kind in ("nfet", "pfet")}
 
 
 def kit_geometry_factor(kind: str, w: float, l: float) -> float:

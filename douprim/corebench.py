@@ -229,6 +229,15 @@ def main(argv=None) -> int:
 
 
 # -- second review, case 2: does the core leave its power-up state? ------------------------
+def whole_units(value_ua: float, unit_ua: float, what: str) -> int:
+    """How many bench-mirror units of unit_ua make value_ua; not a whole number (or none) fails."""
+    m = value_ua / unit_ua
+    if abs(m - round(m)) > 1e-9 or round(m) < 1:
+        raise spice.SimError(f"{what} = {value_ua} uA is not a whole number of the bench mirrors' "
+                             f"{unit_ua} uA units")
+    return round(m)
+
+
 def run_startup(corner: str, ramp: float, loop: bool, cell=None) -> dict:
     """Supply ramp from 0 V with the capacitor empty (uic); bench mirrors stand in for the bias
     cell and, with loop=True, a PI servo at `in` stands in for the block's DC loops. Returns the
@@ -239,13 +248,7 @@ def run_startup(corner: str, ramp: float, loop: bool, cell=None) -> dict:
     op = run_corner(corner, cell=cell)
     s = cell.sizes
     stop = 1e-6 + ramp + 1e-3
-    mult = {}
-    for key in ("ib1_ua", "isnk_ua", "itail_ref_ua"):       # the bench mirrors' units of UNIT_UA
-        m = s[key] / STARTUP_UNIT_UA
-        if abs(m - round(m)) > 1e-9 or round(m) < 1:
-            raise spice.SimError(f"{key} = {s[key]} uA is not a whole number of the startup bench's "
-                                 f"{STARTUP_UNIT_UA} uA units")
-        mult[key] = round(m)
+    mult = {key: whole_units(s[key], STARTUP_UNIT_UA, key) for key in ("ib1_ua", "isnk_ua", "itail_ref_ua")}
     deck = _template("core_startup.sp.j2").render(
         corner=corner, header=spice.header(spice.corners()[corner]),
         netlist=str(ROOT / "cells" / "cci_core.spice"), ramp=ramp, vout=s["vout_v"], i0=s["i0_ua"],

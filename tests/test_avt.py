@@ -79,3 +79,12 @@ def test_seeds_repeat_a_run_and_differ_between_runs(tmp_path):
     assert a == b
     assert a[size] != c[size]
     assert len(set(a[size])) == 4                        # every instance draws its own
+
+
+def test_one_kit_constant_read_and_refused():
+    assert avt.kit_global("sw_mm_sky130_fd_pr__res_high_po") == pytest.approx(0.0206)
+    text = "+ sw_mm_x = 1.5e-03 ;  a comment\n+ sw_mm_y = 2e-3\n+ sw_mm_y = 3e-3\n+ sw_mm_z = abc\n"
+    assert avt.kit_global("sw_mm_x", text) == pytest.approx(1.5e-3)
+    for name in ("sw_mm_y", "sw_mm_z", "sw_mm_missing"):
+        with pytest.raises(avt.AvtError):
+            avt.kit_global(name, text)

@@ -152,6 +152,14 @@ def test_kit_resistor_coefficient_read_and_refused():
         cs.kit_res_coefficient("+ sw_mm_sky130_fd_pr__res_generic_po = 1.2e-01\n")
 
 
+def test_bench_mirror_units_whole_and_just_past():
+    from douprim import corebench, spice
+    assert corebench.whole_units(3.25, 0.25, "isnk") == 13
+    for bad in (3.26, 0.1, 0.0):
+        with pytest.raises(spice.SimError, match="not a whole number"):
+            corebench.whole_units(bad, 0.25, "isnk")
+
+
 def test_spread_cases_take_both_ends_of_the_law_at_a_corner():
     cases = cs.spread_cases("ff_hot_rclow")
     assert len(cases) == 4 and all(c.mirrors for c in cases)

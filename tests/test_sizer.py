@@ -307,3 +307,12 @@ def test_a_wide_load_is_drawn_as_units_of_at_most_16_um(data, chosen):
 def test_the_sinks_are_whole_units_of_a_quarter_microamp(chosen):
     _, d, _ = chosen
     assert sz.sink_device(d).units == round(d.isnk / 0.25e-6)
+
+
+def test_the_load_pick_does_not_depend_on_the_list_order(data, chosen, monkeypatch):
+    # with the sized core's choice every narrower load would need a pair past its cap to meet the
+    # offset aim, so the widest load wins, whichever order the list of loads is in
+    ch, d, _ = chosen
+    for order in (sz.LOAD_W, tuple(reversed(sz.LOAD_W))):
+        monkeypatch.setattr(sz, "LOAD_W", order)
+        assert sz.build(data, ch).load.unit_w == max(order)

@@ -274,13 +274,10 @@ def hand_budget(cell, op: dict) -> dict:
 
 def kit_res_coefficient(text: str | None = None) -> float:
     """The kit's res_high_po body mismatch (relative, um) from models_global.spice."""
-    import re
-    from douprim import pdk
-    text = pdk.kit_file(avt.KIT_GLOBAL).read_text() if text is None else text
-    m = re.findall(r"^\+\s*sw_mm_sky130_fd_pr__res_high_po\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)", text, re.M)
-    if len(m) != 1:
-        raise StudyError("the kit's models_global has no single sw_mm_sky130_fd_pr__res_high_po line")
-    return float(m[0])
+    try:
+        return avt.kit_global("sw_mm_sky130_fd_pr__res_high_po", text)
+    except avt.AvtError as exc:
+        raise StudyError(str(exc)) from None
 
 
 # -- sweeps: swing and bias spread -------------------------------------------------------------------
@@ -295,14 +292,6 @@ class Bias:
 
 
 NOMINAL = Bias("nominal", False)
-
-
-def _units(value_ua: float, what: str) -> int:
-    m = value_ua / MIRROR_UNIT_UA
-    if abs(m - round(m)) > 1e-9 or round(m) < 1:
-        raise StudyError(f"{what} = {value_ua} uA is not a whole number of the bench mirrors' "
-                         f"{MIRROR_UNIT_UA} uA units")
-    return round(m)
 
 
 # the bench mirrors' outputs the core loads (their saturation counts: they are the bias
@@ -326,15 +315,15 @@ def sweep_columns(cell, bias: "Bias" = None) -> list[str]:
 def sweep_deck(cell, corner: str, bias: Bias, netlist: Path | None = None, sweep=SWEEP_UA) -> str:
     s = cell.sizes
     cols = sweep_columns(cell, bias)
+    units = {f"{k}_m": (corebench.whole_units(s[key], MIRROR_UNIT_UA, key) if bias.mirrors else 0)
+             for k, key in (("isnk", "isnk_ua"), ("ib1", "ib1_ua"), ("tail", "itail_ref_ua"))}
     return _env().get_template("core_sweep.sp.j2").render(
         corner=corner, case=bias.name, header=spice.header(spice.corners()[corner]),
         netlist=str(_netlist(netlist)), vout=s["vout_v"], mirrors=bias.mirrors,
         flat=f"{bias.flat:.4g}", tail=f"{bias.tail:.4g}",
         flat_ref=f"{MIRROR_UNIT_UA * bias.flat:.6g}", ptat_ref=f"{MIRROR_UNIT_UA * bias.tail:.6g}",
         unit=MIRROR_UNIT_UA, nw=f"{NFET_UNIT[0]:g}", nl=f"{NFET_UNIT[1]:g}", pw=f"{PFET_UNIT[0]:g}",
-        pl=f"{PFET_UNIT[1]:g}", isnk_m=_units(s["isnk_ua"], "isnk") if bias.mirrors else 0,
-        ib1_m=_units(s["ib1_ua"], "ib1") if bias.mirrors else 0,
-        tail_m=_units(s["itail_ref_ua"], "the tail reference") if bias.mirrors else 0,
+        pl=f"{PFET_UNIT[1]:g}", **units,
         ib1=s["ib1_ua"], isnk=s["isnk_ua"], itail=s["itail_ref_ua"],
         start=f"{sweep[0]:g}", stop=f"{sweep[1]:g}", step=f"{sweep[2]:g}", nodeset=_nodeset(cell),
         saves=cols + ["i(vout)", "i(vdd)"], columns=cols, record="sweep.txt")
