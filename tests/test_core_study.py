@@ -225,3 +225,24 @@ def test_tt_hand_offset_budget_within_25_percent(tt_points):
     assert abs(ratio - 1) <= cs.HAND_TOLERANCE, ratio
     # the pair alone carries less than the whole core
     assert tt_points.offset["pair"]["sigma"] < tt_points.offset["all"]["sigma"]
+
+
+def test_tt_im3_against_the_hand_form(tt_points):
+    sim = [r for r in tt_points.im3 if r["corner"] == "tt" and r["amp_ua"] == 1.0][0]["im3_dbc"]
+    from douprim import cells
+    hand = cs.hand_im3(cells.load(), tt_points.hand)
+    assert abs(hand["im3_dbc"] - sim) <= cs.HAND_IM3_DB, (hand, sim)
+
+
+def test_hand_im3_by_hand():
+    # vDS1 = 1 uA / 40 uS = 25 mV; n = 0.5 uA / (10 uS phi_t); D = 10/4; (1/4)(25 mV/(2 n phi_t))^2/D^3
+    from douprim import acm
+    phi = acm.phi_t(27.0)
+    h = cs.hand_im3(_Cell2, {"gm7": 10e-6, "gm_deg": 4e-6, "gds1": 40e-6})
+    n = 0.5e-6 / (10e-6 * phi)
+    want = 20 * math.log10(0.25 * (0.025 / (2 * n * phi)) ** 2 / 2.5 ** 3)
+    assert h["im3_dbc"] == pytest.approx(want) and h["n"] == pytest.approx(n)
+
+
+class _Cell2:
+    sizes = {"itail_ua": 1.0}

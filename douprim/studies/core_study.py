@@ -272,6 +272,25 @@ def hand_budget(cell, op: dict) -> dict:
             "gm_deg": gm_deg, "gm7": hk["gm"], "r_half": r_half, "coef": coef, "a_res": a_res}
 
 
+def hand_im3(cell, hand: dict, tone_a: float = 1e-6) -> dict:
+    """IM3 of one core at tt by hand, the pair's tanh over D^3 (design review C4), every term from
+    ngspice's operating point: vDS1 a tone = tone / gds1; the tanh's scale 2 n phi_t with n from the
+    pair's own gm/ID (gm7 = I7 / (n phi_t), the kit's pfet having no textbook plateau, review C7);
+    D = gm7 / Gm. IM3 = (1/4) (vDS1 / (2 n phi_t))^2 / D^3. The lossy loop takes a little off each
+    tone at the core's input (architecture 2.4: about 0.96 uA), which this leaves out."""
+    from douprim import acm
+    phi = acm.phi_t(27.0)
+    i7 = cell.sizes["itail_ua"] * 1e-6 / 2
+    n = i7 / (hand["gm7"] * phi)
+    d = hand["gm7"] / hand["gm_deg"]
+    vds1 = tone_a / hand["gds1"]
+    x = vds1 / (2 * n * phi)
+    return {"vds1": vds1, "n": n, "degen": d, "im3_dbc": 20 * math.log10(0.25 * x * x / d ** 3)}
+
+
+HAND_IM3_DB = 6.0               # the hand IM3 against the simulated at tt (a factor 2 in amplitude)
+
+
 def kit_res_coefficient(text: str | None = None) -> float:
     """The kit's res_high_po body mismatch (relative, um) from models_global.spice."""
     try:
@@ -580,6 +599,15 @@ def report(f: Findings, cell, corners: list[str], design: Path | None = None) ->
         out.append(f"| {r['corner']} | {r['amp_ua']:g} | {r['a100'] * 1e9:.2f} | {r['a105'] * 1e9:.2f} | "
                    f"{r['p95'] * 1e12:.1f} | {r['p110'] * 1e12:.1f} | {r['im3_dbc']:.1f} |")
     tt = sorted([r for r in f.im3 if r["corner"] == "tt"], key=lambda r: r["amp_ua"])
+    one = [r for r in tt if r["amp_ua"] == 1.0]
+    if one and f.hand:
+        hi = hand_im3(cell, f.hand)
+        out += ["", f"By hand at tt (the pair's tanh over D^3 from ngspice's operating point: vDS1 "
+                f"{hi['vds1'] * 1e3:.1f} mV a tone from gds1, n {hi['n']:.2f} from the pair's gm/ID, D "
+                f"{hi['degen']:.2f}): {hi['im3_dbc']:.1f} dBc against the simulated {one[0]['im3_dbc']:.1f} dBc "
+                f"({hi['im3_dbc'] - one[0]['im3_dbc']:+.1f} dB; held within {HAND_IM3_DB:g} dB, a factor 2 in "
+                "amplitude). The hand form leaves out M1's own nonlinearity and the companding error, and is "
+                "made at tt only; the sizer's closed form, with its own gms1, is in the core sizing document."]
     if len(tt) >= 2:
         out.append("")
         for a, b in zip(tt, tt[1:]):

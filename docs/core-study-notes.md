@@ -120,7 +120,10 @@ The sizer's own closed forms still flag two conditions on this core (core sizing
 there is -56.7 dBc), and a sink margin of -20 mV at ss_hot_rchigh with the flat currents at
 1.25 and the output at 1.81 uA (the simulated sinks hold by +81 mV at the operating point
 there, where VS is 0.143 V). Where the sizer and the simulation disagree the simulation
-decides; both are written in the review table (P4, P5).
+decides; both are written in the review table (P5). So is the sizer's gms1, a third above
+ngspice's gds of M1 at tt (42.2 against 31.5 uS), which makes the sizer's IM3 optimistic and
+its offset pessimistic (P7); the study's hand IM3 at tt takes ngspice's gds1 and lands 1.3 dB
+from the simulation (core study document, 'IM3').
 
 ## What stays open
 

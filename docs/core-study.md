@@ -29,6 +29,8 @@ Bench benches/core_lossy.sp.j2: one core, feedback 2M = 4 times the output's cha
 | tt | 0.5 | 43.28 | 41.29 | 10.3 | 10.9 | -71.6 |
 | tt | 2 | 183.88 | 175.03 | 10563.3 | 8995.7 | -24.4 |
 
+By hand at tt (the pair's tanh over D^3 from ngspice's operating point: vDS1 31.8 mV a tone from gds1, n 2.15 from the pair's gm/ID, D 2.39): -56.5 dBc against the simulated -57.8 dBc (+1.3 dB; held within 6 dB, a factor 2 in amplitude). The hand form leaves out M1's own nonlinearity and the companding error, and is made at tt only; the sizer's closed form, with its own gms1, is in the core sizing document.
+
 Slope at tt from 0.5 to 1 uA: 2.30 dB per dB (2 for a third-order product).  
 Slope at tt from 1 to 2 uA: 5.54 dB per dB (2 for a third-order product).  
 

@@ -3,7 +3,7 @@
 The project's answer to each finding of the plan's design review (*Design review of the
 Douprim plan (release 1)*, findings R1-R10, and its review of the first cell, C1-C8), to the
 cases of the second review of the plan (S1, S2), and the project's own cases where a simulation
-disagreed with the plan or the model (P1-P6). Status is `done` only where the finding's whole fix is built and run; a
+disagreed with the plan or the model (P1-P7). Status is `done` only where the finding's whole fix is built and run; a
 finding that a later issue covers stays `open`, with its row in `signoff/pending`.
 
 | finding | what the project does | test or run that covers it | status |
@@ -34,3 +34,4 @@ finding that a later issue covers stays `open`, with its row in `signoff/pending
 | P4 the sizer's tail unit left no headroom (core study) | With a common tail the tail sources carry no offset term, so every tail size tied on area and the narrowest unit (1/16, strongly inverted) won, also in the fallback; simulation put M12/M13 out of saturation at the cold corners (-67 mV at sf_cold on the bias spread). The sizer now picks the common tail's unit by its least VDSsat over the corners (16/4), which gained about 120 mV. Likewise, with the pair held at its largest size, the load was picked by least area although the offset budget could not be met; it is now picked by least offset. | `tests/test_sizer.py` (`test_the_tail_unit_with_the_least_vdssat_wins_in_either_order`); `make core-study` (core study notes, 'Attempts') | done |
 | P5 the sizer's closed forms are more cautious than the simulation at ss_hot_rchigh (core study) | On the re-sized core the sizer reads a sink margin of -20 mV (flat 1.25, output 1.81 uA) and vDS1 30.2 mV against its 30 mV proxy; the simulation holds the bench sinks by +81 mV at the operating point and the swing's high end by +149 mV, and IM3 there is -56.7 dBc. The simulation decides; the sizer's figures stay in its report as 'Not met'. | core sizing document, 'Not met'; core study document | open: the sizer's stack model is not fitted to the simulation |
 | P6 the sizer's K_core is 5-8% above the transient (core study) | At tt the integration transient gives K_core 0.944 (attempt 0), 0.951 (attempt 1) and 0.925 (the re-sized core) of the sizer's; f_u 34.4 kHz against 37.2. The ratio holds the 20% test but is larger than the 3.6% that the spread leaves in the window. | `make core-study` ('K_core at tt'); `tests/test_sizer_sim.py`; pending `todo:core:fu_centring` | open: the bias cell issue simulates f_u per corner |
+| P7 the sizer's gms1 is a third above ngspice's (core study) | At tt on the re-sized core the sizer's ACM gms1 is 42.2 uS, ngspice's gds of M1's units 31.5 uS (M1 in triode with about 1.4 V on its gate: the constant-IS ACM leaves out the mobility's fall with the gate field). vDS1 a tone is then 31.8 mV, not 23.7 mV: the sizer's closed-form IM3 is optimistic (-60.8 dBc at tt against -57.8 simulated, -63.5 against -54.3 at ff_hot_rclow) and its offset pessimistic (74.9 nA block against 62 nA from the simulated one-core 87.7 nA). The core study's hand IM3 takes ngspice's gds1 (-56.5 dBc at tt, 1.3 dB from the simulation). | core study document ('IM3', 'Offset'); core sizing document ('Linearity') | open: the sizer's gms1 is not fitted to the triode device |
