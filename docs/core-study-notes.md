@@ -135,5 +135,13 @@ from the simulation (core study document, 'IM3').
   at every corner with the tones the largest lines of the output, but no loop analysis.
 - **The bias cell's own mirrors** are bench devices here (5/2 um units); the bias cell issue
   sizes its own outputs and judges the core on them again.
+- **The swing at the ends of the bias spread** is not a target of this study (the issue judges
+  the spread at the operating point and the swing at nominal bias), but the study's table gives
+  each case's range: with the flat currents and I0 at 1.25 the range at ss_hot_rchigh ends at
+  1.70 uA, short of I0 x 1.25 + 0.25 = 1.81 uA, and with them at 0.8 the range at sf_cold starts
+  at 0.85-0.95 uA, above 0.75 uA. The flat law the sizer predicts runs the other way at those
+  corners (0.73-0.85 of nominal at ss_hot_rchigh, 1.00-1.18 at sf_cold; core sizing document),
+  so the bias cell's own spread decides whether these cases occur; pending
+  `todo:check:output_swing`.
 - The swing's margins at the block level (the subtractor's input, the common-mode loop) are not
   judged; the 1 uA-peak sine check of the second review's case 1 needs the top cell.
