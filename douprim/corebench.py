@@ -43,16 +43,25 @@ def nodes(cell) -> list[str]:
     return [p for p in cell.ports] + [f"xdut.{n}" for n in inner]
 
 
-def _deck(cell, corner_name: str, tran: bool, prints: list[str], netlist: Path | None = None) -> str:
+def nodeset(cell) -> str:
+    """The .nodeset pairs of the core's nets that NODESET gives a start value."""
+    return " ".join(f"v({n})={NODESET[n.removeprefix('xdut.')]}" for n in nodes(cell)
+                    if n.removeprefix("xdut.") in NODESET)
+
+
+def _deck(cell, corner_name: str, tran: bool, prints: list[str], netlist: Path | None = None,
+          seed: int | None = None) -> str:
+    """The core bench's deck; with a seed, on the kit's mismatch section of the corner's process
+    with `.option seed` fixing the draws."""
     s = cell.sizes
     corner = spice.corners()[corner_name]
     names = nodes(cell)
-    nodeset = " ".join(f"v({n})={NODESET[n.removeprefix('xdut.')]}" for n in names
-                       if n.removeprefix("xdut.") in NODESET)
+    header = (spice.header(corner) if seed is None
+              else spice.header(corner, mismatch=True) + f".option seed={int(seed)}\n")
     return _template("core.sp.j2").render(
-        corner=corner_name, header=spice.header(corner), netlist=str(netlist or ROOT / "cells" / "cci_core.spice"),
+        corner=corner_name, header=header, netlist=str(netlist or ROOT / "cells" / "cci_core.spice"),
         vout=s["vout_v"], ib1=s["ib1_ua"], isnk=s["isnk_ua"], itail=s["itail_ref_ua"], i0=s["i0_ua"],
-        tail=s["itail_ua"], tran=tran, prints=prints, nodes=[f"v({n})" for n in names], nodeset=nodeset)
+        tail=s["itail_ua"], tran=tran, prints=prints, nodes=[f"v({n})" for n in names], nodeset=nodeset(cell))
 
 
 def small_signal(cell) -> list[str]:

@@ -242,6 +242,10 @@ def test_hand_im3_by_hand():
     n = 0.5e-6 / (10e-6 * phi)
     want = 20 * math.log10(0.25 * (0.025 / (2 * n * phi)) ** 2 / 2.5 ** 3)
     assert h["im3_dbc"] == pytest.approx(want) and h["n"] == pytest.approx(n)
+    for bad in ({"gm7": 10e-6, "gm_deg": 4e-6}, {"gm7": 10e-6, "gm_deg": 4e-6, "gds1": "x"},
+                {"gm7": 10e-6, "gm_deg": 4e-6, "gds1": 0.0}, {"gm7": 3e-6, "gm_deg": 4e-6, "gds1": 40e-6}):
+        with pytest.raises(cs.StudyError):
+            cs.hand_im3(_Cell2, bad)
 
 
 class _Cell2:

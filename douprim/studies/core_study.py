@@ -37,7 +37,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
 from douprim import ROOT, avt, cells, corebench, spice
 from douprim.measure import im3 as im3mod
@@ -92,17 +91,6 @@ class StudyError(RuntimeError):
     """A run of the study failed or gave no figure."""
 
 
-def _env():
-    return Environment(loader=FileSystemLoader(str(ROOT / "benches")), undefined=StrictUndefined,
-                       trim_blocks=True, lstrip_blocks=True)
-
-
-def _nodeset(cell) -> str:
-    names = corebench.nodes(cell)
-    return " ".join(f"v({n})={corebench.NODESET[n.removeprefix('xdut.')]}" for n in names
-                    if n.removeprefix("xdut.") in corebench.NODESET)
-
-
 def _netlist(netlist: Path | None) -> Path:
     return netlist or ROOT / "cells" / "cci_core.spice"
 
@@ -113,14 +101,14 @@ def lossy_deck(cell, corner: str, amp_ua: float, netlist: Path | None = None) ->
     m = s["m_sub"]
     servo_gain = 2 * m * 2 * math.pi * SERVO_HZ      # A per A s: equals 2M at SERVO_HZ
     rx = SERVO_DC_GAIN / servo_gain                  # ohm across the 1 F integrator
-    return _env().get_template("core_lossy.sp.j2").render(
+    return corebench._template("core_lossy.sp.j2").render(
         corner=corner, header=spice.header(spice.corners()[corner]), netlist=str(_netlist(netlist)),
         vout=s["vout_v"], ib1=s["ib1_ua"], isnk=s["isnk_ua"], itail=s["itail_ref_ua"], i0=s["i0_ua"],
         m=m, gain=2 * m, servo_hz=f"{SERVO_HZ:g}", servo_gain=f"{servo_gain:.6g}", rx=f"{rx:.6g}",
         leak_hz=f"{1 / (2 * math.pi * rx):.2g}",
         amp=f"{amp_ua:g}", f1=f"{TONES_HZ[0]:.0f}", f2=f"{TONES_HZ[1]:.0f}", step_ns=STEP_NS,
         settle_us=SETTLE_US, record_us=RECORD_US, stop_us=SETTLE_US + RECORD_US, record="record.txt",
-        nodeset=_nodeset(cell))
+        nodeset=corebench.nodeset(cell))
 
 
 def run_im3(corner: str, amp_ua: float, cell=None, netlist: Path | None = None,
@@ -173,17 +161,6 @@ def mismatch_netlist(text: str, keep: tuple[str, ...] | None) -> str:
     return "\n".join(out) + "\n"
 
 
-def _offset_deck(cell, seed: int | None, netlist: Path) -> str:
-    corner = spice.corners()["tt"]
-    deck = corebench._deck(cell, "tt", False, [], netlist)
-    if seed is None:
-        return deck
-    plain = spice.header(corner)
-    if plain not in deck:
-        raise StudyError("the core bench's header is not where the study expects it")
-    return deck.replace(plain, spice.header(corner, mismatch=True) + f".option seed={seed}\n")
-
-
 def run_offsets(cell, seeds, keep: tuple[str, ...] | None, tag: str, jobs: int,
                 netlist: Path | None = None, runs: Path | None = None) -> dict:
     """Input-referred offsets (A) of one core at tt, one run a seed: the servo's DC input of the
@@ -192,10 +169,10 @@ def run_offsets(cell, seeds, keep: tuple[str, ...] | None, tag: str, jobs: int,
     folder.mkdir(parents=True, exist_ok=True)
     net = folder / "cci_core_mm.spice"
     net.write_text(mismatch_netlist(_netlist(netlist).read_text(), keep))
-    nominal = spice.run(_offset_deck(cell, None, net), folder / "nominal", ["v(x)"])["v(x)"] * 1e-6
+    nominal = spice.run(corebench._deck(cell, "tt", False, [], net), folder / "nominal", ["v(x)"])["v(x)"] * 1e-6
 
     def one(seed):
-        return spice.run(_offset_deck(cell, seed, net), folder / f"seed{seed}", ["v(x)"])["v(x)"] * 1e-6
+        return spice.run(corebench._deck(cell, "tt", False, [], net, seed), folder / f"seed{seed}", ["v(x)"])["v(x)"] * 1e-6
     with ThreadPoolExecutor(jobs) as pool:
         vals = list(pool.map(one, seeds))
     os_ = np.array(vals) - nominal
@@ -278,14 +255,22 @@ def hand_im3(cell, hand: dict, tone_a: float = 1e-6) -> dict:
     pair's own gm/ID (gm7 = I7 / (n phi_t), the kit's pfet having no textbook plateau, review C7);
     D = gm7 / Gm. IM3 = (1/4) (vDS1 / (2 n phi_t))^2 / D^3. The lossy loop takes a little off each
     tone at the core's input (architecture 2.4: about 0.96 uA), which this leaves out."""
-    from douprim import acm
-    phi = acm.phi_t(27.0)
+    from douprim import acm, sizer
+    try:
+        gm7, gm_deg, gds1 = (float(hand[k]) for k in ("gm7", "gm_deg", "gds1"))
+    except (KeyError, TypeError, ValueError):
+        raise StudyError("the hand IM3 needs gm7, gm_deg and gds1 from the operating point") from None
+    if min(gm7, gm_deg, gds1) <= 0:
+        raise StudyError(f"the hand IM3 needs positive conductances (gm7 {gm7}, Gm {gm_deg}, gds1 {gds1})")
     i7 = cell.sizes["itail_ua"] * 1e-6 / 2
-    n = i7 / (hand["gm7"] * phi)
-    d = hand["gm7"] / hand["gm_deg"]
-    vds1 = tone_a / hand["gds1"]
-    x = vds1 / (2 * n * phi)
-    return {"vds1": vds1, "n": n, "degen": d, "im3_dbc": 20 * math.log10(0.25 * x * x / d ** 3)}
+    n = i7 / (gm7 * acm.phi_t(27.0))
+    d = gm7 / gm_deg
+    vds1 = tone_a / gds1
+    try:
+        im3 = sizer.im3_tanh_dbc(vds1, n, 27.0, d)        # the sizer's closed form, with these terms
+    except sizer.SizerError as exc:
+        raise StudyError(str(exc)) from None
+    return {"vds1": vds1, "n": n, "degen": d, "im3_dbc": im3}
 
 
 HAND_IM3_DB = 6.0               # the hand IM3 against the simulated at tt (a factor 2 in amplitude)
@@ -336,7 +321,7 @@ def sweep_deck(cell, corner: str, bias: Bias, netlist: Path | None = None, sweep
     cols = sweep_columns(cell, bias)
     units = {f"{k}_m": (corebench.whole_units(s[key], MIRROR_UNIT_UA, key) if bias.mirrors else 0)
              for k, key in (("isnk", "isnk_ua"), ("ib1", "ib1_ua"), ("tail", "itail_ref_ua"))}
-    return _env().get_template("core_sweep.sp.j2").render(
+    return corebench._template("core_sweep.sp.j2").render(
         corner=corner, case=bias.name, header=spice.header(spice.corners()[corner]),
         netlist=str(_netlist(netlist)), vout=s["vout_v"], mirrors=bias.mirrors,
         flat=f"{bias.flat:.4g}", tail=f"{bias.tail:.4g}",
@@ -344,7 +329,7 @@ def sweep_deck(cell, corner: str, bias: Bias, netlist: Path | None = None, sweep
         unit=MIRROR_UNIT_UA, nw=f"{NFET_UNIT[0]:g}", nl=f"{NFET_UNIT[1]:g}", pw=f"{PFET_UNIT[0]:g}",
         pl=f"{PFET_UNIT[1]:g}", **units,
         ib1=s["ib1_ua"], isnk=s["isnk_ua"], itail=s["itail_ref_ua"],
-        start=f"{sweep[0]:g}", stop=f"{sweep[1]:g}", step=f"{sweep[2]:g}", nodeset=_nodeset(cell),
+        start=f"{sweep[0]:g}", stop=f"{sweep[1]:g}", step=f"{sweep[2]:g}", nodeset=corebench.nodeset(cell),
         saves=cols + ["i(vout)", "i(vdd)"], columns=cols, record="sweep.txt")
 
 
@@ -372,7 +357,7 @@ def judge_point(cell, corner: str, row: dict, devs, fit_rows, bias: "Bias" = Non
     """Both opinions of every transistor's margin at one sweep point, and the lesser; the bench
     mirrors' outputs (bias with mirrors) by ngspice's vdsat alone."""
     us = vdsat.units(cell) + (bench_units(bias) if bias is not None else [])
-    vals = {k: v for k, v in row.items()}
+    vals = dict(row)
     for n in corebench.nodes(cell):           # wrdata names ports' voltages by their node
         key = f"v({n})"
         if key not in vals and n in vals:
