@@ -11,9 +11,9 @@ MAGIC_TCL := $(wildcard douprim/magic/*.tcl)
 
 all: netlists layout
 
-netlists: cells/cci_core.spice
+netlists: cells/cci_core.spice cells/cci_bias.spice
 
-cells/cci_core.spice: design/integrator.toml douprim/cells.py $(PRIMS)
+cells/cci_core.spice cells/cci_bias.spice &: design/integrator.toml douprim/cells.py $(PRIMS)
 	$(PYTHON) -m douprim.cells
 
 layout: build/gds/cci_core.gds

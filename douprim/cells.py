@@ -16,7 +16,7 @@ from douprim.primitives import KINDS, ParameterError, Primitive
 from douprim.primitives.base import _ENV
 
 DESIGN = ROOT / "design" / "integrator.toml"
-CELLS = {"core": "cci_core"}
+CELLS = {"core": "cci_core", "bias": "cci_bias"}
 
 
 class DesignError(ValueError):

@@ -16,8 +16,9 @@ bulk, so VS = 0 and VD = |VDS|.
 
 Writes (generated, committed; each names this generator in its '#' header):
   data/acm_fit.csv     one row a (corner, kind, grid point)
-  data/kit_corners.csv one row a corner: poly resistors, MiM, PNP VEB, stack drift, the card's
-                       xhigh_po body TC (ngspice drops it: architecture, section 2.3)
+  data/kit_corners.csv one row a corner: poly resistors (xhigh_po with the card's body TC, which
+                       every deck header restores: douprim.spice), MiM, PNP VEB, stack drift, and the
+                       card's tc1/tc2/tnom of that corner
   data/gmid.csv        gm/ID and VGS at 1 nA to 100 uA a square, 4 points a decade
 
 Loaders for the sizer and the region check: load_fit, load_kit, load_gmid, row_for. Each fails
@@ -75,7 +76,7 @@ PNPS = (("w0p68", "sky130_fd_pr__pnp_05v5_W0p68L0p68"), ("w3p40", "sky130_fd_pr_
 IPNP = (("1u", 1e-6), ("125n", 125e-9))
 STACK = {"w": 0.5, "l": 8, "vs": 0.3, "vd": 1.5}
 LM_MAX_ITER = 200
-CARD = "libs.tech/combined/continuous/models_resistors.spice"
+CARD = spice.CARD
 
 FIT_COLUMNS = ["corner", "device", "w_um", "l_um", "is_sq_a", "n", "vt0_v", "n_vsb", "err_id_pct",
                "err_vg_mv", "range_lo_a", "range_hi_a", "points"]
@@ -307,42 +308,20 @@ def worst(rows: list[dict], key: str) -> dict:
 
 
 # -- the card's xhigh_po body TC ---------------------------------------------------------------
-_CARD_TC = re.compile(
-    r"^\.model\s+resbody\s+r\s+tc1\s*=\s*\{\s*(?P<a>[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*(?P<s>[-+])\s*"
-    r"(?P<b>\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*\*\s*sw_sky130_fd_pr__res_xhigh_po_rs\s*\}\s+"
-    r"tc2\s*=\s*(?P<tc2>[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s+"
-    r"tnom\s*=\s*(?P<tnom>[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*$")
-
-
 def card_tc(text: str) -> tuple[float, float, float, float]:
-    """(a, b, tc2, tnom) of the card's line `.model resbody r tc1 = {a - b*Rs} tc2 = .. tnom = ..`
-    (b signed, so tc1 = a + b*Rs). Fails unless exactly one resbody line is there, in that form."""
-    lines = [ln for ln in text.splitlines() if re.match(r"^\.model\s+resbody\b", ln)]
-    if len(lines) != 1:
-        raise FitError(f"the card has {len(lines)} '.model resbody' lines, not one")
-    m = _CARD_TC.match(lines[0].strip())
-    if not m:
-        raise FitError(f"the card's resbody line changed form: {lines[0].strip()!r}")
-    b = float(m["b"]) * (-1.0 if m["s"] == "-" else 1.0)
-    return float(m["a"]), b, float(m["tc2"]), float(m["tnom"])
-
-
-_RS_PARAM = re.compile(r"^\.param\s+sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)\s*"
-                       r"\+\s*corner_factor\s*\*\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)\s*\}", re.M)
+    """douprim.spice.card_tc, its failure as a FitError."""
+    try:
+        return spice.card_tc(text)
+    except spice.SimError as exc:
+        raise FitError(str(exc)) from None
 
 
 def xhigh_rs(header: str) -> float:
-    """The xhigh_po sheet resistance (ohm a square) of the corner whose deck header is given: the
-    parameter file the header includes, with the header's corner_factor."""
-    files = re.findall(r"^\.include\s+(\S*parameters_res_\w+\.spice)\s*$", header, re.M)
-    cf = re.findall(r"^\.param\s+corner_factor\s*=\s*([-+]?[\d.]+)\s*$", header, re.M)
-    if len(files) != 1 or len(cf) != 1:
-        raise FitError("the deck header names no single resistor parameter file and corner_factor")
-    text = Path(files[0]).read_text()
-    m = _RS_PARAM.findall(text)
-    if len(m) != 1:
-        raise FitError(f"{files[0]}: no single sw_sky130_fd_pr__res_xhigh_po_rs line of the known form")
-    return float(m[0][0]) + float(cf[0]) * float(m[0][1])
+    """douprim.spice.xhigh_rs (the corner's sheet resistance before any TC), its failure as a FitError."""
+    try:
+        return spice.xhigh_rs(header)
+    except spice.SimError as exc:
+        raise FitError(str(exc)) from None
 
 
 # -- the deck and its outputs ------------------------------------------------------------------
@@ -520,9 +499,10 @@ def kit_header(names: list[str]) -> str:
         names,
         [f"resistors with {IRES * 1e6:g} uA through, r1 and body at 0 V, at L = {RES_LENGTHS[0]} and "
          f"{RES_LENGTHS[1]} um: R = per_um * L + head (head: R at L -> 0, both ends together); ohm",
-         "ngspice drops the xhigh_po body's TC (architecture, section 2.3): the resistances are ngspice's, "
-         "without it; xhigh_tc1/tc2/tnom are the card's (models_resistors.spice, .model resbody) "
-         "with the corner's sheet resistance, for the sizer to apply",
+         "ngspice drops the xhigh_po body's TC (architecture, section 2.3); every deck's header restores it "
+         "(douprim.spice.xhigh_tc_lines), so the xhigh_po resistances are with the card's TC at the corner's "
+         "temperature; xhigh_tc1/tc2/tnom are the card's (models_resistors.spice, .model resbody) with the "
+         "corner's sheet resistance, for the sizer to divide out where it shows f_u without the TC",
          f"MiM cap_mim_m3_1 of {CAPS[0][0]}x{CAPS[0][1]} and {CAPS[1][0]}x{CAPS[1][1]} um, AC at "
          f"{FAC / 1e6:g} MHz, C = |I|/(2 pi f V) = area * A + perim * P",
          "PNPs diode-connected (base and collector at 0 V): VEB at 1 uA and 125 nA, V",

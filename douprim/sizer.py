@@ -287,9 +287,17 @@ def gm_over_id(data, corner, dev, ids) -> float:
 
 # -- kit values per corner -------------------------------------------------------------------------
 def xhigh_tc_factor(k, temp_c: float) -> float:
-    """The card's body TC on xhigh_po, which ngspice drops (architecture 2.3)."""
-    dt = temp_c - k.xhigh_tnom
-    return 1.0 + k.xhigh_tc1 * dt + k.xhigh_tc2 * dt * dt
+    """The card's body TC on xhigh_po at temp_c over its value at the card's tnom (architecture 2.3)."""
+    return spice.xhigh_tc_factor(k.xhigh_tc1, k.xhigh_tc2, k.xhigh_tnom, temp_c)
+
+
+def r_xhigh(data, corner: str, tc: bool) -> float:
+    """Ohm per um of the xhigh_po_0p69 string at a corner. The kit run has the card's TC restored
+    (every deck header does: douprim.spice); tc=False divides it out again, which is what ngspice
+    alone would give (f_u 'without TC', architecture 2.3)."""
+    k = data.kit[corner]
+    r = k.r_xhigh_0p69_per_um
+    return r if tc else r / xhigh_tc_factor(k, temp(data, corner))
 
 
 def tail_law(data, corner: str, tc: bool, veb_share: float = 0.0) -> float:
@@ -301,24 +309,17 @@ def tail_law(data, corner: str, tc: bool, veb_share: float = 0.0) -> float:
 
 def tail_scale(data, corner: str, tc: bool) -> float:
     """The PTAT tail's value at a corner over its value at tt: I ~ T / R_xhigh (delta-VEB over the
-    bias cell's xhigh_po string, architecture 2.3), R per corner from the kit run, times the
-    card's TC where tc is set (at both ends, so tt is 1)."""
-    k, k0 = data.kit[corner], data.kit["tt"]
+    bias cell's xhigh_po string, architecture 2.3), R per corner from the kit run, with the card's
+    TC where tc is set (at both ends, so tt is 1)."""
     t, t0 = temp(data, corner), temp(data, "tt")
-    r, r0 = k.r_xhigh_0p69_per_um, k0.r_xhigh_0p69_per_um
-    if tc:
-        r, r0 = r * xhigh_tc_factor(k, t), r0 * xhigh_tc_factor(k0, t0)
-    return ((t + acm.T0_C) / (t0 + acm.T0_C)) * (r0 / r)
+    return ((t + acm.T0_C) / (t0 + acm.T0_C)) * (r_xhigh(data, "tt", tc) / r_xhigh(data, corner, tc))
 
 
 def flat_scale(data, corner: str, tc: bool) -> float:
     """A VEB/R current (the W3p40 PNP at 1 uA over the xhigh_po string) at a corner over tt: the
     flat reference's law before any mix is chosen (the bias cell's issue picks the mix)."""
     k, k0 = data.kit[corner], data.kit["tt"]
-    r, r0 = k.r_xhigh_0p69_per_um, k0.r_xhigh_0p69_per_um
-    if tc:
-        r, r0 = r * xhigh_tc_factor(k, temp(data, corner)), r0 * xhigh_tc_factor(k0, temp(data, "tt"))
-    return (k.veb_w3p40_1u / k0.veb_w3p40_1u) * (r0 / r)
+    return (k.veb_w3p40_1u / k0.veb_w3p40_1u) * (r_xhigh(data, "tt", tc) / r_xhigh(data, corner, tc))
 
 
 def r_degen(data, corner, d: Design) -> float:
@@ -337,9 +338,10 @@ def c_mim(data, corner, d: Design) -> float:
 
 
 # -- K_core and f_u ---------------------------------------------------------------------------------
-def fu_terms(data, corner: str, d: Design, tc: bool) -> dict:
-    """f_u at one corner and the factors it is the product of."""
-    it = d.itail * tail_law(data, corner, tc, d.tail_veb)
+def fu_terms(data, corner: str, d: Design, tc: bool, tail: float | None = None) -> dict:
+    """f_u at one corner and the factors it is the product of; tail: the tail's value over tt at
+    this corner when a bias cell's own law gives it (default: the sizer's tail_law)."""
+    it = d.itail * (tail_law(data, corner, tc, d.tail_veb) if tail is None else tail)
     g7 = gm(data, corner, d.pair, it / 2)
     r = r_degen(data, corner, d)
     nb7 = row(data, corner, d.pair).n_vsb
@@ -467,7 +469,8 @@ def offset_budget(data, d: Design, corner: str = "tt", ft: dict | None = None) -
 
 
 # -- the stack (eq. 19-25 re-derived; review R1, C1, C2, C8) -----------------------------------------
-def stack(data, corner: str, d: Design, flat: float, iout: float, iin: float = 0.0, tc: bool = True) -> dict:
+def stack(data, corner: str, d: Design, flat: float, iout: float, iin: float = 0.0, tc: bool = True,
+          tail: float | None = None) -> dict:
     """Node voltages and every device's margin to its intended region (V) from the fitted ACM, at
     one corner with the flat currents (I0 aside: iout is given) scaled by `flat`, the tail at its
     PTAT value, and the core's output and input currents iout and iin. Voltages are to vss; the
@@ -483,7 +486,7 @@ def stack(data, corner: str, d: Design, flat: float, iout: float, iin: float = 0
     vdd = data.corners[corner]["vdd"]
     t = temp(data, corner)
     ib1, isnk = d.ib1 * flat, d.isnk * flat
-    it = d.itail * tail_law(data, corner, tc, d.tail_veb)
+    it = d.itail * (tail_law(data, corner, tc, d.tail_veb) if tail is None else tail)
     i5 = isnk - ib1 - iout
     i6 = isnk - ib1 - iin
     out = {"corner": corner, "flat": flat, "iout": iout, "iin": iin, "itail": it, "tc": tc}
@@ -1117,6 +1120,343 @@ def report(data, v: Verdict, won: Choice, compared: list, stats: tuple) -> str:
     return "\n".join(L)
 
 
+# -- the bias cell (architecture 2.3; design review R2, R7, C1, C8) ----------------------------------
+# cci_bias: two loops on one 1:N PNP array (QA one unit in the middle of QB's N).
+#  PTAT loop: P1 feeds QA's emitter ea, P2 the string Rp from rb to QB's emitter eb; OTA1 (NMOS pair
+#    N1 on rb, N2 on ea, PMOS mirror load) drives NDRV1 into PD1, the diode of the PTAT PMOS mirror
+#    (PD1, P1, P2, PN, ...): V(rb) = V(ea) sets I = dVEB / Rp, dVEB = eta phi_t ln N.
+#  Flat loop: P5 feeds the string R2 from y to vss; OTA2 (N3 on y, N4 on ea) drives NDRV2 into PD2,
+#    the diode of the flat PMOS mirror: V(y) = V(ea) sets I = VEB_A / R2, VEB of QA at the PTAT current.
+#    With the card's TC, VEB's fall with temperature and the xhigh_po string's nearly cancel.
+#  NMOS mirrors: ND (PTAT, fine units: OTA tails, start-up sense, the tails' PTAT parts), NFT (flat, fine
+#    units: the tails' flat parts), NF (flat, sink units: isnk, icm).
+#  Start-up: PST (long PMOS, gate on vss) charges su; NS2 (ND's mirror) holds su low once the PTAT
+#    current runs; NST (gate su) pulls PD1's diode down while su is high (the zero-current state).
+PNP_VEB = {"W0p68L0p68": ("veb_w0p68_1u", "veb_w0p68_125n"), "W3p40L3p40": ("veb_w3p40_1u", "veb_w3p40_125n")}
+PNP_SIDE = {"W0p68L0p68": 0.68, "W3p40L3p40": 3.4}
+PNP_RUN_RATIO = 8.0            # the kit run's two PNP currents, 1 uA and 125 nA (douprim.fit)
+BIAS_PNP = "W0p68L0p68"        # the smaller PNP: a 3x3 array of it is about a fifth of the W3p40's area
+BIAS_N = (8, 24)               # QB units: a 3x3 and a 5x5 centroid array
+BIAS_UNIT_A = SINK_UNIT_A      # 0.25 uA: a PMOS unit of either law at tt, and a sink unit
+FINE = 10                      # fine NMOS units to one unit current (the tails' references: shares k/10)
+TAIL_SHARES = tuple(k / FINE for k in range(FINE + 1))
+XRES_W = 0.69                  # um, the strings' width (the kit run's xhigh_po_0p69)
+XRES_UNIT_L_MAX = 50.0         # um, one string unit at most
+P5_UNITS = 2                   # PMOS flat units into R2 (0.5 uA at tt)
+P_UNIT = (4.0, 4.0)            # pfet unit of both PMOS mirrors (W, L um)
+SINK_UNIT = (5.0, 2.0)         # nfet sink unit (the core study's bench mirrors: SINK_UNIT_A a unit)
+FINE_UNITS = ((1.0, 8.0), (2.0, 4.0))   # nfet fine unit, BIAS_UNIT_A / FINE a unit
+OTA_PAIR = (16.0, 1.0)         # nfet unit of each OTA's pair: wide and short, so the pair's VGS leaves
+                               # its tail room at the hot corners, where VEB is lowest
+OTA_PAIR_UNITS = (2, 4)        # units a side (ABBA)
+OTA_LOAD = (4.0, 4.0)          # pfet mirror load of each OTA
+DRV = (2.0, 4.0)               # nfet NDRV1/NDRV2
+CC_SIDE = 22.0                 # um, the MiM at each OTA's output (about 1 pF: the loops' dominant pole)
+PST_UNIT = (0.5, 20.0)         # pfet unit of the start-up's trickle, in series (W 0.42 at L 20 hits a
+                               # model bin with a negative Pclm at ss: ngspice refuses it)
+PST_UNITS = (10, 20, 30)
+NST = (0.5, 2.0)               # nfet, the start-up's pull-down
+STARTUP_RATIO_MIN = 3.0        # NS2's sink over the trickle at every corner: su low once running
+BIAS_MARGIN_V = REGION_MARGIN_V
+BIAS_PORTS = ["vdd", "vss", "ib1a_a", "ib1b_a", "isnk1_a", "isnk2_a", "itail_a",
+              "ib1a_b", "ib1b_b", "isnk1_b", "isnk2_b", "itail_b", "icm"]
+
+
+@dataclass(frozen=True)
+class Bias:
+    pnp: str
+    n: int                      # QB units
+    tail_share: float           # s: the tail's VEB/R share, k/FINE
+    rp_units: int               # the PTAT string: units of xhigh_po_0p69, rp_l um each
+    rp_l: float
+    r2_units: int               # the flat string
+    r2_l: float
+    pst_units: int              # the start-up trickle's series units
+    pair_units: int = 4         # OTA_PAIR units a side of each OTA's pair
+    fine: tuple = (2.0, 4.0)    # the fine nfet unit (W, L um)
+    i_unit: float = BIAS_UNIT_A
+
+    @property
+    def pair(self) -> Mos:
+        return Mos("nfet", *OTA_PAIR, units=self.pair_units)
+
+    def fine_dev(self, units: int = FINE) -> Mos:
+        return Mos("nfet", *self.fine, units=units)
+
+
+def pnp_veb(data, corner: str, pnp: str, i: float) -> float:
+    """VEB of one diode-connected unit at current i, logarithmic between the kit run's two points."""
+    if pnp not in PNP_VEB:
+        raise SizerError(f"unknown PNP {pnp!r} (one of {list(PNP_VEB)})")
+    if not (i > 0 and math.isfinite(i)):
+        raise SizerError(f"PNP current {i!r} is not positive")
+    k = data.kit[corner]
+    v1, v2 = (getattr(k, c) for c in PNP_VEB[pnp])
+    if not v1 > v2 > 0:
+        raise SizerError(f"{corner}: PNP {pnp} VEB at 1 uA ({v1}) is not above VEB at 125 nA ({v2}) > 0")
+    return v1 + (v1 - v2) / math.log(PNP_RUN_RATIO) * math.log(i / 1e-6)
+
+
+def pnp_dveb(data, corner: str, pnp: str, n: int) -> float:
+    """eta phi_t ln N: the kit run's VEB difference at a current ratio of 8, scaled to ln N."""
+    if n < 2:
+        raise SizerError(f"a PNP ratio of {n} makes no delta-VEB")
+    return (pnp_veb(data, corner, pnp, 1e-6) - pnp_veb(data, corner, pnp, 1e-6 / PNP_RUN_RATIO)) \
+        * math.log(n) / math.log(PNP_RUN_RATIO)
+
+
+def xres(data, corner: str, units: int, l: float, tc: bool = True) -> float:
+    """A string of xhigh_po_0p69 units, l um each: body per um (the card's TC restored, or divided
+    out with tc=False) times l plus the heads, per unit."""
+    return units * (r_xhigh(data, corner, tc) * l + data.kit[corner].r_xhigh_0p69_head)
+
+
+def bias_ptat(data, corner: str, b: Bias, tc: bool = True) -> float:
+    """The PTAT branch current (PD1, P1, P2 each): dVEB / Rp."""
+    return pnp_dveb(data, corner, b.pnp, b.n) / xres(data, corner, b.rp_units, b.rp_l, tc)
+
+
+def bias_flat(data, corner: str, b: Bias, tc: bool = True) -> float:
+    """One flat PMOS unit's current: VEB of QA at the PTAT current over R2, shared by P5's units."""
+    return pnp_veb(data, corner, b.pnp, bias_ptat(data, corner, b, tc)) / xres(data, corner, b.r2_units, b.r2_l, tc) / P5_UNITS
+
+
+def bias_laws(data, corner: str, b: Bias, tc: bool = True) -> dict:
+    """The two laws at a corner over their tt values, and the tail's mix (1 - s) PTAT + s flat."""
+    p = bias_ptat(data, corner, b, tc) / bias_ptat(data, "tt", b, tc)
+    f = bias_flat(data, corner, b, tc) / bias_flat(data, "tt", b, tc)
+    return {"ptat": p, "flat": f, "tail": (1 - b.tail_share) * p + b.tail_share * f}
+
+
+def whole(x: float, what: str) -> int:
+    """x as a whole number of units (within 0.1%), or SizerError."""
+    k = round(x)
+    if k < 1 or abs(x - k) > 1e-3 * max(1.0, abs(x)):
+        raise SizerError(f"{what}: {x:.4g} units is not a whole number of at least 1")
+    return k
+
+
+def bias_outputs(d: Design, b: Bias) -> list[dict]:
+    """Every output port: its kind (PMOS source or NMOS sink), its current at tt from the PTAT and
+    the flat law, and the units that make it. Both cores take ib1a, ib1b (sources), isnk1, isnk2
+    (sinks) and itail (a sink: the core's tail mirror draws its reference through it); the
+    common-mode loop takes icm, a flat sink of 2 I0 (architecture 2.4: iout_A + iout_B against a
+    bias current)."""
+    ref = d.itail * TAIL_RATIO[0] / (TAIL_RATIO[1] + TAIL_RATIO[2])
+    fine = b.i_unit / FINE
+    out = []
+    for core in ("a", "b"):
+        for port in ("ib1a", "ib1b"):
+            out.append({"port": f"{port}_{core}", "kind": "source", "ptat": 0.0, "flat": d.ib1,
+                        "units": {"flat": whole(d.ib1 / b.i_unit, f"{port} of {d.ib1 * 1e6:g} uA")}})
+        for port in ("isnk1", "isnk2"):
+            out.append({"port": f"{port}_{core}", "kind": "sink", "ptat": 0.0, "flat": d.isnk,
+                        "units": {"flat": whole(d.isnk / b.i_unit, f"{port} of {d.isnk * 1e6:g} uA")}})
+        units = {}
+        if b.tail_share < 1:
+            units["ptat_fine"] = whole((1 - b.tail_share) * ref / fine, "the tail reference's PTAT part")
+        if b.tail_share > 0:
+            units["flat_fine"] = whole(b.tail_share * ref / fine, "the tail reference's flat part")
+        out.append({"port": f"itail_{core}", "kind": "sink", "ptat": (1 - b.tail_share) * ref,
+                    "flat": b.tail_share * ref, "units": units})
+    out.append({"port": "icm", "kind": "sink", "ptat": 0.0, "flat": 2 * d.i0,
+                "units": {"flat": whole(2 * d.i0 / b.i_unit, f"icm of {2 * d.i0 * 1e6:g} uA")}})
+    return out
+
+
+def bias_currents(data, corner: str, d: Design, b: Bias, tc: bool = True) -> dict:
+    """port -> its current at a corner (the tt value of each part times its law)."""
+    law = bias_laws(data, corner, b, tc)
+    return {o["port"]: o["ptat"] * law["ptat"] + o["flat"] * law["flat"] for o in bias_outputs(d, b)}
+
+
+def _pmos(units=1):
+    return Mos("pfet", *P_UNIT, units=units)
+
+
+def trickle(data, corner: str, b: Bias) -> float:
+    """The start-up's trickle: PST (pst_units of PST_UNIT in series, gate on vss) saturated with
+    its whole VSG = VDD (su near vss in the running state), from the fitted ACM."""
+    dev = Mos("pfet", *PST_UNIT, units=b.pst_units, series=True)
+    r = row(data, corner, dev)
+    vdd = data.corners[corner]["vdd"]
+    try:
+        v = acm.forward_v(vdd, 0.0, r.vt0_v, r.n, temp(data, corner), r.n_vsb)
+        return spec_i(data, corner, dev) * acm.i_of_v(v)
+    except acm.AcmError as exc:
+        raise SizerError(f"{corner}: start-up trickle: {exc}") from None
+
+
+def bias_margins(data, corner: str, d: Design, b: Bias) -> dict:
+    """Each bias transistor's margin to its intended region (V) at one corner, from the fitted ACM,
+    and the start-up ratio (NS2's sink over the trickle; not a voltage)."""
+    vdd = data.corners[corner]["vdd"]
+    ip = bias_ptat(data, corner, b)
+    fu = bias_flat(data, corner, b)
+    ea = pnp_veb(data, corner, b.pnp, ip)
+    pair, fine = b.pair, b.fine_dev()
+    load = Mos("pfet", *OTA_LOAD)
+    drv = Mos("nfet", *DRV)
+    m = {}
+    t = vs_sat(data, corner, pair, ip / 2, ea)          # both OTAs: tail ip (FINE fine units), inputs at ea
+    m["NT1/NT2"] = t - vdsat(data, corner, fine, ip)
+    dl = vdd - vg_sat(data, corner, load, ip / 2, 0.0)
+    for name, i_drv in (("1", ip), ("2", fu)):
+        o = vg_sat(data, corner, drv, i_drv, 0.0)
+        pg = vdd - vg_sat(data, corner, _pmos(), i_drv, 0.0)
+        m[f"OTA{name} pair, output side"] = (o - t) - vdsat(data, corner, pair, ip / 2)
+        m[f"OTA{name} pair, diode side"] = (dl - t) - vdsat(data, corner, pair, ip / 2)
+        m[f"OTA{name} load, output side"] = (vdd - o) - vdsat(data, corner, load, ip / 2)
+        m[f"NDRV{name}"] = pg - vdsat(data, corner, drv, i_drv)
+    m["P1/P2"] = (vdd - ea) - vdsat(data, corner, _pmos(), ip)
+    m["P5"] = (vdd - ea) - vdsat(data, corner, _pmos(P5_UNITS), P5_UNITS * fu)
+    m["start-up ratio"] = ip / trickle(data, corner, b)
+    return m
+
+
+def compliance(data, corner: str, d: Design, b: Bias, law: dict | None = None) -> dict:
+    """Each kind of output's margin at the voltage the core puts on it (the core's stack at this
+    corner at the bias cell's laws, its output at I0 +- 0.5/M uA and its input at rest and at
+    +-2 uA: the least of them): the sinks at the core's lowest VS, the ib1 sources at the highest
+    ib1a/ib1b, the tail reference at VDD - VSG11."""
+    law = law or bias_laws(data, corner, b)
+    vdd = data.corners[corner]["vdd"]
+    swing = 0.5e-6 / d.m_sub
+    flat = law["flat"]
+    cases = [stack(data, corner, d, flat, d.i0 * flat + s, iin, True, law["tail"])
+             for s in (-swing, swing) for iin in (0.0, TONES_PEAK_A, -TONES_PEAK_A)]
+    bad = [c for c in cases if c["fails"]]
+    if bad:
+        raise SizerError(f"{corner}: the core's stack has no solution at the bias cell's laws ({bad[0]['fails']})")
+    vs_lo = min(c["vs"] for c in cases)
+    ib1_hi = max(max(c["ib1a"], c["ib1b"]) for c in cases)
+    sink = Mos("nfet", *SINK_UNIT, units=round(d.isnk / b.i_unit))
+    ref = d.itail * TAIL_RATIO[0] / (TAIL_RATIO[1] + TAIL_RATIO[2]) * law["tail"]
+    m11 = Mos("pfet", d.tail.unit_w, d.tail.unit_l, units=TAIL_RATIO[0])
+    fine = b.fine_dev()
+    return {"vs_low": vs_lo, "ib1_high": ib1_hi,
+            "sinks": vs_lo - vdsat(data, corner, sink, d.isnk * flat),
+            "ib1 sources": (vdd - ib1_hi) - vdsat(data, corner, _pmos(round(d.ib1 / b.i_unit)), d.ib1 * flat),
+            "tail reference": (vdd - vg_sat(data, corner, m11, ref, 0.0)) - vdsat(data, corner, fine, ref),
+            "core least": least_margin(cases)}
+
+
+def string_for(data, r_target: float) -> tuple[int, float]:
+    """(units, l): the fewest xhigh_po_0p69 units of at most XRES_UNIT_L_MAX um that make r_target at tt."""
+    from douprim.primitives.resistor import ResistorString
+    k = data.kit["tt"]
+    per, head = r_xhigh(data, "tt", True), k.r_xhigh_0p69_head
+    if not (r_target > 0 and math.isfinite(r_target)):
+        raise SizerError(f"string of {r_target!r} ohm")
+    units = max(1, math.ceil((r_target - head) / (per * XRES_UNIT_L_MAX + head) - 1e-9))
+    l = round((r_target / units - head) / per, 2)
+    if not ResistorString.LMIN <= l <= XRES_UNIT_L_MAX:
+        raise SizerError(f"a string of {r_target / 1e3:.1f} kOhm needs units of {l} um, outside "
+                         f"{ResistorString.LMIN}-{XRES_UNIT_L_MAX} um")
+    return units, l
+
+
+def build_bias(data, d: Design, n: int, share: float, pst_units: int, pair_units: int = 4,
+               fine: tuple = (2.0, 4.0), pnp: str = BIAS_PNP, i_unit: float = BIAS_UNIT_A) -> Bias:
+    """The strings for a PTAT branch current and a flat unit current of i_unit at tt."""
+    rp_units, rp_l = string_for(data, pnp_dveb(data, "tt", pnp, n) / i_unit)
+    r2_units, r2_l = string_for(data, pnp_veb(data, "tt", pnp, i_unit) / (P5_UNITS * i_unit))
+    return Bias(pnp, n, share, rp_units, rp_l, r2_units, r2_l, pst_units, pair_units, tuple(fine), i_unit)
+
+
+@dataclass
+class BiasVerdict:
+    bias: Bias
+    laws: dict = field(default_factory=dict)          # corner -> bias_laws (with the card's TC)
+    laws_notc: dict = field(default_factory=dict)     # corner -> bias_laws without it
+    currents: dict = field(default_factory=dict)      # corner -> port -> A
+    fu: list = field(default_factory=list)            # fu_terms per corner at the bias laws (TC)
+    margins: dict = field(default_factory=dict)       # corner -> bias_margins
+    compliance: dict = field(default_factory=dict)    # corner -> compliance
+    fails: list = field(default_factory=list)
+    fu_room: float = 0.0                              # least ln-distance of f_u to the window's edges
+
+    @property
+    def ok(self) -> bool:
+        return not self.fails
+
+
+def judge_bias(data, d: Design, b: Bias) -> BiasVerdict:
+    """Every condition of the bias cell: the flat law within FLAT_SPREAD and f_u (the core at the
+    bias cell's tail law) within the window at every corner with the card's TC; every bias
+    transistor and every output's compliance with BIAS_MARGIN_V; the start-up ratio; tt currents
+    equal to the core's (whole units)."""
+    lo, hi = window(data.spec)
+    v = BiasVerdict(b)
+    bias_outputs(d, b)               # fails unless every current is a whole number of units
+    for c in data.corners:
+        v.laws[c] = bias_laws(data, c, b, True)
+        v.laws_notc[c] = bias_laws(data, c, b, False)
+        v.currents[c] = bias_currents(data, c, d, b)
+        v.fu.append(fu_terms(data, c, d, True, v.laws[c]["tail"]))
+        v.margins[c] = bias_margins(data, c, d, b)
+        v.compliance[c] = compliance(data, c, d, b, v.laws[c])
+    for c, law in v.laws.items():
+        if not FLAT_SPREAD[0] <= law["flat"] <= FLAT_SPREAD[1]:
+            v.fails.append(f"flat law {law['flat']:.3f} of tt at {c}, outside {FLAT_SPREAD[0]:g}-{FLAT_SPREAD[1]:g}")
+    f_lo, f_hi = lowest(v.fu, "fu"), highest(v.fu, "fu")
+    v.fu_room = min(math.log(f_lo["fu"] / lo), math.log(hi / f_hi["fu"]))
+    if f_lo["fu"] < lo or f_hi["fu"] > hi:
+        v.fails.append(f"f_u {f_lo['fu'] / 1e3:.1f} kHz ({f_lo['corner']}) to {f_hi['fu'] / 1e3:.1f} kHz "
+                       f"({f_hi['corner']}) leaves {lo / 1e3:g}-{hi / 1e3:g} kHz")
+    for c, m in v.margins.items():
+        for dev, x in m.items():
+            if dev == "start-up ratio":
+                if x < STARTUP_RATIO_MIN:
+                    v.fails.append(f"start-up: NS2 sinks {x:.2f} x the trickle at {c}, under {STARTUP_RATIO_MIN:g}")
+            elif x < BIAS_MARGIN_V:
+                v.fails.append(f"{dev} margin {x * 1e3:.0f} mV at {c}, under {BIAS_MARGIN_V * 1e3:g}")
+    for c, m in v.compliance.items():
+        for what in ("sinks", "ib1 sources", "tail reference"):
+            if m[what] < BIAS_MARGIN_V:
+                v.fails.append(f"{what} compliance {m[what] * 1e3:.0f} mV at {c}, under {BIAS_MARGIN_V * 1e3:g}")
+        if m["core least"][2] < REGION_MARGIN_V:
+            v.fails.append(f"the core's stack at the bias laws: {m['core least'][2] * 1e3:.0f} mV "
+                           f"({m['core least'][1]}, {m['core least'][0]}) at {c}")
+    return v
+
+
+def better_bias(v: BiasVerdict, best: BiasVerdict | None, share0: float) -> bool:
+    """Met beats unmet (and among the unmet, fewer failures); then the wider room of f_u in the
+    window (rounded to 0.1%), then the share nearer the core's own (share0, which its C was centred
+    on), then fewer PNP units, the smaller OTA pair, the smaller fine unit, the shorter trickle."""
+    if best is None:
+        return True
+    if v.ok != best.ok:
+        return v.ok
+
+    def key(x):
+        b = x.bias
+        return (-round(x.fu_room, 3), abs(b.tail_share - share0), b.n, b.pair_units,
+                b.fine[0] * b.fine[1], b.pst_units)
+    if not v.ok:
+        return (len(v.fails),) + key(v) < (len(best.fails),) + key(best)
+    return key(v) < key(best)
+
+
+def size_bias(data, d: Design) -> tuple[BiasVerdict, list[BiasVerdict]]:
+    """The bias cell for the sized core: PNP ratio, tail share and trickle over their choices;
+    returns the winner and every candidate judged."""
+    best, tried = None, []
+    for n in BIAS_N:
+        for share in TAIL_SHARES:
+            for pst in PST_UNITS:
+                for pu in OTA_PAIR_UNITS:
+                    for fine in FINE_UNITS:
+                        v = judge_bias(data, d, build_bias(data, d, n, share, pst, pu, fine))
+                        tried.append(v)
+                        if better_bias(v, best, d.tail_veb):
+                            best = v
+    if best is None:
+        raise SizerError("no bias cell to choose from")
+    return best, tried
+
+
 # -- the design file ---------------------------------------------------------------------------------
 PORTS = ["in", "out", "vc", "ib1a", "ib1b", "isnk1", "isnk2", "itail", "vdd", "vss"]
 
@@ -1226,6 +1566,267 @@ def design_toml(d: Design, v: Verdict, ch: Choice | None = None) -> str:
     return text + ("\n" + choice_toml(ch) if ch is not None else "")
 
 
+# -- the bias cell's design section and report ----------------------------------------------------
+def bias_devices(d: Design, b: Bias) -> list:
+    """(primitive, params, members) of cci_bias, in the design file's form."""
+    outs = {o["port"]: o for o in bias_outputs(d, b)}
+    flat_src = [o for o in outs.values() if o["kind"] == "source"]
+    flat_snk = [o for o in outs.values() if o["kind"] == "sink" and "flat" in o["units"] and o["ptat"] == 0.0]
+    tails = [o for o in outs.values() if o["port"].startswith("itail")]
+    fine_ptat = [(f"NTP{o['port'][-1].upper()}", o["port"], o["units"]["ptat_fine"]) for o in tails if "ptat_fine" in o["units"]]
+    fine_flat = [(f"NTF{o['port'][-1].upper()}", o["port"], o["units"]["flat_fine"]) for o in tails if "flat_fine" in o["units"]]
+    pw, pl = P_UNIT
+    dev = [
+        ("pnp", _p(w=PNP_SIDE[b.pnp], l=PNP_SIDE[b.pnp], multiplier=1, ratio=[1, b.n], pattern="centroid"),
+         [["QA", ["vss", "vss", "ea"]], ["QB", ["vss", "vss", "eb"]]]),
+        ("resistor", _p(kind="xhigh_po", w=XRES_W, l=b.rp_l, multiplier=1, ratio=[b.rp_units]),
+         [["RP", ["rb", "eb", "vss"]]]),
+        ("resistor", _p(kind="xhigh_po", w=XRES_W, l=b.r2_l, multiplier=1, ratio=[b.r2_units]),
+         [["R2", ["y", "vss", "vss"]]]),
+        ("mirror", _p(kind="pfet", w=pw, l=pl, multiplier=1, ratio=[1, 1, 1, 1], pattern="interdigitated"),
+         [["PD1", ["pg1", "pg1", "vdd", "vdd"]], ["P1", ["ea", "pg1", "vdd", "vdd"]],
+          ["P2", ["rb", "pg1", "vdd", "vdd"]], ["PN", ["nd", "pg1", "vdd", "vdd"]]]),
+        ("mirror", _p(kind="pfet", w=pw, l=pl, multiplier=1,
+                      ratio=[1, P5_UNITS, 1] + ([1] if fine_flat else []) + [o["units"]["flat"] for o in flat_src],
+                      pattern="interdigitated"),
+         [["PD2", ["pg2", "pg2", "vdd", "vdd"]], ["P5", ["y", "pg2", "vdd", "vdd"]], ["PF", ["nf", "pg2", "vdd", "vdd"]]]
+         + ([["PFT", ["nft", "pg2", "vdd", "vdd"]]] if fine_flat else [])
+         + [[f"P{o['port'].upper().replace('_', '')}", [o["port"], "pg2", "vdd", "vdd"]] for o in flat_src]),
+        ("mirror", _p(kind="nfet", w=b.fine[0], l=b.fine[1], multiplier=1,
+                      ratio=[FINE, FINE, FINE, FINE] + [u for _, _, u in fine_ptat], pattern="interdigitated"),
+         [["ND", ["nd", "nd", "vss", "vss"]], ["NT1", ["t1", "nd", "vss", "vss"]], ["NT2", ["t2", "nd", "vss", "vss"]],
+          ["NS2", ["su", "nd", "vss", "vss"]]] + [[n, [port, "nd", "vss", "vss"]] for n, port, _ in fine_ptat]),
+    ]
+    if fine_flat:
+        dev.append(("mirror", _p(kind="nfet", w=b.fine[0], l=b.fine[1], multiplier=1,
+                                 ratio=[FINE] + [u for _, _, u in fine_flat], pattern="interdigitated"),
+                    [["NFT", ["nft", "nft", "vss", "vss"]]] + [[n, [port, "nft", "vss", "vss"]] for n, port, _ in fine_flat]))
+    dev += [
+        ("mirror", _p(kind="nfet", w=SINK_UNIT[0], l=SINK_UNIT[1], multiplier=1,
+                      ratio=[1] + [o["units"]["flat"] for o in flat_snk], pattern="interdigitated"),
+         [["NF", ["nf", "nf", "vss", "vss"]]]
+         + [[f"N{o['port'].upper().replace('_', '')}", [o["port"], "nf", "vss", "vss"]] for o in flat_snk]),
+        ("pair", _p(kind="nfet", w=OTA_PAIR[0], l=OTA_PAIR[1], multiplier=b.pair_units, pattern="ABBA"),
+         [["N1", ["o1", "rb", "t1", "vss"]], ["N2", ["dl1", "ea", "t1", "vss"]]]),
+        ("mirror", _p(kind="pfet", w=OTA_LOAD[0], l=OTA_LOAD[1], multiplier=1, ratio=[1, 1], pattern="AB"),
+         [["PL1", ["dl1", "dl1", "vdd", "vdd"]], ["PL2", ["o1", "dl1", "vdd", "vdd"]]]),
+        ("pair", _p(kind="nfet", w=OTA_PAIR[0], l=OTA_PAIR[1], multiplier=b.pair_units, pattern="ABBA"),
+         [["N3", ["o2", "y", "t2", "vss"]], ["N4", ["dl2", "ea", "t2", "vss"]]]),
+        ("mirror", _p(kind="pfet", w=OTA_LOAD[0], l=OTA_LOAD[1], multiplier=1, ratio=[1, 1], pattern="AB"),
+         [["PL3", ["dl2", "dl2", "vdd", "vdd"]], ["PL4", ["o2", "dl2", "vdd", "vdd"]]]),
+        ("group", _p(kind="nfet", w=DRV[0], l=DRV[1], multiplier=1, pattern="parallel"),
+         [["NDRV1", ["pg1", "o1", "vss", "vss"]]]),
+        ("group", _p(kind="nfet", w=DRV[0], l=DRV[1], multiplier=1, pattern="parallel"),
+         [["NDRV2", ["pg2", "o2", "vss", "vss"]]]),
+        ("mim", _p(w=CC_SIDE, l=CC_SIDE, multiplier=1), [["CC1", ["o1", "vss"]]]),
+        ("mim", _p(w=CC_SIDE, l=CC_SIDE, multiplier=1), [["CC2", ["o2", "vss"]]]),
+        ("group", _p(kind="pfet", w=PST_UNIT[0], l=PST_UNIT[1], multiplier=b.pst_units, pattern="series"),
+         [["PST", ["su", "vss", "vdd", "vdd"]]]),
+        ("group", _p(kind="nfet", w=NST[0], l=NST[1], multiplier=1, pattern="parallel"),
+         [["NST", ["pg1", "su", "vss", "vss"]]]),
+        ("guard", _p(kind="ptap", w=0.5, l=0.5), [["GB1", ["vss"]]]),
+        ("guard", _p(kind="ntap", w=0.5, l=0.5), [["GB2", ["vdd"]]]),
+    ]
+    return dev
+
+
+def bias_choice_toml(b: Bias) -> str:
+    out = ["[sizer_bias]", "# the bias sizer's choice (douprim.sizer.Bias); bias_devices() makes the [bias] above from it"]
+    for f in fields(Bias):
+        x = getattr(b, f.name)
+        out.append(f"{f.name} = " + ('"' + x + '"' if isinstance(x, str) else
+                                     "[" + ", ".join(repr(float(i)) for i in x) + "]" if isinstance(x, tuple) else
+                                     repr(float(x)) if isinstance(x, float) else str(x)))
+    return "\n".join(out) + "\n"
+
+
+def read_bias(path: Path = DESIGN) -> Bias:
+    """The Bias a design file's [bias] section was built from (its [sizer_bias] table)."""
+    import tomllib
+    try:
+        t = tomllib.loads(Path(path).read_text())["sizer_bias"]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as exc:
+        raise SizerError(f"{path}: no readable [sizer_bias] table ({exc})") from None
+    names = {f.name for f in fields(Bias)}
+    if set(t) != names:
+        raise SizerError(f"{path}: [sizer_bias] keys {sorted(t)} are not Bias's {sorted(names)}")
+    kw = dict(t)
+    kw["fine"] = tuple(kw["fine"])
+    if kw["pnp"] not in PNP_VEB:
+        raise SizerError(f"{path}: [sizer_bias] pnp {kw['pnp']!r} is not one of {list(PNP_VEB)}")
+    return Bias(**kw)
+
+
+def bias_toml(d: Design, bv: "BiasVerdict") -> str:
+    """The [bias] section (cci_bias, read by douprim.cells) and its [sizer_bias] choice."""
+    b = bv.bias
+    tt = bv.currents["tt"]
+
+    def members(ms):
+        return "[" + ", ".join(f'["{n}", [{", ".join(chr(34) + x + chr(34) for x in nets)}]]' for n, nets in ms) + "]"
+    lines = [
+        "[bias]",
+        f"ports = [{', '.join(chr(34) + p + chr(34) for p in BIAS_PORTS)}]",
+        f'pnp = "{b.pnp}"         # the 1:N PNP array, N = {b.n}',
+        f"ptat_ua = {b.i_unit * 1e6:g}      # each PTAT branch at tt (PD1, P1, P2)",
+        f"flat_unit_ua = {b.i_unit * 1e6:g} # one flat PMOS unit at tt (PD2; P5 is {P5_UNITS} units)",
+        f"tail_share = {b.tail_share:g}    # the tail reference's VEB/R share; the rest is PTAT",
+        "outputs_ua = {" + ", ".join(f"{k} = {x * 1e6:.4g}" for k, x in tt.items()) + "}   # at tt",
+        'triode = ["NS2"]   # the start-up sense, pulled to vss once the cell runs',
+        'off = ["NST"]      # the start-up pull-down, below its pinch-off once the cell runs',
+        "",
+    ]
+    for prim, params, ms in bias_devices(d, b):
+        lines += ["[[bias.device]]", f'primitive = "{prim}"', f"params = {params}", f"members = {members(ms)}", ""]
+    return "\n".join(lines) + "\n" + bias_choice_toml(b)
+
+
+BIAS_REPORT = ROOT / "docs" / "bias-sizing.md"
+
+
+def bias_report(data, d: Design, bv: BiasVerdict, tried: list) -> str:
+    b = bv.bias
+    lo, hi = window(data.spec)
+    corners = list(data.corners)
+    outs = bias_outputs(d, b)
+    L = [f"<!-- generated by douprim.sizer ({COMMAND}, make size; or {COMMAND} --bias-only); do not edit -->",
+         "# cci_bias sized for the sized core",
+         "",
+         f"Run: `{COMMAND}` (make size, after the core's search) or `{COMMAND} --bias-only` (the core of "
+         "design/integrator.toml as it stands). Inputs: the kit's values per corner (data/kit_corners.csv: the "
+         "xhigh_po_0p69 string per um with the card's TC restored, the PNPs' VEB at 1 uA and 125 nA) and the ACM "
+         "fit (data/acm_fit.csv). No simulation is run here; the cell is simulated in the bias study (`make "
+         "bias-study`, bias study document). It writes the [bias] section of design/integrator.toml.",
+         "",
+         "## The cell (architecture 2.3)",
+         "",
+         "Two loops on one 1:N array of pnp_05v5 (QA one unit in the middle of QB's N, bases and collectors on vss):",
+         "",
+         "- PTAT: P1 feeds QA's emitter `ea`, P2 the xhigh_po string RP from `rb` to QB's emitter `eb`. OTA1 (NMOS "
+         "pair N1 on `rb`, N2 on `ea`, PMOS mirror load) drives NDRV1 into PD1, the diode of the PTAT PMOS mirror; "
+         "the loop holds V(rb) = V(ea), so each branch carries dVEB / RP with dVEB = eta phi_t ln N.",
+         "- Flat: P5 feeds the string R2 from `y` to vss; OTA2 (N3 on `y`, N4 on `ea`) drives NDRV2 into PD2, the "
+         "diode of the flat PMOS mirror: I = VEB(QA) / R2. With the card's TC the string's fall with temperature "
+         "nearly cancels VEB's, so the law stays flat over temperature and follows the sheet resistance over process.",
+         "- NMOS mirrors: ND (the PTAT law in fine units of a tenth: both OTAs' tails, the start-up's sense NS2, "
+         "the tails' PTAT parts), NFT (the flat law in fine units: the tails' flat parts), NF (the flat law in "
+         "sink units: isnk, icm). PMOS flat outputs: ib1a, ib1b of both cores.",
+         "- Start-up (design review R7): PST, a long PMOS with its gate on vss, charges `su`; NS2 holds `su` at "
+         "vss once the PTAT current runs; while `su` is high (the zero-current state), NST pulls PD1's diode "
+         "down and the mirrors conduct.",
+         "- Only the pair's tail follows a PTAT share (review C8): the tail reference is (1 - s) PTAT + s flat, "
+         "two NMOS outputs on one node; I0's reference (icm, for the common-mode loop), the sinks and ib1 are flat.",
+         "",
+         "## The choice",
+         "",
+         f"Searched: N in {list(BIAS_N)}, tail share s in {TAIL_SHARES[0]:g}-{TAIL_SHARES[-1]:g} by 1/{FINE}, the "
+         f"trickle's units {list(PST_UNITS)}, the OTA pair's units a side {list(OTA_PAIR_UNITS)}, the fine unit "
+         f"{[f'{w:g}/{l:g}' for w, l in FINE_UNITS]}: {len(tried)} candidates, {sum(v.ok for v in tried)} meet every "
+         "condition below. The winner has the widest room of f_u in the window, then the share nearest the "
+         f"core's own ({d.tail_veb:g}, on which its C was centred), then the smaller parts.",
+         "",
+         "| part | size |",
+         "|---|---|",
+         f"| QA, QB | pnp_05v5_{b.pnp}, 1 : {b.n} (centroid array) |",
+         f"| RP | {b.rp_units} x xhigh_po_0p69 {b.rp_l:g} um: {xres(data, 'tt', b.rp_units, b.rp_l) / 1e3:.1f} kOhm at tt |",
+         f"| R2 | {b.r2_units} x xhigh_po_0p69 {b.r2_l:g} um: {xres(data, 'tt', b.r2_units, b.r2_l) / 1e6:.3f} MOhm at tt |",
+         f"| PMOS mirrors | units of pfet {P_UNIT[0]:g}/{P_UNIT[1]:g}, {_u(b.i_unit)} uA a unit at tt |",
+         f"| OTA pairs | nfet {b.pair_units} x {OTA_PAIR[0]:g}/{OTA_PAIR[1]:g} a side, tail {_u(b.i_unit)} uA (PTAT) |",
+         f"| OTA loads | pfet {OTA_LOAD[0]:g}/{OTA_LOAD[1]:g} mirrors |",
+         f"| NDRV1, NDRV2 | nfet {DRV[0]:g}/{DRV[1]:g} |",
+         f"| CC1, CC2 | MiM {CC_SIDE:g} x {CC_SIDE:g} um at each OTA's output |",
+         f"| fine NMOS unit | nfet {b.fine[0]:g}/{b.fine[1]:g}, {_u(b.i_unit / FINE)} uA a unit |",
+         f"| sink unit | nfet {SINK_UNIT[0]:g}/{SINK_UNIT[1]:g}, {_u(b.i_unit)} uA a unit |",
+         f"| PST | pfet {b.pst_units} x {PST_UNIT[0]:g}/{PST_UNIT[1]:g} in series |",
+         f"| NST | nfet {NST[0]:g}/{NST[1]:g} |",
+         f"| tail share s | {b.tail_share:g} |",
+         "",
+         "## Each output at the seven corners (the card's TC restored), uA",
+         "",
+         "| port | kind | " + " | ".join(corners) + " |",
+         "|---|---|" + "---:|" * len(corners)]
+    for o in outs:
+        L.append(f"| {o['port']} | {o['kind']} | " + " | ".join(f"{bv.currents[c][o['port']] * 1e6:.3f}" for c in corners) + " |")
+    L += ["",
+          "| law over tt | " + " | ".join(corners) + " |",
+          "|---|" + "---:|" * len(corners)]
+    for key, name in (("ptat", "PTAT"), ("flat", "flat"), ("tail", "tail mix")):
+        L.append(f"| {name}, with TC | " + " | ".join(f"{bv.laws[c][key]:.3f}" for c in corners) + " |")
+        L.append(f"| {name}, without TC | " + " | ".join(f"{bv.laws_notc[c][key]:.3f}" for c in corners) + " |")
+    fl = [bv.laws[c]["flat"] for c in corners]
+    L += ["",
+          f"The flat law spans {min(fl):.3f}-{max(fl):.3f} of tt with the card's TC (the core holds "
+          f"{FLAT_SPREAD[0]:g}-{FLAT_SPREAD[1]:g}, review C8). Without the TC (ngspice's own model) the same "
+          "cell would read the other row; every bench of the project restores the TC (douprim.spice).",
+          "",
+          "## f_u at the bias cell's tail law",
+          "",
+          "The core's K_core (core sizing document) with the tail at the mix above, per corner:",
+          "",
+          "| corner | tail / tt | Gm, uS | f_u, kHz |",
+          "|---|---:|---:|---:|"]
+    for f in bv.fu:
+        L.append(f"| {f['corner']} | {bv.laws[f['corner']]['tail']:.3f} | {_u(f['gm_deg'])} | {f['fu'] / 1e3:.2f} |")
+    f_lo, f_hi = lowest(bv.fu, "fu"), highest(bv.fu, "fu")
+    L += ["",
+          f"{f_lo['fu'] / 1e3:.2f} kHz ({f_lo['corner']}) to {f_hi['fu'] / 1e3:.2f} kHz ({f_hi['corner']}) against "
+          f"{lo / 1e3:g}-{hi / 1e3:g} kHz: the least room is {bv.fu_room * 100:.1f}% (ln). The core study found the "
+          "simulated K_core 7.5% below the sizer's at tt (core study document), more than this room; the bias "
+          "study simulates f_u per corner on this cell.",
+          "",
+          "| tail share s (N, trickle, pair, fine unit of the winner) | f_u low, kHz | f_u high, kHz | room, % | meets all |",
+          "|---|---:|---:|---:|---|"]
+    for v in tried:
+        x = v.bias
+        if (x.n, x.pst_units, x.pair_units, x.fine) != (b.n, b.pst_units, b.pair_units, b.fine):
+            continue
+        L.append(f"| {x.tail_share:g} | {lowest(v.fu, 'fu')['fu'] / 1e3:.2f} | {highest(v.fu, 'fu')['fu'] / 1e3:.2f} | "
+                 f"{v.fu_room * 100:+.1f} | {'yes' if v.ok else 'no: ' + v.fails[0]} |")
+    names = list(next(iter(bv.margins.values())))
+    L += ["",
+          "## Margins (the fitted ACM), mV; the start-up ratio",
+          "",
+          f"Every bias transistor's margin to saturation at its current (the sizer asks {BIAS_MARGIN_V * 1e3:g} mV) "
+          f"and NS2's sink over the trickle (asked {STARTUP_RATIO_MIN:g}):",
+          "",
+          "| device | " + " | ".join(corners) + " |",
+          "|---|" + "---:|" * len(corners)]
+    for n in names:
+        if n == "start-up ratio":
+            L.append(f"| {n} | " + " | ".join(f"{bv.margins[c][n]:.2f}" for c in corners) + " |")
+        else:
+            L.append(f"| {n} | " + " | ".join(f"{bv.margins[c][n] * 1e3:+.0f}" for c in corners) + " |")
+    L += ["",
+          "Compliance at the voltages the core puts on the outputs (the core's stack at the bias cell's laws, its "
+          "output at I0 +- 0.5/M uA, its input at rest and at +-2 uA), mV:",
+          "",
+          "| output | " + " | ".join(corners) + " |",
+          "|---|" + "---:|" * len(corners)]
+    for what in ("sinks", "ib1 sources", "tail reference"):
+        L.append(f"| {what} | " + " | ".join(f"{bv.compliance[c][what] * 1e3:+.0f}" for c in corners) + " |")
+    L.append("| the core's least margin | " + " | ".join(
+        f"{bv.compliance[c]['core least'][2] * 1e3:+.0f} ({bv.compliance[c]['core least'][1]})" for c in corners) + " |")
+    L += ["",
+          "## Not met",
+          ""] + ([f"- {x}" for x in bv.fails] if bv.fails else ["Nothing: every condition of the bias sizer holds."])
+    L += ["",
+          "## Not done here",
+          "",
+          "- The OTAs' offsets and the mirrors' mismatch are not in these figures (no mismatch run of the cell yet).",
+          "- The loops' stability is not modelled; the bias study's power-up transients are its first look.",
+          "- icm (2 I0 for the common-mode loop) is sized here, but its compliance waits for that loop (the "
+          "subtractor issue); the subtractor's own bias currents are not known yet and have no output.",
+          "- The PNP's VEB at the branch current is interpolated between the kit run's 1 uA and 125 nA points "
+          "(logarithmic); dVEB is the kit run's, scaled by ln N / ln 8.",
+          ""]
+    return "\n".join(L)
+
+
+def design_text(v: Verdict, ch: Choice, bv: BiasVerdict) -> str:
+    """The whole design file: the core, its choice, the bias cell and its choice."""
+    return design_toml(v.design, v, ch) + "\n" + bias_toml(v.design, bv)
+
+
 def size(data, jobs: int = 4) -> tuple[Verdict, Choice, tuple]:
     return search(data, choices(), jobs)
 
@@ -1234,20 +1835,34 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--no-write", action="store_true", help="print the report only")
     ap.add_argument("--jobs", type=int, default=4, help="processes for the search's first pass")
+    ap.add_argument("--bias-only", action="store_true",
+                    help="keep the core of design/integrator.toml (its [sizer] choice) and size the bias cell only")
     args = ap.parse_args(argv)
     try:
         data = load()
-        v, won, stats = size(data, max(1, args.jobs))
-        compared = forms(data, won)
-        text = report(data, v, won, compared, stats)
+        if args.bias_only:
+            won = read_choice(DESIGN)
+            v = judge(data, build(data, won))
+            text = None
+        else:
+            v, won, stats = size(data, max(1, args.jobs))
+            compared = forms(data, won)
+            text = report(data, v, won, compared, stats)
+        bv, tried = size_bias(data, v.design)
+        btext = bias_report(data, v.design, bv, tried)
+        design = design_text(v, won, bv)
     except SizerError as exc:
         print(f"douprim.sizer: {exc}", file=sys.stderr)
         return 1
-    print(text)
+    if text is not None:
+        print(text)
+    print(btext)
     if not args.no_write:
-        DESIGN.write_text(design_toml(v.design, v, won))
-        REPORT.write_text(text)
-        print(f"wrote {DESIGN} and {REPORT}")
+        DESIGN.write_text(design)
+        BIAS_REPORT.write_text(btext)
+        if text is not None:
+            REPORT.write_text(text)
+        print(f"wrote {DESIGN}, {BIAS_REPORT}" + (f" and {REPORT}" if text is not None else ""))
     return 0
 
 

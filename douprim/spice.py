@@ -6,6 +6,18 @@ pairs its resistor/capacitor corners only with typical transistors, so for a cor
 res/cap low or high the section's nominal passive files are replaced by that corner's.
 Every run is one thread (set num_threads=1). A run fails (SimError) on a non-zero exit,
 an ngspice error line, a time-out or a value that was asked for and not printed.
+
+The card's xhigh_po temperature coefficient (architecture, section 2.3; design review R2): the
+kit's res_xhigh_po body is a voltage-dependent resistor, and ngspice applies neither tc1 nor tc2
+of its `.model resbody` line. Every header this module writes restores them: it sets the sheet
+resistance sw_sky130_fd_pr__res_xhigh_po_rs to the corner's value times the card's
+1 + tc1 (T - tnom) + tc2 (T - tnom)^2 at the header's own .temp, tc1 = a + b Rs read from the card,
+and names this in comment lines. The body scales with Rs, so the body follows the card's law; the
+heads keep the TC ngspice gives them. The override is valid at the header's temperature only: a
+deck that sweeps temperature (.dc temp, .step) would not follow it, so our decks run one
+temperature each. The line keeps the kit's own form (its Monte Carlo term after the braces):
+ngspice handles a parameter with a GAUSS term in a later pass, in which the last definition wins,
+while a plain `.param` written after the kit's line is ignored (tried on ngspice 45).
 """
 from __future__ import annotations
 
@@ -52,8 +64,71 @@ def _section(lib: Path, name: str) -> list[str]:
     return lines
 
 
-def header(corner: dict, mismatch: bool = False) -> str:
-    """Model cards, temperature and vdd of one corner, as lines of a deck."""
+# -- the card's xhigh_po body TC ---------------------------------------------------------------
+CARD = "libs.tech/combined/continuous/models_resistors.spice"
+RS_PARAM = "sw_sky130_fd_pr__res_xhigh_po_rs"
+_NUM = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+_CARD_TC = re.compile(
+    rf"^\.model\s+resbody\s+r\s+tc1\s*=\s*\{{\s*(?P<a>{_NUM})\s*(?P<s>[-+])\s*"
+    rf"(?P<b>\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*\*\s*{RS_PARAM}\s*\}}\s+"
+    rf"tc2\s*=\s*(?P<tc2>{_NUM})\s+tnom\s*=\s*(?P<tnom>{_NUM})\s*$")
+_RS_LINE = re.compile(rf"^\.param\s+{RS_PARAM}\s*=\s*\{{\s*({_NUM})\s*\+\s*corner_factor\s*\*\s*({_NUM})\s*\}}"
+                      r"([^\n]*)$", re.M)
+
+
+def card_tc(text: str) -> tuple[float, float, float, float]:
+    """(a, b, tc2, tnom) of the card's line `.model resbody r tc1 = {a - b*Rs} tc2 = .. tnom = ..`
+    (b signed, so tc1 = a + b*Rs). Fails unless exactly one resbody line is there, in that form."""
+    lines = [ln for ln in text.splitlines() if re.match(r"^\.model\s+resbody\b", ln)]
+    if len(lines) != 1:
+        raise SimError(f"the card has {len(lines)} '.model resbody' lines, not one")
+    m = _CARD_TC.match(lines[0].strip())
+    if not m:
+        raise SimError(f"the card's resbody line changed form: {lines[0].strip()!r}")
+    b = float(m["b"]) * (-1.0 if m["s"] == "-" else 1.0)
+    return float(m["a"]), b, float(m["tc2"]), float(m["tnom"])
+
+
+def _rs_line(header: str) -> tuple[float, str]:
+    """(Rs, the kit line's tail after its braces) of the corner whose header lines are given."""
+    files = re.findall(r"^\.include\s+(\S*parameters_res_\w+\.spice)\s*$", header, re.M)
+    cf = re.findall(r"^\.param\s+corner_factor\s*=\s*([-+]?[\d.]+)\s*$", header, re.M)
+    if len(files) != 1 or len(cf) != 1:
+        raise SimError("the deck header names no single resistor parameter file and corner_factor")
+    m = _RS_LINE.findall(Path(files[0]).read_text())
+    if len(m) != 1:
+        raise SimError(f"{files[0]}: no single {RS_PARAM} line of the known form")
+    return float(m[0][0]) + float(cf[0]) * float(m[0][1]), m[0][2].strip()
+
+
+def xhigh_rs(header: str) -> float:
+    """The xhigh_po sheet resistance (ohm a square) of the corner whose deck header is given: the
+    parameter file the header includes, with the header's corner_factor (before any TC)."""
+    return _rs_line(header)[0]
+
+
+def xhigh_tc_factor(tc1: float, tc2: float, tnom: float, temp_c: float) -> float:
+    """The card's law: 1 + tc1 (T - tnom) + tc2 (T - tnom)^2."""
+    dt = temp_c - tnom
+    return 1.0 + tc1 * dt + tc2 * dt * dt
+
+
+def xhigh_tc_lines(header: str, temp_c: float) -> str:
+    """Comment and parameter lines that restore the card's body TC at temp_c (module docstring)."""
+    a, b, tc2, tnom = card_tc(pdk.kit_file(CARD).read_text())
+    rs, tail = _rs_line(header)
+    tc1 = a + b * rs
+    rs_t = rs * xhigh_tc_factor(tc1, tc2, tnom, temp_c)
+    return (f"* res_xhigh_po: the card's body TC restored (ngspice drops it; architecture 2.3): Rs {rs:g} ohm/sq,\n"
+            f"* tc1 {tc1:.6g} (= {a:g} {b:+g} Rs) and tc2 {tc2:g} from the card, tnom {tnom:g} C: at {temp_c:g} C\n"
+            f"* Rs = {rs_t:.6g} (valid at this .temp only; douprim.spice.xhigh_tc_lines)\n"
+            f".param {RS_PARAM} = {{{rs_t:.8g}}} {tail}".rstrip() + "\n")
+
+
+def header(corner: dict, mismatch: bool = False, xhigh_tc: bool = True) -> str:
+    """Model cards, temperature and vdd of one corner, as lines of a deck, with the card's
+    xhigh_po body TC restored at the corner's temperature (xhigh_tc=False only for the test that
+    shows ngspice without it)."""
     lib = pdk.model_lib()
     lines = _section(lib, corner["process"] + ("_mm" if mismatch else ""))
     res, cap = corner.get("res", "typ"), corner.get("cap", "typ")
@@ -66,8 +141,10 @@ def header(corner: dict, mismatch: bool = False) -> str:
         text = (text.replace("res_nom", f"res_{res}").replace("cap_nom", f"cap_{cap}")
                 .replace("res_typical__cap_typical", f"res_{res}__cap_{cap}"))
         lines = text.split("\n")
-    lines += [f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}"]
-    return "\n".join(lines) + "\n"
+    text = "\n".join(lines) + "\n"
+    if xhigh_tc:
+        text += xhigh_tc_lines(text, float(corner["temp"]))
+    return text + f".temp {corner['temp']:g}\n.param vdd={corner['vdd']:g}\n"
 
 
 _VALUE = re.compile(r"^\s*([A-Za-z_@][\w.@\[\]()#:-]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")

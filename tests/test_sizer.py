@@ -246,7 +246,9 @@ def test_a_spread_over_the_window_is_a_failure(data, chosen, monkeypatch):
 # -- the design file -----------------------------------------------------------------------------------
 def test_committed_design_is_the_build_of_its_recorded_choice(data, chosen):
     ch, d, v = chosen
-    assert sz.design_toml(d, v, ch) == (ROOT / "design" / "integrator.toml").read_text()
+    bv, _ = sz.size_bias(data, d)
+    assert sz.design_text(v, ch, bv) == (ROOT / "design" / "integrator.toml").read_text()
+    assert sz.read_bias() == bv.bias
 
 
 def test_design_file_round_trip(tmp_path, data, chosen):

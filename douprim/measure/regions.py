@@ -12,6 +12,7 @@ channel's ends taken symmetric (source and drain swapped where VD' < VS'):
     VP = (VG' - VT0) / n,   i_f from (VP - VS') / phi_t  (A5, A6)
     VDSsat = phi_t (sqrt(1 + i_f) + 3)                       (A10)
     saturation meant: margin = VDS' - VDSsat;  triode meant: margin = VDSsat - |VDS'|
+    off meant (a start-up device once its cell runs): margin = VS' - VP (below pinch-off)
 
 A positive margin is inside the intended region. The margin needs n and VT0 only; IS is read
 for the device's ACM current (judge's id_a, for hand checks). The fit row of a device is the
@@ -27,6 +28,7 @@ Command line (a bench's post script):
     python3 -m douprim.measure.regions --corner tt --values FILE [--prefix xdut.]
 
 reads ngspice's `name = value` lines, prints one line per device of the design file's core
+(or of the section given with --section)
 and last `region_margin_mv = <least margin in mV>`; it exits non-zero and prints no figure
 when a node voltage is missing or unparsed, the corner is unknown, or a fit row is missing.
 """
@@ -42,7 +44,7 @@ from pathlib import Path
 from douprim import acm
 from douprim.measure import vdsat
 
-SAT, TRIODE = vdsat.SAT, vdsat.TRIODE
+SAT, TRIODE, OFF = vdsat.SAT, vdsat.TRIODE, vdsat.OFF
 
 
 class RegionError(vdsat.RegionError):
@@ -62,16 +64,22 @@ class Device:
     units: int          # unit devices drawn
     series: bool        # units in series (a long device)
     nets: tuple         # (d, g, s, b)
-    intent: str         # SAT or TRIODE
+    intent: str         # SAT, TRIODE or OFF
 
 
 def devices(cell) -> list[Device]:
     """The logical transistors of a douprim Cell (cells.load()) with their intended regions:
-    triode for the names in the design's `triode` list, saturation for every other one."""
+    triode for the names in the design's `triode` list, off for those in its `off` list,
+    saturation for every other one."""
     from douprim.primitives.base import MosPrimitive
     triode = cell.sizes.get("triode", [])
-    if not isinstance(triode, list) or not all(isinstance(t, str) for t in triode):
-        raise RegionError(f"the design's triode list {triode!r} is not a list of names")
+    off = cell.sizes.get("off", [])
+    for what, names in (("triode", triode), ("off", off)):
+        if not isinstance(names, list) or not all(isinstance(t, str) for t in names):
+            raise RegionError(f"the design's {what} list {names!r} is not a list of names")
+    both = sorted(set(triode) & set(off))
+    if both:
+        raise RegionError(f"the design names {both} both triode and off")
     out = []
     for inst in cell.instances:
         prim = inst.primitive
@@ -83,10 +91,10 @@ def devices(cell) -> list[Device]:
             wf = prim.w * prim.fingers
             w, l = (wf, prim.l * n) if series else (wf * n, prim.l)
             out.append(Device(name, prim.kind, w, l, prim.w, prim.l, n, series, tuple(nets),
-                              TRIODE if name in triode else SAT))
-    unknown = sorted(set(triode) - {d.label for d in out})
+                              TRIODE if name in triode else OFF if name in off else SAT))
+    unknown = sorted((set(triode) | set(off)) - {d.label for d in out})
     if unknown:
-        raise RegionError(f"the design's triode list names {unknown}, which are no transistors of {cell.name}")
+        raise RegionError(f"the design's triode or off list names {unknown}, which are no transistors of {cell.name}")
     return out
 
 
@@ -187,6 +195,8 @@ def judge(dev: Device, voltages: dict, row, temp_c: float, slope: str = DEFAULT_
             margin = acm.saturation_margin(vds, i_f, temp_c)
         elif dev.intent == TRIODE:
             margin = acm.triode_margin(vds, i_f, temp_c)
+        elif dev.intent == OFF:
+            margin = vs - vp
         else:
             raise RegionError(f"{dev.label}: unknown intended region {dev.intent!r}")
     except acm.AcmError as exc:
@@ -329,6 +339,7 @@ def main(argv=None) -> int:
     ap.add_argument("--port", action="append", default=[], metavar="PORT=NET",
                     help="a port's net name in the bench where it is not the port's own name")
     ap.add_argument("--design", type=Path, default=None, help="design file (default design/integrator.toml)")
+    ap.add_argument("--section", default="core", help="the design file's section of the cell (core, bias)")
     ap.add_argument("--fit", type=Path, default=None, help="fit table (default data/acm_fit.csv)")
     ap.add_argument("--slope", choices=SLOPES, default=DEFAULT_SLOPE,
                     help="body (default: fitted n for the gate, the follower's n_vsb for the source), "
@@ -344,7 +355,7 @@ def main(argv=None) -> int:
             ports[name] = net
         if not args.values.is_file():
             raise RegionError(f"no values file {args.values}")
-        cell = cells.load(args.design) if args.design else cells.load()
+        cell = cells.load(args.design or cells.DESIGN, args.section)
         table = load_fit(args.fit)
         res = judge_file(args.values.read_text(), args.corner, cell, table, args.prefix, ports, slope=args.slope)
         label, least = worst({k: r["margin"] for k, r in res.items()})

@@ -1,7 +1,8 @@
 """Each transistor's margin to its intended region, by ngspice's own vdsat (BSIM4's).
 
 Saturation is meant: margin = |vds| - |vdsat|. Triode is meant: margin = |vdsat| - |vds|.
-A positive margin is in the intended region. The inner units of a series stack (every
+Off is meant (a start-up device once its cell runs): margin = |vth| - |vgs|. A positive margin
+is in the intended region. The inner units of a series stack (every
 unit but the drain-end one) are the long channel's own linear part, so they are meant
 to be in triode; the stack's drain-end unit takes the group's intended region.
 
@@ -13,7 +14,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-SAT, TRIODE = "saturation", "triode"
+SAT, TRIODE, OFF = "saturation", "triode", "off"
 
 
 class RegionError(ValueError):
@@ -28,8 +29,10 @@ class Unit:
 
 
 def units(cell, dut: str = "xdut") -> list[Unit]:
-    """Every MOS unit of a douprim Cell with its intended region."""
+    """Every MOS unit of a douprim Cell with its intended region (the design's `triode` and `off`
+    lists name members; every other member is meant to be saturated)."""
     triode = set(cell.sizes.get("triode", []))
+    off = set(cell.sizes.get("off", []))
     out = []
     for inst in cell.instances:
         prim = inst.primitive
@@ -38,7 +41,7 @@ def units(cell, dut: str = "xdut") -> list[Unit]:
         for (name, _nets), r in zip(inst.members, prim.ratio):
             n = r * prim.multiplier
             for i in range(n):
-                intent = TRIODE if name in triode else SAT
+                intent = TRIODE if name in triode else OFF if name in off else SAT
                 if getattr(prim, "pattern", "") == "series" and i > 0:
                     intent = TRIODE
                 out.append(Unit(f"m.{dut}.x{name.lower()}_{i}.m{prim.model}", f"{name}_{i}", intent))
@@ -47,13 +50,24 @@ def units(cell, dut: str = "xdut") -> list[Unit]:
 
 def wanted(us: list[Unit]) -> list[str]:
     """The ngspice vectors the check reads, for a control block's print lines."""
-    return [f"@{u.path}[{q}]" for u in us for q in ("vds", "vdsat")]
+    return [f"@{u.path}[{q}]" for u in us for q in (("vgs", "vth") if u.intent == OFF else ("vds", "vdsat"))]
 
 
 def margins(vals: dict, us: list[Unit]) -> dict:
     """label -> margin in volts; raises RegionError when a value is missing or not finite."""
     out = {}
     for u in us:
+        if u.intent == OFF:
+            try:
+                vgs, vth = float(vals[f"@{u.path}[vgs]".lower()]), float(vals[f"@{u.path}[vth]".lower()])
+            except KeyError as exc:
+                raise RegionError(f"{u.label}: no value for {exc.args[0]}") from None
+            except (TypeError, ValueError):
+                raise RegionError(f"{u.label}: vgs or vth is not a number") from None
+            if not all(abs(x) < float("inf") for x in (vgs, vth)):
+                raise RegionError(f"{u.label}: vgs or vth is not finite")
+            out[u.label] = abs(vth) - abs(vgs)
+            continue
         try:
             vds = float(vals[f"@{u.path}[vds]".lower()])
             vdsat = float(vals[f"@{u.path}[vdsat]".lower()])

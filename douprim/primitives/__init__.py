@@ -5,10 +5,11 @@ from douprim.primitives.guard import GuardRing
 from douprim.primitives.mim import MimArray
 from douprim.primitives.mirror import Mirror
 from douprim.primitives.pair import Pair
+from douprim.primitives.pnp import PnpArray
 from douprim.primitives.resistor import ResistorString
 
 KINDS = {"group": TransistorGroup, "pair": Pair, "mirror": Mirror, "mim": MimArray, "guard": GuardRing,
-         "resistor": ResistorString}
+         "resistor": ResistorString, "pnp": PnpArray}
 
 __all__ = ["ParameterError", "Primitive", "fmt", "TransistorGroup", "Pair", "Mirror", "MimArray",
-           "GuardRing", "ResistorString", "KINDS"]
+           "GuardRing", "ResistorString", "PnpArray", "KINDS"]

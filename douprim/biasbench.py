@@ -1,0 +1,188 @@
+"""cci_bias alone on its own bench (benches/bias.sp.j2): operating point, supply sweep, an output's
+compliance sweep and power-up ramps, each output loaded at the voltage the core puts on it.
+
+The loads ride on vdd (the core's nodes are vdd less a drop: VS = VDD - VGS2, ib1a = VDD - VSG5,
+itail = VDD - VSG11); the drops are the sized core's at each corner (douprim.sizer.compliance: the
+least VS over the core's swing for the sinks, the highest ib1 node for the sources, VDD - VSG11
+for the tail reference; icm, whose loop is not built, at half the supply). Run folders:
+build/bench/bias/<case>/.
+"""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from douprim import ROOT, cells, sizer, spice
+from douprim.measure import vdsat
+
+RUNS = ROOT / "build" / "bench" / "bias"
+NETLIST = ROOT / "cells" / "cci_bias.spice"
+ICM_DROP = 0.9          # V: icm's load, half the supply (the common-mode loop is the subtractor issue's)
+
+
+class BenchError(RuntimeError):
+    """A bias run that failed, printed less than asked, or a table that cannot be read."""
+
+
+def _template():
+    from douprim.corebench import _template as tpl
+    return tpl("bias.sp.j2")
+
+
+def load_cell():
+    return cells.load(cells.DESIGN, "bias")
+
+
+def kinds(cell=None) -> dict:
+    """port -> 'source' or 'sink' (a PMOS output from vdd, or an NMOS one to vss), from the cell's
+    mirrors: a port on a pfet member's drain is a source."""
+    cell = cell or load_cell()
+    out = {}
+    for inst in cell.instances:
+        prim = inst.primitive
+        if getattr(prim, "kind", None) not in ("nfet", "pfet"):
+            continue
+        for _, nets in inst.members:
+            if nets[0] in cell.ports and nets[0] not in ("vdd", "vss"):
+                k = "source" if prim.kind == "pfet" else "sink"
+                if out.get(nets[0], k) != k:
+                    raise BenchError(f"port {nets[0]} is both a source and a sink")
+                out[nets[0]] = k
+    missing = [p for p in cell.ports if p not in ("vdd", "vss") and p not in out]
+    if missing:
+        raise BenchError(f"ports {missing} reach no transistor's drain")
+    return out
+
+
+def drops(corner: str, data=None) -> dict:
+    """port -> its load's drop from vdd at a corner (module docstring)."""
+    data = data or sizer.load()
+    d = sizer.build(data, sizer.read_choice())
+    b = sizer.read_bias()
+    m = sizer.compliance(data, corner, d, b)
+    vdd = data.corners[corner]["vdd"]
+    ref = d.itail * sizer.TAIL_RATIO[0] / (sizer.TAIL_RATIO[1] + sizer.TAIL_RATIO[2]) * sizer.bias_laws(data, corner, b)["tail"]
+    m11 = sizer.Mos("pfet", d.tail.unit_w, d.tail.unit_l, units=sizer.TAIL_RATIO[0])
+    out = {}
+    for p in kinds():
+        if p.startswith("isnk"):
+            out[p] = vdd - m["vs_low"]
+        elif p.startswith("ib1"):
+            out[p] = vdd - m["ib1_high"]
+        elif p.startswith("itail"):
+            out[p] = sizer.vg_sat(data, corner, m11, ref, 0.0)
+        elif p == "icm":
+            out[p] = ICM_DROP
+        else:
+            raise BenchError(f"no load rule for port {p}")
+    return out
+
+
+def currents(vals: dict, ks: dict, prefix: str = "i(v") -> dict:
+    """port -> the output's current (A, positive out of a source, into a sink) from the ammeters."""
+    out = {}
+    for p, k in ks.items():
+        key = f"{prefix}{p})"
+        if key not in vals:
+            raise BenchError(f"no current of {p} ({key})")
+        out[p] = vals[key] if k == "source" else -vals[key]
+    return out
+
+
+def deck(corner: str, mode: str, cell=None, netlist: Path | None = None, corner_dict: dict | None = None,
+         drop: dict | None = None, ramp: float = 0.0, sweep: str = "", line=(1.6, 2.0, 0.01),
+         prints=(), points: int = 20000, vdd: float | None = None) -> str:
+    cell = cell or load_cell()
+    c = dict(corner_dict or spice.corners()[corner])
+    if vdd is not None:
+        c["vdd"] = vdd
+    ks = kinds(cell)
+    drop = drop or drops(corner)
+    inner = sorted(n for n in cell.nets() if n not in cell.ports and "_x" not in n)
+    stop = 1e-6 + ramp + max(2 * ramp, 100e-6) if ramp else 0.0
+    return _template().render(
+        what={"op": "operating point", "line": "supply sweep", "compliance": f"compliance of {sweep}",
+              "ramp": f"power-up, {ramp:g} s ramp"}[mode],
+        corner=corner, header=spice.header(c), netlist=str(netlist or NETLIST), ports=cell.ports,
+        vdd=f"{c['vdd']:g}", ramp=ramp, sweep=sweep, loads=[(p, drop[p]) for p in ks], mode=mode,
+        nodes=[f"v({p})" for p in cell.ports] + [f"v(xbias.{n})" for n in inner],
+        currents=[f"i(v{p})" for p in ks], prints=list(prints), line=line, cstep=f"{c['vdd'] / 360:.4g}",
+        step=f"{stop / points:.4g}", stop=f"{stop:.6g}")
+
+
+def run_op(corner: str, cell=None, netlist: Path | None = None, folder: Path | None = None,
+           corner_dict: dict | None = None, tag: str = "", drop: dict | None = None) -> dict:
+    """The operating point: node voltages, each output's current, I(vdd), every unit's vds/vdsat."""
+    cell = cell or load_cell()
+    ks = kinds(cell)
+    us = vdsat.units(cell, "xbias")
+    prints = vdsat.wanted(us)
+    text = deck(corner, "op", cell, netlist, corner_dict, drop, prints=prints)
+    folder = folder or RUNS / f"op_{corner}{tag}"
+    want = [f"i(v{p})" for p in ks] + ["i(vdd)"] + prints
+    vals = spice.run(text, folder, want)
+    return {"corner": corner, "values": vals, "currents": currents(vals, ks), "idd": -vals["i(vdd)"],
+            "margins": vdsat.margins(vals, us), "folder": folder}
+
+
+def read_table(path: Path, columns: int) -> np.ndarray:
+    """A wrdata table of `columns` (x, y) pairs: rows of 2*columns numbers; fails on a missing,
+    short, ragged or non-finite file."""
+    if not path.is_file():
+        raise BenchError(f"no table {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as exc:
+        raise BenchError(f"{path}: {exc}") from None
+    if data.shape[0] < 2 or data.shape[1] != 2 * columns:
+        raise BenchError(f"{path}: {data.shape} is not rows of {2 * columns} numbers")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: a value is not finite")
+    return data
+
+
+def run_line(corner: str, cell=None, line=(1.6, 2.0, 0.01), folder: Path | None = None) -> dict:
+    """Each output's current over a supply sweep: port -> (vdd, current) arrays."""
+    cell = cell or load_cell()
+    ks = kinds(cell)
+    folder = folder or RUNS / f"line_{corner}"
+    spice.run(deck(corner, "line", cell, line=line), folder)
+    data = read_table(folder / "line.txt", len(ks) + 1)
+    x = data[:, 0]
+    out = {"vdd": x}
+    for i, (p, k) in enumerate(ks.items()):
+        y = data[:, 2 * i + 1]
+        out[p] = y if k == "source" else -y
+    out["idd"] = -data[:, 2 * len(ks) + 1]
+    return out
+
+
+def run_compliance(corner: str, port: str, cell=None, folder: Path | None = None) -> dict:
+    """One output's current over its voltage, 0 to VDD."""
+    cell = cell or load_cell()
+    ks = kinds(cell)
+    if port not in ks:
+        raise BenchError(f"{port} is no output of {cell.name}")
+    folder = folder or RUNS / f"compliance_{corner}_{port}"
+    spice.run(deck(corner, "compliance", cell, sweep=port), folder)
+    data = read_table(folder / "compliance.txt", 1)
+    y = data[:, 1]
+    return {"v": data[:, 0], "i": y if ks[port] == "source" else -y, "kind": ks[port]}
+
+
+def run_ramp(corner: str, ramp: float, cell=None, netlist: Path | None = None, folder: Path | None = None,
+             tag: str = "", points: int = 20000) -> dict:
+    """Each output's current after a supply ramp from 0 V: port -> arrays, and 't', 't_up' (the
+    ramp's end)."""
+    cell = cell or load_cell()
+    ks = kinds(cell)
+    folder = folder or RUNS / f"ramp_{corner}_{ramp:g}{tag}"
+    spice.run(deck(corner, "ramp", cell, netlist, ramp=ramp, points=points), folder)
+    data = read_table(folder / "ramp.txt", len(ks))
+    out = {"t": data[:, 0], "t_up": 1e-6 + ramp, "ramp": ramp}
+    for i, (p, k) in enumerate(ks.items()):
+        y = data[:, 2 * i + 1]
+        out[p] = y if k == "source" else -y
+    return out
