@@ -7,7 +7,7 @@ export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH),)
 PRIMS := $(wildcard douprim/primitives/*.py) $(wildcard douprim/templates/*.j2)
 MAGIC_TCL := $(wildcard douprim/magic/*.tcl)
 
-.PHONY: all netlists layout test signoff pending core-bench core-startup core-study probe fit avt size region-check clean
+.PHONY: all netlists layout test signoff pending core-bench core-startup core-study bias-study probe fit avt size region-check clean
 
 all: netlists layout
 
@@ -44,6 +44,14 @@ core-bench: netlists
 core-study: netlists
 	$(PYTHON) -m douprim.studies.core_study
 
+# the bias cell on its schematic at every corner, the card's xhigh_po TC restored: currents against the
+# sizer, regions, compliance, supply, line, power-up, second opinions (docs/bias-study.md), and the two
+# cores fed by it: regions and f_u per corner from the integration transient (docs/core-on-bias.md);
+# both generated and committed; `make test` runs their tt points only
+bias-study: netlists
+	$(PYTHON) -m douprim.studies.bias_study
+	$(PYTHON) -m douprim.studies.core_on_bias
+
 # second review, case 2: the core from power-up (rewrites docs/core-startup.md, generated and committed)
 core-startup: netlists
 	$(PYTHON) -m douprim.corebench --startup
@@ -57,8 +65,9 @@ fit:
 avt:
 	$(PYTHON) -m douprim.avt
 
-# the core sizer: reads only the committed data, rewrites design/integrator.toml and
-# docs/core-sizing.md (generated and committed); `make` never resizes (design review R8)
+# the core and bias sizer: reads only the committed data, rewrites design/integrator.toml,
+# docs/core-sizing.md and docs/bias-sizing.md (generated and committed); `make` never resizes (design
+# review R8); `python3 -m douprim.sizer --bias-only` keeps the core and sizes the bias cell only
 size:
 	$(PYTHON) -m douprim.sizer
 

@@ -27,6 +27,10 @@ Vsw ld_{{ p }} 0 0
 B{{ p }} ld_{{ p }} 0 V = max(0, v(vdd) - {{ "%.4f" | format(drop) }})
 {% endif %}
 {% endfor %}
+{% if not ramp %}
+* start values of the operating point (an initial guess, douprim.biasbench.NODESET)
+.nodeset {{ nodeset }}
+{% endif %}
 .control
 set num_threads=1
 {% if mode == "op" %}

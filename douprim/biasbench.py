@@ -20,6 +20,29 @@ from douprim.measure import vdsat
 RUNS = ROOT / "build" / "bench" / "bias"
 NETLIST = ROOT / "cells" / "cci_bias.spice"
 ICM_DROP = 0.9          # V: icm's load, half the supply (the common-mode loop is the subtractor issue's)
+# start values of the bias cell's operating point (a .nodeset, an initial guess only: without it the op
+# of ff_hot_rclow settled with rb and y at -1e4 V, a false solution of the xhigh_po body's voltage law;
+# whether the cell leaves zero by itself is the power-up ramps' question)
+NODESET = {"ea": 0.7, "rb": 0.7, "eb": 0.64, "y": 0.7, "pg1": 0.75, "pg2": 0.75, "px1": 0.75, "px2": 0.75,
+           "t1": 0.2, "t2": 0.2, "su": 0.0, "nd": 0.5, "nft": 0.5, "nf": 0.5}
+
+
+def nodeset(cell, prefix: str = "xbias.") -> str:
+    """The .nodeset pairs of the bias cell's inner nets that NODESET gives a start value, and of the
+    strings' inner nodes, spaced evenly between their ends (the xhigh_po body's voltage law turns
+    negative far outside the rails, where a free inner node otherwise lets the solver land)."""
+    start = dict(NODESET, vss=0.0)
+    out = {n: NODESET[n] for n in cell.nets() if n in NODESET and n not in cell.ports}
+    from douprim.primitives.resistor import ResistorString
+    for inst in cell.instances:
+        if not isinstance(inst.primitive, ResistorString):
+            continue
+        for (name, (a, b, _)), r in zip(inst.members, inst.primitive.ratio):
+            units = r * inst.primitive.multiplier
+            if a in start and b in start:
+                for k in range(1, units):
+                    out[f"{name}_x{k}"] = start[a] + (start[b] - start[a]) * k / units
+    return " ".join(f"v({prefix}{n})={x:.4g}" for n, x in sorted(out.items()))
 
 
 class BenchError(RuntimeError):
@@ -109,6 +132,7 @@ def deck(corner: str, mode: str, cell=None, netlist: Path | None = None, corner_
         vdd=f"{c['vdd']:g}", ramp=ramp, sweep=sweep, loads=[(p, drop[p]) for p in ks], mode=mode,
         nodes=[f"v({p})" for p in cell.ports] + [f"v(xbias.{n})" for n in inner],
         currents=[f"i(v{p})" for p in ks], prints=list(prints), line=line, cstep=f"{c['vdd'] / 360:.4g}",
+        nodeset=nodeset(cell),
         step=f"{stop / points:.4g}", stop=f"{stop:.6g}")
 
 

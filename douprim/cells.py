@@ -69,7 +69,12 @@ def _primitive(section: str, index: int, entry: dict) -> Instance:
         raise DesignError(f"{where}: {exc}") from None
     except ParameterError as exc:
         raise DesignError(f"{where}: {exc}") from None
-    members = [(m[0], tuple(m[1])) for m in entry.get("members", [])]
+    members = []
+    for m in entry.get("members", []):
+        if (not isinstance(m, list) or len(m) != 2 or not isinstance(m[0], str)
+                or not isinstance(m[1], list)):
+            raise DesignError(f"{where}: member {m!r} is not [name, [nets...]]")
+        members.append((m[0], tuple(m[1])))
     return Instance(prim, members)
 
 

@@ -45,6 +45,7 @@ from douprim import fit as fitmod
 SPEC = ROOT / "spec" / "table.csv"
 DESIGN = ROOT / "design" / "integrator.toml"
 AVT_CSV = ROOT / "data" / "avt_tt_mm.csv"
+KCAL_CSV = ROOT / "data" / "k_calibration.csv"   # K_core simulated over the sizer's, per corner (core on bias study)
 REPORT = ROOT / "docs" / "core-sizing.md"
 COMMAND = "python3 -m douprim.sizer"
 T_TT = 27.0
@@ -173,16 +174,55 @@ class Data:
     fit: dict              # douprim.fit.load_fit
     kit: dict              # douprim.fit.load_kit
     avt: dict              # kind -> mV um
+    kcal: dict | None = None   # corner -> K_core simulated over the sizer's (read_kcal); the bias stage's
 
 
 def load(spec: Path = SPEC, fit_csv: Path = fitmod.FIT_CSV, kit_csv: Path = fitmod.KIT_CSV,
-         avt_csv: Path = AVT_CSV) -> Data:
+         avt_csv: Path = AVT_CSV, kcal_csv: Path | None = KCAL_CSV) -> Data:
+    """Every input of the sizer; kcal_csv=None leaves the K calibration out (the core-on-bias study,
+    which writes it, reads the sizer's own predictions so)."""
     try:
         corners = spice.corners()
         return Data(read_spec(spec), corners, fitmod.load_fit(fit_csv, corners),
-                    fitmod.load_kit(kit_csv, corners), read_avt(avt_csv))
+                    fitmod.load_kit(kit_csv, corners), read_avt(avt_csv),
+                    read_kcal(kcal_csv, corners) if kcal_csv is not None else None)
     except fitmod.FitError as exc:
         raise SizerError(str(exc)) from None
+
+
+KCAL_COLUMNS = ["corner", "k_sim_per_s", "k_sizer_per_s", "ratio"]
+KCAL_RANGE = (0.5, 1.5)        # a ratio outside this is a broken run or table, not a model error
+
+
+def read_kcal(path: Path = KCAL_CSV, corners=None) -> dict:
+    """corner -> K_core simulated (the two cores on the bias cell, their integration transient) over
+    the sizer's K_core at the same corner (douprim.studies.core_on_bias writes the table). The bias
+    stage multiplies the sizer's f_u by it: where the plan and the simulation disagree, the
+    simulation decides (design review, finding P6). Fails on a missing file, a missing corner, or a
+    ratio that is not a number within KCAL_RANGE."""
+    corners = list(corners or spice.corners())
+    path = Path(path)
+    if not path.is_file():
+        raise SizerError(f"no K calibration {path} (python3 -m douprim.studies.core_on_bias writes it)")
+    try:
+        rows = fitmod.read_table(path, KCAL_COLUMNS)
+    except fitmod.FitError as exc:
+        raise SizerError(str(exc)) from None
+    out = {}
+    for r in rows:
+        try:
+            x = float(r["ratio"])
+        except ValueError:
+            raise SizerError(f"{path}: {r['corner']}: ratio {r['ratio']!r} is not a number") from None
+        if not (math.isfinite(x) and KCAL_RANGE[0] <= x <= KCAL_RANGE[1]):
+            raise SizerError(f"{path}: {r['corner']}: ratio {x} is outside {KCAL_RANGE}")
+        if r["corner"] in out:
+            raise SizerError(f"{path}: corner {r['corner']} twice")
+        out[r["corner"]] = x
+    missing = [c for c in corners if c not in out]
+    if missing:
+        raise SizerError(f"{path}: no ratio for {missing}")
+    return out
 
 
 # -- the design ---------------------------------------------------------------------------------
@@ -622,6 +662,8 @@ class Choice:
     tail_veb: float = 0.0
     pair_if: float | None = None   # force the pair's inversion (a strong-inversion candidate)
     tail_form: str = "split"
+    c_scale: float = 1.0           # the MiM (with its wiring) over the core search's centred value: set by the
+                                   # bias stage, which centres f_u at the bias cell's laws and the simulated K
 
 
 def headroom_tail(data, itail: float, veb_share: float) -> "Mos":
@@ -735,6 +777,11 @@ def build(data, ch: Choice) -> Design:
         scale = centre_scale(fu_spread(data, d, tc=True), lo, hi)
         c_total = (c_total + WIRING_VC_F) / scale - WIRING_VC_F
         side, units = _mim_for(data, c_total)
+        d = replace(d, mim_side=side, mim_units=units)
+    if ch.c_scale != 1.0:       # the bias stage's centring (bias_stage)
+        if not (math.isfinite(ch.c_scale) and 0.5 <= ch.c_scale <= 2.0):
+            raise SizerError(f"c_scale {ch.c_scale!r} is not within 0.5-2")
+        side, units = _mim_for(data, (c_total + WIRING_VC_F) * ch.c_scale - WIRING_VC_F)
         d = replace(d, mim_side=side, mim_units=units)
     return d
 
@@ -1103,6 +1150,14 @@ def report(data, v: Verdict, won: Choice, compared: list, stats: tuple) -> str:
           "",
           "## Not met"]
     L += [""] + ([f"- {x}" for x in v.fails] if v.fails else ["Nothing: every condition of the sizer holds."])
+    if won.c_scale != 1.0:
+        L += ["",
+              f"The MiM above is the search's centred C times c_scale = {won.c_scale:g} (with its wiring), and the "
+              f"tail share {won.tail_veb:g} is the bias cell's: the bias stage set both, centring f_u at the bias "
+              "cell's own laws times the K_core simulated on the two cores fed by that cell (bias sizing document, "
+              "'f_u at the bias cell's tail law'). The f_u figures of this document are the closed forms without "
+              "that calibration, so their window check above reads high by 4-12%; the core-on-bias study is the "
+              "simulated figure."]
     L += ["",
           "## Not done here",
           "",
@@ -1122,14 +1177,20 @@ def report(data, v: Verdict, won: Choice, compared: list, stats: tuple) -> str:
 
 # -- the bias cell (architecture 2.3; design review R2, R7, C1, C8) ----------------------------------
 # cci_bias: two loops on one 1:N PNP array (QA one unit in the middle of QB's N).
-#  PTAT loop: P1 feeds QA's emitter ea, P2 the string Rp from rb to QB's emitter eb; OTA1 (NMOS pair
-#    N1 on rb, N2 on ea, PMOS mirror load) drives NDRV1 into PD1, the diode of the PTAT PMOS mirror
-#    (PD1, P1, P2, PN, ...): V(rb) = V(ea) sets I = dVEB / Rp, dVEB = eta phi_t ln N.
-#  Flat loop: P5 feeds the string R2 from y to vss; OTA2 (N3 on y, N4 on ea) drives NDRV2 into PD2,
-#    the diode of the flat PMOS mirror: V(y) = V(ea) sets I = VEB_A / R2, VEB of QA at the PTAT current.
+#  PTAT loop: P1 feeds QA's emitter ea, P2 the string Rp from rb to QB's emitter eb. An NMOS pair (N1 on
+#    rb, N2 on ea) on a tail of twice the loop's own current (NT1, from ND) steers: N2's drain is PD1,
+#    the diode of the PTAT PMOS mirror (PD1, P1, P2, PN), N1's a matched dummy diode PX1. PD1 carries
+#    half the tail only with the pair balanced, so the loop holds V(rb) = V(ea): I = dVEB / Rp,
+#    dVEB = eta phi_t ln N. The loop has one high-impedance node less than an OTA driving the mirror
+#    (the first form, with an OTA, an NMOS driver and a MiM at the OTA's output, rang in the core-on-bias
+#    transient: its flat loop had two high-impedance nodes, the OTA's output and the 1.4 MOhm string).
+#  Flat loop: P5 feeds the string R2 from y to vss; a pair (N3 on y, N4 on ea) on a tail of twice the
+#    flat unit (NT2, from NFT) and one fine PTAT unit (NE2, from ND: it starts the loop from zero)
+#    steers into PD2 and the dummy PX2: V(y) = V(ea) sets I = VEB_A / R2, VEB of QA at the PTAT current.
 #    With the card's TC, VEB's fall with temperature and the xhigh_po string's nearly cancel.
-#  NMOS mirrors: ND (PTAT, fine units: OTA tails, start-up sense, the tails' PTAT parts), NFT (flat, fine
-#    units: the tails' flat parts), NF (flat, sink units: isnk, icm).
+#  NMOS mirrors: ND (PTAT, fine units: the PTAT pair's tail, the start-up sense, the flat loop's
+#    start, the tails' PTAT parts), NFT (flat, fine units: the flat pair's tail, the tails' flat parts),
+#    NF (flat, sink units: isnk, icm).
 #  Start-up: PST (long PMOS, gate on vss) charges su; NS2 (ND's mirror) holds su low once the PTAT
 #    current runs; NST (gate su) pulls PD1's diode down while su is high (the zero-current state).
 PNP_VEB = {"W0p68L0p68": ("veb_w0p68_1u", "veb_w0p68_125n"), "W3p40L3p40": ("veb_w3p40_1u", "veb_w3p40_125n")}
@@ -1146,17 +1207,15 @@ P5_UNITS = 2                   # PMOS flat units into R2 (0.5 uA at tt)
 P_UNIT = (4.0, 4.0)            # pfet unit of both PMOS mirrors (W, L um)
 SINK_UNIT = (5.0, 2.0)         # nfet sink unit (the core study's bench mirrors: SINK_UNIT_A a unit)
 FINE_UNITS = ((1.0, 8.0), (2.0, 4.0))   # nfet fine unit, BIAS_UNIT_A / FINE a unit
-OTA_PAIR = (16.0, 1.0)         # nfet unit of each OTA's pair: wide and short, so the pair's VGS leaves
+OTA_PAIR = (16.0, 1.0)         # nfet unit of each loop's pair: wide and short, so the pair's VGS leaves
                                # its tail room at the hot corners, where VEB is lowest
-OTA_PAIR_UNITS = (2, 4)        # units a side (ABBA)
-OTA_LOAD = (4.0, 4.0)          # pfet mirror load of each OTA
-DRV = (2.0, 4.0)               # nfet NDRV1/NDRV2
-CC_SIDE = 22.0                 # um, the MiM at each OTA's output (about 1 pF: the loops' dominant pole)
+OTA_PAIR_UNITS = (2, 4, 8)     # units a side (ABBA)
 PST_UNIT = (0.5, 20.0)         # pfet unit of the start-up's trickle, in series (W 0.42 at L 20 hits a
                                # model bin with a negative Pclm at ss: ngspice refuses it)
 PST_UNITS = (10, 20, 30)
 NST = (0.5, 2.0)               # nfet, the start-up's pull-down
 STARTUP_RATIO_MIN = 3.0        # NS2's sink over the trickle at every corner: su low once running
+TT_CURRENT_TOL = 0.005         # each loop's current at tt against the unit the outputs are counted in
 BIAS_MARGIN_V = REGION_MARGIN_V
 BIAS_PORTS = ["vdd", "vss", "ib1a_a", "ib1b_a", "isnk1_a", "isnk2_a", "itail_a",
               "ib1a_b", "ib1b_b", "isnk1_b", "isnk2_b", "itail_b", "icm"]
@@ -1172,7 +1231,7 @@ class Bias:
     r2_units: int               # the flat string
     r2_l: float
     pst_units: int              # the start-up trickle's series units
-    pair_units: int = 4         # OTA_PAIR units a side of each OTA's pair
+    pair_units: int = 4         # OTA_PAIR units a side of each loop's pair
     fine: tuple = (2.0, 4.0)    # the fine nfet unit (W, L um)
     i_unit: float = BIAS_UNIT_A
 
@@ -1230,6 +1289,8 @@ def bias_laws(data, corner: str, b: Bias, tc: bool = True) -> dict:
 
 def whole(x: float, what: str) -> int:
     """x as a whole number of units (within 0.1%), or SizerError."""
+    if not (isinstance(x, (int, float)) and math.isfinite(x)):
+        raise SizerError(f"{what}: {x!r} units is not a number")
     k = round(x)
     if k < 1 or abs(x - k) > 1e-3 * max(1.0, abs(x)):
         raise SizerError(f"{what}: {x:.4g} units is not a whole number of at least 1")
@@ -1294,20 +1355,13 @@ def bias_margins(data, corner: str, d: Design, b: Bias) -> dict:
     ip = bias_ptat(data, corner, b)
     fu = bias_flat(data, corner, b)
     ea = pnp_veb(data, corner, b.pnp, ip)
-    pair, fine = b.pair, b.fine_dev()
-    load = Mos("pfet", *OTA_LOAD)
-    drv = Mos("nfet", *DRV)
+    pair = b.pair
     m = {}
-    t = vs_sat(data, corner, pair, ip / 2, ea)          # both OTAs: tail ip (FINE fine units), inputs at ea
-    m["NT1/NT2"] = t - vdsat(data, corner, fine, ip)
-    dl = vdd - vg_sat(data, corner, load, ip / 2, 0.0)
-    for name, i_drv in (("1", ip), ("2", fu)):
-        o = vg_sat(data, corner, drv, i_drv, 0.0)
-        pg = vdd - vg_sat(data, corner, _pmos(), i_drv, 0.0)
-        m[f"OTA{name} pair, output side"] = (o - t) - vdsat(data, corner, pair, ip / 2)
-        m[f"OTA{name} pair, diode side"] = (dl - t) - vdsat(data, corner, pair, ip / 2)
-        m[f"OTA{name} load, output side"] = (vdd - o) - vdsat(data, corner, load, ip / 2)
-        m[f"NDRV{name}"] = pg - vdsat(data, corner, drv, i_drv)
+    for name, i in (("1", ip), ("2", fu)):        # each side of a pair carries its loop's unit current
+        t = vs_sat(data, corner, pair, i, ea)     # the pairs' inputs at ea (rb, y held there)
+        pg = vdd - vg_sat(data, corner, _pmos(), i, 0.0)    # PD and the dummy PX: drains of the pair
+        m[f"NT{name}"] = t - vdsat(data, corner, b.fine_dev(2 * FINE), 2 * i)
+        m[f"pair {name}"] = (pg - t) - vdsat(data, corner, pair, i)
     m["P1/P2"] = (vdd - ea) - vdsat(data, corner, _pmos(), ip)
     m["P5"] = (vdd - ea) - vdsat(data, corner, _pmos(P5_UNITS), P5_UNITS * fu)
     m["start-up ratio"] = ip / trickle(data, corner, b)
@@ -1348,7 +1402,7 @@ def string_for(data, r_target: float) -> tuple[int, float]:
     per, head = r_xhigh(data, "tt", True), k.r_xhigh_0p69_head
     if not (r_target > 0 and math.isfinite(r_target)):
         raise SizerError(f"string of {r_target!r} ohm")
-    units = max(1, math.ceil((r_target - head) / (per * XRES_UNIT_L_MAX + head) - 1e-9))
+    units = max(1, math.ceil(r_target / (per * XRES_UNIT_L_MAX + head) - 1e-9))
     l = round((r_target / units - head) / per, 2)
     if not ResistorString.LMIN <= l <= XRES_UNIT_L_MAX:
         raise SizerError(f"a string of {r_target / 1e3:.1f} kOhm needs units of {l} um, outside "
@@ -1370,40 +1424,61 @@ class BiasVerdict:
     laws: dict = field(default_factory=dict)          # corner -> bias_laws (with the card's TC)
     laws_notc: dict = field(default_factory=dict)     # corner -> bias_laws without it
     currents: dict = field(default_factory=dict)      # corner -> port -> A
-    fu: list = field(default_factory=list)            # fu_terms per corner at the bias laws (TC)
+    fu: list = field(default_factory=list)            # fu_terms per corner at the bias laws (TC), times the
+                                                      # simulated K calibration (fu_sizer: without it)
+    fu_sizer: list = field(default_factory=list)
+    c_factor: float = 1.0                             # the factor on f_u that centres the calibrated spread
     margins: dict = field(default_factory=dict)       # corner -> bias_margins
     compliance: dict = field(default_factory=dict)    # corner -> compliance
     fails: list = field(default_factory=list)
     fu_room: float = 0.0                              # least ln-distance of f_u to the window's edges
 
     @property
+    def least_margin(self) -> float:
+        """The least margin of a bias transistor over the corners (V; the start-up ratio aside)."""
+        vals = [x for m in self.margins.values() for k, x in m.items() if k != "start-up ratio"]
+        return min(vals) if vals else -math.inf
+
+    @property
     def ok(self) -> bool:
         return not self.fails
 
 
-def judge_bias(data, d: Design, b: Bias) -> BiasVerdict:
+def judge_bias(data, d: Design, b: Bias, centred: bool = False) -> BiasVerdict:
     """Every condition of the bias cell: the flat law within FLAT_SPREAD and f_u (the core at the
     bias cell's tail law) within the window at every corner with the card's TC; every bias
     transistor and every output's compliance with BIAS_MARGIN_V; the start-up ratio; tt currents
-    equal to the core's (whole units)."""
+    equal to the core's (whole units). centred: judge the window on f_u as the bias stage's C would
+    centre it (the search compares candidates so); otherwise on the design as it is."""
     lo, hi = window(data.spec)
     v = BiasVerdict(b)
     bias_outputs(d, b)               # fails unless every current is a whole number of units
+    for name, law in (("PTAT branch", bias_ptat), ("flat unit", bias_flat)):
+        i_tt = law(data, "tt", b)
+        if abs(i_tt / b.i_unit - 1) > TT_CURRENT_TOL:
+            v.fails.append(f"the {name} current at tt is {i_tt * 1e6:.4g} uA, not {b.i_unit * 1e6:g} uA "
+                           f"within {TT_CURRENT_TOL:.1%} (the strings' lengths)")
     for c in data.corners:
         v.laws[c] = bias_laws(data, c, b, True)
         v.laws_notc[c] = bias_laws(data, c, b, False)
         v.currents[c] = bias_currents(data, c, d, b)
-        v.fu.append(fu_terms(data, c, d, True, v.laws[c]["tail"]))
+        f = fu_terms(data, c, d, True, v.laws[c]["tail"])
+        v.fu_sizer.append(f)
+        if data.kcal is None:
+            raise SizerError("the bias stage needs the K calibration (data/k_calibration.csv)")
+        v.fu.append(dict(f, fu=f["fu"] * data.kcal[c], kcal=data.kcal[c]))
         v.margins[c] = bias_margins(data, c, d, b)
         v.compliance[c] = compliance(data, c, d, b, v.laws[c])
     for c, law in v.laws.items():
         if not FLAT_SPREAD[0] <= law["flat"] <= FLAT_SPREAD[1]:
             v.fails.append(f"flat law {law['flat']:.3f} of tt at {c}, outside {FLAT_SPREAD[0]:g}-{FLAT_SPREAD[1]:g}")
     f_lo, f_hi = lowest(v.fu, "fu"), highest(v.fu, "fu")
-    v.fu_room = min(math.log(f_lo["fu"] / lo), math.log(hi / f_hi["fu"]))
-    if f_lo["fu"] < lo or f_hi["fu"] > hi:
-        v.fails.append(f"f_u {f_lo['fu'] / 1e3:.1f} kHz ({f_lo['corner']}) to {f_hi['fu'] / 1e3:.1f} kHz "
-                       f"({f_hi['corner']}) leaves {lo / 1e3:g}-{hi / 1e3:g} kHz")
+    v.c_factor = centre_scale(v.fu, lo, hi)
+    v.fu_room = (math.log(hi / lo) - math.log(f_hi["fu"] / f_lo["fu"])) / 2     # each side, once centred
+    k = v.c_factor if centred else 1.0
+    if f_lo["fu"] * k < lo or f_hi["fu"] * k > hi:
+        v.fails.append(f"f_u {f_lo['fu'] * k / 1e3:.1f} kHz ({f_lo['corner']}) to {f_hi['fu'] * k / 1e3:.1f} kHz "
+                       f"({f_hi['corner']}) leaves {lo / 1e3:g}-{hi / 1e3:g} kHz" + (" once centred" if centred else ""))
     for c, m in v.margins.items():
         for dev, x in m.items():
             if dev == "start-up ratio":
@@ -1423,8 +1498,9 @@ def judge_bias(data, d: Design, b: Bias) -> BiasVerdict:
 
 def better_bias(v: BiasVerdict, best: BiasVerdict | None, share0: float) -> bool:
     """Met beats unmet (and among the unmet, fewer failures); then the wider room of f_u in the
-    window (rounded to 0.1%), then the share nearer the core's own (share0, which its C was centred
-    on), then fewer PNP units, the smaller OTA pair, the smaller fine unit, the shorter trickle."""
+    window once centred (rounded to 0.1%; the bias stage centres it by C), then the share nearer the
+    core's own (share0), then fewer PNP units, the smaller pair, the smaller fine unit (W*L), the larger least margin
+    of the bias transistors (0.1 mV), the shorter trickle."""
     if best is None:
         return True
     if v.ok != best.ok:
@@ -1432,11 +1508,30 @@ def better_bias(v: BiasVerdict, best: BiasVerdict | None, share0: float) -> bool
 
     def key(x):
         b = x.bias
-        return (-round(x.fu_room, 3), abs(b.tail_share - share0), b.n, b.pair_units,
-                b.fine[0] * b.fine[1], b.pst_units)
+        return (-round(x.fu_room, 3), round(abs(b.tail_share - share0), 6), b.n, b.pair_units,
+                b.fine[0] * b.fine[1], -round(x.least_margin, 4), b.pst_units)
     if not v.ok:
         return (len(v.fails),) + key(v) < (len(best.fails),) + key(best)
     return key(v) < key(best)
+
+
+CENTRE_TOL = 0.002             # the bias stage re-centres C when f_u's middle is off by more than this
+
+
+def bias_stage(data, ch: Choice) -> tuple[Choice, Verdict, BiasVerdict, list]:
+    """The bias cell for the core of a choice, then the core's tail share set to the bias cell's and
+    its C re-centred on the calibrated f_u at the bias cell's laws (c_scale). Returns the updated
+    choice, the core's verdict on it, the bias verdict on the updated core, and every candidate.
+    A second pass on its own result changes nothing (the centring is within CENTRE_TOL)."""
+    d = build(data, ch)
+    bv, tried = size_bias(data, d)
+    new = replace(ch, tail_veb=bv.bias.tail_share)
+    if new != ch:
+        bv = judge_bias(data, build(data, new), bv.bias)
+    if abs(bv.c_factor - 1) > CENTRE_TOL:
+        new = replace(new, c_scale=round(new.c_scale / bv.c_factor, 4))
+    d2 = build(data, new)
+    return new, judge(data, d2), judge_bias(data, d2, bv.bias), tried
 
 
 def size_bias(data, d: Design) -> tuple[BiasVerdict, list[BiasVerdict]]:
@@ -1448,7 +1543,11 @@ def size_bias(data, d: Design) -> tuple[BiasVerdict, list[BiasVerdict]]:
             for pst in PST_UNITS:
                 for pu in OTA_PAIR_UNITS:
                     for fine in FINE_UNITS:
-                        v = judge_bias(data, d, build_bias(data, d, n, share, pst, pu, fine))
+                        b = build_bias(data, d, n, share, pst, pu, fine)
+                        try:
+                            v = judge_bias(data, d, b, centred=True)
+                        except SizerError as exc:      # e.g. the core's stack has no solution at its laws
+                            v = BiasVerdict(b, fails=[str(exc)], fu_room=-math.inf)
                         tried.append(v)
                         if better_bias(v, best, d.tail_veb):
                             best = v
@@ -1586,40 +1685,29 @@ def bias_devices(d: Design, b: Bias) -> list:
         ("mirror", _p(kind="pfet", w=pw, l=pl, multiplier=1, ratio=[1, 1, 1, 1], pattern="interdigitated"),
          [["PD1", ["pg1", "pg1", "vdd", "vdd"]], ["P1", ["ea", "pg1", "vdd", "vdd"]],
           ["P2", ["rb", "pg1", "vdd", "vdd"]], ["PN", ["nd", "pg1", "vdd", "vdd"]]]),
+        ("group", _p(kind="pfet", w=pw, l=pl, multiplier=1, pattern="parallel"), [["PX1", ["px1", "px1", "vdd", "vdd"]]]),
         ("mirror", _p(kind="pfet", w=pw, l=pl, multiplier=1,
-                      ratio=[1, P5_UNITS, 1] + ([1] if fine_flat else []) + [o["units"]["flat"] for o in flat_src],
-                      pattern="interdigitated"),
-         [["PD2", ["pg2", "pg2", "vdd", "vdd"]], ["P5", ["y", "pg2", "vdd", "vdd"]], ["PF", ["nf", "pg2", "vdd", "vdd"]]]
-         + ([["PFT", ["nft", "pg2", "vdd", "vdd"]]] if fine_flat else [])
+                      ratio=[1, P5_UNITS, 1, 1] + [o["units"]["flat"] for o in flat_src], pattern="interdigitated"),
+         [["PD2", ["pg2", "pg2", "vdd", "vdd"]], ["P5", ["y", "pg2", "vdd", "vdd"]], ["PF", ["nf", "pg2", "vdd", "vdd"]],
+          ["PFT", ["nft", "pg2", "vdd", "vdd"]]]
          + [[f"P{o['port'].upper().replace('_', '')}", [o["port"], "pg2", "vdd", "vdd"]] for o in flat_src]),
+        ("group", _p(kind="pfet", w=pw, l=pl, multiplier=1, pattern="parallel"), [["PX2", ["px2", "px2", "vdd", "vdd"]]]),
         ("mirror", _p(kind="nfet", w=b.fine[0], l=b.fine[1], multiplier=1,
-                      ratio=[FINE, FINE, FINE, FINE] + [u for _, _, u in fine_ptat], pattern="interdigitated"),
-         [["ND", ["nd", "nd", "vss", "vss"]], ["NT1", ["t1", "nd", "vss", "vss"]], ["NT2", ["t2", "nd", "vss", "vss"]],
+                      ratio=[FINE, 2 * FINE, 1, FINE] + [u for _, _, u in fine_ptat], pattern="interdigitated"),
+         [["ND", ["nd", "nd", "vss", "vss"]], ["NT1", ["t1", "nd", "vss", "vss"]], ["NE2", ["t2", "nd", "vss", "vss"]],
           ["NS2", ["su", "nd", "vss", "vss"]]] + [[n, [port, "nd", "vss", "vss"]] for n, port, _ in fine_ptat]),
-    ]
-    if fine_flat:
-        dev.append(("mirror", _p(kind="nfet", w=b.fine[0], l=b.fine[1], multiplier=1,
-                                 ratio=[FINE] + [u for _, _, u in fine_flat], pattern="interdigitated"),
-                    [["NFT", ["nft", "nft", "vss", "vss"]]] + [[n, [port, "nft", "vss", "vss"]] for n, port, _ in fine_flat]))
-    dev += [
+        ("mirror", _p(kind="nfet", w=b.fine[0], l=b.fine[1], multiplier=1,
+                      ratio=[FINE, 2 * FINE] + [u for _, _, u in fine_flat], pattern="interdigitated"),
+         [["NFT", ["nft", "nft", "vss", "vss"]], ["NT2", ["t2", "nft", "vss", "vss"]]]
+         + [[n, [port, "nft", "vss", "vss"]] for n, port, _ in fine_flat]),
         ("mirror", _p(kind="nfet", w=SINK_UNIT[0], l=SINK_UNIT[1], multiplier=1,
                       ratio=[1] + [o["units"]["flat"] for o in flat_snk], pattern="interdigitated"),
          [["NF", ["nf", "nf", "vss", "vss"]]]
          + [[f"N{o['port'].upper().replace('_', '')}", [o["port"], "nf", "vss", "vss"]] for o in flat_snk]),
         ("pair", _p(kind="nfet", w=OTA_PAIR[0], l=OTA_PAIR[1], multiplier=b.pair_units, pattern="ABBA"),
-         [["N1", ["o1", "rb", "t1", "vss"]], ["N2", ["dl1", "ea", "t1", "vss"]]]),
-        ("mirror", _p(kind="pfet", w=OTA_LOAD[0], l=OTA_LOAD[1], multiplier=1, ratio=[1, 1], pattern="AB"),
-         [["PL1", ["dl1", "dl1", "vdd", "vdd"]], ["PL2", ["o1", "dl1", "vdd", "vdd"]]]),
+         [["N1", ["px1", "rb", "t1", "vss"]], ["N2", ["pg1", "ea", "t1", "vss"]]]),
         ("pair", _p(kind="nfet", w=OTA_PAIR[0], l=OTA_PAIR[1], multiplier=b.pair_units, pattern="ABBA"),
-         [["N3", ["o2", "y", "t2", "vss"]], ["N4", ["dl2", "ea", "t2", "vss"]]]),
-        ("mirror", _p(kind="pfet", w=OTA_LOAD[0], l=OTA_LOAD[1], multiplier=1, ratio=[1, 1], pattern="AB"),
-         [["PL3", ["dl2", "dl2", "vdd", "vdd"]], ["PL4", ["o2", "dl2", "vdd", "vdd"]]]),
-        ("group", _p(kind="nfet", w=DRV[0], l=DRV[1], multiplier=1, pattern="parallel"),
-         [["NDRV1", ["pg1", "o1", "vss", "vss"]]]),
-        ("group", _p(kind="nfet", w=DRV[0], l=DRV[1], multiplier=1, pattern="parallel"),
-         [["NDRV2", ["pg2", "o2", "vss", "vss"]]]),
-        ("mim", _p(w=CC_SIDE, l=CC_SIDE, multiplier=1), [["CC1", ["o1", "vss"]]]),
-        ("mim", _p(w=CC_SIDE, l=CC_SIDE, multiplier=1), [["CC2", ["o2", "vss"]]]),
+         [["N3", ["px2", "y", "t2", "vss"]], ["N4", ["pg2", "ea", "t2", "vss"]]]),
         ("group", _p(kind="pfet", w=PST_UNIT[0], l=PST_UNIT[1], multiplier=b.pst_units, pattern="series"),
          [["PST", ["su", "vss", "vdd", "vdd"]]]),
         ("group", _p(kind="nfet", w=NST[0], l=NST[1], multiplier=1, pattern="parallel"),
@@ -1651,9 +1739,29 @@ def read_bias(path: Path = DESIGN) -> Bias:
     if set(t) != names:
         raise SizerError(f"{path}: [sizer_bias] keys {sorted(t)} are not Bias's {sorted(names)}")
     kw = dict(t)
-    kw["fine"] = tuple(kw["fine"])
     if kw["pnp"] not in PNP_VEB:
         raise SizerError(f"{path}: [sizer_bias] pnp {kw['pnp']!r} is not one of {list(PNP_VEB)}")
+
+    def bad(key, why):
+        raise SizerError(f"{path}: [sizer_bias] {key} = {kw[key]!r} {why}")
+    for key in ("n", "rp_units", "r2_units", "pst_units", "pair_units"):
+        if isinstance(kw[key], bool) or not isinstance(kw[key], int) or kw[key] < 1:
+            bad(key, "is not a whole number of at least 1")
+    for key in ("rp_l", "r2_l", "i_unit", "tail_share"):
+        x = kw[key]
+        if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x):
+            bad(key, "is not a number")
+        kw[key] = float(x)
+    for key in ("rp_l", "r2_l", "i_unit"):
+        if kw[key] <= 0:
+            bad(key, "is not positive")
+    if not (0 <= kw["tail_share"] <= 1 and abs(kw["tail_share"] * FINE - round(kw["tail_share"] * FINE)) < 1e-9):
+        bad("tail_share", f"is not a multiple of 1/{FINE} within 0-1")
+    f = kw["fine"]
+    if (not isinstance(f, list) or len(f) != 2
+            or not all(isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x) and x > 0 for x in f)):
+        bad("fine", "is not two positive numbers (W, L um)")
+    kw["fine"] = tuple(float(x) for x in f)
     return Bias(**kw)
 
 
@@ -1684,7 +1792,7 @@ def bias_toml(d: Design, bv: "BiasVerdict") -> str:
 BIAS_REPORT = ROOT / "docs" / "bias-sizing.md"
 
 
-def bias_report(data, d: Design, bv: BiasVerdict, tried: list) -> str:
+def bias_report(data, d: Design, bv: BiasVerdict, tried: list, c_scale: float = 1.0) -> str:
     b = bv.bias
     lo, hi = window(data.spec)
     corners = list(data.corners)
@@ -1702,13 +1810,17 @@ def bias_report(data, d: Design, bv: BiasVerdict, tried: list) -> str:
          "",
          "Two loops on one 1:N array of pnp_05v5 (QA one unit in the middle of QB's N, bases and collectors on vss):",
          "",
-         "- PTAT: P1 feeds QA's emitter `ea`, P2 the xhigh_po string RP from `rb` to QB's emitter `eb`. OTA1 (NMOS "
-         "pair N1 on `rb`, N2 on `ea`, PMOS mirror load) drives NDRV1 into PD1, the diode of the PTAT PMOS mirror; "
-         "the loop holds V(rb) = V(ea), so each branch carries dVEB / RP with dVEB = eta phi_t ln N.",
-         "- Flat: P5 feeds the string R2 from `y` to vss; OTA2 (N3 on `y`, N4 on `ea`) drives NDRV2 into PD2, the "
-         "diode of the flat PMOS mirror: I = VEB(QA) / R2. With the card's TC the string's fall with temperature "
-         "nearly cancels VEB's, so the law stays flat over temperature and follows the sheet resistance over process.",
-         "- NMOS mirrors: ND (the PTAT law in fine units of a tenth: both OTAs' tails, the start-up's sense NS2, "
+         "- PTAT: P1 feeds QA's emitter `ea`, P2 the xhigh_po string RP from `rb` to QB's emitter `eb`. An NMOS "
+         "pair (N1 on `rb`, N2 on `ea`) on a tail of twice the loop's current (NT1) steers into PD1, the diode of "
+         "the PTAT PMOS mirror, and a matched dummy diode PX1; PD1 carries half the tail only with the pair "
+         "balanced, so the loop holds V(rb) = V(ea) and each branch carries dVEB / RP, dVEB = eta phi_t ln N.",
+         "- Flat: P5 feeds the string R2 from `y` to vss; a pair (N3 on `y`, N4 on `ea`) on a tail of twice the "
+         "flat unit (NT2) and one fine PTAT unit (NE2, which starts the loop from zero) steers into PD2 and the "
+         "dummy PX2: I = VEB(QA) / R2. With the card's TC the string's fall with temperature "
+         "nearly cancels VEB's, so the law stays flat over temperature and follows the sheet resistance over process. "
+         "No loop has a compensation capacitor: each has one high-impedance node (the first form, an OTA "
+         "driving the mirror through an NMOS with a MiM at its output, rang in the core-on-bias transient).",
+         "- NMOS mirrors: ND (the PTAT law in fine units of a tenth: the PTAT pair's tail, the flat loop's start, the start-up's sense NS2, "
          "the tails' PTAT parts), NFT (the flat law in fine units: the tails' flat parts), NF (the flat law in "
          "sink units: isnk, icm). PMOS flat outputs: ib1a, ib1b of both cores.",
          "- Start-up (design review R7): PST, a long PMOS with its gate on vss, charges `su`; NS2 holds `su` at "
@@ -1720,7 +1832,7 @@ def bias_report(data, d: Design, bv: BiasVerdict, tried: list) -> str:
          "## The choice",
          "",
          f"Searched: N in {list(BIAS_N)}, tail share s in {TAIL_SHARES[0]:g}-{TAIL_SHARES[-1]:g} by 1/{FINE}, the "
-         f"trickle's units {list(PST_UNITS)}, the OTA pair's units a side {list(OTA_PAIR_UNITS)}, the fine unit "
+         f"trickle's units {list(PST_UNITS)}, the pairs' units a side {list(OTA_PAIR_UNITS)}, the fine unit "
          f"{[f'{w:g}/{l:g}' for w, l in FINE_UNITS]}: {len(tried)} candidates, {sum(v.ok for v in tried)} meet every "
          "condition below. The winner has the widest room of f_u in the window, then the share nearest the "
          f"core's own ({d.tail_veb:g}, on which its C was centred), then the smaller parts.",
@@ -1731,10 +1843,8 @@ def bias_report(data, d: Design, bv: BiasVerdict, tried: list) -> str:
          f"| RP | {b.rp_units} x xhigh_po_0p69 {b.rp_l:g} um: {xres(data, 'tt', b.rp_units, b.rp_l) / 1e3:.1f} kOhm at tt |",
          f"| R2 | {b.r2_units} x xhigh_po_0p69 {b.r2_l:g} um: {xres(data, 'tt', b.r2_units, b.r2_l) / 1e6:.3f} MOhm at tt |",
          f"| PMOS mirrors | units of pfet {P_UNIT[0]:g}/{P_UNIT[1]:g}, {_u(b.i_unit)} uA a unit at tt |",
-         f"| OTA pairs | nfet {b.pair_units} x {OTA_PAIR[0]:g}/{OTA_PAIR[1]:g} a side, tail {_u(b.i_unit)} uA (PTAT) |",
-         f"| OTA loads | pfet {OTA_LOAD[0]:g}/{OTA_LOAD[1]:g} mirrors |",
-         f"| NDRV1, NDRV2 | nfet {DRV[0]:g}/{DRV[1]:g} |",
-         f"| CC1, CC2 | MiM {CC_SIDE:g} x {CC_SIDE:g} um at each OTA's output |",
+         f"| pairs N1/N2, N3/N4 | nfet {b.pair_units} x {OTA_PAIR[0]:g}/{OTA_PAIR[1]:g} a side, tails {_u(2 * b.i_unit)} uA |",
+         f"| PX1, PX2 | pfet {P_UNIT[0]:g}/{P_UNIT[1]:g} dummy diodes (the pairs' other drains) |",
          f"| fine NMOS unit | nfet {b.fine[0]:g}/{b.fine[1]:g}, {_u(b.i_unit / FINE)} uA a unit |",
          f"| sink unit | nfet {SINK_UNIT[0]:g}/{SINK_UNIT[1]:g}, {_u(b.i_unit)} uA a unit |",
          f"| PST | pfet {b.pst_units} x {PST_UNIT[0]:g}/{PST_UNIT[1]:g} in series |",
@@ -1761,20 +1871,27 @@ def bias_report(data, d: Design, bv: BiasVerdict, tried: list) -> str:
           "",
           "## f_u at the bias cell's tail law",
           "",
-          "The core's K_core (core sizing document) with the tail at the mix above, per corner:",
+          "The core's K_core (core sizing document) with the tail at the mix above, per corner, and times the "
+          "simulated K calibration: K_core of the two cores on this bias cell from their integration transient "
+          "over the sizer's K_core at the same corner (data/k_calibration.csv, written by the core-on-bias study; "
+          "design review, finding P6: the sizer's K runs 4-12% high, most at the cold corners). The bias stage "
+          "sets the core's tail share to the bias cell's and centres the calibrated spread on the window's "
+          f"geometric middle by the MiM: the core search's C times c_scale = {c_scale:g} (with its wiring).",
           "",
-          "| corner | tail / tt | Gm, uS | f_u, kHz |",
-          "|---|---:|---:|---:|"]
-    for f in bv.fu:
-        L.append(f"| {f['corner']} | {bv.laws[f['corner']]['tail']:.3f} | {_u(f['gm_deg'])} | {f['fu'] / 1e3:.2f} |")
+          "| corner | tail / tt | Gm, uS | f_u by the sizer, kHz | K calibration | f_u calibrated, kHz |",
+          "|---|---:|---:|---:|---:|---:|"]
+    for f, f0 in zip(bv.fu, bv.fu_sizer):
+        L.append(f"| {f['corner']} | {bv.laws[f['corner']]['tail']:.3f} | {_u(f['gm_deg'])} | {f0['fu'] / 1e3:.2f} | "
+                 f"{f['kcal']:.3f} | {f['fu'] / 1e3:.2f} |")
     f_lo, f_hi = lowest(bv.fu, "fu"), highest(bv.fu, "fu")
     L += ["",
-          f"{f_lo['fu'] / 1e3:.2f} kHz ({f_lo['corner']}) to {f_hi['fu'] / 1e3:.2f} kHz ({f_hi['corner']}) against "
-          f"{lo / 1e3:g}-{hi / 1e3:g} kHz: the least room is {bv.fu_room * 100:.1f}% (ln). The core study found the "
-          "simulated K_core 7.5% below the sizer's at tt (core study document), more than this room; the bias "
-          "study simulates f_u per corner on this cell.",
+          f"Calibrated: {f_lo['fu'] / 1e3:.2f} kHz ({f_lo['corner']}) to {f_hi['fu'] / 1e3:.2f} kHz ({f_hi['corner']}) "
+          f"against {lo / 1e3:g}-{hi / 1e3:g} kHz, a spread of {f_hi['fu'] / f_lo['fu']:.3f} against "
+          f"{hi / lo:.3f}: {bv.fu_room * 100:.1f}% (ln) of room on each side once centred. The calibration was "
+          "measured on the previous design of the loop (the core-on-bias study names it); the study on this "
+          "design is the figure that counts.",
           "",
-          "| tail share s (N, trickle, pair, fine unit of the winner) | f_u low, kHz | f_u high, kHz | room, % | meets all |",
+          "| tail share s (N, trickle, pair, fine unit of the winner) | calibrated f_u low, kHz | high, kHz | room once centred, % | meets all |",
           "|---|---:|---:|---:|---|"]
     for v in tried:
         x = v.bias
@@ -1812,7 +1929,8 @@ def bias_report(data, d: Design, bv: BiasVerdict, tried: list) -> str:
     L += ["",
           "## Not done here",
           "",
-          "- The OTAs' offsets and the mirrors' mismatch are not in these figures (no mismatch run of the cell yet).",
+          "- The pairs' offsets and the mirrors' mismatch are not in these figures (no mismatch run of the cell yet): "
+          "a 1% error in a tail's 2:1 ratio moves the PTAT loop's balance by about 0.7 mV (1.3% of dVEB).",
           "- The loops' stability is not modelled; the bias study's power-up transients are its first look.",
           "- icm (2 I0 for the common-mode loop) is sized here, but its compliance waits for that loop (the "
           "subtractor issue); the subtractor's own bias currents are not known yet and have no output.",
@@ -1842,14 +1960,14 @@ def main(argv=None) -> int:
         data = load()
         if args.bias_only:
             won = read_choice(DESIGN)
-            v = judge(data, build(data, won))
             text = None
         else:
-            v, won, stats = size(data, max(1, args.jobs))
+            _, won, stats = size(data, max(1, args.jobs))
+        won, v, bv, tried = bias_stage(data, won)
+        if not args.bias_only:
             compared = forms(data, won)
             text = report(data, v, won, compared, stats)
-        bv, tried = size_bias(data, v.design)
-        btext = bias_report(data, v.design, bv, tried)
+        btext = bias_report(data, v.design, bv, tried, won.c_scale)
         design = design_text(v, won, bv)
     except SizerError as exc:
         print(f"douprim.sizer: {exc}", file=sys.stderr)

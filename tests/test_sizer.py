@@ -246,8 +246,9 @@ def test_a_spread_over_the_window_is_a_failure(data, chosen, monkeypatch):
 # -- the design file -----------------------------------------------------------------------------------
 def test_committed_design_is_the_build_of_its_recorded_choice(data, chosen):
     ch, d, v = chosen
-    bv, _ = sz.size_bias(data, d)
-    assert sz.design_text(v, ch, bv) == (ROOT / "design" / "integrator.toml").read_text()
+    again, v2, bv, _ = sz.bias_stage(data, ch)
+    assert again == ch                        # a second bias stage on the committed design changes nothing
+    assert sz.design_text(v2, ch, bv) == (ROOT / "design" / "integrator.toml").read_text()
     assert sz.read_bias() == bv.bias
 
 

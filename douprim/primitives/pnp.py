@@ -35,6 +35,9 @@ class PnpArray(Primitive):
                                  f"kit's pnp_05v5 sizes {[fmt(s) for s in SIZES]} (square)")
         if self.fingers != 1:
             raise ParameterError("PnpArray.fingers is 1 (a PNP is one emitter)")
+        if self.pattern == "centroid" and len(self.ratio) != 2:
+            raise ParameterError(f"PnpArray: pattern 'centroid' places two members (one unit in the middle of "
+                                 f"the other's), not ratio {self.ratio}")
         if self.pattern == "centroid":
             total = self.multiplier * sum(self.ratio)
             side = math.isqrt(total)

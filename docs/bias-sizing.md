@@ -7,15 +7,15 @@ Run: `python3 -m douprim.sizer` (make size, after the core's search) or `python3
 
 Two loops on one 1:N array of pnp_05v5 (QA one unit in the middle of QB's N, bases and collectors on vss):
 
-- PTAT: P1 feeds QA's emitter `ea`, P2 the xhigh_po string RP from `rb` to QB's emitter `eb`. OTA1 (NMOS pair N1 on `rb`, N2 on `ea`, PMOS mirror load) drives NDRV1 into PD1, the diode of the PTAT PMOS mirror; the loop holds V(rb) = V(ea), so each branch carries dVEB / RP with dVEB = eta phi_t ln N.
-- Flat: P5 feeds the string R2 from `y` to vss; OTA2 (N3 on `y`, N4 on `ea`) drives NDRV2 into PD2, the diode of the flat PMOS mirror: I = VEB(QA) / R2. With the card's TC the string's fall with temperature nearly cancels VEB's, so the law stays flat over temperature and follows the sheet resistance over process.
-- NMOS mirrors: ND (the PTAT law in fine units of a tenth: both OTAs' tails, the start-up's sense NS2, the tails' PTAT parts), NFT (the flat law in fine units: the tails' flat parts), NF (the flat law in sink units: isnk, icm). PMOS flat outputs: ib1a, ib1b of both cores.
+- PTAT: P1 feeds QA's emitter `ea`, P2 the xhigh_po string RP from `rb` to QB's emitter `eb`. An NMOS pair (N1 on `rb`, N2 on `ea`) on a tail of twice the loop's current (NT1) steers into PD1, the diode of the PTAT PMOS mirror, and a matched dummy diode PX1; PD1 carries half the tail only with the pair balanced, so the loop holds V(rb) = V(ea) and each branch carries dVEB / RP, dVEB = eta phi_t ln N.
+- Flat: P5 feeds the string R2 from `y` to vss; a pair (N3 on `y`, N4 on `ea`) on a tail of twice the flat unit (NT2) and one fine PTAT unit (NE2, which starts the loop from zero) steers into PD2 and the dummy PX2: I = VEB(QA) / R2. With the card's TC the string's fall with temperature nearly cancels VEB's, so the law stays flat over temperature and follows the sheet resistance over process. No loop has a compensation capacitor: each has one high-impedance node (the first form, an OTA driving the mirror through an NMOS with a MiM at its output, rang in the core-on-bias transient).
+- NMOS mirrors: ND (the PTAT law in fine units of a tenth: the PTAT pair's tail, the flat loop's start, the start-up's sense NS2, the tails' PTAT parts), NFT (the flat law in fine units: the tails' flat parts), NF (the flat law in sink units: isnk, icm). PMOS flat outputs: ib1a, ib1b of both cores.
 - Start-up (design review R7): PST, a long PMOS with its gate on vss, charges `su`; NS2 holds `su` at vss once the PTAT current runs; while `su` is high (the zero-current state), NST pulls PD1's diode down and the mirrors conduct.
 - Only the pair's tail follows a PTAT share (review C8): the tail reference is (1 - s) PTAT + s flat, two NMOS outputs on one node; I0's reference (icm, for the common-mode loop), the sinks and ib1 are flat.
 
 ## The choice
 
-Searched: N in [8, 24], tail share s in 0-1 by 1/10, the trickle's units [10, 20, 30], the OTA pair's units a side [2, 4], the fine unit ['1/8', '2/4']: 264 candidates, 8 meet every condition below. The winner has the widest room of f_u in the window, then the share nearest the core's own (0.3, on which its C was centred), then the smaller parts.
+Searched: N in [8, 24], tail share s in 0-1 by 1/10, the trickle's units [10, 20, 30], the pairs' units a side [2, 4, 8], the fine unit ['1/8', '2/4']: 396 candidates, 4 meet every condition below. The winner has the widest room of f_u in the window, then the share nearest the core's own (0.4, on which its C was centred), then the smaller parts.
 
 | part | size |
 |---|---|
@@ -23,15 +23,13 @@ Searched: N in [8, 24], tail share s in 0-1 by 1/10, the trickle's units [10, 20
 | RP | 2 x xhigh_po_0p69 36.13 um: 226.8 kOhm at tt |
 | R2 | 9 x xhigh_po_0p69 49.89 um: 1.409 MOhm at tt |
 | PMOS mirrors | units of pfet 4/4, 0.25 uA a unit at tt |
-| OTA pairs | nfet 4 x 16/1 a side, tail 0.25 uA (PTAT) |
-| OTA loads | pfet 4/4 mirrors |
-| NDRV1, NDRV2 | nfet 2/4 |
-| CC1, CC2 | MiM 22 x 22 um at each OTA's output |
-| fine NMOS unit | nfet 1/8, 0.025 uA a unit |
+| pairs N1/N2, N3/N4 | nfet 8 x 16/1 a side, tails 0.5 uA |
+| PX1, PX2 | pfet 4/4 dummy diodes (the pairs' other drains) |
+| fine NMOS unit | nfet 2/4, 0.025 uA a unit |
 | sink unit | nfet 5/2, 0.25 uA a unit |
 | PST | pfet 30 x 0.5/20 in series |
 | NST | nfet 0.5/2 |
-| tail share s | 0.3 |
+| tail share s | 0.4 |
 
 ## Each output at the seven corners (the card's TC restored), uA
 
@@ -41,12 +39,12 @@ Searched: N in [8, 24], tail share s in 0-1 by 1/10, the trickle's units [10, 20
 | ib1b_a | source | 0.500 | 0.436 | 0.583 | 0.577 | 0.423 | 0.490 | 0.496 |
 | isnk1_a | sink | 3.250 | 2.836 | 3.791 | 3.748 | 2.753 | 3.186 | 3.227 |
 | isnk2_a | sink | 3.250 | 2.836 | 3.791 | 3.748 | 2.753 | 3.186 | 3.227 |
-| itail_a | sink | 0.250 | 0.278 | 0.224 | 0.367 | 0.162 | 0.188 | 0.316 |
+| itail_a | sink | 0.250 | 0.269 | 0.233 | 0.356 | 0.169 | 0.196 | 0.306 |
 | ib1a_b | source | 0.500 | 0.436 | 0.583 | 0.577 | 0.423 | 0.490 | 0.496 |
 | ib1b_b | source | 0.500 | 0.436 | 0.583 | 0.577 | 0.423 | 0.490 | 0.496 |
 | isnk1_b | sink | 3.250 | 2.836 | 3.791 | 3.748 | 2.753 | 3.186 | 3.227 |
 | isnk2_b | sink | 3.250 | 2.836 | 3.791 | 3.748 | 2.753 | 3.186 | 3.227 |
-| itail_b | sink | 0.250 | 0.278 | 0.224 | 0.367 | 0.162 | 0.188 | 0.316 |
+| itail_b | sink | 0.250 | 0.269 | 0.233 | 0.356 | 0.169 | 0.196 | 0.306 |
 | icm | sink | 2.500 | 2.182 | 2.916 | 2.883 | 2.117 | 2.451 | 2.482 |
 
 | law over tt | tt | ss_hot_rchigh | ss_cold_rclow | ff_hot_rclow | ff_cold_rchigh | sf_cold | fs_hot |
@@ -55,40 +53,40 @@ Searched: N in [8, 24], tail share s in 0-1 by 1/10, the trickle's units [10, 20
 | PTAT, without TC | 1.000 | 1.039 | 0.908 | 1.405 | 0.671 | 0.771 | 1.195 |
 | flat, with TC | 1.000 | 0.873 | 1.166 | 1.153 | 0.847 | 0.980 | 0.993 |
 | flat, without TC | 1.000 | 0.741 | 1.368 | 1.002 | 1.010 | 1.160 | 0.853 |
-| tail mix, with TC | 1.000 | 1.111 | 0.894 | 1.470 | 0.650 | 0.752 | 1.264 |
-| tail mix, without TC | 1.000 | 0.950 | 1.046 | 1.284 | 0.773 | 0.887 | 1.093 |
+| tail mix, with TC | 1.000 | 1.077 | 0.933 | 1.425 | 0.678 | 0.785 | 1.225 |
+| tail mix, without TC | 1.000 | 0.920 | 1.092 | 1.243 | 0.807 | 0.926 | 1.058 |
 
 The flat law spans 0.847-1.166 of tt with the card's TC (the core holds 0.8-1.25, review C8). Without the TC (ngspice's own model) the same cell would read the other row; every bench of the project restores the TC (douprim.spice).
 
 ## f_u at the bias cell's tail law
 
-The core's K_core (core sizing document) with the tail at the mix above, per corner:
+The core's K_core (core sizing document) with the tail at the mix above, per corner, and times the simulated K calibration: K_core of the two cores on this bias cell from their integration transient over the sizer's K_core at the same corner (data/k_calibration.csv, written by the core-on-bias study; design review, finding P6: the sizer's K runs 4-12% high, most at the cold corners). The bias stage sets the core's tail share to the bias cell's and centres the calibrated spread on the window's geometric middle by the MiM: the core search's C times c_scale = 0.892 (with its wiring).
 
-| corner | tail / tt | Gm, uS | f_u, kHz |
-|---|---:|---:|---:|
-| tt | 1.000 | 3.9 | 37.20 |
-| ss_hot_rchigh | 1.111 | 3.55 | 30.13 |
-| ss_cold_rclow | 0.894 | 4.72 | 50.84 |
-| ff_hot_rclow | 1.470 | 4.52 | 48.87 |
-| ff_cold_rchigh | 0.650 | 3.36 | 28.33 |
-| sf_cold | 0.752 | 3.93 | 37.34 |
-| fs_hot | 1.264 | 3.95 | 37.80 |
+| corner | tail / tt | Gm, uS | f_u by the sizer, kHz | K calibration | f_u calibrated, kHz |
+|---|---:|---:|---:|---:|---:|
+| tt | 1.000 | 3.9 | 40.94 | 0.930 | 38.08 |
+| ss_hot_rchigh | 1.077 | 3.5 | 32.75 | 0.949 | 31.08 |
+| ss_cold_rclow | 0.933 | 4.8 | 57.00 | 0.892 | 50.83 |
+| ff_hot_rclow | 1.425 | 4.47 | 53.18 | 0.964 | 51.25 |
+| ff_cold_rchigh | 0.678 | 3.42 | 31.72 | 0.895 | 28.39 |
+| sf_cold | 0.785 | 4 | 41.83 | 0.898 | 37.58 |
+| fs_hot | 1.225 | 3.91 | 41.10 | 0.949 | 39.01 |
 
-28.33 kHz (ff_cold_rchigh) to 50.84 kHz (ss_cold_rclow) against 28-52 kHz: the least room is 1.2% (ln). The core study found the simulated K_core 7.5% below the sizer's at tt (core study document), more than this room; the bias study simulates f_u per corner on this cell.
+Calibrated: 28.39 kHz (ff_cold_rchigh) to 51.25 kHz (ff_hot_rclow) against 28-52 kHz, a spread of 1.805 against 1.857: 1.4% (ln) of room on each side once centred. The calibration was measured on the previous design of the loop (the core-on-bias study names it); the study on this design is the figure that counts.
 
-| tail share s (N, trickle, pair, fine unit of the winner) | f_u low, kHz | f_u high, kHz | room, % | meets all |
+| tail share s (N, trickle, pair, fine unit of the winner) | calibrated f_u low, kHz | high, kHz | room once centred, % | meets all |
 |---|---:|---:|---:|---|
-| 0 | 26.64 | 50.45 | -5.0 | no: f_u 26.6 kHz (ff_cold_rchigh) to 50.5 kHz (ff_hot_rclow) leaves 28-52 kHz |
-| 0.1 | 27.23 | 49.94 | -2.8 | no: f_u 27.2 kHz (ff_cold_rchigh) to 49.9 kHz (ff_hot_rclow) leaves 28-52 kHz |
-| 0.2 | 27.79 | 49.86 | -0.7 | no: f_u 27.8 kHz (ff_cold_rchigh) to 49.9 kHz (ss_cold_rclow) leaves 28-52 kHz |
-| 0.3 | 28.33 | 50.84 | +1.2 | yes |
-| 0.4 | 28.83 | 51.77 | +0.4 | yes |
-| 0.5 | 29.32 | 52.65 | -1.2 | no: f_u 29.3 kHz (ff_cold_rchigh) to 52.7 kHz (ss_cold_rclow) leaves 28-52 kHz |
-| 0.6 | 29.00 | 53.50 | -2.8 | no: f_u 29.0 kHz (ss_hot_rchigh) to 53.5 kHz (ss_cold_rclow) leaves 28-52 kHz |
-| 0.7 | 28.59 | 54.30 | -4.3 | no: f_u 28.6 kHz (ss_hot_rchigh) to 54.3 kHz (ss_cold_rclow) leaves 28-52 kHz |
-| 0.8 | 28.17 | 55.07 | -5.7 | no: f_u 28.2 kHz (ss_hot_rchigh) to 55.1 kHz (ss_cold_rclow) leaves 28-52 kHz |
-| 0.9 | 27.73 | 55.81 | -7.1 | no: f_u 27.7 kHz (ss_hot_rchigh) to 55.8 kHz (ss_cold_rclow) leaves 28-52 kHz |
-| 1 | 27.27 | 56.52 | -8.3 | no: f_u 27.3 kHz (ss_hot_rchigh) to 56.5 kHz (ss_cold_rclow) leaves 28-52 kHz |
+| 0 | 23.84 | 48.63 | -4.7 | no: f_u 26.7 kHz (ff_cold_rchigh) to 54.5 kHz (ff_hot_rclow) leaves 28-52 kHz once centred |
+| 0.1 | 24.37 | 48.14 | -3.1 | no: f_u 27.2 kHz (ff_cold_rchigh) to 53.6 kHz (ff_hot_rclow) leaves 28-52 kHz once centred |
+| 0.2 | 24.87 | 47.63 | -1.5 | no: f_u 27.6 kHz (ff_cold_rchigh) to 52.8 kHz (ff_hot_rclow) leaves 28-52 kHz once centred |
+| 0.3 | 25.35 | 47.10 | -0.0 | no: f_u 28.0 kHz (ff_cold_rchigh) to 52.0 kHz (ff_hot_rclow) leaves 28-52 kHz once centred |
+| 0.4 | 25.81 | 46.55 | +1.5 | yes |
+| 0.5 | 26.24 | 46.96 | +1.9 | no: the core's stack at the bias laws: 48 mV (M7, fs_hot flat 0.992776 iout 0.99 uA iin +0.0 uA) at fs_hot |
+| 0.6 | 26.65 | 47.71 | +1.8 | no: the core's stack at the bias laws: 45 mV (M7, fs_hot flat 0.992776 iout 0.99 uA iin +0.0 uA) at fs_hot |
+| 0.7 | 27.05 | 48.43 | +1.8 | no: the core's stack at the bias laws: 47 mV (M12/M13, sf_cold flat 0.980353 iout 0.98 uA iin +0.0 uA) at sf_cold |
+| 0.8 | 26.73 | 49.12 | +0.5 | no: the core's stack at the bias laws: 43 mV (M12/M13, sf_cold flat 0.980353 iout 0.98 uA iin +0.0 uA) at sf_cold |
+| 0.9 | 26.32 | 49.77 | -0.9 | no: f_u 27.7 kHz (ss_hot_rchigh) to 52.5 kHz (ss_cold_rclow) leaves 28-52 kHz once centred |
+| 1 | 25.88 | 50.40 | -2.4 | no: f_u 27.3 kHz (ss_hot_rchigh) to 53.3 kHz (ss_cold_rclow) leaves 28-52 kHz once centred |
 
 ## Margins (the fitted ACM), mV; the start-up ratio
 
@@ -96,15 +94,10 @@ Every bias transistor's margin to saturation at its current (the sizer asks 50 m
 
 | device | tt | ss_hot_rchigh | ss_cold_rclow | ff_hot_rclow | ff_cold_rchigh | sf_cold | fs_hot |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| NT1/NT2 | +143 | +68 | +193 | +86 | +232 | +236 | +53 |
-| OTA1 pair, output side | +210 | +226 | +266 | +194 | +186 | +174 | +261 |
-| OTA1 pair, diode side | +402 | +506 | +288 | +489 | +290 | +228 | +561 |
-| OTA1 load, output side | +1115 | +1104 | +1085 | +1115 | +1132 | +1137 | +1083 |
-| NDRV1 | +592 | +631 | +520 | +624 | +562 | +503 | +668 |
-| OTA2 pair, output side | +210 | +206 | +283 | +172 | +202 | +191 | +240 |
-| OTA2 pair, diode side | +402 | +506 | +288 | +489 | +290 | +228 | +561 |
-| OTA2 load, output side | +1115 | +1124 | +1068 | +1137 | +1115 | +1120 | +1104 |
-| NDRV2 | +592 | +664 | +491 | +660 | +536 | +477 | +702 |
+| NT1 | +153 | +84 | +200 | +101 | +236 | +241 | +68 |
+| pair 1 | +357 | +453 | +253 | +435 | +256 | +193 | +508 |
+| NT2 | +153 | +96 | +188 | +114 | +224 | +230 | +81 |
+| pair 2 | +357 | +468 | +241 | +451 | +245 | +182 | +523 |
 | P1/P2 | +978 | +1052 | +892 | +1049 | +896 | +897 | +1051 |
 | P5 | +978 | +1056 | +888 | +1055 | +893 | +893 | +1055 |
 | start-up ratio | 8.74 | 12.66 | 7.98 | 12.10 | 4.20 | 6.59 | 10.85 |
@@ -115,8 +108,8 @@ Compliance at the voltages the core puts on the outputs (the core's stack at the
 |---|---:|---:|---:|---:|---:|---:|---:|
 | sinks | +211 | +110 | +214 | +138 | +394 | +349 | +90 |
 | ib1 sources | +679 | +506 | +901 | +533 | +816 | +914 | +473 |
-| tail reference | +690 | +753 | +586 | +756 | +626 | +569 | +794 |
-| the core's least margin | +180 (M7) | +106 (M7) | +214 (sinks) | +124 (M7) | +74 (M12/M13) | +64 (M12/M13) | +53 (M7) |
+| tail reference | +700 | +769 | +592 | +772 | +629 | +572 | +810 |
+| the core's least margin | +180 (M7) | +104 (M7) | +214 (sinks) | +122 (M7) | +70 (M12/M13) | +60 (M12/M13) | +50 (M7) |
 
 ## Not met
 
@@ -124,7 +117,7 @@ Nothing: every condition of the bias sizer holds.
 
 ## Not done here
 
-- The OTAs' offsets and the mirrors' mismatch are not in these figures (no mismatch run of the cell yet).
+- The pairs' offsets and the mirrors' mismatch are not in these figures (no mismatch run of the cell yet): a 1% error in a tail's 2:1 ratio moves the PTAT loop's balance by about 0.7 mV (1.3% of dVEB).
 - The loops' stability is not modelled; the bias study's power-up transients are its first look.
 - icm (2 I0 for the common-mode loop) is sized here, but its compliance waits for that loop (the subtractor issue); the subtractor's own bias currents are not known yet and have no output.
 - The PNP's VEB at the branch current is interpolated between the kit run's 1 uA and 125 nA points (logarithmic); dVEB is the kit run's, scaled by ln N / ln 8.

@@ -5,15 +5,15 @@ Run: `python3 -m douprim.corebench --startup` (bench benches/core_startup.sp.j2)
 
 | corner | ramp | DC loop | vc at op, V | vc at end, V | I(out) at end, uA | vc settles, us | I(out) settles, us |
 |---|---|---|---:|---:|---:|---:|---:|
-| tt | 10 us | PI servo | 0.966 | 0.966 | 1.250 | 414 | 452 |
+| tt | 10 us | PI servo | 0.966 | 0.966 | 1.250 | 389 | 433 |
 | tt | 10 us | none | 0.966 | 0.545 | 2.531 | never (within 1 ms) | never (within 1 ms) |
-| tt | 1000 us | PI servo | 0.966 | 0.966 | 1.250 | 330 | 386 |
+| tt | 1000 us | PI servo | 0.966 | 0.966 | 1.250 | 299 | 363 |
 | tt | 1000 us | none | 0.966 | 0.545 | 2.531 | never (within 1 ms) | never (within 1 ms) |
-| ss_cold_rclow | 10 us | PI servo | 1.065 | 1.065 | 1.250 | 349 | 406 |
+| ss_cold_rclow | 10 us | PI servo | 1.065 | 1.065 | 1.250 | 319 | 386 |
 | ss_cold_rclow | 10 us | none | 1.065 | 0.608 | 2.759 | never (within 1 ms) | never (within 1 ms) |
-| ss_cold_rclow | 1000 us | PI servo | 1.065 | 1.065 | 1.250 | 242 | 329 |
+| ss_cold_rclow | 1000 us | PI servo | 1.065 | 1.065 | 1.250 | 178 | 301 |
 | ss_cold_rclow | 1000 us | none | 1.065 | 0.608 | 2.759 | never (within 1 ms) | never (within 1 ms) |
-| ff_hot_rclow | 10 us | PI servo | 0.893 | 0.893 | 1.250 | 367 | 406 |
+| ff_hot_rclow | 10 us | PI servo | 0.893 | 0.893 | 1.250 | 335 | 381 |
 | ff_hot_rclow | 10 us | none | 0.893 | 0.492 | 2.376 | never (within 1 ms) | never (within 1 ms) |
-| ff_hot_rclow | 1000 us | PI servo | 0.893 | 0.893 | 1.250 | 281 | 335 |
+| ff_hot_rclow | 1000 us | PI servo | 0.893 | 0.893 | 1.250 | 245 | 307 |
 | ff_hot_rclow | 1000 us | none | 0.893 | 0.492 | 2.376 | never (within 1 ms) | never (within 1 ms) |

@@ -7,11 +7,11 @@ Run: `python3 -m douprim.studies.core_study (make core-study)` on cells/cci_core
 
 | target | met | figure |
 |---|---|---|
-| im3 | yes | worst -54.3 dBc at ff_hot_rclow (at most -46) |
+| im3 | yes | worst -54.4 dBc at ff_hot_rclow (at most -46) |
 | offset | yes | one core 3 sigma 87.7 nA (share 106.1 nA) |
 | swing | yes | I0 +- 0.5/M held with 30 mV at every corner |
-| spread | yes | least margin +51 mV (M12, sf_cold, tail0.90_flat0.80) |
-| k_core | yes | K_core 5.405e+04 /s against the sizer's 5.843e+04 (0.925); f_u 34.4 kHz at tt |
+| spread | yes | least margin +46 mV (M12, sf_cold, tail0.94_flat0.80) |
+| k_core | yes | K_core 5.944e+04 /s against the sizer's 6.431e+04 (0.924); f_u 37.8 kHz at tt |
 
 ## IM3 in the lossy loop
 
@@ -19,20 +19,20 @@ Bench benches/core_lossy.sp.j2: one core, feedback 2M = 4 times the output's cha
 
 | corner | tone, uA | a100, nA | a105, nA | p95, pA | p110, pA | IM3, dBc |
 |---|---:|---:|---:|---:|---:|---:|
-| tt | 1 | 86.32 | 82.35 | 106.5 | 106.2 | -57.8 |
-| ss_hot_rchigh | 1 | 68.60 | 65.24 | 95.6 | 95.6 | -56.7 |
-| ss_cold_rclow | 1 | 116.98 | 112.26 | 187.3 | 177.9 | -55.6 |
-| ff_hot_rclow | 1 | 99.22 | 94.76 | 181.8 | 175.1 | -54.3 |
-| ff_cold_rchigh | 1 | 77.60 | 74.00 | 41.9 | 49.4 | -63.5 |
-| sf_cold | 1 | 95.13 | 90.92 | 96.2 | 96.1 | -59.5 |
-| fs_hot | 1 | 81.42 | 77.56 | 139.9 | 135.4 | -54.9 |
-| tt | 0.5 | 43.28 | 41.29 | 10.3 | 10.9 | -71.6 |
-| tt | 2 | 183.88 | 175.03 | 10563.3 | 8995.7 | -24.4 |
+| tt | 1 | 94.42 | 90.19 | 118.3 | 117.4 | -57.6 |
+| ss_hot_rchigh | 1 | 75.30 | 71.67 | 105.7 | 105.7 | -56.6 |
+| ss_cold_rclow | 1 | 126.82 | 121.94 | 202.3 | 191.6 | -55.6 |
+| ff_hot_rclow | 1 | 108.32 | 103.60 | 198.2 | 190.6 | -54.4 |
+| ff_cold_rchigh | 1 | 84.96 | 81.09 | 50.8 | 57.2 | -63.0 |
+| sf_cold | 1 | 103.76 | 99.31 | 110.0 | 108.9 | -59.1 |
+| fs_hot | 1 | 89.20 | 85.07 | 153.9 | 148.8 | -54.9 |
+| tt | 0.5 | 47.34 | 45.22 | 11.7 | 12.1 | -71.4 |
+| tt | 2 | 199.82 | 190.50 | 10707.2 | 9188.2 | -25.0 |
 
-By hand at tt (the pair's tanh over D^3 from ngspice's operating point: vDS1 31.8 mV a tone from gds1, n 2.15 from the pair's gm/ID, D 2.39): -56.5 dBc against the simulated -57.8 dBc (+1.3 dB; held within 6 dB, a factor 2 in amplitude). The hand form leaves out M1's own nonlinearity and the companding error, and is made at tt only; the sizer's closed form, with its own gms1, is in the core sizing document.
+By hand at tt (the pair's tanh over D^3 from ngspice's operating point: vDS1 31.8 mV a tone from gds1, n 2.15 from the pair's gm/ID, D 2.39): -56.5 dBc against the simulated -57.6 dBc (+1.1 dB; held within 6 dB, a factor 2 in amplitude). The hand form leaves out M1's own nonlinearity and the companding error, and is made at tt only; the sizer's closed form, with its own gms1, is in the core sizing document.
 
-Slope at tt from 0.5 to 1 uA: 2.30 dB per dB (2 for a third-order product).  
-Slope at tt from 1 to 2 uA: 5.54 dB per dB (2 for a third-order product).  
+Slope at tt from 0.5 to 1 uA: 2.29 dB per dB (2 for a third-order product).  
+Slope at tt from 1 to 2 uA: 5.42 dB per dB (2 for a third-order product).  
 
 ## Offset (tt, 40 fixed-seed samples of the kit's tt_mm section)
 
@@ -92,31 +92,31 @@ The sinks, the followers' sources and the tail's reference are mirrored by trans
 |---|---|---:|---|---|
 | tt | tail1.00_flat0.80 | 0.439 | M7 +188 | 0.35-2.00 |
 | tt | tail1.00_flat1.25 | 0.283 | M7 +204 | 0.35-2.40 |
-| ss_hot_rchigh | tail0.95_flat0.80 | 0.334 | M7 +116 | 0.25-1.70 |
-| ss_hot_rchigh | tail0.95_flat1.25 | 0.143 | bench MN1 +81 | 0.55-1.70 |
-| ss_hot_rchigh | tail1.10_flat0.80 | 0.334 | M7 +128 | 0.30-1.70 |
-| ss_hot_rchigh | tail1.10_flat1.25 | 0.143 | bench MN1 +81 | 0.60-1.70 |
-| ss_cold_rclow | tail0.90_flat0.80 | 0.451 | M12 +172 | 0.55-2.00 |
-| ss_cold_rclow | tail0.90_flat1.25 | 0.315 | bench MN1 +274 | 0.55-2.50 |
-| ss_cold_rclow | tail1.06_flat0.80 | 0.451 | M12 +155 | 0.60-2.00 |
-| ss_cold_rclow | tail1.06_flat1.25 | 0.315 | bench MN1 +274 | 0.60-2.50 |
-| ff_hot_rclow | tail1.27_flat0.80 | 0.440 | M7 +122 | 0.30-1.95 |
-| ff_hot_rclow | tail1.27_flat1.25 | 0.268 | M7 +139 | 0.30-2.20 |
-| ff_hot_rclow | tail1.46_flat0.80 | 0.440 | M7 +132 | 0.30-2.00 |
-| ff_hot_rclow | tail1.46_flat1.25 | 0.268 | M7 +149 | 0.30-2.20 |
-| ff_cold_rchigh | tail0.66_flat0.80 | 0.541 | M12 +118 | 0.70-2.05 |
-| ff_cold_rchigh | tail0.66_flat1.25 | 0.421 | M12 +237 | 0.70-2.50 |
-| ff_cold_rchigh | tail0.78_flat0.80 | 0.541 | M12 +99 | 0.75-2.05 |
-| ff_cold_rchigh | tail0.78_flat1.25 | 0.421 | M12 +218 | 0.75-2.50 |
-| sf_cold | tail0.76_flat0.80 | 0.534 | M12 +69 | 0.85-2.05 |
-| sf_cold | tail0.76_flat1.25 | 0.407 | M12 +194 | 0.85-2.50 |
-| sf_cold | tail0.90_flat0.80 | 0.534 | M12 +51 | 0.95-2.05 |
-| sf_cold | tail0.90_flat1.25 | 0.407 | M12 +176 | 0.95-2.50 |
-| fs_hot | tail1.09_flat0.80 | 0.352 | M7 +58 | 0.70-1.80 |
-| fs_hot | tail1.09_flat1.25 | 0.170 | M7 +79 | 0.95-1.80 |
-| fs_hot | tail1.25_flat0.80 | 0.352 | M7 +69 | 0.60-1.80 |
-| fs_hot | tail1.25_flat1.25 | 0.170 | M7 +90 | 0.80-1.80 |
+| ss_hot_rchigh | tail0.91_flat0.80 | 0.334 | M7 +114 | 0.25-1.70 |
+| ss_hot_rchigh | tail0.91_flat1.25 | 0.143 | bench MN1 +81 | 0.55-1.70 |
+| ss_hot_rchigh | tail1.07_flat0.80 | 0.334 | M7 +126 | 0.30-1.70 |
+| ss_hot_rchigh | tail1.07_flat1.25 | 0.143 | bench MN1 +81 | 0.60-1.70 |
+| ss_cold_rclow | tail0.94_flat0.80 | 0.451 | M12 +168 | 0.60-2.00 |
+| ss_cold_rclow | tail0.94_flat1.25 | 0.315 | bench MN1 +274 | 0.60-2.50 |
+| ss_cold_rclow | tail1.10_flat0.80 | 0.451 | M12 +150 | 0.65-2.00 |
+| ss_cold_rclow | tail1.10_flat1.25 | 0.315 | bench MN1 +274 | 0.65-2.50 |
+| ff_hot_rclow | tail1.23_flat0.80 | 0.440 | M7 +119 | 0.30-2.00 |
+| ff_hot_rclow | tail1.23_flat1.25 | 0.268 | M7 +136 | 0.30-2.20 |
+| ff_hot_rclow | tail1.41_flat0.80 | 0.440 | M7 +129 | 0.30-2.00 |
+| ff_hot_rclow | tail1.41_flat1.25 | 0.268 | M7 +147 | 0.30-2.20 |
+| ff_cold_rchigh | tail0.69_flat0.80 | 0.541 | M12 +113 | 0.70-2.05 |
+| ff_cold_rchigh | tail0.69_flat1.25 | 0.421 | M12 +232 | 0.70-2.50 |
+| ff_cold_rchigh | tail0.82_flat0.80 | 0.541 | M12 +93 | 0.80-2.05 |
+| ff_cold_rchigh | tail0.82_flat1.25 | 0.421 | M12 +213 | 0.80-2.50 |
+| sf_cold | tail0.80_flat0.80 | 0.534 | M12 +65 | 0.90-2.05 |
+| sf_cold | tail0.80_flat1.25 | 0.407 | M12 +189 | 0.90-2.50 |
+| sf_cold | tail0.94_flat0.80 | 0.534 | M12 +46 | 0.95-2.05 |
+| sf_cold | tail0.94_flat1.25 | 0.407 | M12 +171 | 0.95-2.50 |
+| fs_hot | tail1.05_flat0.80 | 0.352 | M7 +56 | 0.75-1.80 |
+| fs_hot | tail1.05_flat1.25 | 0.170 | M7 +77 | 0.95-1.80 |
+| fs_hot | tail1.21_flat0.80 | 0.352 | M7 +67 | 0.60-1.80 |
+| fs_hot | tail1.21_flat1.25 | 0.170 | M7 +88 | 0.85-1.80 |
 
 ## K_core at tt
 
-Integration transient (douprim.corebench, a 1 uA square): slopes 0.0551 and -0.05299 A/s, K_core 5.405e+04 /s against the sizer's 5.843e+04 /s (ratio 0.925, held within 20%); f_u = 2 M K_core / 2 pi = 34.4 kHz (the sizer: 37.2 kHz; window 28-52 kHz).
+Integration transient (douprim.corebench, a 1 uA square): slopes 0.06056 and -0.05832 A/s, K_core 5.944e+04 /s against the sizer's 6.431e+04 /s (ratio 0.924, held within 20%); f_u = 2 M K_core / 2 pi = 37.8 kHz (the sizer: 40.9 kHz; window 28-52 kHz).
