@@ -27,7 +27,11 @@ Vsw ld_{{ p }} 0 0
 B{{ p }} ld_{{ p }} 0 V = max(0, v(vdd) - {{ "%.4f" | format(drop) }})
 {% endif %}
 {% endfor %}
-{% if not ramp %}
+{% if ramp %}
+* Gear integration: with the default trapezoidal rule the outputs' last percent alternated in sign
+* at every time step (the rule's own ringing), at two time steps 27 times apart alike
+.options method=gear
+{% else %}
 * start values of the operating point (an initial guess, douprim.biasbench.NODESET)
 .nodeset {{ nodeset }}
 {% endif %}

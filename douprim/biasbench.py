@@ -27,12 +27,37 @@ NODESET = {"ea": 0.7, "rb": 0.7, "eb": 0.64, "y": 0.7, "pg1": 0.75, "pg2": 0.75,
            "t1": 0.2, "t2": 0.2, "su": 0.0, "nd": 0.5, "nft": 0.5, "nf": 0.5}
 
 
-def nodeset(cell, prefix: str = "xbias.") -> str:
-    """The .nodeset pairs of the bias cell's inner nets that NODESET gives a start value, and of the
-    strings' inner nodes, spaced evenly between their ends (the xhigh_po body's voltage law turns
-    negative far outside the rails, where a free inner node otherwise lets the solver land)."""
-    start = dict(NODESET, vss=0.0)
-    out = {n: NODESET[n] for n in cell.nets() if n in NODESET and n not in cell.ports}
+_DATA = {}
+
+
+def start_values(corner: str | None) -> dict:
+    """NODESET with the loops' nodes at the sizer's values for the corner (the PNP's VEB at the PTAT
+    current, dVEB below it, the mirrors' diodes and the pairs' tails from the fitted ACM): a start
+    near the answer; a start 0.1 V off left ss_cold_rclow's first Newton pass on a singular matrix."""
+    out = dict(NODESET)
+    if corner is None:
+        return out
+    if "data" not in _DATA:
+        _DATA["data"], _DATA["bias"] = sizer.load(kcal_csv=None), sizer.read_bias()
+    data, b = _DATA["data"], _DATA["bias"]
+    vdd = data.corners[corner]["vdd"]
+    ip, fu = sizer.bias_ptat(data, corner, b), sizer.bias_flat(data, corner, b)
+    ea = sizer.pnp_veb(data, corner, b.pnp, ip)
+    unit = sizer.Mos("pfet", *sizer.P_UNIT)
+    out.update(ea=ea, rb=ea, y=ea, eb=ea - sizer.pnp_dveb(data, corner, b.pnp, b.n),
+               pg1=vdd - sizer.vg_sat(data, corner, unit, ip, 0.0), pg2=vdd - sizer.vg_sat(data, corner, unit, fu, 0.0),
+               t1=sizer.vs_sat(data, corner, b.pair, ip, ea), t2=sizer.vs_sat(data, corner, b.pair, fu, ea))
+    out.update(px1=out["pg1"], px2=out["pg2"])
+    return out
+
+
+def nodeset(cell, prefix: str = "xbias.", corner: str | None = None) -> str:
+    """The .nodeset pairs of the bias cell's inner nets (start_values), and of the strings' inner
+    nodes, spaced evenly between their ends (the xhigh_po body's voltage law turns negative far
+    outside the rails, where a free inner node otherwise lets the solver land)."""
+    vals = start_values(corner)
+    start = dict(vals, vss=0.0)
+    out = {n: vals[n] for n in cell.nets() if n in vals and n not in cell.ports}
     from douprim.primitives.resistor import ResistorString
     for inst in cell.instances:
         if not isinstance(inst.primitive, ResistorString):
@@ -132,7 +157,7 @@ def deck(corner: str, mode: str, cell=None, netlist: Path | None = None, corner_
         vdd=f"{c['vdd']:g}", ramp=ramp, sweep=sweep, loads=[(p, drop[p]) for p in ks], mode=mode,
         nodes=[f"v({p})" for p in cell.ports] + [f"v(xbias.{n})" for n in inner],
         currents=[f"i(v{p})" for p in ks], prints=list(prints), line=line, cstep=f"{c['vdd'] / 360:.4g}",
-        nodeset=nodeset(cell),
+        nodeset=nodeset(cell, corner=corner),
         step=f"{stop / points:.4g}", stop=f"{stop:.6g}")
 
 

@@ -1213,7 +1213,11 @@ OTA_PAIR_UNITS = (2, 4, 8)     # units a side (ABBA)
 PST_UNIT = (0.5, 20.0)         # pfet unit of the start-up's trickle, in series (W 0.42 at L 20 hits a
                                # model bin with a negative Pclm at ss: ngspice refuses it)
 PST_UNITS = (10, 20, 30)
-NST = (0.5, 2.0)               # nfet, the start-up's pull-down
+NST = (0.5, 2.0)               # nfet, the start-up's pull-downs NST (PD1's diode) and NST2 (PD2's)
+NS2_FINE = 4                   # NS2, the start-up's sense, in units of FINE fine units (4 PTAT units: a
+                               # trickle short enough to charge PST's own channel quickly; the first
+                               # cell, NS2 of one unit on a 30-unit trickle, left its zero state 25 us
+                               # after a 10 us ramp and its flat loop 30 us later, kicked only by NE2)
 STARTUP_RATIO_MIN = 3.0        # NS2's sink over the trickle at every corner: su low once running
 TT_CURRENT_TOL = 0.005         # each loop's current at tt against the unit the outputs are counted in
 BIAS_MARGIN_V = REGION_MARGIN_V
@@ -1364,7 +1368,7 @@ def bias_margins(data, corner: str, d: Design, b: Bias) -> dict:
         m[f"pair {name}"] = (pg - t) - vdsat(data, corner, pair, i)
     m["P1/P2"] = (vdd - ea) - vdsat(data, corner, _pmos(), ip)
     m["P5"] = (vdd - ea) - vdsat(data, corner, _pmos(P5_UNITS), P5_UNITS * fu)
-    m["start-up ratio"] = ip / trickle(data, corner, b)
+    m["start-up ratio"] = NS2_FINE * ip / trickle(data, corner, b)
     return m
 
 
@@ -1693,7 +1697,7 @@ def bias_devices(d: Design, b: Bias) -> list:
          + [[f"P{o['port'].upper().replace('_', '')}", [o["port"], "pg2", "vdd", "vdd"]] for o in flat_src]),
         ("group", _p(kind="pfet", w=pw, l=pl, multiplier=1, pattern="parallel"), [["PX2", ["px2", "px2", "vdd", "vdd"]]]),
         ("mirror", _p(kind="nfet", w=b.fine[0], l=b.fine[1], multiplier=1,
-                      ratio=[FINE, 2 * FINE, 1, FINE] + [u for _, _, u in fine_ptat], pattern="interdigitated"),
+                      ratio=[FINE, 2 * FINE, 1, NS2_FINE * FINE] + [u for _, _, u in fine_ptat], pattern="interdigitated"),
          [["ND", ["nd", "nd", "vss", "vss"]], ["NT1", ["t1", "nd", "vss", "vss"]], ["NE2", ["t2", "nd", "vss", "vss"]],
           ["NS2", ["su", "nd", "vss", "vss"]]] + [[n, [port, "nd", "vss", "vss"]] for n, port, _ in fine_ptat]),
         ("mirror", _p(kind="nfet", w=b.fine[0], l=b.fine[1], multiplier=1,
@@ -1712,6 +1716,8 @@ def bias_devices(d: Design, b: Bias) -> list:
          [["PST", ["su", "vss", "vdd", "vdd"]]]),
         ("group", _p(kind="nfet", w=NST[0], l=NST[1], multiplier=1, pattern="parallel"),
          [["NST", ["pg1", "su", "vss", "vss"]]]),
+        ("group", _p(kind="nfet", w=NST[0], l=NST[1], multiplier=1, pattern="parallel"),
+         [["NST2", ["pg2", "su", "vss", "vss"]]]),
         ("guard", _p(kind="ptap", w=0.5, l=0.5), [["GB1", ["vss"]]]),
         ("guard", _p(kind="ntap", w=0.5, l=0.5), [["GB2", ["vdd"]]]),
     ]
@@ -1781,7 +1787,7 @@ def bias_toml(d: Design, bv: "BiasVerdict") -> str:
         f"tail_share = {b.tail_share:g}    # the tail reference's VEB/R share; the rest is PTAT",
         "outputs_ua = {" + ", ".join(f"{k} = {x * 1e6:.4g}" for k, x in tt.items()) + "}   # at tt",
         'triode = ["NS2"]   # the start-up sense, pulled to vss once the cell runs',
-        'off = ["NST"]      # the start-up pull-down, below its pinch-off once the cell runs',
+        'off = ["NST", "NST2"]  # the start-up pull-downs, below their pinch-off once the cell runs',
         "",
     ]
     for prim, params, ms in bias_devices(d, b):
@@ -1824,8 +1830,8 @@ def bias_report(data, d: Design, bv: BiasVerdict, tried: list, c_scale: float = 
          "the tails' PTAT parts), NFT (the flat law in fine units: the tails' flat parts), NF (the flat law in "
          "sink units: isnk, icm). PMOS flat outputs: ib1a, ib1b of both cores.",
          "- Start-up (design review R7): PST, a long PMOS with its gate on vss, charges `su`; NS2 holds `su` at "
-         "vss once the PTAT current runs; while `su` is high (the zero-current state), NST pulls PD1's diode "
-         "down and the mirrors conduct.",
+         "vss once the PTAT current runs; while `su` is high (the zero-current state), NST and NST2 pull PD1's and "
+         "PD2's diodes down and both loops conduct.",
          "- Only the pair's tail follows a PTAT share (review C8): the tail reference is (1 - s) PTAT + s flat, "
          "two NMOS outputs on one node; I0's reference (icm, for the common-mode loop), the sinks and ib1 are flat.",
          "",

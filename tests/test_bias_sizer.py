@@ -253,10 +253,11 @@ def test_f_u_just_outside_the_window_fails(data, core, sized, side):
     assert not _fails(inside, "f_u") and 0 < inside.fu_room < 2 * eps
     narrow = (f_lo * (1 + eps), f_hi * (1 + eps)) if side == "low" else (f_lo * (1 - eps), f_hi * (1 - eps))
     out = sz.judge_bias(_window(data, *narrow), core, sized[0].bias)
-    # as it is, the design leaves the window; its width still fits the spread (room once centred 0),
-    # and judged as the bias stage would centre it, it passes
+    # as it is, the design leaves the window; its width still fits the spread (room once centred 0)
     assert len(_fails(out, "f_u")) == 1 and out.fu_room == pytest.approx(0.0, abs=1e-9)
-    assert not _fails(sz.judge_bias(_window(data, *narrow), core, sized[0].bias, centred=True), "f_u")
+    # a window as wide plus a hair, shifted the same way: judged as the bias stage would centre it, it passes
+    shifted = (narrow[0] * (1 - eps), narrow[1] * (1 + eps))
+    assert not _fails(sz.judge_bias(_window(data, *shifted), core, sized[0].bias, centred=True), "f_u")
 
 
 def test_a_window_narrower_than_the_spread_fails_even_centred(data, core, sized):

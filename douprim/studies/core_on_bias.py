@@ -52,7 +52,7 @@ def bench_nodes(core, bias) -> list[str]:
     return out
 
 
-def nodeset(core, bias) -> str:
+def nodeset(core, bias, corner: str | None = None) -> str:
     """Start values of both cores' inner nets (douprim.corebench.NODESET) and the bias cell's
     (douprim.biasbench.NODESET): an initial guess of the operating point only."""
     from douprim import biasbench
@@ -60,7 +60,7 @@ def nodeset(core, bias) -> str:
              if n not in core.ports and n in NODESET]
     ports = [f"v({port_names(s)[n]})={NODESET[n]}" for s in ("a", "b") for n in core.ports
              if n in NODESET and n not in ("vdd", "vss")]
-    return " ".join(inner + ports) + " " + biasbench.nodeset(bias)
+    return " ".join(inner + ports) + " " + biasbench.nodeset(bias, corner=corner)
 
 
 def deck(corner: str, tran: bool, core, bias, prints: list[str]) -> str:
@@ -68,7 +68,7 @@ def deck(corner: str, tran: bool, core, bias, prints: list[str]) -> str:
     return _template("core_bias.sp.j2").render(
         corner=corner, header=spice.header(spice.corners()[corner]), core=str(ROOT / "cells" / "cci_core.spice"),
         bias=str(ROOT / "cells" / "cci_bias.spice"), vout=s["vout_v"], vicm=VICM, tran=tran,
-        nodes=[f"v({n})" for n in bench_nodes(core, bias)], prints=prints, nodeset=nodeset(core, bias))
+        nodes=[f"v({n})" for n in bench_nodes(core, bias)], prints=prints, nodeset=nodeset(core, bias, corner))
 
 
 def k_cores(vals: dict) -> dict:
@@ -254,7 +254,7 @@ def doc(j: dict, seconds: float) -> str:
     bad = [(r["corner"], k, s, r[k][s]) for r in rows for k in ("ngspice", "acm") for s in ("a", "b", "bias")
            if r[k][s][1] < 0.030]
     L += ["",
-          ("Under 30 mV: " + "; ".join(f"{c} {s} ({k}) {n} {m * 1e3:+.0f} mV" for c, k, s, (n, m) in bad) + "."
+          ("Under 30 mV: " + "; ".join(f"{c} {s} ({k}) {n} {m * 1e3:+.1f} mV" for c, k, s, (n, m) in bad) + "."
            if bad else "Every transistor of both cores and of the bias cell holds its intended region by 30 mV or "
            "more at every corner, by both checks."),
           ""]

@@ -13,8 +13,13 @@ from a fit of the kit on a fixed grid, judged by simulation against its share of
 specification (IM3, offset, swing, bias spread at every corner; `docs/core-study.md`, with what
 was changed and why in `docs/core-study-notes.md`), netlisted and drawn (DRC- and LVS-clean in
 `signoff`); its sizing is in `docs/core-sizing.md`, its operating point and integration in
-`docs/core-operating-point.md`. Everything not built or not met yet is listed in
-`signoff/pending`.
+`docs/core-operating-point.md`. The bias cell `cci_bias` (PTAT and VEB/R loops on a 1:8 PNP
+array and xhigh_po strings, start-up, a mirror output for every current both cores and the
+common-mode loop take) is sized by the same sizer (`docs/bias-sizing.md`) and simulated on its
+schematic alone (`docs/bias-study.md`) and feeding both cores at every corner
+(`docs/core-on-bias.md`), with the card's xhigh_po temperature coefficient restored in every
+deck (`douprim.spice`); what changed and why is in `docs/bias-study-notes.md`. Its layout is not
+drawn yet. Everything not built or not met yet is listed in `signoff/pending`.
 
 ## Tools it needs
 
@@ -32,8 +37,11 @@ was changed and why in `docs/core-study-notes.md`), netlisted and drawn (DRC- an
 
 Other targets (none is part of `make`; each rewrites generated, committed files):
 `make fit` (the ACM fit and the kit's values per corner, `data/`), `make avt` (A_VT on the
-kit's mismatch section, `data/avt_tt_mm.csv`), `make size` (the sizer: `design/integrator.toml`
-and `docs/core-sizing.md`, from the committed data only), `make core-bench` (the core's
+kit's mismatch section, `data/avt_tt_mm.csv`), `make size` (the sizer: `design/integrator.toml`,
+`docs/core-sizing.md` and `docs/bias-sizing.md`, from the committed data only, the K calibration
+`data/k_calibration.csv` included), `make bias-study` (the bias cell alone and the two cores on
+it at every corner: `docs/bias-study.md`, `docs/core-on-bias.md`, `data/k_calibration.csv`;
+`make test` runs their tt points), `make core-bench` (the core's
 operating point and integration, `docs/`), `make region-check` (the ACM region check against
 ngspice's vdsat, `docs/region-check.md`), `make core-study` (the core's IM3 in a lossy loop,
 40-sample offset with its hand budget, swing and bias spread at every corner,
@@ -46,13 +54,13 @@ ngspice's vdsat, `docs/region-check.md`), `make core-study` (the core's IM3 in a
 | `spec/table.csv`, `signoff/integrator.limits.toml` | the locked specification (equal copies of the locked files) |
 | `signoff/integrator.toml`, `signoff/pending` | the sign-off configuration and the open items |
 | `design/integrator.toml`, `design/attempts/` | the sized cells (written by the sizer); the core study's earlier attempts |
-| `data/` | the ACM fit, the kit's values per corner, the gm/ID table, the measured A_VT (generated) |
+| `data/` | the ACM fit, the kit's values per corner, the gm/ID table, the measured A_VT, the simulated K calibration (generated) |
 | `douprim/primitives/`, `douprim/templates/`, `douprim/magic/` | dataclasses, SPICE templates, Magic Tcl generators |
 | `douprim/cells.py`, `douprim/layout.py` | netlists and layouts of the cells |
-| `douprim/acm.py`, `douprim/fit.py`, `douprim/avt.py`, `douprim/sizer.py` | ACM equations, the fit, A_VT, the core sizer |
-| `douprim/spice.py`, `douprim/corebench.py`, `douprim/measure/` | our own ngspice runs and figures (`measure/regions.py`: the region check from node voltages; `measure/im3.py`: IM3 from a coherent two-tone record) |
-| `douprim/studies/` | design studies run by make targets (the region check's second opinion, the core study) |
+| `douprim/acm.py`, `douprim/fit.py`, `douprim/avt.py`, `douprim/sizer.py` | ACM equations, the fit, A_VT, the core and bias sizer |
+| `douprim/spice.py`, `douprim/corebench.py`, `douprim/biasbench.py`, `douprim/measure/` | our own ngspice runs (every header restores the card's xhigh_po TC) and figures (`measure/regions.py`: the region check from node voltages; `measure/im3.py`: IM3 from a coherent two-tone record) |
+| `douprim/studies/` | design studies run by make targets (the region check's second opinion, the core study, the bias study, the cores on the bias cell) |
 | `cells/` | generated SPICE of the cells (committed, header names the generator) |
 | `benches/` | ngspice decks |
-| `docs/` | the core's sizing and operating point, the ACM fit, the region check, the review table |
-| `tests/` | pytest cases; `tests/probe/` the R-C extraction probe |
+| `docs/` | the core's and the bias cell's sizing and studies, the core's operating point, the ACM fit, the region check, the review table |
+| `tests/` | pytest cases; `tests/probe/` the R-C extraction probe; `tests/faults/` patches that tests apply to copies (deliberate test bugs) |

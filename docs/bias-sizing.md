@@ -10,12 +10,12 @@ Two loops on one 1:N array of pnp_05v5 (QA one unit in the middle of QB's N, bas
 - PTAT: P1 feeds QA's emitter `ea`, P2 the xhigh_po string RP from `rb` to QB's emitter `eb`. An NMOS pair (N1 on `rb`, N2 on `ea`) on a tail of twice the loop's current (NT1) steers into PD1, the diode of the PTAT PMOS mirror, and a matched dummy diode PX1; PD1 carries half the tail only with the pair balanced, so the loop holds V(rb) = V(ea) and each branch carries dVEB / RP, dVEB = eta phi_t ln N.
 - Flat: P5 feeds the string R2 from `y` to vss; a pair (N3 on `y`, N4 on `ea`) on a tail of twice the flat unit (NT2) and one fine PTAT unit (NE2, which starts the loop from zero) steers into PD2 and the dummy PX2: I = VEB(QA) / R2. With the card's TC the string's fall with temperature nearly cancels VEB's, so the law stays flat over temperature and follows the sheet resistance over process. No loop has a compensation capacitor: each has one high-impedance node (the first form, an OTA driving the mirror through an NMOS with a MiM at its output, rang in the core-on-bias transient).
 - NMOS mirrors: ND (the PTAT law in fine units of a tenth: the PTAT pair's tail, the flat loop's start, the start-up's sense NS2, the tails' PTAT parts), NFT (the flat law in fine units: the tails' flat parts), NF (the flat law in sink units: isnk, icm). PMOS flat outputs: ib1a, ib1b of both cores.
-- Start-up (design review R7): PST, a long PMOS with its gate on vss, charges `su`; NS2 holds `su` at vss once the PTAT current runs; while `su` is high (the zero-current state), NST pulls PD1's diode down and the mirrors conduct.
+- Start-up (design review R7): PST, a long PMOS with its gate on vss, charges `su`; NS2 holds `su` at vss once the PTAT current runs; while `su` is high (the zero-current state), NST and NST2 pull PD1's and PD2's diodes down and both loops conduct.
 - Only the pair's tail follows a PTAT share (review C8): the tail reference is (1 - s) PTAT + s flat, two NMOS outputs on one node; I0's reference (icm, for the common-mode loop), the sinks and ib1 are flat.
 
 ## The choice
 
-Searched: N in [8, 24], tail share s in 0-1 by 1/10, the trickle's units [10, 20, 30], the pairs' units a side [2, 4, 8], the fine unit ['1/8', '2/4']: 396 candidates, 4 meet every condition below. The winner has the widest room of f_u in the window, then the share nearest the core's own (0.4, on which its C was centred), then the smaller parts.
+Searched: N in [8, 24], tail share s in 0-1 by 1/10, the trickle's units [10, 20, 30], the pairs' units a side [2, 4, 8], the fine unit ['1/8', '2/4']: 396 candidates, 12 meet every condition below. The winner has the widest room of f_u in the window, then the share nearest the core's own (0.4, on which its C was centred), then the smaller parts.
 
 | part | size |
 |---|---|
@@ -27,7 +27,7 @@ Searched: N in [8, 24], tail share s in 0-1 by 1/10, the trickle's units [10, 20
 | PX1, PX2 | pfet 4/4 dummy diodes (the pairs' other drains) |
 | fine NMOS unit | nfet 2/4, 0.025 uA a unit |
 | sink unit | nfet 5/2, 0.25 uA a unit |
-| PST | pfet 30 x 0.5/20 in series |
+| PST | pfet 10 x 0.5/20 in series |
 | NST | nfet 0.5/2 |
 | tail share s | 0.4 |
 
@@ -76,17 +76,17 @@ Calibrated: 28.39 kHz (ff_cold_rchigh) to 51.25 kHz (ff_hot_rclow) against 28-52
 
 | tail share s (N, trickle, pair, fine unit of the winner) | calibrated f_u low, kHz | high, kHz | room once centred, % | meets all |
 |---|---:|---:|---:|---|
-| 0 | 23.84 | 48.63 | -4.7 | no: f_u 26.7 kHz (ff_cold_rchigh) to 54.5 kHz (ff_hot_rclow) leaves 28-52 kHz once centred |
-| 0.1 | 24.37 | 48.14 | -3.1 | no: f_u 27.2 kHz (ff_cold_rchigh) to 53.6 kHz (ff_hot_rclow) leaves 28-52 kHz once centred |
-| 0.2 | 24.87 | 47.63 | -1.5 | no: f_u 27.6 kHz (ff_cold_rchigh) to 52.8 kHz (ff_hot_rclow) leaves 28-52 kHz once centred |
-| 0.3 | 25.35 | 47.10 | -0.0 | no: f_u 28.0 kHz (ff_cold_rchigh) to 52.0 kHz (ff_hot_rclow) leaves 28-52 kHz once centred |
-| 0.4 | 25.81 | 46.55 | +1.5 | yes |
-| 0.5 | 26.24 | 46.96 | +1.9 | no: the core's stack at the bias laws: 48 mV (M7, fs_hot flat 0.992776 iout 0.99 uA iin +0.0 uA) at fs_hot |
-| 0.6 | 26.65 | 47.71 | +1.8 | no: the core's stack at the bias laws: 45 mV (M7, fs_hot flat 0.992776 iout 0.99 uA iin +0.0 uA) at fs_hot |
-| 0.7 | 27.05 | 48.43 | +1.8 | no: the core's stack at the bias laws: 47 mV (M12/M13, sf_cold flat 0.980353 iout 0.98 uA iin +0.0 uA) at sf_cold |
-| 0.8 | 26.73 | 49.12 | +0.5 | no: the core's stack at the bias laws: 43 mV (M12/M13, sf_cold flat 0.980353 iout 0.98 uA iin +0.0 uA) at sf_cold |
-| 0.9 | 26.32 | 49.77 | -0.9 | no: f_u 27.7 kHz (ss_hot_rchigh) to 52.5 kHz (ss_cold_rclow) leaves 28-52 kHz once centred |
-| 1 | 25.88 | 50.40 | -2.4 | no: f_u 27.3 kHz (ss_hot_rchigh) to 53.3 kHz (ss_cold_rclow) leaves 28-52 kHz once centred |
+| 0 | 26.23 | 53.54 | -4.7 | no: f_u 26.7 kHz (ff_cold_rchigh) to 54.5 kHz (ff_hot_rclow) leaves 28-52 kHz once centred |
+| 0.1 | 26.81 | 53.00 | -3.1 | no: f_u 27.1 kHz (ff_cold_rchigh) to 53.6 kHz (ff_hot_rclow) leaves 28-52 kHz once centred |
+| 0.2 | 27.36 | 52.44 | -1.6 | no: f_u 27.6 kHz (ff_cold_rchigh) to 52.8 kHz (ff_hot_rclow) leaves 28-52 kHz once centred |
+| 0.3 | 27.89 | 51.86 | -0.1 | no: f_u 28.0 kHz (ff_cold_rchigh) to 52.0 kHz (ff_hot_rclow) leaves 28-52 kHz once centred |
+| 0.4 | 28.39 | 51.25 | +1.4 | yes |
+| 0.5 | 28.87 | 51.70 | +1.8 | no: the core's stack at the bias laws: 48 mV (M7, fs_hot flat 0.992776 iout 0.99 uA iin +0.0 uA) at fs_hot |
+| 0.6 | 29.32 | 52.53 | +1.8 | no: the core's stack at the bias laws: 45 mV (M7, fs_hot flat 0.992776 iout 0.99 uA iin +0.0 uA) at fs_hot |
+| 0.7 | 29.75 | 53.32 | +1.8 | no: the core's stack at the bias laws: 47 mV (M12/M13, sf_cold flat 0.980353 iout 0.98 uA iin +0.0 uA) at sf_cold |
+| 0.8 | 29.41 | 54.08 | +0.5 | no: the core's stack at the bias laws: 43 mV (M12/M13, sf_cold flat 0.980353 iout 0.98 uA iin +0.0 uA) at sf_cold |
+| 0.9 | 28.95 | 54.80 | -1.0 | no: f_u 27.7 kHz (ss_hot_rchigh) to 52.5 kHz (ss_cold_rclow) leaves 28-52 kHz once centred |
+| 1 | 28.47 | 55.49 | -2.4 | no: f_u 27.3 kHz (ss_hot_rchigh) to 53.3 kHz (ss_cold_rclow) leaves 28-52 kHz once centred |
 
 ## Margins (the fitted ACM), mV; the start-up ratio
 
@@ -100,7 +100,7 @@ Every bias transistor's margin to saturation at its current (the sizer asks 50 m
 | pair 2 | +357 | +468 | +241 | +451 | +245 | +182 | +523 |
 | P1/P2 | +978 | +1052 | +892 | +1049 | +896 | +897 | +1051 |
 | P5 | +978 | +1056 | +888 | +1055 | +893 | +893 | +1055 |
-| start-up ratio | 8.74 | 12.66 | 7.98 | 12.10 | 4.20 | 6.59 | 10.85 |
+| start-up ratio | 11.65 | 16.88 | 10.65 | 16.13 | 5.59 | 8.79 | 14.47 |
 
 Compliance at the voltages the core puts on the outputs (the core's stack at the bias cell's laws, its output at I0 +- 0.5/M uA, its input at rest and at +-2 uA), mV:
 

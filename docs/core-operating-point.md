@@ -64,7 +64,8 @@ mirror's reference out of itail; the subtractor (not built yet) holds `out`. Wit
    range by D^1.5 and moves Gm's spread onto res_high_po, whose TC ngspice models and which
    moves with the bias string's process corner. With the tail 0.7 PTAT + 0.3 VEB/R on the
    xhigh_po string, the sizer's f_u spread over the seven corners is 1.78 with the card's TC
-   (window 1.857). The sizer chose the common tail (one source on the string's midpoint, the
+   (window 1.857). The bias cell issue moved the share to 0.4 and the MiM to 9 x 17.39 um on
+   the simulated K_core (bias study notes): simulated on the bias cell, f_u spans 28.4-51.3 kHz. The sizer chose the common tail (one source on the string's midpoint, the
    pair's well there too) over the split one: the split tail's two sources put their
    mismatch through R1 into the offset.
 5. **The output needs 1.2 V or more** (unchanged): the subtractor needs a low-voltage input; the

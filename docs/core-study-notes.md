@@ -145,3 +145,13 @@ from the simulation (core study document, 'IM3').
   `todo:check:output_swing`.
 - The swing's margins at the block level (the subtractor's input, the common-mode loop) are not
   judged; the 1 uA-peak sine check of the second review's case 1 needs the top cell.
+
+## After the bias cell issue
+
+The bias cell issue changed two of the core's values and the study was run again (`make
+core-study`, core study document): the tail's share of VEB/R went from 0.3 to 0.4 (the bias
+cell's own law), and the MiM from 9 x 18.26 um to 9 x 17.39 um (the bias stage's centring of f_u
+on the K_core simulated on the cores fed by the bias cell; bias study notes, 'Attempts'). Every
+target of the core still holds: IM3 -54.4 dBc at worst (ff_hot_rclow), one-core offset 87.7 nA at
+3 sigma, the swing at nominal bias at every corner, the bias spread's least margin +46 mV (M12,
+sf_cold; +51 mV before), K_core 0.924 of the sizer's at tt (f_u 37.8 kHz with the ideal tail).
