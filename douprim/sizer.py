@@ -1580,26 +1580,40 @@ def _p(**kw) -> str:
 
 def choice_toml(ch: Choice) -> str:
     """The [sizer] table: the choice the design was built from (tests rebuild the file from it)."""
-    out = ["[sizer]", "# the sizer's choice (douprim.sizer.Choice); build() makes the [core] above from it"]
-    for f in fields(Choice):
-        x = getattr(ch, f.name)
-        out.append(f"{f.name} = " + ('"' + x + '"' if isinstance(x, str) else
-                                     "false" if x is None else repr(float(x)) if isinstance(x, float) else str(x)))
+    return _table_toml("sizer", "the sizer's choice (douprim.sizer.Choice); build() makes the [core] above from it", ch)
+
+
+def _table_toml(name: str, note: str, obj) -> str:
+    """A TOML table of a dataclass's fields (None as false, tuples as lists of floats)."""
+    def value(x):
+        if isinstance(x, str):
+            return '"' + x + '"'
+        if x is None:
+            return "false"
+        if isinstance(x, tuple):
+            return "[" + ", ".join(repr(float(i)) for i in x) + "]"
+        return repr(float(x)) if isinstance(x, float) else str(x)
+    out = [f"[{name}]", f"# {note}"] + [f"{f.name} = {value(getattr(obj, f.name))}" for f in fields(obj)]
     return "\n".join(out) + "\n"
+
+
+def _read_table(path: Path, name: str, cls) -> dict:
+    """The [name] table of a design file, its keys exactly cls's fields; SizerError otherwise."""
+    import tomllib
+    try:
+        t = tomllib.loads(Path(path).read_text())[name]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as exc:
+        raise SizerError(f"{path}: no readable [{name}] table ({exc})") from None
+    names = {f.name for f in fields(cls)}
+    if set(t) != names:
+        raise SizerError(f"{path}: [{name}] keys {sorted(t)} are not {cls.__name__}'s {sorted(names)}")
+    return dict(t)
 
 
 def read_choice(path: Path = DESIGN) -> Choice:
     """The Choice a design file was built from (its [sizer] table)."""
-    import tomllib
-    try:
-        t = tomllib.loads(Path(path).read_text())["sizer"]
-    except (OSError, KeyError, tomllib.TOMLDecodeError) as exc:
-        raise SizerError(f"{path}: no readable [sizer] table ({exc})") from None
-    names = {f.name for f in fields(Choice)}
-    if set(t) != names:
-        raise SizerError(f"{path}: [sizer] keys {sorted(t)} are not Choice's {sorted(names)}")
-    kw = {k: (None if x is False else x) for k, x in t.items()}
-    return Choice(**kw)
+    t = _read_table(path, "sizer", Choice)
+    return Choice(**{k: (None if x is False else x) for k, x in t.items()})
 
 
 def design_toml(d: Design, v: Verdict, ch: Choice | None = None) -> str:
@@ -1725,26 +1739,13 @@ def bias_devices(d: Design, b: Bias) -> list:
 
 
 def bias_choice_toml(b: Bias) -> str:
-    out = ["[sizer_bias]", "# the bias sizer's choice (douprim.sizer.Bias); bias_devices() makes the [bias] above from it"]
-    for f in fields(Bias):
-        x = getattr(b, f.name)
-        out.append(f"{f.name} = " + ('"' + x + '"' if isinstance(x, str) else
-                                     "[" + ", ".join(repr(float(i)) for i in x) + "]" if isinstance(x, tuple) else
-                                     repr(float(x)) if isinstance(x, float) else str(x)))
-    return "\n".join(out) + "\n"
+    return _table_toml("sizer_bias", "the bias sizer's choice (douprim.sizer.Bias); bias_devices() makes the "
+                       "[bias] above from it", b)
 
 
 def read_bias(path: Path = DESIGN) -> Bias:
     """The Bias a design file's [bias] section was built from (its [sizer_bias] table)."""
-    import tomllib
-    try:
-        t = tomllib.loads(Path(path).read_text())["sizer_bias"]
-    except (OSError, KeyError, tomllib.TOMLDecodeError) as exc:
-        raise SizerError(f"{path}: no readable [sizer_bias] table ({exc})") from None
-    names = {f.name for f in fields(Bias)}
-    if set(t) != names:
-        raise SizerError(f"{path}: [sizer_bias] keys {sorted(t)} are not Bias's {sorted(names)}")
-    kw = dict(t)
+    kw = _read_table(path, "sizer_bias", Bias)
     if kw["pnp"] not in PNP_VEB:
         raise SizerError(f"{path}: [sizer_bias] pnp {kw['pnp']!r} is not one of {list(PNP_VEB)}")
 

@@ -124,11 +124,11 @@ def run_corner(corner: str, tran: bool = True, core=None, bias=None, folder: Pat
 
 
 def least(m: dict) -> tuple[str, float]:
-    """(name, value) of the least margin; the first on a tie; fails on none."""
-    if not m:
-        raise StudyError("no margin to judge")
-    k = min(m, key=lambda x: m[x])
-    return k, m[k]
+    """(name, value) of the least margin (douprim.measure.vdsat.worst); fails on none."""
+    try:
+        return vdsat.worst(m)
+    except vdsat.RegionError as exc:
+        raise StudyError(str(exc)) from None
 
 
 def per_member(m: dict) -> dict:
