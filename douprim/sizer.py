@@ -129,16 +129,22 @@ AVT_COLUMNS = ["device", "w_um", "l_um", "pairs", "sigma_dvgs_mv", "avt_mv_um", 
 NARROW_W = 1.0                 # um: a device this narrow or narrower takes the narrow A_VT (nfet width factor)
 
 
+def _rows(path: Path, columns: list[str], missing: str) -> list[dict]:
+    """The rows of a generated table (douprim.fit.read_table); SizerError with `missing` when the
+    file is not there, with the reader's message when it is garbled."""
+    if not Path(path).is_file():
+        raise SizerError(missing)
+    try:
+        return fitmod.read_table(path, columns)
+    except fitmod.FitError as exc:
+        raise SizerError(str(exc)) from None
+
+
 def read_avt(path: Path = AVT_CSV) -> dict:
     """(device, 'narrow' | 'wide') -> A_VT in mV um, the largest over the measured sizes of that
     width class (W <= NARROW_W is narrow)."""
     path = Path(path)
-    if not path.is_file():
-        raise SizerError(f"no mismatch fixture {path} (python3 -m douprim.avt writes it)")
-    try:
-        rows = fitmod.read_table(path, AVT_COLUMNS)
-    except fitmod.FitError as exc:
-        raise SizerError(str(exc)) from None
+    rows = _rows(path, AVT_COLUMNS, f"no mismatch fixture {path} (python3 -m douprim.avt writes it)")
     out: dict = {}
     for r in rows:
         try:
@@ -202,12 +208,7 @@ def read_kcal(path: Path = KCAL_CSV, corners=None) -> dict:
     ratio that is not a number within KCAL_RANGE."""
     corners = list(corners or spice.corners())
     path = Path(path)
-    if not path.is_file():
-        raise SizerError(f"no K calibration {path} (python3 -m douprim.studies.core_on_bias writes it)")
-    try:
-        rows = fitmod.read_table(path, KCAL_COLUMNS)
-    except fitmod.FitError as exc:
-        raise SizerError(str(exc)) from None
+    rows = _rows(path, KCAL_COLUMNS, f"no K calibration {path} (python3 -m douprim.studies.core_on_bias writes it)")
     out = {}
     for r in rows:
         try:

@@ -742,3 +742,48 @@ def test_bias_ptat_and_flat_at_tt_by_hand(data, sized, design):
     i_flat = veb / r_2 / p5
     assert sz.bias_flat(data, "tt", b) == pytest.approx(i_flat, rel=1e-12)
     assert i_flat == pytest.approx(design["bias"]["flat_unit_ua"] * 1e-6, rel=1e-3)
+
+
+# -- the K calibration (data/k_calibration.csv, read by the bias stage) -------------------------------
+def _kcal(tmp_path, edit=lambda rows: rows, header=True):
+    rows = [r for r in (sz.ROOT / "data" / "k_calibration.csv").read_text().splitlines() if not r.startswith("#")]
+    body = edit(rows)
+    path = tmp_path / "k.csv"
+    path.write_text(("# a test copy\n" if header else "") + "\n".join(body) + "\n")
+    return path
+
+
+def test_the_committed_k_calibration_reads_every_corner():
+    k = sz.read_kcal()
+    assert set(k) == set(sz.spice.corners()) and all(0.5 <= x <= 1.5 for x in k.values())
+
+
+@pytest.mark.parametrize("ratio, ok", [(0.5, True), (0.4999, False), (1.5, True), (1.5001, False), ("nan", False)])
+def test_a_k_ratio_just_past_its_range_fails(tmp_path, ratio, ok):
+    path = _kcal(tmp_path, lambda rows: [rows[0]] + [",".join(r.split(",")[:3] + [str(ratio)]) if r.startswith("tt,") else r
+                                                      for r in rows[1:]])
+    if ok:
+        assert sz.read_kcal(path)["tt"] == pytest.approx(float(ratio))
+    else:
+        with pytest.raises(SizerError, match="tt"):
+            sz.read_kcal(path)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda rows: [r for r in rows if not r.startswith("sf_cold,")], "no ratio for ['sf_cold']"),
+    (lambda rows: rows + [rows[1]], "twice"),
+    (lambda rows: [rows[0]] + [r.replace(r.split(",")[3], "abc") if r.startswith("tt,") else r for r in rows[1:]],
+     "is not a number"),
+    (lambda rows: [rows[0].replace("ratio", "rate")] + rows[1:], "columns differ"),
+])
+def test_a_garbled_k_calibration_fails_clearly(tmp_path, edit, message):
+    with pytest.raises(SizerError) as exc:
+        sz.read_kcal(_kcal(tmp_path, edit))
+    assert message in str(exc.value)
+
+
+def test_a_missing_k_calibration_fails_and_the_bias_stage_needs_it(tmp_path, data, core, sized):
+    with pytest.raises(SizerError, match="no K calibration"):
+        sz.load(kcal_csv=tmp_path / "none.csv")
+    with pytest.raises(SizerError, match="K calibration"):
+        sz.judge_bias(replace(data, kcal=None), core, sized[0].bias)
