@@ -29,7 +29,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
 from douprim import ROOT, pdk, spice
 
@@ -62,11 +61,9 @@ def names(count: int = COUNT) -> dict:
 
 def deck(seed: int, run: int, count: int = COUNT) -> str:
     corner = spice.corners()[CORNER]
-    env = Environment(loader=FileSystemLoader(str(ROOT / "benches")), undefined=StrictUndefined,
-                      trim_blocks=True, lstrip_blocks=True)
     sizes = [{"kind": k, "w": f"{w:g}", "l": f"{l:g}", "tag": tag(k, w, l), "i": f"{ISQ * w / l:.6g}"}
              for k, w, l in SIZES]
-    return env.get_template("avt.sp.j2").render(
+    return spice.bench_template("avt.sp.j2").render(
         section=f"{corner['process']}_mm", run=run, seed=seed, count=count, isq=f"{ISQ:g}", sizes=sizes,
         vdd=f"{corner['vdd']:g}", header=spice.header(corner, mismatch=True))
 

@@ -2,7 +2,7 @@
 compliance sweep and power-up ramps, each output loaded at the voltage the core puts on it.
 
 The loads ride on vdd (the core's nodes are vdd less a drop: VS = VDD - VGS2, ib1a = VDD - VSG5,
-itail = VDD - VSG11); the drops are the sized core's at each corner (douprim.sizer.compliance: the
+itail = VDD - VSG11); the drops are the sized core's at each corner (douprim.sizer.bias.compliance: the
 least VS over the core's swing for the sinks, the highest ib1 node for the sources, VDD - VSG11
 for the tail reference; icm, whose loop is not built, at half the supply). Run folders:
 build/bench/bias/<case>/.
@@ -14,8 +14,13 @@ from pathlib import Path
 
 import numpy as np
 
-from douprim import ROOT, cells, sizer, spice
+from douprim import ROOT, cells, spice
 from douprim.measure import vdsat
+from douprim.sizer.data import load
+from douprim.sizer.devices import Mos, pnp_dveb, pnp_veb, vg_sat, vs_sat
+from douprim.sizer.core import TAIL_RATIO
+from douprim.sizer.core_search import build, read_choice
+from douprim.sizer.bias import P_UNIT, bias_flat, bias_laws, bias_ptat, compliance, read_bias
 
 RUNS = ROOT / "build" / "bench" / "bias"
 NETLIST = ROOT / "cells" / "cci_bias.spice"
@@ -38,15 +43,15 @@ def start_values(corner: str | None) -> dict:
     if corner is None:
         return out
     if "data" not in _DATA:
-        _DATA["data"], _DATA["bias"] = sizer.load(kcal_csv=None), sizer.read_bias()
+        _DATA["data"], _DATA["bias"] = load(kcal_csv=None), read_bias()
     data, b = _DATA["data"], _DATA["bias"]
     vdd = data.corners[corner]["vdd"]
-    ip, fu = sizer.bias_ptat(data, corner, b), sizer.bias_flat(data, corner, b)
-    ea = sizer.pnp_veb(data, corner, b.pnp, ip)
-    unit = sizer.Mos("pfet", *sizer.P_UNIT)
-    out.update(ea=ea, rb=ea, y=ea, eb=ea - sizer.pnp_dveb(data, corner, b.pnp, b.n),
-               pg1=vdd - sizer.vg_sat(data, corner, unit, ip, 0.0), pg2=vdd - sizer.vg_sat(data, corner, unit, fu, 0.0),
-               t1=sizer.vs_sat(data, corner, b.pair, ip, ea), t2=sizer.vs_sat(data, corner, b.pair, fu, ea))
+    ip, fu = bias_ptat(data, corner, b), bias_flat(data, corner, b)
+    ea = pnp_veb(data, corner, b.pnp, ip)
+    unit = Mos("pfet", *P_UNIT)
+    out.update(ea=ea, rb=ea, y=ea, eb=ea - pnp_dveb(data, corner, b.pnp, b.n),
+               pg1=vdd - vg_sat(data, corner, unit, ip, 0.0), pg2=vdd - vg_sat(data, corner, unit, fu, 0.0),
+               t1=vs_sat(data, corner, b.pair, ip, ea), t2=vs_sat(data, corner, b.pair, fu, ea))
     out.update(px1=out["pg1"], px2=out["pg2"])
     return out
 
@@ -72,11 +77,6 @@ def nodeset(cell, prefix: str = "xbias.", corner: str | None = None) -> str:
 
 class BenchError(RuntimeError):
     """A bias run that failed, printed less than asked, or a table that cannot be read."""
-
-
-def _template():
-    from douprim.corebench import _template as tpl
-    return tpl("bias.sp.j2")
 
 
 def load_cell():
@@ -106,13 +106,13 @@ def kinds(cell=None) -> dict:
 
 def drops(corner: str, data=None) -> dict:
     """port -> its load's drop from vdd at a corner (module docstring)."""
-    data = data or sizer.load()
-    d = sizer.build(data, sizer.read_choice())
-    b = sizer.read_bias()
-    m = sizer.compliance(data, corner, d, b)
+    data = data or load()
+    d = build(data, read_choice())
+    b = read_bias()
+    m = compliance(data, corner, d, b)
     vdd = data.corners[corner]["vdd"]
-    ref = d.itail * sizer.TAIL_RATIO[0] / (sizer.TAIL_RATIO[1] + sizer.TAIL_RATIO[2]) * sizer.bias_laws(data, corner, b)["tail"]
-    m11 = sizer.Mos("pfet", d.tail.unit_w, d.tail.unit_l, units=sizer.TAIL_RATIO[0])
+    ref = d.itail * TAIL_RATIO[0] / (TAIL_RATIO[1] + TAIL_RATIO[2]) * bias_laws(data, corner, b)["tail"]
+    m11 = Mos("pfet", d.tail.unit_w, d.tail.unit_l, units=TAIL_RATIO[0])
     out = {}
     for p in kinds():
         if p.startswith("isnk"):
@@ -120,7 +120,7 @@ def drops(corner: str, data=None) -> dict:
         elif p.startswith("ib1"):
             out[p] = vdd - m["ib1_high"]
         elif p.startswith("itail"):
-            out[p] = sizer.vg_sat(data, corner, m11, ref, 0.0)
+            out[p] = vg_sat(data, corner, m11, ref, 0.0)
         elif p == "icm":
             out[p] = ICM_DROP
         else:
@@ -150,7 +150,7 @@ def deck(corner: str, mode: str, cell=None, netlist: Path | None = None, corner_
     drop = drop or drops(corner)
     inner = sorted(n for n in cell.nets() if n not in cell.ports and "_x" not in n)
     stop = 1e-6 + ramp + max(2 * ramp, 100e-6) if ramp else 0.0
-    return _template().render(
+    return spice.bench_template("bias.sp.j2").render(
         what={"op": "operating point", "line": "supply sweep", "compliance": f"compliance of {sweep}",
               "ramp": f"power-up, {ramp:g} s ramp"}[mode],
         corner=corner, header=spice.header(c), netlist=str(netlist or NETLIST), ports=cell.ports,

@@ -13,7 +13,7 @@ from pathlib import Path
 
 from douprim import ROOT
 from douprim.primitives import KINDS, ParameterError, Primitive
-from douprim.primitives.base import _ENV
+from douprim.primitives.base import template
 
 DESIGN = ROOT / "design" / "integrator.toml"
 CELLS = {"core": "cci_core", "bias": "cci_bias"}
@@ -49,7 +49,7 @@ class Cell:
 
     def netlist(self, source: str) -> str:
         body = "".join(inst.primitive.netlist(inst.members) for inst in self.instances)
-        return _ENV.get_template("cell.spice.j2").render(cell=self, body=body, source=source)
+        return template("cell.spice.j2").render(cell=self, body=body, source=source)
 
     def area_um2(self) -> float:
         return sum(i.primitive.area_um2() for i in self.instances if hasattr(i.primitive, "area_um2"))

@@ -15,8 +15,6 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from jinja2 import Environment, FileSystemLoader, StrictUndefined
-
 from douprim import ROOT, cells, spice
 from douprim.measure import vdsat
 from douprim.measure.settle import settle_time
@@ -28,12 +26,6 @@ NODESET = {"vc": 1.0, "in": 0.3, "isnk1": 0.3, "isnk2": 0.3, "ib1a": 0.8, "ib1b"
            "d8": 0.7, "ta": 1.3, "tb": 1.3, "tm": 1.3, "tc": 1.4}
 PHI_T = 0.025852  # kT/q at 27 C, V
 STARTUP_UNIT_UA = 0.125   # the startup bench's mirrors give whole numbers of this current
-
-
-def _template(name: str):
-    env = Environment(loader=FileSystemLoader(str(ROOT / "benches")), undefined=StrictUndefined,
-                      trim_blocks=True, lstrip_blocks=True)
-    return env.get_template(name)
 
 
 def nodes(cell) -> list[str]:
@@ -49,8 +41,8 @@ def nodeset(cell) -> str:
                     if n.removeprefix("xdut.") in NODESET)
 
 
-def _deck(cell, corner_name: str, tran: bool, prints: list[str], netlist: Path | None = None,
-          seed: int | None = None) -> str:
+def deck(cell, corner_name: str, tran: bool, prints: list[str], netlist: Path | None = None,
+         seed: int | None = None) -> str:
     """The core bench's deck; with a seed, on the kit's mismatch section of the corner's process
     with `.option seed` fixing the draws."""
     s = cell.sizes
@@ -58,7 +50,7 @@ def _deck(cell, corner_name: str, tran: bool, prints: list[str], netlist: Path |
     names = nodes(cell)
     header = (spice.header(corner) if seed is None
               else spice.header(corner, mismatch=True) + f".option seed={int(seed)}\n")
-    return _template("core.sp.j2").render(
+    return spice.bench_template("core.sp.j2").render(
         corner=corner_name, header=header, netlist=str(netlist or ROOT / "cells" / "cci_core.spice"),
         vout=s["vout_v"], ib1=s["ib1_ua"], isnk=s["isnk_ua"], itail=s["itail_ref_ua"], i0=s["i0_ua"],
         tail=s["itail_ua"], tran=tran, prints=prints, nodes=[f"v({n})" for n in names], nodeset=nodeset(cell))
@@ -91,7 +83,7 @@ def run_corner(corner: str, tran: bool = False, cell=None, netlist: Path | None 
     if tran:
         want += ["iout_up1", "iout_up2", "iout_dn1", "iout_dn2"]
     folder = folder or RUNS / (corner + ("_tran" if tran else ""))
-    vals = spice.run(_deck(cell, corner, tran, prints, netlist), folder, want)
+    vals = spice.run(deck(cell, corner, tran, prints, netlist), folder, want)
     vdd = spice.corners()[corner]["vdd"]
     wild = [n for n in names if not -0.05 <= vals[f"v({n})"] <= vdd + 0.05]
     if wild:
@@ -258,13 +250,13 @@ def run_startup(corner: str, ramp: float, loop: bool, cell=None) -> dict:
     s = cell.sizes
     stop = 1e-6 + ramp + 1e-3
     mult = {key: whole_units(s[key], STARTUP_UNIT_UA, key) for key in ("ib1_ua", "isnk_ua", "itail_ref_ua")}
-    deck = _template("core_startup.sp.j2").render(
+    text = spice.bench_template("core_startup.sp.j2").render(
         corner=corner, header=spice.header(spice.corners()[corner]),
         netlist=str(ROOT / "cells" / "cci_core.spice"), ramp=ramp, vout=s["vout_v"], i0=s["i0_ua"],
         loop=loop, step=f"{stop / 20000:.3g}", stop=f"{stop:.4g}", isnk_m=mult["isnk_ua"],
         tail_m=mult["itail_ref_ua"], ib1_m=mult["ib1_ua"], unit=STARTUP_UNIT_UA)
     folder = RUNS / f"startup_{corner}_{ramp:g}_{'loop' if loop else 'open'}"
-    spice.run(deck, folder, ["vc_end", "iout_end"])
+    spice.run(text, folder, ["vc_end", "iout_end"])
     data = np.loadtxt(folder / "startup.txt")
     t, vc, iout = data[:, 0], data[:, 1], data[:, 3]
     t_up = 1e-6 + ramp

@@ -38,7 +38,6 @@ from dataclasses import dataclass, fields
 from pathlib import Path
 
 import numpy as np
-from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
 from douprim import ROOT, acm, pdk, spice
 
@@ -325,12 +324,6 @@ def xhigh_rs(header: str) -> float:
 
 
 # -- the deck and its outputs ------------------------------------------------------------------
-def _template():
-    env = Environment(loader=FileSystemLoader(str(ROOT / "benches")), undefined=StrictUndefined,
-                      trim_blocks=True, lstrip_blocks=True)
-    return env.get_template(TEMPLATE)
-
-
 def sweep_points(vdd: float) -> int:
     return int(round(vdd / STEP)) + 1
 
@@ -339,7 +332,7 @@ def deck(name: str, corner: dict) -> str:
     vdd = corner["vdd"]
     grid = [{"w": w, "l": l, "ifollow": f"{ISQ_FOLLOW * w / l:.6g}"} for w, l in GRID]
     pnps = [{"name": f"{tag}_{itag}", "model": model, "i": f"{i:.6g}"} for tag, model in PNPS for itag, i in IPNP]
-    return _template().render(
+    return spice.bench_template(TEMPLATE).render(
         corner=name, process=corner["process"], temp=f"{corner['temp']:g}", res=corner["res"],
         header=spice.header(corner), grid=grid, vds=f"{VDS:g}", vdd=f"{vdd:g}", step=f"{STEP:g}",
         points=sweep_points(vdd), follow_max=f"{FOLLOW_MAX:g}", follow_points=sweep_points(FOLLOW_MAX),
@@ -450,7 +443,8 @@ def analyse(run: dict) -> tuple[list[dict], dict, list[dict]]:
 
 
 # -- files -------------------------------------------------------------------------------------
-def _fmt(x) -> str:
+def csv_value(x) -> str:
+    """A value as the generated tables write it (six significant digits)."""
     if isinstance(x, str):
         return x
     if isinstance(x, int):
@@ -474,7 +468,7 @@ def write_csv(path: Path, header: str, columns: list[str], rows: list[dict]):
     w = csv.writer(buf, lineterminator="\n")
     w.writerow(columns)
     for r in rows:
-        w.writerow([_fmt(r[c]) for c in columns])
+        w.writerow([csv_value(r[c]) for c in columns])
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(buf.getvalue())
 
@@ -825,7 +819,7 @@ def main(argv=None) -> int:
               f"{r['range_lo_a']:.3g}-{r['range_hi_a']:.3g}  {r['points']}")
     print()
     for k in kits:
-        print(", ".join(f"{c}={_fmt(k[c])}" for c in KIT_COLUMNS))
+        print(", ".join(f"{c}={csv_value(k[c])}" for c in KIT_COLUMNS))
     print()
     short = gmid_short(gms, names)
     for kind in KINDS:

@@ -26,6 +26,8 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+from jinja2 import Environment, FileSystemLoader, StrictUndefined
+
 from douprim import ROOT, pdk
 
 LIMITS = ROOT / "signoff" / "integrator.limits.toml"
@@ -33,6 +35,13 @@ LIMITS = ROOT / "signoff" / "integrator.limits.toml"
 
 class SimError(RuntimeError):
     """An ngspice run that failed or did not print what was asked."""
+
+
+def bench_template(name: str):
+    """The Jinja2 template of one of the project's ngspice decks (benches/NAME)."""
+    env = Environment(loader=FileSystemLoader(str(ROOT / "benches")), undefined=StrictUndefined,
+                      trim_blocks=True, lstrip_blocks=True)
+    return env.get_template(name)
 
 
 def corners(path: Path = LIMITS) -> dict:

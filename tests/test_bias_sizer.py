@@ -14,8 +14,8 @@ from dataclasses import replace
 
 import pytest
 
-from douprim import ROOT, cells, pdk
-from douprim import sizer as sz
+from douprim import ROOT, cells, pdk, spice
+from douprim.sizer import bias as sz_bias, core as sz_core, core_search as sz_search, data as sz_data, devices as sz_devices
 from douprim.primitives import Mirror, ParameterError, PnpArray
 from douprim.sizer import SizerError
 
@@ -25,19 +25,19 @@ KIT_CSV = ROOT / "data" / "kit_corners.csv"
 
 @pytest.fixture(scope="module")
 def data():
-    return sz.load()
+    return sz_data.load()
 
 
 @pytest.fixture(scope="module")
 def core(data):
     """The sized core the bias cell serves (the design file's [sizer] choice, rebuilt)."""
-    return sz.build(data, sz.read_choice())
+    return sz_search.build(data, sz_search.read_choice())
 
 
 @pytest.fixture(scope="module")
 def sized(data, core):
     """The bias search's winner and every candidate it judged (run once)."""
-    return sz.size_bias(data, core)
+    return sz_bias.size_bias(data, core)
 
 
 @pytest.fixture(scope="module")
@@ -65,24 +65,24 @@ def _bias(**kw):
     base = dict(pnp="W0p68L0p68", n=8, tail_share=0.3, rp_units=2, rp_l=36.0, r2_units=9, r2_l=50.0,
                 pst_units=30, pair_units=4, fine=(1.0, 8.0))
     base.update(kw)
-    return sz.Bias(**base)
+    return sz_bias.Bias(**base)
 
 
 def _verdict(room=0.01, fails=0, **kw):
-    return sz.BiasVerdict(_bias(**kw), fails=[f"made-up failure {k}" for k in range(fails)], fu_room=room)
+    return sz_bias.BiasVerdict(_bias(**kw), fails=[f"made-up failure {k}" for k in range(fails)], fu_room=room)
 
 
 def _pick(cands, share0=0.3):
     """The search's own loop: the candidate better_bias keeps."""
     best = None
     for v in cands:
-        if sz.better_bias(v, best, share0):
+        if sz_bias.better_bias(v, best, share0):
             best = v
     return best
 
 
 def _wins(win, lose, share0=0.3):
-    assert sz.better_bias(win, lose, share0) and not sz.better_bias(lose, win, share0)
+    assert sz_bias.better_bias(win, lose, share0) and not sz_bias.better_bias(lose, win, share0)
     assert _pick([win, lose], share0) is win and _pick([lose, win], share0) is win
 
 
@@ -115,8 +115,8 @@ def test_better_bias_picks_the_same_whichever_comes_first(win, lose):
 
 def test_better_bias_takes_the_first_candidate_and_keeps_it_on_a_full_tie():
     a, b = _verdict(), _verdict()
-    assert sz.better_bias(a, None, 0.3)
-    assert not sz.better_bias(b, a, 0.3) and _pick([a, b]) is a and _pick([b, a]) is b
+    assert sz_bias.better_bias(a, None, 0.3)
+    assert not sz_bias.better_bias(b, a, 0.3) and _pick([a, b]) is a and _pick([b, a]) is b
 
 
 def test_shares_equally_far_from_the_core_s_fall_to_the_next_condition():
@@ -125,14 +125,14 @@ def test_shares_equally_far_from_the_core_s_fall_to_the_next_condition():
 
 def test_the_fine_unit_pick_does_not_follow_the_list_order(data, core, sized, monkeypatch):
     won = sized[0].bias
-    monkeypatch.setattr(sz, "BIAS_N", (won.n,))
-    monkeypatch.setattr(sz, "TAIL_SHARES", (won.tail_share,))
-    monkeypatch.setattr(sz, "PST_UNITS", (won.pst_units,))
-    monkeypatch.setattr(sz, "OTA_PAIR_UNITS", (won.pair_units,))
+    monkeypatch.setattr(sz_bias, "BIAS_N", (won.n,))
+    monkeypatch.setattr(sz_bias, "TAIL_SHARES", (won.tail_share,))
+    monkeypatch.setattr(sz_bias, "PST_UNITS", (won.pst_units,))
+    monkeypatch.setattr(sz_bias, "OTA_PAIR_UNITS", (won.pair_units,))
     picks = []
     for order in (((1.0, 8.0), (2.0, 4.0)), ((2.0, 4.0), (1.0, 8.0))):
-        monkeypatch.setattr(sz, "FINE_UNITS", order)
-        best, tried = sz.size_bias(data, core)
+        monkeypatch.setattr(sz_bias, "FINE_UNITS", order)
+        best, tried = sz_bias.size_bias(data, core)
         assert len(tried) == 2 and all(v.ok for v in tried)
         picks.append(best.bias.fine)
     assert picks[0] == picks[1]
@@ -148,7 +148,7 @@ def test_lowest_and_highest_of_an_output_over_the_corners_in_either_order(sized,
     hi = max(cur, key=lambda c: cur[c][port])
     assert cur[lo][port] < cur["tt"][port] < cur[hi][port]       # unequal: a real spread over the corners
     for order in (rows, rows[::-1]):
-        assert sz.lowest(order, "i")["corner"] == lo and sz.highest(order, "i")["corner"] == hi
+        assert sz_devices.lowest(order, "i")["corner"] == lo and sz_devices.highest(order, "i")["corner"] == hi
 
 
 @pytest.mark.parametrize("rows, low, high", [
@@ -158,7 +158,7 @@ def test_lowest_and_highest_of_an_output_over_the_corners_in_either_order(sized,
     ([{"c": "b", "i": 1.0e-6}, {"c": "a", "i": 1.0e-6}], "b", "b"),
 ])
 def test_lowest_and_highest_currents_by_hand(rows, low, high):
-    assert sz.lowest(rows, "i")["c"] == low and sz.highest(rows, "i")["c"] == high
+    assert sz_devices.lowest(rows, "i")["c"] == low and sz_devices.highest(rows, "i")["c"] == high
 
 
 def _fake_stack(cases):
@@ -184,23 +184,23 @@ IB1 = [(1.10, 1.05), (1.20, 1.08), (1.02, 1.15), (1.12, 1.09), (1.00, 1.11), (1.
 def test_compliance_takes_the_least_vs_and_the_greatest_ib1_node(data, core, sized, monkeypatch, node, reverse):
     pairs = IB1 if node == "ib1a" else [(b, a) for a, b in IB1]       # the greatest on either node
     cases = [{"vs": v, "ib1a": a, "ib1b": b} for v, (a, b) in zip(VS, pairs)]
-    monkeypatch.setattr(sz, "stack", _fake_stack(cases[::-1] if reverse else cases))
+    monkeypatch.setattr(sz_bias, "stack", _fake_stack(cases[::-1] if reverse else cases))
     b = sized[0].bias
     law = {"ptat": 1.0, "flat": 1.0, "tail": 1.0}
-    m = sz.compliance(data, "tt", core, b, law)
+    m = sz_bias.compliance(data, "tt", core, b, law)
     assert m["vs_low"] == 0.12 and m["ib1_high"] == 1.20
-    sink = sz.Mos("nfet", *sz.SINK_UNIT, units=round(core.isnk / b.i_unit))
-    assert m["sinks"] == pytest.approx(0.12 - sz.vdsat(data, "tt", sink, core.isnk))
-    src = sz.Mos("pfet", *sz.P_UNIT, units=round(core.ib1 / b.i_unit))
+    sink = sz_devices.Mos("nfet", *sz_bias.SINK_UNIT, units=round(core.isnk / b.i_unit))
+    assert m["sinks"] == pytest.approx(0.12 - sz_devices.vdsat(data, "tt", sink, core.isnk))
+    src = sz_devices.Mos("pfet", *sz_bias.P_UNIT, units=round(core.ib1 / b.i_unit))
     vdd = data.corners["tt"]["vdd"]
-    assert m["ib1 sources"] == pytest.approx(vdd - 1.20 - sz.vdsat(data, "tt", src, core.ib1))
+    assert m["ib1 sources"] == pytest.approx(vdd - 1.20 - sz_devices.vdsat(data, "tt", src, core.ib1))
 
 
 def test_compliance_fails_when_the_core_has_no_stack_at_the_bias_laws(data, core, sized, monkeypatch):
     cases = [{"vs": 0.3, "ib1a": 1.1, "ib1b": 1.1}] * 3 + [{"fails": "a shunt carries no current"}] * 3
-    monkeypatch.setattr(sz, "stack", _fake_stack(cases))
+    monkeypatch.setattr(sz_bias, "stack", _fake_stack(cases))
     with pytest.raises(SizerError, match="fs_hot: the core's stack has no solution.*a shunt carries no current"):
-        sz.compliance(data, "fs_hot", core, sized[0].bias, {"ptat": 1.0, "flat": 1.0, "tail": 1.0})
+        sz_bias.compliance(data, "fs_hot", core, sized[0].bias, {"ptat": 1.0, "flat": 1.0, "tail": 1.0})
 
 
 # -- 2. each limit of judge_bias, just past it and just inside ---------------------------------------
@@ -211,17 +211,17 @@ def _fails(v, *words):
 def test_the_committed_bias_cell_meets_every_condition(sized):
     won, tried = sized
     assert won.ok, won.fails
-    assert len(tried) == len(sz.BIAS_N) * len(sz.TAIL_SHARES) * len(sz.PST_UNITS) * len(sz.OTA_PAIR_UNITS) \
-        * len(sz.FINE_UNITS)
+    assert len(tried) == len(sz_bias.BIAS_N) * len(sz_bias.TAIL_SHARES) * len(sz_bias.PST_UNITS) * len(sz_bias.OTA_PAIR_UNITS) \
+        * len(sz_bias.FINE_UNITS)
 
 
 @pytest.mark.parametrize("corner", ["ss_hot_rchigh", "ff_cold_rchigh"])
 @pytest.mark.parametrize("edge, inside, outside", [
-    (1, sz.FLAT_SPREAD[1], sz.FLAT_SPREAD[1] * (1 + 1e-6)),
-    (0, sz.FLAT_SPREAD[0], sz.FLAT_SPREAD[0] * (1 - 1e-6)),
+    (1, sz_core.FLAT_SPREAD[1], sz_core.FLAT_SPREAD[1] * (1 + 1e-6)),
+    (0, sz_core.FLAT_SPREAD[0], sz_core.FLAT_SPREAD[0] * (1 - 1e-6)),
 ])
 def test_a_flat_law_just_past_the_spread_fails(data, core, sized, monkeypatch, corner, edge, inside, outside):
-    real = sz.bias_laws
+    real = sz_bias.bias_laws
     b = sized[0].bias
 
     def judged(value):
@@ -230,11 +230,11 @@ def test_a_flat_law_just_past_the_spread_fails(data, core, sized, monkeypatch, c
             if c == corner and tc:
                 out = dict(out, flat=value)
             return out
-        monkeypatch.setattr(sz, "bias_laws", laws)
-        return sz.judge_bias(data, core, b)
+        monkeypatch.setattr(sz_bias, "bias_laws", laws)
+        return sz_bias.judge_bias(data, core, b)
     assert not _fails(judged(inside), "flat law", corner)
     miss = _fails(judged(outside), "flat law", corner)
-    assert len(miss) == 1 and f"{sz.FLAT_SPREAD[0]:g}-{sz.FLAT_SPREAD[1]:g}" in miss[0]
+    assert len(miss) == 1 and f"{sz_core.FLAT_SPREAD[0]:g}-{sz_core.FLAT_SPREAD[1]:g}" in miss[0]
 
 
 def _window(data, lo_hz, hi_hz):
@@ -246,118 +246,118 @@ def _window(data, lo_hz, hi_hz):
 @pytest.mark.parametrize("side", ["low", "high"])
 def test_f_u_just_outside_the_window_fails(data, core, sized, side):
     fu = sized[0].fu
-    f_lo, f_hi = sz.lowest(fu, "fu")["fu"], sz.highest(fu, "fu")["fu"]
+    f_lo, f_hi = sz_devices.lowest(fu, "fu")["fu"], sz_devices.highest(fu, "fu")["fu"]
     assert f_lo < f_hi
     eps = 1e-6
-    inside = sz.judge_bias(_window(data, f_lo * (1 - eps), f_hi * (1 + eps)), core, sized[0].bias)
+    inside = sz_bias.judge_bias(_window(data, f_lo * (1 - eps), f_hi * (1 + eps)), core, sized[0].bias)
     assert not _fails(inside, "f_u") and 0 < inside.fu_room < 2 * eps
     narrow = (f_lo * (1 + eps), f_hi * (1 + eps)) if side == "low" else (f_lo * (1 - eps), f_hi * (1 - eps))
-    out = sz.judge_bias(_window(data, *narrow), core, sized[0].bias)
+    out = sz_bias.judge_bias(_window(data, *narrow), core, sized[0].bias)
     # as it is, the design leaves the window; its width still fits the spread (room once centred 0)
     assert len(_fails(out, "f_u")) == 1 and out.fu_room == pytest.approx(0.0, abs=1e-9)
     # a window as wide plus a hair, shifted the same way: judged as the bias stage would centre it, it passes
     shifted = (narrow[0] * (1 - eps), narrow[1] * (1 + eps))
-    assert not _fails(sz.judge_bias(_window(data, *shifted), core, sized[0].bias, centred=True), "f_u")
+    assert not _fails(sz_bias.judge_bias(_window(data, *shifted), core, sized[0].bias, centred=True), "f_u")
 
 
 def test_a_window_narrower_than_the_spread_fails_even_centred(data, core, sized):
     fu = sized[0].fu
-    f_lo, f_hi = sz.lowest(fu, "fu")["fu"], sz.highest(fu, "fu")["fu"]
+    f_lo, f_hi = sz_devices.lowest(fu, "fu")["fu"], sz_devices.highest(fu, "fu")["fu"]
     eps = 1e-6
-    v = sz.judge_bias(_window(data, f_lo * (1 + eps), f_hi * (1 - eps)), core, sized[0].bias, centred=True)
+    v = sz_bias.judge_bias(_window(data, f_lo * (1 + eps), f_hi * (1 - eps)), core, sized[0].bias, centred=True)
     assert len(_fails(v, "f_u")) == 1 and v.fu_room < 0
 
 
 @pytest.mark.parametrize("lo_f, hi_f", [(0.99, 1.05), (0.95, 1.01)])
 def test_the_room_once_centred_is_half_the_window_s_width_less_the_spread(data, core, sized, lo_f, hi_f):
     fu = sized[0].fu
-    f_lo, f_hi = sz.lowest(fu, "fu")["fu"], sz.highest(fu, "fu")["fu"]
-    v = sz.judge_bias(_window(data, f_lo * lo_f, f_hi * hi_f), core, sized[0].bias)
+    f_lo, f_hi = sz_devices.lowest(fu, "fu")["fu"], sz_devices.highest(fu, "fu")["fu"]
+    v = sz_bias.judge_bias(_window(data, f_lo * lo_f, f_hi * hi_f), core, sized[0].bias)
     assert v.fu_room == pytest.approx(math.log(hi_f / lo_f) / 2, rel=1e-6)
     # the centring factor puts the spread's geometric middle on the window's
     assert v.c_factor == pytest.approx(math.sqrt(lo_f * hi_f), rel=1e-9)
 
 
 def _patched(monkeypatch, name, corner, edit):
-    real = getattr(sz, name)
+    real = getattr(sz_bias, name)
 
     def fake(data_, c, *args, **kw):
         out = real(data_, c, *args, **kw)
         return edit(dict(out)) if c == corner else out
-    monkeypatch.setattr(sz, name, fake)
+    monkeypatch.setattr(sz_bias, name, fake)
 
 
 @pytest.mark.parametrize("corner", ["fs_hot", "ss_cold_rclow", "ff_cold_rchigh"])
 def test_each_bias_transistor_just_under_its_margin_fails(data, core, sized, monkeypatch, corner):
     b = sized[0].bias
-    devices = [k for k in sz.bias_margins(data, corner, core, b) if k != "start-up ratio"]
+    devices = [k for k in sz_bias.bias_margins(data, corner, core, b) if k != "start-up ratio"]
     assert devices, "bias_margins names no transistor"
     for device in devices:
-        for value, n in ((sz.BIAS_MARGIN_V, 0), (sz.BIAS_MARGIN_V - 1e-6, 1)):
+        for value, n in ((sz_bias.BIAS_MARGIN_V, 0), (sz_bias.BIAS_MARGIN_V - 1e-6, 1)):
             _patched(monkeypatch, "bias_margins", corner, lambda m: dict(m, **{device: value}))
-            assert len(_fails(sz.judge_bias(data, core, b), f"{device} margin", corner)) == n, device
+            assert len(_fails(sz_bias.judge_bias(data, core, b), f"{device} margin", corner)) == n, device
         monkeypatch.undo()
 
 
 def test_the_start_up_ratio_just_under_its_least_fails(data, core, sized, monkeypatch):
     b = sized[0].bias
-    for value, n in ((sz.STARTUP_RATIO_MIN, 0), (sz.STARTUP_RATIO_MIN * (1 - 1e-6), 1)):
+    for value, n in ((sz_bias.STARTUP_RATIO_MIN, 0), (sz_bias.STARTUP_RATIO_MIN * (1 - 1e-6), 1)):
         _patched(monkeypatch, "bias_margins", "ff_cold_rchigh", lambda m: dict(m, **{"start-up ratio": value}))
-        assert len(_fails(sz.judge_bias(data, core, b), "start-up", "ff_cold_rchigh")) == n
+        assert len(_fails(sz_bias.judge_bias(data, core, b), "start-up", "ff_cold_rchigh")) == n
 
 
 @pytest.mark.parametrize("what", ["sinks", "ib1 sources", "tail reference"])
 def test_an_output_s_compliance_just_under_the_margin_fails(data, core, sized, monkeypatch, what):
     b = sized[0].bias
-    for value, n in ((sz.BIAS_MARGIN_V, 0), (sz.BIAS_MARGIN_V - 1e-6, 1)):
+    for value, n in ((sz_bias.BIAS_MARGIN_V, 0), (sz_bias.BIAS_MARGIN_V - 1e-6, 1)):
         _patched(monkeypatch, "compliance", "sf_cold", lambda m: dict(m, **{what: value}))
-        assert len(_fails(sz.judge_bias(data, core, b), f"{what} compliance", "sf_cold")) == n
+        assert len(_fails(sz_bias.judge_bias(data, core, b), f"{what} compliance", "sf_cold")) == n
 
 
 def test_the_core_s_stack_just_under_its_margin_at_the_bias_laws_fails(data, core, sized, monkeypatch):
     b = sized[0].bias
-    for value, n in ((sz.REGION_MARGIN_V, 0), (sz.REGION_MARGIN_V - 1e-6, 1)):
+    for value, n in ((sz_core.REGION_MARGIN_V, 0), (sz_core.REGION_MARGIN_V - 1e-6, 1)):
         _patched(monkeypatch, "compliance", "fs_hot", lambda m: dict(m, **{"core least": ("case", "M7", value)}))
-        assert len(_fails(sz.judge_bias(data, core, b), "the core's stack", "M7", "fs_hot")) == n
+        assert len(_fails(sz_bias.judge_bias(data, core, b), "the core's stack", "M7", "fs_hot")) == n
 
 
 def test_a_string_that_misses_the_unit_current_at_tt_fails(data, core, sized):
     b = sized[0].bias
     wrong = replace(b, r2_l=round(b.r2_l * 0.7, 2))
-    assert sz.bias_flat(data, "tt", wrong) > 1.4 * b.i_unit       # the case is what it says
-    assert not sz.judge_bias(data, core, wrong).ok
+    assert sz_bias.bias_flat(data, "tt", wrong) > 1.4 * b.i_unit       # the case is what it says
+    assert not sz_bias.judge_bias(data, core, wrong).ok
 
 
 @pytest.mark.parametrize("x, k", [(13.0, 13), (13 * (1 - 0.0009), 13), (1.0, 1), (0.9995, 1)])
 def test_whole_units_within_a_thousandth(x, k):
-    assert sz.whole(x, "a test output") == k
+    assert sz_bias.whole(x, "a test output") == k
 
 
 @pytest.mark.parametrize("x", [12.98, 13 * (1 - 0.0011), 1.0015, 0.4, 0.0, -3.0])
 def test_a_fraction_of_a_unit_fails(x):
     with pytest.raises(SizerError, match="a test output: .* is not a whole number of at least 1"):
-        sz.whole(x, "a test output")
+        sz_bias.whole(x, "a test output")
 
 
 @pytest.mark.parametrize("x", [float("nan"), float("inf")])
 def test_a_units_count_that_is_not_a_number_fails_clearly(x):
     with pytest.raises(SizerError, match="a test output"):
-        sz.whole(x, "a test output")
+        sz_bias.whole(x, "a test output")
 
 
 def test_a_tail_share_off_the_fine_units_fails(core, sized):
     with pytest.raises(SizerError, match="the tail reference's PTAT part: 7.5 units"):
-        sz.bias_outputs(core, replace(sized[0].bias, tail_share=0.25))
+        sz_bias.bias_outputs(core, replace(sized[0].bias, tail_share=0.25))
 
 
 def test_string_for_at_and_past_the_unit_s_lengths(data):
     k = _kit_rows()["tt"]
     per, head = float(k["r_xhigh_0p69_per_um"]), float(k["r_xhigh_0p69_head"])
-    assert sz.string_for(data, per * 0.51 + head) == (1, 0.51)             # the kit's shortest unit
+    assert sz_bias.string_for(data, per * 0.51 + head) == (1, 0.51)             # the kit's shortest unit
     with pytest.raises(SizerError, match=r"units of 0.5 um, outside 0.51-50.0 um"):
-        sz.string_for(data, per * 0.50 + head)
-    assert sz.string_for(data, per * 49.9 + head) == (1, 49.9)             # under the longest unit drawn
-    units, l = sz.string_for(data, (per * 50.0 + head) * 1.001)           # just past it: two units
+        sz_bias.string_for(data, per * 0.50 + head)
+    assert sz_bias.string_for(data, per * 49.9 + head) == (1, 49.9)             # under the longest unit drawn
+    units, l = sz_bias.string_for(data, (per * 50.0 + head) * 1.001)           # just past it: two units
     assert units == 2 and l == pytest.approx(((per * 50.0 + head) * 1.001 / 2 - head) / per, abs=0.005)
 
 
@@ -365,35 +365,35 @@ def test_string_for_one_unit_of_the_longest_length(data):
     k = _kit_rows()["tt"]
     per, head = float(k["r_xhigh_0p69_per_um"]), float(k["r_xhigh_0p69_head"])
     assert head < 0                                                      # the case the count misses
-    assert sz.string_for(data, per * 50.0 + head) == (1, 50.0)
+    assert sz_bias.string_for(data, per * 50.0 + head) == (1, 50.0)
 
 
 @pytest.mark.parametrize("r", [0.0, -1e5, float("nan"), float("inf")])
 def test_string_for_a_target_that_is_no_resistance_fails(data, r):
     with pytest.raises(SizerError, match="string of"):
-        sz.string_for(data, r)
+        sz_bias.string_for(data, r)
 
 
 def test_pnp_inputs_outside_their_domain_fail(data):
-    assert sz.pnp_dveb(data, "tt", "W0p68L0p68", 2) > 0
+    assert sz_devices.pnp_dveb(data, "tt", "W0p68L0p68", 2) > 0
     with pytest.raises(SizerError, match="a PNP ratio of 1 makes no delta-VEB"):
-        sz.pnp_dveb(data, "tt", "W0p68L0p68", 1)
+        sz_devices.pnp_dveb(data, "tt", "W0p68L0p68", 1)
     for i in (0.0, -1e-6, float("nan")):
         with pytest.raises(SizerError, match="is not positive"):
-            sz.pnp_veb(data, "tt", "W0p68L0p68", i)
+            sz_devices.pnp_veb(data, "tt", "W0p68L0p68", i)
 
 
 # -- 3. missing or garbled data --------------------------------------------------------------------------
 def test_a_missing_fit_file_fails_naming_it(tmp_path):
     path = tmp_path / "no_fit.csv"
     with pytest.raises(SizerError, match=re.escape(str(path)) + ": no such file"):
-        sz.load(fit_csv=path)
+        sz_data.load(fit_csv=path)
 
 
 def test_a_missing_kit_table_fails_naming_it(tmp_path):
     path = tmp_path / "no_kit.csv"
     with pytest.raises(SizerError, match=re.escape(str(path)) + ": no such file"):
-        sz.load(kit_csv=path)
+        sz_data.load(kit_csv=path)
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -410,7 +410,7 @@ def test_a_garbled_kit_table_fails_naming_it(tmp_path, edit, message):
     path = tmp_path / "kit.csv"
     path.write_text(edit(KIT_CSV.read_text()))
     with pytest.raises(SizerError) as exc:
-        sz.load(kit_csv=path)
+        sz_data.load(kit_csv=path)
     assert str(path) in str(exc.value) and message in str(exc.value)
 
 
@@ -421,16 +421,16 @@ def test_a_garbled_fit_file_fails_naming_it(tmp_path):
     lines[head] = lines[head].replace(",", ";", 1)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(SizerError, match=re.escape(str(path)) + ": columns differ"):
-        sz.load(fit_csv=path)
+        sz_data.load(fit_csv=path)
 
 
 def test_pnp_values_in_the_wrong_order_fail_naming_the_corner(tmp_path):
     # VEB at 1 uA below VEB at 125 nA at tt: the table reads, the PNP's law must not
     path = tmp_path / "kit.csv"
     path.write_text(_edit(KIT_CSV.read_text(), ",0.742539,0.685841,", ",0.685841,0.742539,"))
-    bad = sz.load(kit_csv=path)
+    bad = sz_data.load(kit_csv=path)
     with pytest.raises(SizerError, match="tt: PNP W0p68L0p68 VEB at 1 uA .* is not above VEB at 125 nA"):
-        sz.pnp_dveb(bad, "tt", "W0p68L0p68", 8)
+        sz_devices.pnp_dveb(bad, "tt", "W0p68L0p68", 8)
 
 
 # -- 4. a garbled bias section of the design file -----------------------------------------------------
@@ -461,8 +461,8 @@ def _section_cut(text, first, upto):
 
 def test_the_committed_bias_section_loads(design):
     cell = cells.load(DESIGN, "bias")
-    assert cell.name == "cci_bias" and cell.ports == sz.BIAS_PORTS
-    assert sz.read_bias(DESIGN) == sz.Bias(**{**design["sizer_bias"], "fine": tuple(design["sizer_bias"]["fine"])})
+    assert cell.name == "cci_bias" and cell.ports == sz_bias.BIAS_PORTS
+    assert sz_bias.read_bias(DESIGN) == sz_bias.Bias(**{**design["sizer_bias"], "fine": tuple(design["sizer_bias"]["fine"])})
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -499,14 +499,14 @@ def test_a_member_without_nets_fails_clearly(tmp_path):
 def test_a_garbled_bias_choice_fails_clearly(tmp_path, edit, message):
     path = _copy(tmp_path, edit(DESIGN.read_text()))
     with pytest.raises(SizerError) as exc:
-        sz.read_bias(path)
+        sz_bias.read_bias(path)
     assert message in str(exc.value) and str(path) in str(exc.value)
 
 
 def test_a_missing_key_is_named_in_the_message(tmp_path):
     path = _copy(tmp_path, _without_line(DESIGN.read_text(), "pst_units = "))
     with pytest.raises(SizerError) as exc:
-        sz.read_bias(path)
+        sz_bias.read_bias(path)
     # the message lists both key sets; the missing key is in Bias's list only
     have, want = re.findall(r"\[([^\]]*)\]", str(exc.value).split("keys", 1)[1])[:2]
     assert "'pst_units'" in want and "'pst_units'" not in have
@@ -522,7 +522,7 @@ def test_a_missing_key_is_named_in_the_message(tmp_path):
 def test_a_bias_choice_of_the_wrong_type_fails_clearly(tmp_path, old, new, key):
     path = _copy(tmp_path, _edit(DESIGN.read_text(), old, new))
     with pytest.raises(SizerError, match=re.escape(key)):
-        sz.read_bias(path)
+        sz_bias.read_bias(path)
 
 
 # -- 5. an unknown device kind --------------------------------------------------------------------------
@@ -545,9 +545,9 @@ def test_an_unknown_device_kind_fails_clearly(tmp_path, old, new, message):
 
 def test_an_unknown_pnp_fails_in_the_sizer(data, core):
     with pytest.raises(SizerError, match="unknown PNP 'nokit'"):
-        sz.pnp_veb(data, "tt", "nokit", 1e-6)
+        sz_devices.pnp_veb(data, "tt", "nokit", 1e-6)
     with pytest.raises(SizerError, match="unknown PNP 'nokit'"):
-        sz.build_bias(data, core, 8, 0.3, 30, pnp="nokit")
+        sz_bias.build_bias(data, core, 8, 0.3, 30, pnp="nokit")
 
 
 # -- 6. the PNP array --------------------------------------------------------------------------------
@@ -673,7 +673,7 @@ def test_the_cell_s_mirrors_give_each_output_the_core_s_need(design):
     b = design["bias"]
     cell = cells.load(DESIGN, "bias")
     got = _netlist_currents(cell, b["ptat_ua"] * 1e-6, b["flat_unit_ua"] * 1e-6)
-    assert set(got) == set(need) == set(sz.BIAS_PORTS) - {"vdd", "vss"}
+    assert set(got) == set(need) == set(sz_bias.BIAS_PORTS) - {"vdd", "vss"}
     for port, i in need.items():
         assert got[port] == pytest.approx(i, rel=1e-12), port
         assert b["outputs_ua"][port] * 1e-6 == pytest.approx(i, rel=1e-3), port
@@ -683,20 +683,20 @@ def test_the_sizer_s_outputs_at_tt_are_the_core_s_need(data, core, sized, design
     need = _core_needs(design)
     won = sized[0]
     assert won.currents["tt"] == pytest.approx(need, rel=1e-12)
-    assert sz.bias_currents(data, "tt", core, won.bias) == pytest.approx(need, rel=1e-12)
+    assert sz_bias.bias_currents(data, "tt", core, won.bias) == pytest.approx(need, rel=1e-12)
     for tc in (True, False):
-        assert sz.bias_laws(data, "tt", won.bias, tc) == pytest.approx({"ptat": 1.0, "flat": 1.0, "tail": 1.0})
+        assert sz_bias.bias_laws(data, "tt", won.bias, tc) == pytest.approx({"ptat": 1.0, "flat": 1.0, "tail": 1.0})
 
 
 def test_the_tail_reference_is_its_ptat_and_flat_parts(core, sized, design):
     b = sized[0].bias
     ref = _core_needs(design)["itail_a"]
-    tails = [o for o in sz.bias_outputs(core, b) if o["port"].startswith("itail")]
+    tails = [o for o in sz_bias.bias_outputs(core, b) if o["port"].startswith("itail")]
     assert [o["port"] for o in tails] == ["itail_a", "itail_b"]
     for o in tails:
         assert o["ptat"] + o["flat"] == pytest.approx(ref, rel=1e-12)
         assert o["flat"] / ref == pytest.approx(b.tail_share)
-        fine = b.i_unit / sz.FINE
+        fine = b.i_unit / sz_bias.FINE
         assert (o["units"]["ptat_fine"] + o["units"]["flat_fine"]) * fine == pytest.approx(ref)
     # in the netlist: the PTAT (ND) and flat (NFT) fine outputs on each itail port
     cell = cells.load(DESIGN, "bias")
@@ -706,8 +706,8 @@ def test_the_tail_reference_is_its_ptat_and_flat_parts(core, sized, design):
             for (name, nets), r in zip(inst.members, inst.primitive.ratio):
                 on.setdefault(nets[0], []).append((nets[1], r * inst.primitive.multiplier))
     for port in ("itail_a", "itail_b"):
-        assert sorted(on[port]) == sorted([("nd", round((1 - b.tail_share) * sz.FINE)),
-                                           ("nft", round(b.tail_share * sz.FINE))])
+        assert sorted(on[port]) == sorted([("nd", round((1 - b.tail_share) * sz_bias.FINE)),
+                                           ("nft", round(b.tail_share * sz_bias.FINE))])
 
 
 def test_the_committed_bias_netlist_is_the_generated_one():
@@ -731,7 +731,7 @@ def test_bias_ptat_and_flat_at_tt_by_hand(data, sized, design):
     r_p = rp["ratio"][0] * (per * rp["l"] + head)
     ip = (v1 - v2) * math.log(n) / math.log(8) / r_p           # the kit run's two points are 1 uA and 125 nA
     b = sized[0].bias
-    assert sz.bias_ptat(data, "tt", b) == pytest.approx(ip, rel=1e-12)
+    assert sz_bias.bias_ptat(data, "tt", b) == pytest.approx(ip, rel=1e-12)
     assert ip == pytest.approx(design["bias"]["ptat_ua"] * 1e-6, rel=1e-3)   # the string makes the unit current
     # the flat unit: QA's VEB at ip (logarithmic between the two points) over R2, shared by P5's units
     veb = v1 + (v1 - v2) / math.log(8) * math.log(ip / 1e-6)
@@ -740,13 +740,13 @@ def test_bias_ptat_and_flat_at_tt_by_hand(data, sized, design):
     flat_mirror = _device(design, "P5")
     p5 = flat_mirror["params"]["ratio"][[m[0] for m in flat_mirror["members"]].index("P5")]
     i_flat = veb / r_2 / p5
-    assert sz.bias_flat(data, "tt", b) == pytest.approx(i_flat, rel=1e-12)
+    assert sz_bias.bias_flat(data, "tt", b) == pytest.approx(i_flat, rel=1e-12)
     assert i_flat == pytest.approx(design["bias"]["flat_unit_ua"] * 1e-6, rel=1e-3)
 
 
 # -- the K calibration (data/k_calibration.csv, read by the bias stage) -------------------------------
 def _kcal(tmp_path, edit=lambda rows: rows, header=True):
-    rows = [r for r in (sz.ROOT / "data" / "k_calibration.csv").read_text().splitlines() if not r.startswith("#")]
+    rows = [r for r in (ROOT / "data" / "k_calibration.csv").read_text().splitlines() if not r.startswith("#")]
     body = edit(rows)
     path = tmp_path / "k.csv"
     path.write_text(("# a test copy\n" if header else "") + "\n".join(body) + "\n")
@@ -754,8 +754,8 @@ def _kcal(tmp_path, edit=lambda rows: rows, header=True):
 
 
 def test_the_committed_k_calibration_reads_every_corner():
-    k = sz.read_kcal()
-    assert set(k) == set(sz.spice.corners()) and all(0.5 <= x <= 1.5 for x in k.values())
+    k = sz_data.read_kcal()
+    assert set(k) == set(spice.corners()) and all(0.5 <= x <= 1.5 for x in k.values())
 
 
 @pytest.mark.parametrize("ratio, ok", [(0.5, True), (0.4999, False), (1.5, True), (1.5001, False), ("nan", False)])
@@ -763,10 +763,10 @@ def test_a_k_ratio_just_past_its_range_fails(tmp_path, ratio, ok):
     path = _kcal(tmp_path, lambda rows: [rows[0]] + [",".join(r.split(",")[:3] + [str(ratio)]) if r.startswith("tt,") else r
                                                       for r in rows[1:]])
     if ok:
-        assert sz.read_kcal(path)["tt"] == pytest.approx(float(ratio))
+        assert sz_data.read_kcal(path)["tt"] == pytest.approx(float(ratio))
     else:
         with pytest.raises(SizerError, match="tt"):
-            sz.read_kcal(path)
+            sz_data.read_kcal(path)
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -778,12 +778,12 @@ def test_a_k_ratio_just_past_its_range_fails(tmp_path, ratio, ok):
 ])
 def test_a_garbled_k_calibration_fails_clearly(tmp_path, edit, message):
     with pytest.raises(SizerError) as exc:
-        sz.read_kcal(_kcal(tmp_path, edit))
+        sz_data.read_kcal(_kcal(tmp_path, edit))
     assert message in str(exc.value)
 
 
 def test_a_missing_k_calibration_fails_and_the_bias_stage_needs_it(tmp_path, data, core, sized):
     with pytest.raises(SizerError, match="no K calibration"):
-        sz.load(kcal_csv=tmp_path / "none.csv")
+        sz_data.load(kcal_csv=tmp_path / "none.csv")
     with pytest.raises(SizerError, match="K calibration"):
-        sz.judge_bias(replace(data, kcal=None), core, sized[0].bias)
+        sz_bias.judge_bias(replace(data, kcal=None), core, sized[0].bias)

@@ -8,20 +8,21 @@ from dataclasses import replace
 import pytest
 
 from douprim import ROOT, acm, cells
-from douprim import sizer as sz
+from douprim.sizer import bias as sz_bias, cli as sz_cli, core as sz_core, core_report as sz_core_report
+from douprim.sizer import core_search as sz_search, data as sz_data, devices as sz_devices
 from douprim.sizer import SizerError
 
 
 @pytest.fixture(scope="module")
 def data():
-    return sz.load()
+    return sz_data.load()
 
 
 @pytest.fixture(scope="module")
 def chosen(data):
-    ch = sz.read_choice()
-    d = sz.build(data, ch)
-    return ch, d, sz.judge(data, d)
+    ch = sz_search.read_choice()
+    d = sz_search.build(data, ch)
+    return ch, d, sz_core.judge(data, d)
 
 
 # -- inputs --------------------------------------------------------------------------------------
@@ -32,9 +33,9 @@ SPEC = "row,class,quantity,min,max,unit,conditions\nfu,binding,x,28,52,kHz,\nim3
 def test_spec_is_read_with_its_bounds(tmp_path):
     p = tmp_path / "t.csv"
     p.write_text(SPEC)
-    spec = sz.read_spec(p)
+    spec = sz_data.read_spec(p)
     assert (spec["fu"].lo, spec["fu"].hi, spec["regions"].lo, spec["offset"].hi) == (28, 52, 0, 100)
-    assert sz.window(spec) == (28e3, 52e3)
+    assert sz_data.window(spec) == (28e3, 52e3)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -49,7 +50,7 @@ def test_a_missing_or_garbled_spec_fails(tmp_path, text, message):
     if text is not None:
         p.write_text(text)
     with pytest.raises(SizerError, match=message):
-        sz.read_spec(p)
+        sz_data.read_spec(p)
 
 
 AVT = ("# fixture\ndevice,w_um,l_um,pairs,sigma_dvgs_mv,avt_mv_um,seeds\nnfet,5,1,240,2,3.5,1\nnfet,0.5,8,240,3,4.9,1\n"
@@ -59,11 +60,11 @@ AVT = ("# fixture\ndevice,w_um,l_um,pairs,sigma_dvgs_mv,avt_mv_um,seeds\nnfet,5,
 def test_avt_takes_the_largest_of_each_width_class_in_either_order(tmp_path):
     p = tmp_path / "a.csv"
     p.write_text(AVT)
-    a = sz.read_avt(p)
+    a = sz_data.read_avt(p)
     assert a[("pfet", "wide")] == 6.2 and a[("nfet", "narrow")] == 4.9
     lines = AVT.splitlines()
     p.write_text("\n".join(lines[:4] + [lines[5], lines[4]] + lines[6:]) + "\n")     # 5.8 before 6.2
-    assert sz.read_avt(p)[("pfet", "wide")] == 6.2
+    assert sz_data.read_avt(p)[("pfet", "wide")] == 6.2
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -80,35 +81,35 @@ def test_a_missing_or_garbled_avt_fixture_fails(tmp_path, edit, message):
     if text is not None:
         p.write_text(text)
     with pytest.raises(SizerError, match=message):
-        sz.read_avt(p)
+        sz_data.read_avt(p)
 
 
 # -- picks, both orders ----------------------------------------------------------------------------
 @pytest.mark.parametrize("rows", [[{"c": "a", "fu": 30.0}, {"c": "b", "fu": 50.0}],
                                   [{"c": "b", "fu": 50.0}, {"c": "a", "fu": 30.0}]])
 def test_lowest_and_highest_in_either_order(rows):
-    assert sz.lowest(rows, "fu")["c"] == "a" and sz.highest(rows, "fu")["c"] == "b"
+    assert sz_devices.lowest(rows, "fu")["c"] == "a" and sz_devices.highest(rows, "fu")["c"] == "b"
 
 
 def test_picks_of_nothing_fail():
     with pytest.raises(SizerError):
-        sz.lowest([], "fu")
+        sz_devices.lowest([], "fu")
     with pytest.raises(SizerError):
-        sz.highest([], "fu")
+        sz_devices.highest([], "fu")
 
 
 def test_spread_just_past_the_window_fails():
     lo, hi = 28e3, 52e3
     inside = [{"fu": 28e3}, {"fu": 52e3}]
     outside = [{"fu": 28e3}, {"fu": 52e3 * 1.0001}]
-    assert sz.spread_ok(inside, lo, hi)[0]
-    assert not sz.spread_ok(outside, lo, hi)[0]
-    assert sz.spread_ok(outside, lo, hi)[1] == pytest.approx(52 / 28 * 1.0001)
+    assert sz_core.spread_ok(inside, lo, hi)[0]
+    assert not sz_core.spread_ok(outside, lo, hi)[0]
+    assert sz_core.spread_ok(outside, lo, hi)[1] == pytest.approx(52 / 28 * 1.0001)
 
 
 def test_centring_by_hand():
     # spread 20-80 kHz: geometric middle 40 kHz; the window's is sqrt(28 * 52) = 38.158 kHz
-    assert sz.centre_scale([{"fu": 20e3}, {"fu": 80e3}], 28e3, 52e3) == pytest.approx(math.sqrt(28 * 52) / 40)
+    assert sz_core.centre_scale([{"fu": 20e3}, {"fu": 80e3}], 28e3, 52e3) == pytest.approx(math.sqrt(28 * 52) / 40)
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -116,21 +117,21 @@ def test_least_stack_margin_in_either_order(order):
     a = {"corner": "tt", "flat": 1.0, "iout": 1e-6, "iin": 0.0, "margins": {"M3": 0.20, "M7": 0.05}}
     b = {"corner": "fs_hot", "flat": 0.8, "iout": 0.5e-6, "iin": 0.0, "margins": {"M3": 0.04, "M7": 0.30}}
     cases = [a, b] if order == 0 else [b, a]
-    label, dev, m = sz.least_margin(cases)
+    label, dev, m = sz_core.least_margin(cases)
     assert (dev, m) == ("M3", 0.04) and label.startswith("fs_hot")
 
 
 def test_a_shunt_that_stops_conducting_is_the_least_margin():
     a = {"corner": "tt", "flat": 1.0, "iout": 1e-6, "iin": 0.0, "margins": {"M3": 0.2, "M6 conducts": 0.4}}
-    assert sz.least_margin([a])[1] == "M3"                 # a positive fraction is no voltage margin
+    assert sz_core.least_margin([a])[1] == "M3"                 # a positive fraction is no voltage margin
     b = dict(a, margins={"M3": 0.2, "M6 conducts": -0.01})
-    assert sz.least_margin([b])[1:] == ("M6 conducts", -0.01)
+    assert sz_core.least_margin([b])[1:] == ("M6 conducts", -0.01)
     with pytest.raises(SizerError):
-        sz.least_margin([])
+        sz_core.least_margin([])
 
 
 def _verdict(ok, area, spread=0.1, short=0.0):
-    v = sz.Verdict(design=None, area_silicon=area, current=1.0)
+    v = sz_core.Verdict(design=None, area_silicon=area, current=1.0)
     v.slack = {"spread": spread, "offset": short}
     if not ok:
         v.fails = ["x"]
@@ -144,17 +145,17 @@ def test_better_prefers_a_design_that_meets_everything_then_less_area(flip):
     pairs = [(good, bad), (small, large)]
     for win, lose in pairs:
         a, b = (lose, win) if flip else (win, lose)
-        assert sz.better(win, lose) and not sz.better(lose, win)
-        assert sz.better(a, None)
+        assert sz_search.better(win, lose) and not sz_search.better(lose, win)
+        assert sz_search.better(a, None)
 
 
 def test_better_among_misses_prefers_a_fitting_spread_then_a_smaller_shortfall():
     fits = _verdict(False, 900.0, spread=0.01, short=-0.5)
     over = _verdict(False, 100.0, spread=-0.01, short=0.0)
-    assert sz.better(fits, over) and not sz.better(over, fits)
+    assert sz_search.better(fits, over) and not sz_search.better(over, fits)
     near = _verdict(False, 900.0, short=-0.1)
     far = _verdict(False, 100.0, short=-0.2)
-    assert sz.better(near, far) and not sz.better(far, near)
+    assert sz_search.better(near, far) and not sz_search.better(far, near)
 
 
 # -- closed forms by hand ------------------------------------------------------------------------------
@@ -162,46 +163,46 @@ def test_tanh_im3_by_hand():
     # n 1.5 at 27 C: 2 n phi_t = 3 * 0.0258649 = 77.595 mV; amp = 0.2 of it: (1/4)(0.2)^2 = 0.01, -40 dBc;
     # degenerated by D = 2: divided by 8, -40 - 18.06 = -58.06 dBc
     scale = 2 * 1.5 * acm.phi_t(27.0)
-    assert sz.im3_tanh_dbc(0.2 * scale, 1.5, 27.0, 1.0) == pytest.approx(-40.0, abs=1e-9)
-    assert sz.im3_tanh_dbc(0.2 * scale, 1.5, 27.0, 2.0) == pytest.approx(-40.0 - 20 * math.log10(8), abs=1e-9)
+    assert sz_core.im3_tanh_dbc(0.2 * scale, 1.5, 27.0, 1.0) == pytest.approx(-40.0, abs=1e-9)
+    assert sz_core.im3_tanh_dbc(0.2 * scale, 1.5, 27.0, 2.0) == pytest.approx(-40.0 - 20 * math.log10(8), abs=1e-9)
     # colder is worse at the same amplitude (phi_t smaller)
-    assert sz.im3_tanh_dbc(0.01, 1.5, -40.0, 1.0) > sz.im3_tanh_dbc(0.01, 1.5, 27.0, 1.0)
+    assert sz_core.im3_tanh_dbc(0.01, 1.5, -40.0, 1.0) > sz_core.im3_tanh_dbc(0.01, 1.5, 27.0, 1.0)
 
 
 def test_square_law_im3_by_hand():
     # 3 (10 mV)^2 / (32 (0.2 V)^2) = 3e-4 / 1.28 = 2.34375e-4: -72.60 dBc
-    assert sz.im3_square_dbc(0.01, 0.2, 1.0) == pytest.approx(20 * math.log10(2.34375e-4), abs=1e-9)
+    assert sz_core.im3_square_dbc(0.01, 0.2, 1.0) == pytest.approx(20 * math.log10(2.34375e-4), abs=1e-9)
 
 
 @pytest.mark.parametrize("args", [(0.0, 1.5, 27.0, 1.0), (0.01, 0.0, 27.0, 1.0), (0.01, 1.5, 27.0, 0.9)])
 def test_im3_outside_its_domain_fails(args):
     with pytest.raises(SizerError):
-        sz.im3_tanh_dbc(*args)
+        sz_core.im3_tanh_dbc(*args)
 
 
 def test_card_tc_by_hand(data):
     # tc1 -2.47e-3, tc2 2.7e-6, tnom 25 C at 85 C: 1 - 0.1482 + 0.00972 = 0.86152
     k = data.kit["tt"]
     assert (k.xhigh_tc1, k.xhigh_tc2, k.xhigh_tnom) == (-2.47e-3, 2.7e-6, 25.0)
-    assert sz.xhigh_tc_factor(k, 85.0) == pytest.approx(1 - 0.1482 + 0.00972)
+    assert sz_devices.xhigh_tc_factor(k, 85.0) == pytest.approx(1 - 0.1482 + 0.00972)
 
 
 def test_ptat_tail_is_one_at_tt_and_the_card_tc_raises_it_when_hot(data):
-    assert sz.tail_scale(data, "tt", True) == pytest.approx(1.0)
-    assert sz.tail_scale(data, "tt", False) == pytest.approx(1.0)
+    assert sz_devices.tail_scale(data, "tt", True) == pytest.approx(1.0)
+    assert sz_devices.tail_scale(data, "tt", False) == pytest.approx(1.0)
     # the string's R falls with temperature by the card, so a PTAT current over it rises further
-    assert sz.tail_scale(data, "fs_hot", True) > sz.tail_scale(data, "fs_hot", False) > 1.0
-    assert sz.tail_scale(data, "sf_cold", True) < sz.tail_scale(data, "sf_cold", False) < 1.0
+    assert sz_devices.tail_scale(data, "fs_hot", True) > sz_devices.tail_scale(data, "fs_hot", False) > 1.0
+    assert sz_devices.tail_scale(data, "sf_cold", True) < sz_devices.tail_scale(data, "sf_cold", False) < 1.0
     with pytest.raises(SizerError):
-        sz.tail_law(data, "tt", True, 1.1)
+        sz_devices.tail_law(data, "tt", True, 1.1)
 
 
 def test_k_core_is_the_product_of_its_terms(data, chosen):
     _, d, _ = chosen
-    t = sz.fu_terms(data, "tt", d, True)
+    t = sz_core.fu_terms(data, "tt", d, True)
     assert t["k_core"] == pytest.approx(d.ratio * t["drift"] * t["gm_deg"] / (t["n"] * t["c"]))
     assert t["fu"] == pytest.approx(2 * d.m_sub * t["k_core"] / (2 * math.pi))
-    assert t["gm_deg"] == pytest.approx(t["gm7"] / (1 + sz.row(data, "tt", d.pair).n_vsb * t["gm7"] * t["r"] / 2))
+    assert t["gm_deg"] == pytest.approx(t["gm7"] / (1 + sz_devices.row(data, "tt", d.pair).n_vsb * t["gm7"] * t["r"] / 2))
     # output over input: (W2/L2)/(W1/L1)
     assert d.ratio == pytest.approx((d.m2.w / d.m2.l) / (d.m1.w / d.m1.l))
 
@@ -218,8 +219,8 @@ def test_offset_of_the_block_is_the_core_s_over_root_two(data, chosen):
 # -- each limit, just past it ------------------------------------------------------------------------------
 @pytest.mark.parametrize("name, key, attr", [
     ("OFFSET_TARGET_NA", "offset", lambda v: v.offset["block_3sigma_a"] * 1e9),
-    ("VDS1_MAX_V", "vDS1", lambda v: sz.highest(v.lin, "vds1")["vds1"]),
-    ("IM3_PAIR_TARGET_DBC", "pair IM3", lambda v: sz.highest(v.lin, "im3_tanh")["im3_tanh"]),
+    ("VDS1_MAX_V", "vDS1", lambda v: sz_devices.highest(v.lin, "vds1")["vds1"]),
+    ("IM3_PAIR_TARGET_DBC", "pair IM3", lambda v: sz_devices.highest(v.lin, "im3_tanh")["im3_tanh"]),
     ("C_MAX_F", "C ", lambda v: v.c_total),
     ("REGION_MARGIN_V", "stack margin", lambda v: v.stack_least[2]),
 ])
@@ -229,34 +230,34 @@ def test_each_condition_just_past_its_limit(data, chosen, monkeypatch, name, key
     lower_is_worse = name == "REGION_MARGIN_V"
     eps = 1e-6 * abs(x)
     # the limit just on the safe side of the design's value: met; just on the other side: failed
-    monkeypatch.setattr(sz, name, x - eps if lower_is_worse else x + eps)
-    assert not any(f.startswith(key) for f in sz.judge(data, d).fails)
-    monkeypatch.setattr(sz, name, x + eps if lower_is_worse else x - eps)
-    assert any(f.startswith(key) for f in sz.judge(data, d).fails)
+    monkeypatch.setattr(sz_core, name, x - eps if lower_is_worse else x + eps)
+    assert not any(f.startswith(key) for f in sz_core.judge(data, d).fails)
+    monkeypatch.setattr(sz_core, name, x + eps if lower_is_worse else x - eps)
+    assert any(f.startswith(key) for f in sz_core.judge(data, d).fails)
 
 
 def test_a_spread_over_the_window_is_a_failure(data, chosen, monkeypatch):
     _, d, v = chosen
-    lo, hi = sz.window(data.spec)
+    lo, hi = sz_data.window(data.spec)
     fake = dict(data.spec)
     fake["fu"] = replace(data.spec["fu"], hi=lo * v.spread_tc * 0.9999 / 1e3)
-    assert any(f.startswith("f_u spread") for f in sz.judge(replace(data, spec=fake), d).fails)
+    assert any(f.startswith("f_u spread") for f in sz_core.judge(replace(data, spec=fake), d).fails)
 
 
 # -- the design file -----------------------------------------------------------------------------------
 def test_committed_design_is_the_build_of_its_recorded_choice(data, chosen):
     ch, d, v = chosen
-    again, v2, bv, _ = sz.bias_stage(data, ch)
+    again, v2, bv, _ = sz_bias.bias_stage(data, ch)
     assert again == ch                        # a second bias stage on the committed design changes nothing
-    assert sz.design_text(v2, ch, bv) == (ROOT / "design" / "integrator.toml").read_text()
-    assert sz.read_bias() == bv.bias
+    assert sz_cli.design_text(v2, ch, bv) == (ROOT / "design" / "integrator.toml").read_text()
+    assert sz_bias.read_bias() == bv.bias
 
 
 def test_design_file_round_trip(tmp_path, data, chosen):
     ch, d, v = chosen
     p = tmp_path / "d.toml"
-    p.write_text(sz.design_toml(d, v, ch))
-    assert sz.read_choice(p) == ch
+    p.write_text(sz_core_report.design_toml(d, v, ch))
+    assert sz_search.read_choice(p) == ch
     cell = cells.load(p)
     dev = {i.names[0]: i.primitive for i in cell.instances}
     assert dev["M2"].w_over_l / dev["M1"].w_over_l == pytest.approx(d.ratio)
@@ -272,12 +273,12 @@ def test_a_design_without_a_readable_choice_fails(tmp_path, text, message):
     p = tmp_path / "d.toml"
     p.write_text(text)
     with pytest.raises(SizerError, match=message):
-        sz.read_choice(p)
+        sz_search.read_choice(p)
 
 
 def test_the_sizer_reads_only_committed_data():
     """Design review R8: the sizer runs no simulation and make never resizes."""
-    src = (ROOT / "douprim" / "sizer.py").read_text()
+    src = "".join(p.read_text() for p in sorted((ROOT / "douprim" / "sizer").glob("*.py")))
     assert "spice.run" not in src and "subprocess" not in src
     make = (ROOT / "Makefile").read_text()
     all_line = next(line for line in make.splitlines() if line.startswith("all:"))
@@ -288,12 +289,12 @@ def test_the_sizer_reads_only_committed_data():
 def test_the_tail_unit_with_the_least_vdssat_wins_in_either_order(data, monkeypatch):
     sizes = ((1.0, 16.0), (16.0, 4.0))
     for order in (sizes, tuple(reversed(sizes))):
-        monkeypatch.setattr(sz, "TAIL_SIZES", order)
-        t = sz.headroom_tail(data, 1e-6, 0.3)
+        monkeypatch.setattr(sz_search, "TAIL_SIZES", order)
+        t = sz_search.headroom_tail(data, 1e-6, 0.3)
         assert (t.unit_w, t.unit_l) == (16.0, 4.0)
-    monkeypatch.setattr(sz, "TAIL_SIZES", ())
-    with pytest.raises(sz.SizerError):
-        sz.headroom_tail(data, 1e-6, 0.3)
+    monkeypatch.setattr(sz_search, "TAIL_SIZES", ())
+    with pytest.raises(sz_data.SizerError):
+        sz_search.headroom_tail(data, 1e-6, 0.3)
 
 
 def test_a_wide_load_is_drawn_as_units_of_at_most_16_um(data, chosen):
@@ -301,21 +302,21 @@ def test_a_wide_load_is_drawn_as_units_of_at_most_16_um(data, chosen):
     from dataclasses import replace
     ch, d, v = chosen
     for w, units in ((16.0, 1), (16.5, 2), (32.0, 2)):
-        text = sz.design_toml(replace(d, load=sz.Mos("nfet", w, sz.LOAD_L)), v, ch)
+        text = sz_core_report.design_toml(replace(d, load=sz_devices.Mos("nfet", w, sz_search.LOAD_L)), v, ch)
         load = [x for x in tomllib.loads(text)["core"]["device"] if x["members"][0][0] == "M9"][0]["params"]
         assert load["multiplier"] == units and load["w"] * units == pytest.approx(w)
-        assert load["w"] <= sz.LOAD_UNIT_W_MAX
+        assert load["w"] <= sz_search.LOAD_UNIT_W_MAX
 
 
 def test_the_sinks_are_whole_units_of_a_quarter_microamp(chosen):
     _, d, _ = chosen
-    assert sz.sink_device(d).units == round(d.isnk / 0.25e-6)
+    assert sz_core.sink_device(d).units == round(d.isnk / 0.25e-6)
 
 
 def test_the_load_pick_does_not_depend_on_the_list_order(data, chosen, monkeypatch):
     # with the sized core's choice every narrower load would need a pair past its cap to meet the
     # offset aim, so the widest load wins, whichever order the list of loads is in
     ch, d, _ = chosen
-    for order in (sz.LOAD_W, tuple(reversed(sz.LOAD_W))):
-        monkeypatch.setattr(sz, "LOAD_W", order)
-        assert sz.build(data, ch).load.unit_w == max(order)
+    for order in (sz_search.LOAD_W, tuple(reversed(sz_search.LOAD_W))):
+        monkeypatch.setattr(sz_search, "LOAD_W", order)
+        assert sz_search.build(data, ch).load.unit_w == max(order)

@@ -7,7 +7,7 @@ from dataclasses import replace
 import pytest
 
 from douprim import cells, corebench
-from douprim import sizer as sz
+from douprim.sizer import core as sz_core, core_report as sz_core_report, core_search as sz_search, data as sz_data
 
 
 def k_sim(res) -> tuple[float, float]:
@@ -33,17 +33,17 @@ def test_sizer_fu_within_20_percent_of_the_simulated_core_at_tt(tt_tran):
 
 def test_doubling_w2_raises_fu(tt_tran, tmp_path):
     cell, res = tt_tran
-    data = sz.load()
-    ch = sz.read_choice()
-    d = sz.build(data, ch)
+    data = sz_data.load()
+    ch = sz_search.read_choice()
+    d = sz_search.build(data, ch)
     wide = replace(d, m2=replace(d.m2, unit_w=2 * d.m2.unit_w))
     design = tmp_path / "design.toml"
-    design.write_text(sz.design_toml(wide, sz.judge(data, wide, with_stack=False)))
+    design.write_text(sz_core_report.design_toml(wide, sz_core.judge(data, wide, with_stack=False)))
     variant = cells.load(design)
     netlist = tmp_path / "cci_core.spice"
     netlist.write_text(variant.netlist(source="a test variant: W2 doubled"))
     res2 = corebench.run_corner("tt", tran=True, cell=variant, netlist=netlist, folder=tmp_path / "run")
     k1, k2 = sum(k_sim(res)) / 2, sum(k_sim(res2)) / 2
-    predicted = sz.fu_terms(data, "tt", wide, True)["k_core"] / sz.fu_terms(data, "tt", d, True)["k_core"]
+    predicted = sz_core.fu_terms(data, "tt", wide, True)["k_core"] / sz_core.fu_terms(data, "tt", d, True)["k_core"]
     assert predicted == pytest.approx(2.0, rel=0.05)         # the sizer: K follows W2/L2
     assert k2 / k1 > 1.3, (k1, k2)                           # the simulated sense, and most of the size

@@ -20,6 +20,11 @@ _ENV = Environment(loader=FileSystemLoader(str(TEMPLATES)), undefined=StrictUnde
                    trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
 
 
+def template(name: str):
+    """The Jinja2 template of a primitive or a cell (douprim/templates/NAME)."""
+    return _ENV.get_template(name)
+
+
 class ParameterError(ValueError):
     """A primitive's parameter set is garbled or outside the kit's limits."""
 
@@ -101,7 +106,7 @@ class Primitive:
                 raise ParameterError(f"{owner} {name}: {self.TERMINALS} net names are needed, "
                                      f"not {nets!r}")
             rows.append({"name": name, "nets": list(nets), "units": r * self.multiplier})
-        return _ENV.get_template(self.TEMPLATE).render(p=self, members=rows, fmt=fmt)
+        return template(self.TEMPLATE).render(p=self, members=rows, fmt=fmt)
 
     def magic(self, cell: str) -> str:
         """The Tcl call that draws this primitive as Magic cell `cell` (douprim/magic)."""

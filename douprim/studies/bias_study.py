@@ -2,7 +2,7 @@
 (architecture, sections 2.3 and 2.4; design review, findings R2, R7, C1 and C8):
 
   op          the operating point at every corner: each output's current against the sizer's
-              prediction (douprim.sizer.bias_currents), I(vdd) and the cell's own part of it
+              prediction (douprim.sizer.bias.bias_currents), I(vdd) and the cell's own part of it
   regions     every transistor's margin at every corner by two opinions: ngspice's vdsat per unit
               (douprim.measure.vdsat) and the ACM check from node voltages (douprim.measure.regions)
   compliance  one output of each kind swept over its voltage: the knee (the current leaves 1% of
@@ -41,9 +41,12 @@ from pathlib import Path
 
 import numpy as np
 
-from douprim import ROOT, acm, biasbench, cells, sizer, spice
+from douprim import ROOT, acm, biasbench, cells, spice
 from douprim import fit as fitmod
 from douprim.measure import regions, settle, vdsat
+from douprim.sizer.data import SizerError, load
+from douprim.sizer.core_search import build, read_choice
+from douprim.sizer.bias import bias_currents, compliance, read_bias
 
 RUNS = ROOT / "build" / "study" / "bias"
 DOC = ROOT / "docs" / "bias-study.md"
@@ -438,7 +441,7 @@ class Findings:
     line: dict = field(default_factory=dict)          # corner -> run_line result
     comp: dict = field(default_factory=dict)          # (corner, port) -> run_compliance result
     drops: dict = field(default_factory=dict)         # corner -> port -> V
-    sizer_comp: dict = field(default_factory=dict)    # corner -> sizer.compliance
+    sizer_comp: dict = field(default_factory=dict)    # corner -> douprim.sizer.bias.compliance
     ramps: dict = field(default_factory=dict)         # (corner, ramp) -> run_ramp result
     opened: dict = field(default_factory=dict)        # (corner, ramp) -> run_ramp result of the opened copy
     scan: dict = field(default_factory=dict)          # temp -> {"status", "why", "op"} (tt process)
@@ -510,17 +513,17 @@ def run_all(corners: list[str], jobs: int = JOBS, ramps: bool = True, opened: bo
     (every target it touches is then unmet). The design file and the netlist must be the same
     bytes at the end as at the start (StudyError otherwise)."""
     start = digest()
-    data = sizer.load()
-    d = sizer.build(data, sizer.read_choice())
-    b = sizer.read_bias()
+    data = load()
+    d = build(data, read_choice())
+    b = read_bias()
     cell = biasbench.load_cell()
     kit = fitmod.load_kit()
-    pred = {c: sizer.bias_currents(data, c, d, b) for c in corners}
-    nominal = sizer.bias_currents(data, "tt", d, b)
+    pred = {c: bias_currents(data, c, d, b) for c in corners}
+    nominal = bias_currents(data, "tt", d, b)
     drops = {c: biasbench.drops(c, data) for c in corners}
     f = Findings(list(corners), pred, nominal, drops=drops, bias=b, kit_tt=kit["tt"],
                  line_limit=line_limit(), digest=start)
-    f.sizer_comp = {c: sizer.compliance(data, c, d, b) for c in corners}
+    f.sizer_comp = {c: compliance(data, c, d, b) for c in corners}
     net = None
     if opened:
         (runs / "opened").mkdir(parents=True, exist_ok=True)
@@ -872,7 +875,7 @@ def report(f: Findings, seconds: float | None = None) -> str:
     opf = op_figures(f)
     out += ["", "## 1. Operating point against the sizer", "",
             "Each output's current (uA) from `op`, and over the sizer's prediction at that corner "
-            "(douprim.sizer.bias_currents, with the card's TC; bias sizing document). tt must be within "
+            "(douprim.sizer.bias.bias_currents, with the card's TC; bias sizing document). tt must be within "
             f"{SIZER_TOL:.0%}; the other corners are compared, not judged. An operating point with a node "
             f"farther than {RAIL_SLACK_V * 1e3:g} mV outside the rails is refused as false.", "",
             "| port | kind | " + " | ".join(cs) + " |", "|---|---|" + "---:|" * len(cs)]
@@ -1134,7 +1137,7 @@ def main(argv=None) -> int:
         seconds = time.monotonic() - start
         text = report(f, None if args.only else seconds)
         v = verdicts(f)
-    except (StudyError, spice.SimError, biasbench.BenchError, vdsat.RegionError, sizer.SizerError,
+    except (StudyError, spice.SimError, biasbench.BenchError, vdsat.RegionError, SizerError,
             cells.DesignError, fitmod.FitError, OSError) as exc:
         print(f"douprim.studies.bias_study: {exc}", file=sys.stderr)
         return 2

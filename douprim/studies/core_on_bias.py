@@ -20,13 +20,17 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from douprim import ROOT, cells, sizer, spice
-from douprim.corebench import NODESET, _template
+from douprim import ROOT, cells, spice
+from douprim.corebench import NODESET
 from douprim.measure import regions, vdsat
+from douprim.sizer.data import KCAL_COLUMNS, KCAL_CSV, SizerError, load, read_kcal, window
+from douprim.sizer.core import fu_terms
+from douprim.sizer.core_search import build, read_choice
+from douprim.sizer.bias import bias_laws, read_bias
 
 RUNS = ROOT / "build" / "bench" / "core_bias"
 DOC = ROOT / "docs" / "core-on-bias.md"
-KCAL = sizer.KCAL_CSV
+KCAL = KCAL_CSV
 COMMAND = "python3 -m douprim.studies.core_on_bias"
 VICM = 0.9                      # V: icm's level (the common-mode loop is the subtractor issue's)
 FU_AGREE = 0.10                 # the issue's agreement of f_u with the sizer's prediction
@@ -65,7 +69,7 @@ def nodeset(core, bias, corner: str | None = None) -> str:
 
 def deck(corner: str, tran: bool, core, bias, prints: list[str]) -> str:
     s = core.sizes
-    return _template("core_bias.sp.j2").render(
+    return spice.bench_template("core_bias.sp.j2").render(
         corner=corner, header=spice.header(spice.corners()[corner]), core=str(ROOT / "cells" / "cci_core.spice"),
         bias=str(ROOT / "cells" / "cci_bias.spice"), vout=s["vout_v"], vicm=VICM, tran=tran,
         nodes=[f"v({n})" for n in bench_nodes(core, bias)], prints=prints, nodeset=nodeset(core, bias, corner))
@@ -143,20 +147,20 @@ def per_member(m: dict) -> dict:
 def predictions() -> tuple:
     """corner -> the sizer's f_u and K_core at the bias cell's laws, and its calibrated f_u where the K
     calibration is committed (None otherwise: this study writes it); the window; the core."""
-    data = sizer.load(kcal_csv=None)
+    data = load(kcal_csv=None)
     try:
-        kcal = sizer.read_kcal(sizer.KCAL_CSV, data.corners)
-    except sizer.SizerError:
+        kcal = read_kcal(KCAL_CSV, data.corners)
+    except SizerError:
         kcal = None
-    d = sizer.build(data, sizer.read_choice())
-    b = sizer.read_bias()
+    d = build(data, read_choice())
+    b = read_bias()
     out = {}
     for c in data.corners:
-        law = sizer.bias_laws(data, c, b)
-        f = sizer.fu_terms(data, c, d, True, law["tail"])
+        law = bias_laws(data, c, b)
+        f = fu_terms(data, c, d, True, law["tail"])
         out[c] = {"fu": f["fu"], "k": f["k_core"], "tail": law["tail"],
                   "fu_cal": f["fu"] * kcal[c] if kcal else None}
-    return out, sizer.window(data.spec), d
+    return out, window(data.spec), d
 
 
 def run_all(corners: list[str], jobs: int = 4) -> list[dict]:
@@ -192,16 +196,16 @@ def kcal_text(j: dict) -> str:
             "# K_core of the two cores fed by cci_bias (the mean of core A's and core B's, from the integration "
             "transient of benches/core_bias.sp.j2) over the sizer's K_core at the bias cell's laws, per corner; "
             "the card's xhigh_po TC restored\n"
-            f"# measured on the design with {j['basis']}; read by douprim.sizer.read_kcal (the bias stage)\n")
+            f"# measured on the design with {j['basis']}; read by douprim.sizer.data.read_kcal (the bias stage)\n")
     rows = [{"corner": r["corner"], "k_sim_per_s": (r["k_a"] + r["k_b"]) / 2, "k_sizer_per_s": r["k_sizer"],
              "ratio": (r["k_a"] + r["k_b"]) / 2 / r["k_sizer"]} for r in j["rows"]]
     import csv, io
     buf = io.StringIO()
     buf.write(head)
     w = csv.writer(buf, lineterminator="\n")
-    w.writerow(sizer.KCAL_COLUMNS)
+    w.writerow(KCAL_COLUMNS)
     for r in rows:
-        w.writerow([r["corner"]] + [fitmod._fmt(r[k]) for k in sizer.KCAL_COLUMNS[1:]])
+        w.writerow([r["corner"]] + [fitmod.csv_value(r[k]) for k in KCAL_COLUMNS[1:]])
     return buf.getvalue()
 
 
@@ -270,7 +274,7 @@ def main(argv=None) -> int:
     t0 = time.time()
     try:
         j = judge(run_all(names, args.jobs))
-    except (StudyError, spice.SimError, vdsat.RegionError, sizer.SizerError, cells.DesignError) as exc:
+    except (StudyError, spice.SimError, vdsat.RegionError, SizerError, cells.DesignError) as exc:
         print(f"douprim.studies.core_on_bias: {exc}", file=sys.stderr)
         return 1
     text = doc(j, time.time() - t0)

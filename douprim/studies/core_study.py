@@ -38,9 +38,13 @@ from pathlib import Path
 
 import numpy as np
 
-from douprim import ROOT, avt, cells, corebench, spice
+from douprim import ROOT, acm, avt, cells, corebench, spice
 from douprim.measure import im3 as im3mod
 from douprim.measure import regions, vdsat
+from douprim.sizer.data import DESIGN, SizerError, load, window
+from douprim.sizer.devices import tail_law
+from douprim.sizer.core import im3_tanh_dbc
+from douprim.sizer.core_search import read_choice
 
 RUNS = ROOT / "build" / "study" / "core"
 DOC = ROOT / "docs" / "core-study.md"
@@ -83,7 +87,7 @@ GROUPS = {
 SWEEP_UA = (0.20, 2.50, 0.05)
 # the bench mirrors standing in for the bias cell's outputs (the bias cell's issue sizes its own)
 MIRROR_UNIT_UA = 0.25
-NFET_UNIT = (5.0, 2.0)          # W, L um: the sizer's sink unit (douprim.sizer.sink_device)
+NFET_UNIT = (5.0, 2.0)          # W, L um: the sizer's sink unit (douprim.sizer.core.sink_device)
 PFET_UNIT = (5.0, 2.0)
 
 
@@ -101,7 +105,7 @@ def lossy_deck(cell, corner: str, amp_ua: float, netlist: Path | None = None) ->
     m = s["m_sub"]
     servo_gain = 2 * m * 2 * math.pi * SERVO_HZ      # A per A s: equals 2M at SERVO_HZ
     rx = SERVO_DC_GAIN / servo_gain                  # ohm across the 1 F integrator
-    return corebench._template("core_lossy.sp.j2").render(
+    return spice.bench_template("core_lossy.sp.j2").render(
         corner=corner, header=spice.header(spice.corners()[corner]), netlist=str(_netlist(netlist)),
         vout=s["vout_v"], ib1=s["ib1_ua"], isnk=s["isnk_ua"], itail=s["itail_ref_ua"], i0=s["i0_ua"],
         m=m, gain=2 * m, servo_hz=f"{SERVO_HZ:g}", servo_gain=f"{servo_gain:.6g}", rx=f"{rx:.6g}",
@@ -169,10 +173,10 @@ def run_offsets(cell, seeds, keep: tuple[str, ...] | None, tag: str, jobs: int,
     folder.mkdir(parents=True, exist_ok=True)
     net = folder / "cci_core_mm.spice"
     net.write_text(mismatch_netlist(_netlist(netlist).read_text(), keep))
-    nominal = spice.run(corebench._deck(cell, "tt", False, [], net), folder / "nominal", ["v(x)"])["v(x)"] * 1e-6
+    nominal = spice.run(corebench.deck(cell, "tt", False, [], net), folder / "nominal", ["v(x)"])["v(x)"] * 1e-6
 
     def one(seed):
-        return spice.run(corebench._deck(cell, "tt", False, [], net, seed), folder / f"seed{seed}", ["v(x)"])["v(x)"] * 1e-6
+        return spice.run(corebench.deck(cell, "tt", False, [], net, seed), folder / f"seed{seed}", ["v(x)"])["v(x)"] * 1e-6
     with ThreadPoolExecutor(jobs) as pool:
         vals = list(pool.map(one, seeds))
     os_ = np.array(vals) - nominal
@@ -255,7 +259,6 @@ def hand_im3(cell, hand: dict, tone_a: float = 1e-6) -> dict:
     pair's own gm/ID (gm7 = I7 / (n phi_t), the kit's pfet having no textbook plateau, review C7);
     D = gm7 / Gm. IM3 = (1/4) (vDS1 / (2 n phi_t))^2 / D^3. The lossy loop takes a little off each
     tone at the core's input (architecture 2.4: about 0.96 uA), which this leaves out."""
-    from douprim import acm, sizer
     try:
         gm7, gm_deg, gds1 = (float(hand[k]) for k in ("gm7", "gm_deg", "gds1"))
     except (KeyError, TypeError, ValueError):
@@ -267,8 +270,8 @@ def hand_im3(cell, hand: dict, tone_a: float = 1e-6) -> dict:
     d = gm7 / gm_deg
     vds1 = tone_a / gds1
     try:
-        im3 = sizer.im3_tanh_dbc(vds1, n, 27.0, d)        # the sizer's closed form, with these terms
-    except sizer.SizerError as exc:
+        im3 = im3_tanh_dbc(vds1, n, 27.0, d)        # the sizer's closed form, with these terms
+    except SizerError as exc:
         raise StudyError(str(exc)) from None
     return {"vds1": vds1, "n": n, "degen": d, "im3_dbc": im3}
 
@@ -321,7 +324,7 @@ def sweep_deck(cell, corner: str, bias: Bias, netlist: Path | None = None, sweep
     cols = sweep_columns(cell, bias)
     units = {f"{k}_m": (corebench.whole_units(s[key], MIRROR_UNIT_UA, key) if bias.mirrors else 0)
              for k, key in (("isnk", "isnk_ua"), ("ib1", "ib1_ua"), ("tail", "itail_ref_ua"))}
-    return corebench._template("core_sweep.sp.j2").render(
+    return spice.bench_template("core_sweep.sp.j2").render(
         corner=corner, case=bias.name, header=spice.header(spice.corners()[corner]),
         netlist=str(_netlist(netlist)), vout=s["vout_v"], mirrors=bias.mirrors,
         flat=f"{bias.flat:.4g}", tail=f"{bias.tail:.4g}",
@@ -439,10 +442,9 @@ def spread_cases(corner: str, data=None, share: float | None = None) -> list[Bia
     """The bias cases at the ends of the spread the sizer predicts for its bias form at a corner:
     the tail at the lower and the higher of its law with and without the card's TC (its VEB/R
     share), the flat currents and I0 at 0.8 and 1.25 of nominal; every combination."""
-    from douprim import sizer
-    data = data or sizer.load()
-    share = sizer.read_choice().tail_veb if share is None else share
-    law = [sizer.tail_law(data, corner, tc, share) for tc in (True, False)]
+    data = data or load()
+    share = read_choice().tail_veb if share is None else share
+    law = [tail_law(data, corner, tc, share) for tc in (True, False)]
     ends = sorted({round(x, 6) for x in law})          # one end where the two laws meet (tt)
     return [Bias(f"tail{t:.2f}_flat{f:.2f}", True, f, t) for t in ends for f in FLAT_SPREAD]
 
@@ -451,8 +453,7 @@ def spread_cases(corner: str, data=None, share: float | None = None) -> list[Bia
 def k_check(cell, design: Path | None = None, netlist: Path | None = None, runs: Path = RUNS) -> dict:
     """The integration transient's K_core at tt (douprim.corebench) against the sizer's K_core and
     f_u = 2 M K_core / 2 pi against the row's window."""
-    from douprim import sizer
-    data = sizer.load()
+    data = load()
     m = cell.sizes["m_sub"]
     try:
         fu_sizer = float(cell.sizes["predicted_fu_khz_tt"]) * 1e3     # the sizer's, as it wrote it
@@ -461,7 +462,7 @@ def k_check(cell, design: Path | None = None, netlist: Path | None = None, runs:
     k_sizer = fu_sizer * 2 * math.pi / (2 * m)
     res = corebench.run_corner("tt", True, cell, netlist, folder=runs / "integration" / "tt")
     k_sim = (res["slope_up"] - res["slope_dn"]) / 2 / 1e-6          # per second, the two edges' mean
-    lo, hi = sizer.window(data.spec)
+    lo, hi = window(data.spec)
     fu = 2 * m * k_sim / (2 * math.pi)
     return {"k_sim": k_sim, "k_sizer": k_sizer, "ratio": k_sim / k_sizer, "fu": fu,
             "fu_sizer": fu_sizer, "window": (lo, hi), "slope_up": res["slope_up"], "slope_dn": res["slope_dn"]}
@@ -483,7 +484,6 @@ def run_all(corners: list[str], jobs: int, full: bool = True, design: Path | Non
     """Every run of the study at the given corners (tt only: the tt points). full adds the offset
     runs per device group and the second core (tt only otherwise: the main run and the pair).
     design: another design file (an earlier attempt), netlisted into its run folders."""
-    from douprim import sizer
     netlist = None
     if design is None:
         cell = cells.load()
@@ -492,8 +492,8 @@ def run_all(corners: list[str], jobs: int, full: bool = True, design: Path | Non
         runs.mkdir(parents=True, exist_ok=True)
         netlist = runs / "cci_core.spice"
         netlist.write_text(cell.netlist(str(design)))
-    data = sizer.load()
-    share = sizer.read_choice(design or sizer.DESIGN).tail_veb
+    data = load()
+    share = read_choice(design or DESIGN).tail_veb
     im3_cases = [(c, 1.0) for c in corners] + [("tt", a) for a in TT_AMPS_UA if a != 1.0 and "tt" in corners]
     sweeps = [(c, NOMINAL) for c in corners] + [(c, b) for c in corners for b in spread_cases(c, data, share)]
     with ThreadPoolExecutor(jobs) as pool:

@@ -1,0 +1,182 @@
+"""The sizer's readers of the committed data: the specification (spec/table.csv), the measured
+mismatch (data/avt_tt_mm.csv, douprim.avt), the simulated K calibration (data/k_calibration.csv,
+douprim.studies.core_on_bias), the ACM fit and the kit's values per corner (douprim.fit), and the
+choice tables of the design file (design/integrator.toml). Every reader fails with SizerError on a
+missing or garbled input."""
+from __future__ import annotations
+
+import csv
+import math
+import tomllib
+from dataclasses import dataclass, fields
+from pathlib import Path
+
+from douprim import ROOT, spice
+from douprim import fit as fitmod
+
+SPEC = ROOT / "spec" / "table.csv"
+DESIGN = ROOT / "design" / "integrator.toml"
+AVT_CSV = ROOT / "data" / "avt_tt_mm.csv"
+KCAL_CSV = ROOT / "data" / "k_calibration.csv"   # K_core simulated over the sizer's, per corner (core on bias study)
+
+
+class SizerError(RuntimeError):
+    """A missing or garbled input, or no design that meets the sizer's conditions."""
+
+
+# -- inputs -------------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class SpecRow:
+    row: str
+    cls: str
+    lo: float | None
+    hi: float | None
+    unit: str
+
+
+def read_spec(path: Path = SPEC) -> dict:
+    """row -> SpecRow of spec/table.csv; fails on a missing file, column or row the sizer uses."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizerError(f"no specification table {path}")
+    with path.open() as fh:
+        rows = list(csv.DictReader(fh))
+    need_cols = {"row", "class", "min", "max", "unit"}
+    if not rows or not need_cols <= set(rows[0]):
+        raise SizerError(f"{path}: columns {sorted(need_cols)} are needed")
+    out = {}
+    for r in rows:
+        def num(s):
+            s = (s or "").strip()
+            if not s:
+                return None
+            try:
+                x = float(s)
+            except ValueError:
+                raise SizerError(f"{path}: row {r['row']}: {s!r} is not a number") from None
+            if not math.isfinite(x):
+                raise SizerError(f"{path}: row {r['row']}: {s!r} is not finite")
+            return x
+        out[r["row"]] = SpecRow(r["row"], r["class"], num(r["min"]), num(r["max"]), r["unit"])
+    for name, bound in (("fu", "both"), ("im3", "hi"), ("offset", "hi"), ("idd", "hi"), ("regions", "lo")):
+        if name not in out:
+            raise SizerError(f"{path}: the sizer needs row {name!r}")
+        r = out[name]
+        if (bound in ("both", "lo") and r.lo is None) or (bound in ("both", "hi") and r.hi is None):
+            raise SizerError(f"{path}: row {name!r} lacks its bound")
+    return out
+
+
+AVT_COLUMNS = ["device", "w_um", "l_um", "pairs", "sigma_dvgs_mv", "avt_mv_um", "seeds"]
+NARROW_W = 1.0                 # um: a device this narrow or narrower takes the narrow A_VT (nfet width factor)
+
+
+def _rows(path: Path, columns: list[str], missing: str) -> list[dict]:
+    """The rows of a generated table (douprim.fit.read_table); SizerError with `missing` when the
+    file is not there, with the reader's message when it is garbled."""
+    if not Path(path).is_file():
+        raise SizerError(missing)
+    try:
+        return fitmod.read_table(path, columns)
+    except fitmod.FitError as exc:
+        raise SizerError(str(exc)) from None
+
+
+def read_avt(path: Path = AVT_CSV) -> dict:
+    """(device, 'narrow' | 'wide') -> A_VT in mV um, the largest over the measured sizes of that
+    width class (W <= NARROW_W is narrow)."""
+    path = Path(path)
+    rows = _rows(path, AVT_COLUMNS, f"no mismatch fixture {path} (python3 -m douprim.avt writes it)")
+    out: dict = {}
+    for r in rows:
+        try:
+            a = float(r["avt_mv_um"])
+            pairs = int(r["pairs"])
+        except (TypeError, ValueError):
+            raise SizerError(f"{path}: {r.get('device')}: a value is not a number") from None
+        if not (math.isfinite(a) and a > 0 and pairs > 0):
+            raise SizerError(f"{path}: {r['device']}: A_VT {a} or pairs {pairs} is not physical")
+        try:
+            cls = "narrow" if float(r["w_um"]) <= NARROW_W else "wide"
+        except ValueError:
+            raise SizerError(f"{path}: {r['device']}: w_um {r['w_um']!r} is not a number") from None
+        key = (r["device"], cls)
+        out[key] = max(out.get(key, 0.0), a)
+    for kind in ("nfet", "pfet"):
+        for cls in ("narrow", "wide"):
+            if (kind, cls) not in out:
+                raise SizerError(f"{path}: no A_VT for a {cls} {kind}")
+    return out
+
+
+@dataclass(frozen=True)
+class Data:
+    """Everything the sizer reads, loaded once."""
+    spec: dict
+    corners: dict          # name -> {process, vdd, temp, res, cap}
+    fit: dict              # douprim.fit.load_fit
+    kit: dict              # douprim.fit.load_kit
+    avt: dict              # kind -> mV um
+    kcal: dict | None = None   # corner -> K_core simulated over the sizer's (read_kcal); the bias stage's
+
+
+def load(spec: Path = SPEC, fit_csv: Path = fitmod.FIT_CSV, kit_csv: Path = fitmod.KIT_CSV,
+         avt_csv: Path = AVT_CSV, kcal_csv: Path | None = KCAL_CSV) -> Data:
+    """Every input of the sizer; kcal_csv=None leaves the K calibration out (the core-on-bias study,
+    which writes it, reads the sizer's own predictions so)."""
+    try:
+        corners = spice.corners()
+        return Data(read_spec(spec), corners, fitmod.load_fit(fit_csv, corners),
+                    fitmod.load_kit(kit_csv, corners), read_avt(avt_csv),
+                    read_kcal(kcal_csv, corners) if kcal_csv is not None else None)
+    except fitmod.FitError as exc:
+        raise SizerError(str(exc)) from None
+
+
+KCAL_COLUMNS = ["corner", "k_sim_per_s", "k_sizer_per_s", "ratio"]
+KCAL_RANGE = (0.5, 1.5)        # a ratio outside this is a broken run or table, not a model error
+
+
+def read_kcal(path: Path = KCAL_CSV, corners=None) -> dict:
+    """corner -> K_core simulated (the two cores on the bias cell, their integration transient) over
+    the sizer's K_core at the same corner (douprim.studies.core_on_bias writes the table). The bias
+    stage multiplies the sizer's f_u by it: where the plan and the simulation disagree, the
+    simulation decides (design review, finding P6). Fails on a missing file, a missing corner, or a
+    ratio that is not a number within KCAL_RANGE."""
+    corners = list(corners or spice.corners())
+    path = Path(path)
+    rows = _rows(path, KCAL_COLUMNS, f"no K calibration {path} (python3 -m douprim.studies.core_on_bias writes it)")
+    out = {}
+    for r in rows:
+        try:
+            x = float(r["ratio"])
+        except ValueError:
+            raise SizerError(f"{path}: {r['corner']}: ratio {r['ratio']!r} is not a number") from None
+        if not (math.isfinite(x) and KCAL_RANGE[0] <= x <= KCAL_RANGE[1]):
+            raise SizerError(f"{path}: {r['corner']}: ratio {x} is outside {KCAL_RANGE}")
+        if r["corner"] in out:
+            raise SizerError(f"{path}: corner {r['corner']} twice")
+        out[r["corner"]] = x
+    missing = [c for c in corners if c not in out]
+    if missing:
+        raise SizerError(f"{path}: no ratio for {missing}")
+    return out
+
+
+def window(spec) -> tuple[float, float]:
+    """Row fu's window, Hz."""
+    fu = spec["fu"]
+    return fu.lo * 1e3, fu.hi * 1e3
+
+
+def read_table(path: Path, name: str, cls) -> dict:
+    """The [name] table of a design file, its keys exactly cls's fields; SizerError otherwise (its
+    writer is douprim.sizer.writers.table_toml)."""
+    try:
+        t = tomllib.loads(Path(path).read_text())[name]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as exc:
+        raise SizerError(f"{path}: no readable [{name}] table ({exc})") from None
+    names = {f.name for f in fields(cls)}
+    if set(t) != names:
+        raise SizerError(f"{path}: [{name}] keys {sorted(t)} are not {cls.__name__}'s {sorted(names)}")
+    return dict(t)

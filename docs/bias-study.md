@@ -19,7 +19,7 @@ Not run here: mismatch (no Monte Carlo of the cell), an AC analysis of the two l
 
 ## 1. Operating point against the sizer
 
-Each output's current (uA) from `op`, and over the sizer's prediction at that corner (douprim.sizer.bias_currents, with the card's TC; bias sizing document). tt must be within 10%; the other corners are compared, not judged. An operating point with a node farther than 100 mV outside the rails is refused as false.
+Each output's current (uA) from `op`, and over the sizer's prediction at that corner (douprim.sizer.bias.bias_currents, with the card's TC; bias sizing document). tt must be within 10%; the other corners are compared, not judged. An operating point with a node farther than 100 mV outside the rails is refused as false.
 
 | port | kind | tt | ss_hot_rchigh | ss_cold_rclow | ff_hot_rclow | ff_cold_rchigh | sf_cold | fs_hot |
 |---|---|---:|---:|---:|---:|---:|---:|---:|

@@ -88,7 +88,7 @@ IM3 was never the limit (-56.8 dBc at worst, 10.8 dB inside -46). Three targets 
 ### Attempt 1: the tail and the load
 
 Changed in the sizer: the common tail's unit is the one of least VDSsat over the corners at
-half the tail at its law with and without the card's TC (`douprim.sizer.headroom_tail`; the
+half the tail at its law with and without the card's TC (`douprim.sizer.core_search.headroom_tail`; the
 fallback takes it too), and the list of tail units gained 8/4 and 16/4; the load gained 16/20;
 the stack is judged with the tail's law both with and without the card's TC. The sizer then
 chose 16/4 tail units, the 16/20 load, and M1 4 units, M2 3 in series (M2 stronger, for the

@@ -25,7 +25,7 @@ finding that a later issue covers stays `open`, with its row in `signoff/pending
 | C3 the core's offset is several times the limit | 40 fixed-seed tt_mm samples of one core (the servo's DC input): 3 sigma 87.7 nA against the one-core share of 106.1 nA (block 75 nA through (os_A - os_B)/2); runs with the mismatch on one group alone give pair 20.3, load 18.2, resistors 11.1 nA sigma and every other group 0.4 nA or less; the hand budget from the kit's model-file coefficients (pair, load through the degenerated Gm, the tail's resistor halves, times gds1) gives 25.1 nA against the simulated 29.3 nA (0.86, held within 25%); two independent cores combined as the convention says give a block 3 sigma of 69.5 nA. | `make core-study` (core study document, 'Offset'); `tests/test_core_study.py` (tt: the 40 samples, the pair alone, the hand budget); pending `integrator:spec:offset` | done for the core; the block's offset bench is open |
 | C4 the core alone misses IM3 | One core in a lossy loop (feedback 2 M, servo at 10 Hz, 1 uA tones at 100/105 kHz, coherent 20,000-point record, `douprim/measure/im3.py`): -54.3 dBc at worst (ff_hot_rclow), -57.8 at tt, against the core's -46 (the block's goal -50 less 6 dB); at tt 0.5 uA gives -71.6 (slope 2.30 dB per dB), 2 uA clips (-24.4 dBc: the shunt M6 cuts off at 2.75 uA). The im3 script holds a synthetic cubic to its hand value within 0.1 dB and fails swapped bins, broken periods and bad records. | `make core-study` (core study document, 'IM3'); `tests/test_im3.py`; `tests/test_core_study.py` (tt at 0.5, 1, 2 uA); pending `integrator:spec:im3` | done for the core; the block's im3 bench is open |
 | C5 what the trade can reach | The levers were run in the core study (core study notes, 'Attempts'): degeneration by res_high_po (D 2.4) keeps IM3 at -54 dBc or better; M1's conductance down from 4 to 3 units (gms1 about 31 uS at tt) and a wider, interdigitated load (2 x 16/20) bring the offset inside its share; as C5 foresaw, headroom bound next, and it was freed by the tail's units (16/4, VDSsat near its weak-inversion floor) and I0 at 1.25 uA. | `make core-study`; `make size` | done |
-| C6 the input convention decides f_u and the offset by 2x | f_u = 2 M K_core / 2 pi and the block's offset (os_A - os_B)/2 in the sizer and in `tests/test_sizer_sim.py`. | `douprim/sizer.py` (fu_terms, offset_budget); `tests/test_sizer.py` | done for the sizer; each bench takes it again |
+| C6 the input convention decides f_u and the offset by 2x | f_u = 2 M K_core / 2 pi and the block's offset (os_A - os_B)/2 in the sizer and in `tests/test_sizer_sim.py`. | `douprim/sizer/core.py` (fu_terms, offset_budget); `tests/test_sizer.py` | done for the sizer; each bench takes it again |
 | C7 pfet_01v8 has no single weak-inversion plateau | The fit states its method and range: the pfet over 10 nA-3 uA a square (the design's range), worst current error 6.0%, gate voltage 6.1 mV; its fitted n (1.93-2.22) is not used as a slope: the sizer and the region check take the follower slope n_vsb (1.19-1.24) wherever a source moves against its bulk. The simulated gm/ID table (`data/gmid.csv`) is committed; the sizer does not need it at this error. | `make fit` (ACM fit document); `tests/test_fit.py` | done |
 | C8 headroom holds only on a narrow bias spread with I0 held | Only the tail follows a temperature law (0.6 PTAT + 0.4 VEB/R since the bias cell issue; 0.7 + 0.3 before); I0, ib1 and the sinks at 0.8-1.25 with I0 following them; the core study holds every region at the operating point of every case at every corner with bench transistor mirrors (least +46 mV, M12 at sf_cold, after the bias cell issue's MiM and share). The tail's ends are taken per corner (its law with and without the card's TC), not over all corners (core study notes, 'Choices'). The bias cell's own flat law spans 0.85-1.17 of tt with the card's TC, inside 0.8-1.25, and its outputs hold both cores' regions at every corner (core-on-bias document). | `make core-study` (core study document, 'Bias spread'); `make bias-study` | done on the schematic |
 | P1 the fitted n overstates the body effect (ACM sizer issue) | The plain ACM with the fitted n put M2's saturation margin up to about 250 mV above ngspice's over the corners and K 10-20% low. The project's ACM takes the follower slope n_vsb for the source (douprim.acm, 'The body slope'); M2 is still 120 mV less cautious than ngspice at tt, and the tail mirror in moderate inversion 83 mV, past the 45 mV the comparison was held to on the first core; on the re-sized core (core study) M2 113 mV and the load mirror 58 mV, so the core study judges by the lesser of the two margins. | `make region-check` (region check document); `tests/test_regions.py` (that case listed as a miss) ; pending `todo:miss:region_check_moderate` | open |
