@@ -8,8 +8,9 @@ from dataclasses import replace
 import pytest
 
 from douprim import ROOT, acm, cells
-from douprim.sizer import bias as sz_bias, cli as sz_cli, core as sz_core, core_report as sz_core_report
-from douprim.sizer import core_search as sz_search, data as sz_data, devices as sz_devices
+from douprim.sizer import bias as sz_bias, bias_report as sz_bias_report, cli as sz_cli
+from douprim.sizer import core as sz_core, core_report as sz_core_report, core_search as sz_search
+from douprim.sizer import data as sz_data, devices as sz_devices
 from douprim.sizer import SizerError
 
 
@@ -251,6 +252,37 @@ def test_committed_design_is_the_build_of_its_recorded_choice(data, chosen):
     assert again == ch                        # a second bias stage on the committed design changes nothing
     assert sz_cli.design_text(v2, ch, bv) == (ROOT / "design" / "integrator.toml").read_text()
     assert sz_bias.read_bias() == bv.bias
+
+
+def test_the_bias_stage_settles_from_the_search_s_uncentred_choice_on_the_committed_files(data, chosen):
+    """make size hands the bias stage the search's choice (c_scale 1); the stage settles on the
+    committed choice, and its last pass writes the committed design file and bias report (the same
+    as --bias-only, which starts from the committed choice)."""
+    ch, _, _ = chosen
+    won, v, bv, tried = sz_bias.settled_bias_stage(data, replace(ch, c_scale=1.0))
+    assert won == ch
+    assert sz_cli.design_text(v, won, bv) == (ROOT / "design" / "integrator.toml").read_text()
+    report = sz_bias_report.bias_report(data, v.design, bv, tried, won.c_scale)
+    assert report == (ROOT / "docs" / "bias-sizing.md").read_text()
+
+
+@pytest.mark.parametrize("changes, settles", [(0, True), (2, True), (3, False)])
+def test_a_bias_stage_that_keeps_changing_the_choice_fails(data, chosen, monkeypatch, changes, settles):
+    """SETTLE_PASSES (3) passes: a choice that changes twice settles on the third; three changes fail."""
+    ch, _, _ = chosen
+    calls = []
+
+    def stage(data_, c):
+        calls.append(c)
+        return (replace(c, c_scale=c.c_scale * 0.99) if len(calls) <= changes else c), None, None, []
+    monkeypatch.setattr(sz_bias, "bias_stage", stage)
+    if settles:
+        assert sz_bias.settled_bias_stage(data, ch)[0].c_scale == pytest.approx(ch.c_scale * 0.99 ** changes)
+        assert len(calls) == changes + 1
+    else:
+        with pytest.raises(SizerError, match="did not settle in 3 passes"):
+            sz_bias.settled_bias_stage(data, ch)
+        assert len(calls) == 3
 
 
 def test_design_file_round_trip(tmp_path, data, chosen):

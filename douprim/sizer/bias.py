@@ -350,6 +350,24 @@ def bias_stage(data, ch: Choice) -> tuple[Choice, Verdict, BiasVerdict, list]:
     return new, judge(data, d2), judge_bias(data, d2, bv.bias), tried
 
 
+SETTLE_PASSES = 3              # bias stages at most before the choice must stop changing
+
+
+def settled_bias_stage(data, ch: Choice, passes: int = SETTLE_PASSES) -> tuple[Choice, Verdict, BiasVerdict, list]:
+    """The bias stage repeated on its own result until the choice no longer changes; returns that
+    last pass, whose candidates were judged on the settled core (the one the design file holds).
+    From the core search's choice (c_scale 1) this takes two passes, from the design file's own one
+    (--bias-only): so both commands write the same design file and the same bias report. A choice
+    still changing after `passes` fails."""
+    for _ in range(passes):
+        out = bias_stage(data, ch)
+        if out[0] == ch:
+            return out
+        ch = out[0]
+    raise SizerError(f"the bias stage did not settle in {passes} passes (last c_scale {ch.c_scale:g}, "
+                     f"tail share {ch.tail_veb:g})")
+
+
 def size_bias(data, d: Design) -> tuple[BiasVerdict, list[BiasVerdict]]:
     """The bias cell for the sized core: PNP ratio, tail share and trickle over their choices;
     returns the winner and every candidate judged."""

@@ -9,7 +9,7 @@ from douprim.sizer.data import DESIGN, SizerError, load
 from douprim.sizer.core import Verdict
 from douprim.sizer.core_search import Choice, choices, forms, read_choice, search
 from douprim.sizer.core_report import REPORT, design_toml, report
-from douprim.sizer.bias import BiasVerdict, bias_stage
+from douprim.sizer.bias import BiasVerdict, settled_bias_stage
 from douprim.sizer.bias_report import BIAS_REPORT, bias_report, bias_toml
 
 
@@ -37,7 +37,7 @@ def main(argv=None) -> int:
             text = None
         else:
             _, won, stats = size(data, max(1, args.jobs))
-        won, v, bv, tried = bias_stage(data, won)
+        won, v, bv, tried = settled_bias_stage(data, won)
         if not args.bias_only:
             compared = forms(data, won)
             text = report(data, v, won, compared, stats)
