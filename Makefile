@@ -1,33 +1,66 @@
-# Douprim: `make` builds netlists, layouts and views; `make test` runs the tests,
-# `signoff run signoff/integrator.toml`, and prints signoff/pending.
+# Douprim: `make` sets up build/venv, builds netlists, layouts and views; `make test` runs the
+# tests, `signoff run signoff/integrator.toml`, and prints signoff/pending.
+# PYTHON makes the venv; every Python step runs through the venv's python ($(VPY)).
 PYTHON ?= python3
+VENV ?= build/venv
 SIGNOFF ?= signoff
+VPY := $(VENV)/bin/python
+# stamp of the venv's install: remade (pip install) only when pyproject.toml or its reader changes
+STAMP := $(VENV)/.douprim-installed
+KIT := sky130A
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH),)
 
 PRIMS := $(wildcard douprim/primitives/*.py) $(wildcard douprim/templates/*.j2)
 MAGIC_TCL := $(wildcard douprim/magic/*.tcl)
 
-.PHONY: all netlists layout test signoff pending core-bench core-startup core-study bias-study probe fit avt size region-check clean
+.PHONY: all venv check-pdk netlists layout test signoff pending core-bench core-startup core-study bias-study probe fit avt size region-check clean
 
-all: netlists layout
+all: venv netlists layout
+
+# -- set-up: each check stops make with one line (make's $(error)) naming what is missing --------------------
+# probes of PYTHON, expanded only when the stamp is remade
+PY_PATH = $(shell command -v $(PYTHON) 2>/dev/null)
+PY_NEW_ENOUGH = $(shell $(PYTHON) -c 'import sys; print(sys.version_info >= (3, 11))' 2>/dev/null)
+PY_HAS_VENV = $(shell $(PYTHON) -c 'import ensurepip, venv' >/dev/null 2>&1 && echo yes)
+
+# the kit, checked on every run (an order-only prerequisite of the stamp: it never forces a reinstall)
+check-pdk:
+	$(if $(PDK_ROOT),,$(error PDK_ROOT is not set; point it at the folder that holds $(KIT)))
+	$(if $(wildcard $(PDK_ROOT)/$(KIT)/.),,$(error PDK_ROOT=$(PDK_ROOT) does not hold $(KIT); point it at the folder that holds $(KIT)))
+
+venv: $(STAMP)
+
+# installs exactly [project] dependencies and the test extra of pyproject.toml (not the douprim package:
+# PYTHONPATH holds the repository); the venv's own output goes to $(VENV).log
+$(STAMP): pyproject.toml douprim/project.py | check-pdk
+	$(if $(PY_PATH),,$(error python3 not found (PYTHON=$(PYTHON)); install python3 or set PYTHON))
+	$(if $(filter True,$(PY_NEW_ENOUGH)),,$(error $(PY_PATH) is not Python 3.11 or newer; install python3 3.11 or newer))
+	$(if $(PY_HAS_VENV),,$(error $(PY_PATH) cannot make a virtual environment (no ensurepip); install python3-venv))
+	@mkdir -p $(dir $(VENV))
+	$(PYTHON) -m venv $(VENV) >$(VENV).log 2>&1 || \
+	  { echo "make: $(PY_PATH) cannot make a virtual environment in $(VENV); see $(VENV).log" >&2; exit 1; }
+	$(VPY) -m douprim.project requirements >$(VENV)/requirements.txt
+	$(VPY) -m pip install --quiet --disable-pip-version-check -r $(VENV)/requirements.txt
+	cp $(VENV)/requirements.txt $@
 
 netlists: cells/cci_core.spice cells/cci_bias.spice
 
-cells/cci_core.spice cells/cci_bias.spice &: design/integrator.toml douprim/cells.py $(PRIMS)
-	$(PYTHON) -m douprim.cells
+cells/cci_core.spice cells/cci_bias.spice &: design/integrator.toml douprim/cells.py $(PRIMS) | venv
+	$(VPY) -m douprim.cells
 
 layout: build/gds/cci_core.gds
 
-build/gds/cci_core.gds: cells/cci_core.spice douprim/layout.py $(MAGIC_TCL) $(PRIMS)
-	$(PYTHON) -m douprim.layout cci_core
+build/gds/cci_core.gds: cells/cci_core.spice douprim/layout.py $(MAGIC_TCL) $(PRIMS) | venv
+	$(VPY) -m douprim.layout cci_core
 
 test: all
-	$(PYTHON) -m pytest -q
+	$(VPY) -m pytest -q
 	$(MAKE) --no-print-directory signoff
 
-# signoff's own exit status stands (1 on FAIL, 2 on ERROR); the pending list is printed either way
+# signoff's own exit status stands (1 on FAIL, 2 on ERROR); the pending list is printed either way.
+# signoff runs its own Python; the venv's bin comes first on PATH for any script it starts.
 signoff: all
-	$(SIGNOFF) run signoff/integrator.toml; status=$$?; \
+	PATH="$(abspath $(VENV))/bin:$$PATH" $(SIGNOFF) run signoff/integrator.toml; status=$$?; \
 	echo "== signoff/pending (open items)"; cat signoff/pending; exit $$status
 
 pending:
@@ -35,48 +68,48 @@ pending:
 
 # the core's operating point at every corner and its integration transient (rewrites docs/core-op-table.md
 # and docs/core-integration.png, both generated and committed)
-core-bench: netlists
-	$(PYTHON) -m douprim.corebench
+core-bench: netlists venv
+	$(VPY) -m douprim.corebench
 
 # the core against its share of the specification (design review C1-C4, C8): IM3 in a lossy loop,
 # 40-sample offset with a hand budget, swing and bias spread at every corner, all runs in parallel
 # (rewrites docs/core-study.md, generated and committed; `make test` runs its tt points only)
-core-study: netlists
-	$(PYTHON) -m douprim.studies.core_study
+core-study: netlists venv
+	$(VPY) -m douprim.studies.core_study
 
 # the bias cell on its schematic at every corner, the card's xhigh_po TC restored: currents against the
 # sizer, regions, compliance, supply, line, power-up, second opinions (docs/bias-study.md), and the two
 # cores fed by it: regions and f_u per corner from the integration transient (docs/core-on-bias.md);
 # both generated and committed; `make test` runs their tt points only
-bias-study: netlists
-	$(PYTHON) -m douprim.studies.bias_study
-	$(PYTHON) -m douprim.studies.core_on_bias
+bias-study: netlists venv
+	$(VPY) -m douprim.studies.bias_study
+	$(VPY) -m douprim.studies.core_on_bias
 
 # second review, case 2: the core from power-up (rewrites docs/core-startup.md, generated and committed)
-core-startup: netlists
-	$(PYTHON) -m douprim.corebench --startup
+core-startup: netlists venv
+	$(VPY) -m douprim.corebench --startup
 
 # the ACM fit and the kit's values per corner on a fixed grid (rewrites data/acm_fit.csv,
 # data/kit_corners.csv, data/gmid.csv; generated and committed; design review R8: `make` never runs it)
-fit:
-	$(PYTHON) -m douprim.fit
+fit: venv
+	$(VPY) -m douprim.fit
 
 # A_VT measured on the kit's tt_mm section (rewrites data/avt_tt_mm.csv, generated and committed)
-avt:
-	$(PYTHON) -m douprim.avt
+avt: venv
+	$(VPY) -m douprim.avt
 
 # the core and bias sizer: reads only the committed data, rewrites design/integrator.toml,
 # docs/core-sizing.md and docs/bias-sizing.md (generated and committed); `make` never resizes (design
 # review R8); `python3 -m douprim.sizer --bias-only` keeps the core and sizes the bias cell only
-size:
-	$(PYTHON) -m douprim.sizer
+size: venv
+	$(VPY) -m douprim.sizer
 
 # the region check against ngspice's vdsat at every corner (rewrites docs/region-check.md)
-region-check: netlists
-	$(PYTHON) -m douprim.studies.regions_check
+region-check: netlists venv
+	$(VPY) -m douprim.studies.regions_check
 
 # design-review R6: the R-C extraction probe (one nfet, one xhigh_po, one pnp) through signoff extract
-probe:
+probe: check-pdk
 	bash tests/probe/run.sh
 
 clean:

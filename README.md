@@ -26,14 +26,31 @@ drawn yet. Everything not built or not met yet is listed in `signoff/pending`.
 - `signoff`, the project's sign-off command (`signoff help`). Only a run whose last line
   is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on the pending
   list, and the block is not signed off.
-- ngspice 45, Magic (with the kit's sky130A tech), netgen, KLayout (its Python module),
-  GNU make, Python 3.11 with Jinja2, NumPy, matplotlib and pytest.
+- ngspice 45, Magic (with the kit's sky130A tech), netgen, KLayout, GNU make, and `python3`
+  (3.11 or newer) that can make a virtual environment (on Debian: the `python3-venv` package).
 - The sky130A process kit under `$PDK_ROOT` (`$PDK_ROOT/sky130A`).
+
+That is all the machine needs. No Python package is installed by hand: `make` creates a virtual
+environment in `build/venv` (`python3 -m venv`) and installs into it exactly the dependencies that
+`pyproject.toml` names, pinned (`[project] dependencies`: Jinja2, NumPy, matplotlib, KLayout's Python
+module; and the `test` extra: pytest), then runs every Python step through `build/venv/bin/python`.
+A stamp file, `build/venv/.douprim-installed`, keeps a second `make` from reinstalling; it is remade
+only when `pyproject.toml` (or its reader, `douprim/project.py`) changes (`make clean` removes
+`build/`, the venv with it). `PYTHON=...` picks another interpreter to make the venv from. A missing
+`python3`, a `python3` that cannot make a venv, and a `PDK_ROOT` that is unset or does not hold
+`sky130A` each stop `make` with one line naming what is missing; the `PDK_ROOT` check runs on every
+`make`.
 
 ## Commands
 
-    make          # netlists (cells/*.spice from design/integrator.toml) and layouts (build/gds)
-    make test     # pytest, then `signoff run signoff/integrator.toml`, then prints signoff/pending
+    make          # build/venv from pyproject.toml (once), netlists (cells/*.spice from design/integrator.toml), layouts (build/gds)
+    make test     # `make`, pytest, then `signoff run signoff/integrator.toml`, then prints signoff/pending
+
+`make venv` does the set-up step alone. `.ci/run` installs the Debian packages the set-up needs where they
+are missing (make, patch, python3, python3-venv), checks the EDA tools and `PDK_ROOT`, then runs `make test`.
+A module run by hand (the docs write `python3 -m douprim.fit ...` and the like) takes the venv's Python
+on a machine without those packages: `build/venv/bin/python -m douprim.fit ...` from the repository root,
+or `. build/venv/bin/activate` first.
 
 Other targets (none is part of `make`; each rewrites generated, committed files):
 `make fit` (the ACM fit and the kit's values per corner, `data/`), `make avt` (A_VT on the
@@ -57,7 +74,9 @@ ngspice's vdsat, `docs/region-check.md`), `make core-study` (the core's IM3 in a
 | `data/` | the ACM fit, the kit's values per corner, the gm/ID table, the measured A_VT, the simulated K calibration (generated) |
 | `douprim/primitives/`, `douprim/templates/`, `douprim/magic/` | dataclasses, SPICE templates, Magic Tcl generators |
 | `douprim/cells.py`, `douprim/layout.py` | netlists and layouts of the cells |
-| `douprim/acm.py`, `douprim/fit.py`, `douprim/avt.py`, `douprim/sizer.py` | ACM equations, the fit, A_VT, the core and bias sizer |
+| `douprim/acm.py`, `douprim/fit.py`, `douprim/avt.py` | ACM equations, the fit, A_VT |
+| `douprim/sizer/` | the core and bias sizer, one module a cell with its report beside it (`core.py`, `core_search.py`, `core_report.py`; `bias.py`, `bias_report.py`), the per-corner device and kit helpers (`devices.py`), the readers of the committed data (`data.py`), the text the reports share (`writers.py`), the command (`cli.py`) |
+| `douprim/project.py` | what `pyproject.toml` names: the requirement list `make` installs, the package list against the folders |
 | `douprim/spice.py`, `douprim/corebench.py`, `douprim/biasbench.py`, `douprim/measure/` | our own ngspice runs (every header restores the card's xhigh_po TC) and figures (`measure/regions.py`: the region check from node voltages; `measure/im3.py`: IM3 from a coherent two-tone record) |
 | `douprim/studies/` | design studies run by make targets (the region check's second opinion, the core study, the bias study, the cores on the bias cell) |
 | `cells/` | generated SPICE of the cells (committed, header names the generator) |
