@@ -15,8 +15,8 @@ finding that a later issue covers stays `open`, with its row in `signoff/pending
 | R5 trnoise check could not see a factor of 2 | Not started (noise bench). | pending `integrator:spec:dr` | open |
 | R6 R-C extraction of the top with PNPs could be lost | Probe cell with one nfet_01v8, one res_xhigh_po_0p69 and one pnp_05v5 through `signoff extract`: "rc" and "c" both work and match (Core operating point, section "Extraction probe"). The core is signed with `parasitics = "rc"`. | `make probe` (`tests/probe/run.sh`, record `tests/probe/RESULT.md`); `signoff run` pex of cci_core | done |
 | R7 start-up bench could pass a cell stuck at zero | The bias cell has a start-up branch (a 10 x 0.5/20 um PMOS trickle charges `su`; NST and NST2 pull both mirrors' diodes down while `su` is high; NS2, four PTAT units, holds `su` at vss once the cell runs, 3 or more times the trickle at every corner by the sizer). The bias study ramps the supply from 0 V in 10 us and 1 ms at all seven corners and measures each output's settling into 2% of its operating point (itself at least half the typical nominal), and runs a copy with NST and NST2 removed, which stays near zero (bias study document). The first start-up (a 30-unit trickle, one pull-down) left zero 25 us after a 10 us ramp and the flat loop 30 us later (bias study notes). | `make bias-study` (bias study document, 'Power-up'); `tests/test_bias_study.py`; pending `integrator:spec:startup`, `todo:fault:startup_branch_open`, `todo:bench:startup_core_states` | open: the signoff startup bench with the cores' states and the planted fault (Part 3) |
-| R8 the ratio-halved fault could vanish | The fit runs on a fixed W/L grid, one deck a corner, independent of any sizing (`make fit`); the sizer reads only the committed data files (`make size`) and records its choice in the design file, which a test rebuilds and compares; `make` neither refits nor resizes (a test reads the Makefile's `all`). The planted fault itself is not built. | `tests/test_sizer.py` (`test_committed_design_is_the_build_of_its_recorded_choice`, `test_the_sizer_reads_only_committed_data`); pending `todo:fault:ratio_halved` | open: the fault comes with the ac bench |
-| R9 CI gate at the wrong core count | `.ci/run` is timed on this machine and once on two cores (`taskset -c 0,1`); each signoff check's seconds go into the closing note. For the first cell: 13.5 s wall on eight cores, and 14.9 s on two cores from a clean clone with an empty HOME (`.ci/run`, signoff drc 5-6 s, pex 2-3 s, lvs 1 s). For the sized core (ACM sizer issue): 45.5 s on eight cores and 48.4 s on two cores (`taskset -c 0,1`), clean clone, empty HOME; pytest 27 s, signoff drc 8-12 s, pex 11-13 s, lvs 3-4 s. For the re-sized core (core study issue): 61 s on eight cores and 110 s on two cores, clean clone, empty HOME; pytest 47 s and 90 s (the core study's tt points included), signoff drc 7/10 s, pex 8/12 s, lvs 2/3 s. `make core-study` alone (not in CI): 85 s on eight cores. For the bias cell issue: 99 s on eight cores and 166 s on two cores (`taskset -c 0,1`), clean clone, empty HOME; pytest 85 s on eight cores (the bias study's and the cores-on-bias tt points add about 25 s), signoff drc 9-12 s, pex 9-15 s, lvs 2-3 s; `make bias-study` is not in CI (435 s for the bias study with 6 jobs, 35 s for the cores on the bias cell with 4). | `.ci/run`; the closing note of each issue | open: it is a standing budget, checked again each layout issue |
+| R8 the ratio-halved fault could vanish | The fit runs on a fixed W/L grid, one deck a corner, independent of any sizing (`make fit`); the sizer reads only the committed data files (`make size`) and records its choice in the design file, which a test rebuilds and compares; `make` neither refits nor resizes (a test reads the Makefile's `all`). `make size` and `python3 -m douprim.sizer --bias-only` both rewrite design/integrator.toml and the two sizing documents byte for byte (run in the set-up and sizer repair issue: an empty git diff after each); before that repair `make size` printed the bias sizing document's candidate table judged on the uncentred core, so the committed document was the --bias-only pass; the bias stage is now repeated until its choice settles. The planted fault itself is not built. | `tests/test_sizer.py` (`test_committed_design_is_the_build_of_its_recorded_choice`, `test_the_bias_stage_settles_from_the_search_s_uncentred_choice_on_the_committed_files`, `test_the_sizer_reads_only_committed_data`); pending `todo:fault:ratio_halved` | open: the fault comes with the ac bench |
+| R9 CI gate at the wrong core count | `.ci/run` is timed on this machine and once on two cores (`taskset -c 0,1`); each signoff check's seconds go into the closing note. For the first cell: 13.5 s wall on eight cores, and 14.9 s on two cores from a clean clone with an empty HOME (`.ci/run`, signoff drc 5-6 s, pex 2-3 s, lvs 1 s). For the sized core (ACM sizer issue): 45.5 s on eight cores and 48.4 s on two cores (`taskset -c 0,1`), clean clone, empty HOME; pytest 27 s, signoff drc 8-12 s, pex 11-13 s, lvs 3-4 s. For the re-sized core (core study issue): 61 s on eight cores and 110 s on two cores, clean clone, empty HOME; pytest 47 s and 90 s (the core study's tt points included), signoff drc 7/10 s, pex 8/12 s, lvs 2/3 s. `make core-study` alone (not in CI): 85 s on eight cores. For the bias cell issue: 99 s on eight cores and 166 s on two cores (`taskset -c 0,1`), clean clone, empty HOME; pytest 85 s on eight cores (the bias study's and the cores-on-bias tt points add about 25 s), signoff drc 9-12 s, pex 9-15 s, lvs 2-3 s; `make bias-study` is not in CI (435 s for the bias study with 6 jobs, 35 s for the cores on the bias cell with 4). For the set-up and sizer repair issue (CI now makes build/venv from pyproject.toml first): 84 s on eight cores and 134 s on two cores (`taskset -c 0,1`), clean clone, empty HOME; pytest 59 s and 107 s; signoff drc 6/11 s, pex 6/10 s, lvs 2/2 s. A clean clone under `env -i` (empty HOME, PATH /usr/local/bin:/usr/bin:/bin, the system's Python 3.13): `make` 12 s (the venv about 10 s of it), `make test` 62 s. | `.ci/run`; the closing note of each issue | open: it is a standing budget, checked again each layout issue |
 | R10 work items far larger than three hours | Work follows architecture section 10; this issue is its item 1. | the issue list | done |
 | S1 no bench drives the output to 1 uA (second review, case 1) | Holds for the plan: the cores clip at 2 M I0 and no planned bench drives a 1 uA-peak in-band sine. The sizer must require 2 M I0 above 1 uA with margin at the lowest bias corner, and an own check must run the lossy bench with a 1 uA-peak 5 kHz sine at every corner. Neither is built. | pending `todo:check:output_swing` | open |
 | S2 start-up judged on bias currents only (second review, case 2) | Holds in part. The dead state the case describes (an NMOS pair with its gates near 0 V) does not occur in this core, whose PMOS pair conducts at power-up and charges vc; but the core reaches its running state only through the block's DC loops, in up to 327 us after a 10 us ramp with a 5 kHz stand-in loop, so bias currents alone cannot show start-up. The startup bench must judge both cores' vc and output currents, for both ramps at every corner. | `make core-startup` (`docs/core-startup.md`); pending `todo:bench:startup_core_states` | open |
