@@ -35,14 +35,13 @@ when a node voltage is missing or unparsed, the corner is unknown, or a fit row 
 from __future__ import annotations
 
 import argparse
-import math
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from douprim import acm
-from douprim.measure import vdsat
+from douprim.measure import finite, vdsat
 
 SAT, TRIODE, OFF = vdsat.SAT, vdsat.TRIODE, vdsat.OFF
 
@@ -99,15 +98,7 @@ def devices(cell) -> list[Device]:
 
 
 def _finite(what: str, value) -> float:
-    if isinstance(value, bool):
-        raise RegionError(f"{what} = {value!r} is not a number")
-    try:
-        x = float(value)
-    except (TypeError, ValueError):
-        raise RegionError(f"{what} = {value!r} is not a number") from None
-    if not math.isfinite(x):
-        raise RegionError(f"{what} = {value!r} is not finite")
-    return x
+    return finite(what, value, RegionError)
 
 
 def node_voltages(values: dict, nets, prefix: str = "xdut.", ports=(), port_names: dict | None = None) -> dict:

@@ -43,10 +43,11 @@ import numpy as np
 
 from douprim import ROOT, acm, biasbench, cells, spice
 from douprim import fit as fitmod
-from douprim.measure import regions, settle, vdsat
+from douprim.measure import finite, regions, settle, vdsat
 from douprim.sizer.data import SizerError, load
 from douprim.sizer.core_search import build, read_choice
 from douprim.sizer.bias import bias_currents, compliance, read_bias
+from douprim.studies import finish
 
 RUNS = ROOT / "build" / "study" / "bias"
 DOC = ROOT / "docs" / "bias-study.md"
@@ -86,13 +87,7 @@ class StudyError(RuntimeError):
 
 
 def _finite(what: str, x) -> float:
-    try:
-        v = float(x)
-    except (TypeError, ValueError):
-        raise StudyError(f"{what} = {x!r} is not a number") from None
-    if not math.isfinite(v):
-        raise StudyError(f"{what} = {x!r} is not finite")
-    return v
+    return finite(what, x, StudyError)
 
 
 # -- the specification's line regulation ------------------------------------------------------------
@@ -190,6 +185,18 @@ def under(m: dict, aim: float = MARGIN_AIM_V) -> list[tuple[str, float]]:
     return sorted(((k, x) for k, x in m.items() if _finite(k, x) < aim), key=lambda kx: (kx[1], kx[0]))
 
 
+def _current_at(v, i, v0, what: str) -> tuple[float, float]:
+    """(v0, the current at v0) on a sorted sweep: v0 a finite voltage inside it, the current there
+    above zero; StudyError otherwise."""
+    v0 = _finite(what, v0)
+    if not v[0] <= v0 <= v[-1]:
+        raise StudyError(f"{what} {v0:g} V is outside the sweep {v[0]:g}-{v[-1]:g} V")
+    i0 = float(np.interp(v0, v, i))
+    if i0 <= 0:
+        raise StudyError(f"no current at {what} {v0:g} V ({i0:.3g} A)")
+    return v0, i0
+
+
 # -- compliance -------------------------------------------------------------------------------------
 def _sorted_trace(x, y, what: str) -> tuple[np.ndarray, np.ndarray]:
     x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
@@ -226,12 +233,7 @@ def knee(v, i, v_core: float, kind: str, band: float = KNEE_BAND) -> dict:
     if kind not in ("sink", "source"):
         raise StudyError(f"kind {kind!r} is neither sink nor source")
     v, i = _sorted_trace(v, i, "compliance sweep")
-    v_core = _finite("the core's voltage", v_core)
-    if not v[0] <= v_core <= v[-1]:
-        raise StudyError(f"the core's voltage {v_core:.3f} V is outside the sweep {v[0]:g}-{v[-1]:g} V")
-    i_core = float(np.interp(v_core, v, i))
-    if i_core <= 0:
-        raise StudyError(f"no current at the core's voltage ({i_core:.3g} A)")
+    v_core, i_core = _current_at(v, i, v_core, "the core's voltage")
     tol = band * i_core
     g = float(np.interp(v_core, v, np.gradient(i, v)))
     clm = tol / abs(g) if g != 0 else math.inf      # the distance over which the output conductance alone moves it by band
@@ -258,12 +260,7 @@ def line_deviation(vdd, i, v_ref: float = LINE_REF_V) -> dict:
     deviation from it and the supply where it is (the lowest supply on a tie), and the span
     (max - min) over the value at v_ref."""
     vdd, i = _sorted_trace(vdd, i, "supply sweep")
-    v_ref = _finite("the reference supply", v_ref)
-    if not vdd[0] <= v_ref <= vdd[-1]:
-        raise StudyError(f"{v_ref:g} V is outside the sweep {vdd[0]:g}-{vdd[-1]:g} V")
-    ref = float(np.interp(v_ref, vdd, i))
-    if ref <= 0:
-        raise StudyError(f"no current at {v_ref:g} V ({ref:.3g} A)")
+    v_ref, ref = _current_at(vdd, i, v_ref, "the reference supply")
     dev = np.abs(i / ref - 1.0)
     k = int(np.argmax(dev))
     return {"ref": ref, "dev": float(dev[k]), "at": float(vdd[k]), "span": float((i.max() - i.min()) / ref),
@@ -1141,15 +1138,7 @@ def main(argv=None) -> int:
             cells.DesignError, fitmod.FitError, OSError) as exc:
         print(f"douprim.studies.bias_study: {exc}", file=sys.stderr)
         return 2
-    print(text)
-    if not args.only:
-        DOC.write_text(text)
-        print(f"wrote {DOC} ({seconds:.0f} s)")
-    missed = [k for k, (ok, _) in v.items() if not ok]
-    if missed:
-        print(f"douprim.studies.bias_study: targets missed: {', '.join(missed)}", file=sys.stderr)
-        return 1
-    return 0
+    return finish("douprim.studies.bias_study", text, DOC if not args.only else None, v, f" ({seconds:.0f} s)")
 
 
 if __name__ == "__main__":

@@ -45,6 +45,7 @@ from douprim.sizer.data import DESIGN, SizerError, load, window
 from douprim.sizer.devices import tail_law
 from douprim.sizer.core import im3_tanh_dbc
 from douprim.sizer.core_search import read_choice
+from douprim.studies import finish
 
 RUNS = ROOT / "build" / "study" / "core"
 DOC = ROOT / "docs" / "core-study.md"
@@ -695,15 +696,8 @@ def main(argv=None) -> int:
     except (spice.SimError, StudyError, vdsat.RegionError, im3mod.Im3Error, cells.DesignError, OSError) as exc:
         print(f"douprim.studies.core_study: {exc}", file=sys.stderr)
         return 2
-    print(text)
-    if not args.only and args.design is None:
-        DOC.write_text(text)
-        print(f"wrote {DOC}")
-    missed = [k for k, (ok, _) in verdicts(f, cell).items() if not ok]
-    if missed:
-        print(f"douprim.studies.core_study: targets missed: {', '.join(missed)}", file=sys.stderr)
-        return 1
-    return 0
+    return finish("douprim.studies.core_study", text, DOC if not args.only and args.design is None else None,
+                  verdicts(f, cell))
 
 
 if __name__ == "__main__":
