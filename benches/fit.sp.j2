@@ -14,14 +14,19 @@
 *    sweeps, {{ follow_points }} points: at the cold corners the pfet follower needs |VGB| above
 *    {{ vdd }} V to reach |VSB| = {{ vsb_hi }} V); n_vsb = dVG/dVS averaged over |VSB| {{ vsb_lo }} to {{ vsb_hi }} V
 * c. passives, operating point and AC:
-*    res_xhigh_po_0p69 and res_high_po_0p35 at L = {{ res_lengths|join(' and ') }} um, {{ ires }} A through
+*    res_xhigh_po_0p69, res_xhigh_po_5p73 and res_high_po_0p35 at L = {{ res_lengths|join(' and ') }} um, {{ ires }} A through
 *    each, r1 and the body terminal at 0 V;
 *    cap_mim_m3_1 of {{ caps|map('join', 'x')|join(' and ') }} um, AC 1 V at {{ fac }} Hz, C = |I|/(2 pi f)
 * d. pnp_05v5 W0p68L0p68 and W3p40L3p40, base and collector at 0 V, emitter fed with
 *    {{ ipnp|join(' A and ') }} A
 * e. stack drift: 4 nfet {{ stack_w }}/{{ stack_l }} in parallel against 4 in series, gates at vtop,
 *    source {{ stack_vs }} V, drain {{ stack_vd }} V, bulk 0 V
-* Ideal elements (this bench only): every V and I source named above.
+* f. MOS capacitances (douprim.fitcaps), operating point only, nf=1:
+*    gate: nfet and pfet W {{ gate_w }} um x L {{ gate_ls|join(' and ') }} um in strong inversion at VDS = 0
+*          (nfet gate at vtop, drain, source, bulk at 0 V; pfet gate at 0 V, the rest at vtop)
+*    junction: nfet and pfet off (VGS = 0), drain {{ vj }} V reverse to the bulk (nfet drain jn by Vjn,
+*          pfet drain jp = vtop - {{ vj }} V by Vjp), ad/pd {{ junction_ad_pd }} um2/um
+* Ideal elements (this bench only): every V and I source named above (Vjn, Vjp in f).
 {{ header }}
 Vtop vtop 0 {{ vdd }}
 Vgn gn 0 dc 0
@@ -49,6 +54,8 @@ IFP{{ loop.index0 }} vtop sp{{ loop.index0 }} {{ d.ifollow }}
 {% for l in res_lengths %}
 XRX{{ l }} rx{{ l }} 0 0 sky130_fd_pr__res_xhigh_po_0p69 l={{ l }}
 IRX{{ l }} 0 rx{{ l }} {{ ires }}
+XRW{{ l }} rw{{ l }} 0 0 sky130_fd_pr__res_xhigh_po_5p73 l={{ l }}
+IRW{{ l }} 0 rw{{ l }} {{ ires }}
 XRH{{ l }} rh{{ l }} 0 0 sky130_fd_pr__res_high_po_0p35 l={{ l }}
 IRH{{ l }} 0 rh{{ l }} {{ ires }}
 {% endfor %}
@@ -76,6 +83,16 @@ XSS1 ns1 vtop ns2 0 sky130_fd_pr__nfet_01v8 W={{ stack_w }} L={{ stack_l }} nf=1
 XSS2 ns2 vtop ns3 0 sky130_fd_pr__nfet_01v8 W={{ stack_w }} L={{ stack_l }} nf=1
 XSS3 ns3 vtop sser 0 sky130_fd_pr__nfet_01v8 W={{ stack_w }} L={{ stack_l }} nf=1
 
+* f. MOS capacitances
+{% for d in gate_devices %}
+{{ d.name }} {{ d.nets }} {{ d.model }} W={{ d.w }} L={{ d.l }} nf=1
+{% endfor %}
+Vjn jn 0 {{ vj }}
+Vjp vtop jp {{ vj }}
+{% for d in junction_devices %}
+{{ d.name }} {{ d.nets }} {{ d.model }} W={{ d.w }} L={{ d.l }} nf=1 ad={{ d.ad }} pd={{ d.pd }}
+{% endfor %}
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -85,7 +102,8 @@ op
 {% for l in res_lengths %}
 let r_xhigh_{{ l }} = v(rx{{ l }})/{{ ires }}
 let r_high_{{ l }} = v(rh{{ l }})/{{ ires }}
-print r_xhigh_{{ l }} r_high_{{ l }}
+let r_x5p73_{{ l }} = v(rw{{ l }})/{{ ires }}
+print r_xhigh_{{ l }} r_high_{{ l }} r_x5p73_{{ l }}
 {% endfor %}
 {% for q in pnps %}
 let veb_{{ q.name }} = v(eq{{ loop.index0 }})
@@ -94,6 +112,9 @@ print veb_{{ q.name }}
 let i_stack_par = -i(vdpar)
 let i_stack_ser = -i(vdser)
 print i_stack_par i_stack_ser
+{% for p in cap_prints %}
+print {{ p }}
+{% endfor %}
 ac lin 1 {{ fac }} {{ fac }}
 {% for c in caps %}
 let c_mim_{{ c[0] }} = mag(i(vc{{ c[0] }}))/(2*pi*{{ fac }})

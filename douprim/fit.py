@@ -17,8 +17,9 @@ bulk, so VS = 0 and VD = |VDS|.
 Writes (generated, committed; each names this generator in its '#' header):
   data/acm_fit.csv     one row a (corner, kind, grid point)
   data/kit_corners.csv one row a corner: poly resistors (xhigh_po with the card's body TC, which
-                       every deck header restores: douprim.spice), MiM, PNP VEB, stack drift, and the
-                       card's tc1/tc2/tnom of that corner
+                       every deck header restores: douprim.spice), MiM, PNP VEB, stack drift, the
+                       card's tc1/tc2/tnom of that corner, then douprim.fitcaps's columns
+                       (res_xhigh_po_5p73; the MOS gate oxide, overlap and drain junction)
   data/gmid.csv        gm/ID and VGS at 1 nA to 100 uA a square, 4 points a decade
 
 Loaders for the sizer and the region check: load_fit, load_kit, load_gmid, row_for. Each fails
@@ -39,7 +40,7 @@ from pathlib import Path
 
 import numpy as np
 
-from douprim import ROOT, acm, pdk, spice
+from douprim import ROOT, acm, fitcaps, pdk, spice
 
 DATA = ROOT / "data"
 FIT_CSV = DATA / "acm_fit.csv"
@@ -82,7 +83,7 @@ FIT_COLUMNS = ["corner", "device", "w_um", "l_um", "is_sq_a", "n", "vt0_v", "n_v
 KIT_COLUMNS = ["corner", "process", "temp_c", "res", "cap", "r_xhigh_0p69_per_um", "r_xhigh_0p69_head",
                "r_high_0p35_per_um", "r_high_0p35_head", "c_mim_area_f_per_um2", "c_mim_perim_f_per_um",
                "veb_w0p68_1u", "veb_w0p68_125n", "veb_w3p40_1u", "veb_w3p40_125n", "stack_drift",
-               "xhigh_tc1", "xhigh_tc2", "xhigh_tnom"]
+               "xhigh_tc1", "xhigh_tc2", "xhigh_tnom"] + fitcaps.COLUMNS
 GMID_COLUMNS = ["corner", "device", "w_um", "l_um", "id_per_sq_a", "vgs_v", "gm_over_id"]
 
 
@@ -339,14 +340,14 @@ def deck(name: str, corner: dict) -> str:
         vsb_lo=f"{VSB_RANGE[0]:g}", vsb_hi=f"{VSB_RANGE[1]:g}", isq_follow=f"{ISQ_FOLLOW:g}",
         res_lengths=list(RES_LENGTHS), ires=f"{IRES:g}", caps=[list(c) for c in CAPS], fac=f"{FAC:g}",
         ipnp=[f"{i:g}" for _, i in IPNP], pnps=pnps, stack_w=f"{STACK['w']:g}", stack_l=f"{STACK['l']:g}",
-        stack_vs=f"{STACK['vs']:g}", stack_vd=f"{STACK['vd']:g}")
+        stack_vs=f"{STACK['vs']:g}", stack_vd=f"{STACK['vd']:g}", **fitcaps.devices())
 
 
 def scalar_names() -> list[str]:
-    out = [f"r_{k}_{l}" for l in RES_LENGTHS for k in ("xhigh", "high")]
+    out = [f"r_{k}_{l}" for l in RES_LENGTHS for k in ("xhigh", "high", "x5p73")]
     out += [f"veb_{tag}_{itag}" for tag, _ in PNPS for itag, _ in IPNP]
     out += ["i_stack_par", "i_stack_ser"] + [f"c_mim_{c[0]}" for c in CAPS]
-    out += ["npts_nfet", "npts_pfet", "npts_nfol", "npts_pfol"]
+    out += ["npts_nfet", "npts_pfet", "npts_nfol", "npts_pfol"] + fitcaps.prints()
     return out
 
 
@@ -419,7 +420,7 @@ def analyse(run: dict) -> tuple[list[dict], dict, list[dict]]:
                     "gm_over_id": g} for t, v, g in rows]
     v = run["values"]
     kit = {"corner": name, "process": corner["process"], "temp_c": temp, "res": corner["res"], "cap": corner["cap"]}
-    for tag, key in (("r_xhigh_0p69", "xhigh"), ("r_high_0p35", "high")):
+    for tag, key in (("r_xhigh_0p69", "xhigh"), ("r_high_0p35", "high"), ("r_xhigh_5p73", "x5p73")):
         (l1, l2) = RES_LENGTHS
         per_um = (v[f"r_{key}_{l2}"] - v[f"r_{key}_{l1}"]) / (l2 - l1)
         kit[f"{tag}_per_um"] = per_um
@@ -439,7 +440,19 @@ def analyse(run: dict) -> tuple[list[dict], dict, list[dict]]:
     bad = [k for k, x in kit.items() if isinstance(x, float) and not math.isfinite(x)]
     if bad:
         raise FitError(f"{name}: kit values not finite: {bad}")
-    return fits, kit, gm
+    return fits, kit_caps(name, kit, v), gm
+
+
+def kit_caps(name: str, kit: dict, values: dict) -> dict:
+    """The kit row with douprim.fitcaps's MOS columns added from the printed values; fails (FitError,
+    naming the corner and the column) on a value not printed, or a column of douprim.fitcaps that is
+    not finite and positive."""
+    try:
+        out = dict(kit, **fitcaps.mos_values(name, values))
+        fitcaps.check(name, out)
+    except fitcaps.CapsError as exc:
+        raise FitError(str(exc)) from None
+    return out
 
 
 # -- files -------------------------------------------------------------------------------------
@@ -489,7 +502,8 @@ def fit_header(names: list[str]) -> str:
 
 def kit_header(names: list[str]) -> str:
     return _header(
-        "the kit's passives, PNPs and stack drift per corner (operating point and AC of the same decks)",
+        "the kit's passives, PNPs, stack drift and MOS capacitances per corner (operating point and AC of the "
+        "same decks)",
         names,
         [f"resistors with {IRES * 1e6:g} uA through, r1 and body at 0 V, at L = {RES_LENGTHS[0]} and "
          f"{RES_LENGTHS[1]} um: R = per_um * L + head (head: R at L -> 0, both ends together); ohm",
@@ -501,7 +515,8 @@ def kit_header(names: list[str]) -> str:
          f"{FAC / 1e6:g} MHz, C = |I|/(2 pi f V) = area * A + perim * P",
          "PNPs diode-connected (base and collector at 0 V): VEB at 1 uA and 125 nA, V",
          f"stack_drift: (I of 4 nfet {STACK['w']:g}/{STACK['l']:g} in parallel / I of 4 in series) / 16, gates "
-         f"at 1.8 V, source {STACK['vs']:g} V, drain {STACK['vd']:g} V, bulk 0 V (1.0 in the long-channel model)"])
+         f"at 1.8 V, source {STACK['vs']:g} V, drain {STACK['vd']:g} V, bulk 0 V (1.0 in the long-channel model)"]
+        + fitcaps.header_lines())
 
 
 def gmid_short(gms: list[dict], names: list[str]) -> list[str]:
@@ -569,6 +584,16 @@ class KitRow:
     xhigh_tc1: float
     xhigh_tc2: float
     xhigh_tnom: float
+    r_xhigh_5p73_per_um: float      # douprim.fitcaps.COLUMNS from here on
+    r_xhigh_5p73_head: float
+    cox_nfet_f_per_um2: float
+    cov_nfet_f_per_um: float
+    cj_nfet_f_per_um2: float
+    cjsw_nfet_f_per_um: float
+    cox_pfet_f_per_um2: float
+    cov_pfet_f_per_um: float
+    cj_pfet_f_per_um2: float
+    cjsw_pfet_f_per_um: float
 
 
 @dataclass(frozen=True)

@@ -263,7 +263,8 @@ def _kit_csv(path: Path, corners=CORNERS, edit=None) -> Path:
     lines = ["# test file", ",".join(fit.KIT_COLUMNS)]
     for c in corners:
         lines.append(f"{c},tt,27,typ,typ,3154.57,-2.76,994.9,963.3,2e-15,1.5e-16,0.74,0.69,0.68,0.63,1.007,"
-                     "-0.00247,2.7e-06,25")
+                     "-0.00247,2.7e-06,25,350.7,32.3,7.84e-15,1.65e-16,1.06e-15,1.03e-16,7.5e-15,1.04e-16,"
+                     "5.98e-16,1.33e-16")
     text = "\n".join(lines) + "\n"
     path.write_text(edit(text) if edit else text)
     return path
@@ -288,10 +289,14 @@ def test_grid_length_exact_longer_or_missing():
 def test_kit_loader(tmp_path):
     rows = fit.load_kit(_kit_csv(tmp_path / "k.csv"), corners=CORNERS)
     assert rows["sf_cold"].xhigh_tc1 == pytest.approx(-2.47e-3) and rows["tt"].res == "typ"
+    assert rows["tt"].cox_nfet_f_per_um2 == pytest.approx(7.84e-15) and rows["tt"].cjsw_pfet_f_per_um == 1.33e-16
     _each_fails(fit.load_kit, lambda edit: _kit_csv(tmp_path / "k.csv", edit=edit),
                 [(lambda t: t.replace(",stack_drift", "", 1), "columns differ"),
                  (lambda t: t.replace("1.007", "1.0o7", 1), "not a number"),
-                 (lambda t: t.replace("1.007", "nan", 1), "not finite")])
+                 (lambda t: t.replace("1.007", "nan", 1), "not finite"),
+                 (lambda t: t.replace(",cov_pfet_f_per_um", "", 1), "columns differ"),
+                 (lambda t: t.replace("7.84e-15", "7.84e-l5", 1), "cox_nfet_f_per_um2 = '7.84e-l5' is not a number"),
+                 (lambda t: t.replace(",1.33e-16\n", ",\n", 1), "cjsw_pfet_f_per_um = '' is not a number")])
     with pytest.raises(fit.FitError, match="corners missing"):
         fit.load_kit(_kit_csv(tmp_path / "k.csv", corners=["tt"]), corners=CORNERS)
     with pytest.raises(fit.FitError, match="no such file"):
