@@ -183,7 +183,9 @@ def build(name: str, design: Path = DESIGN, out: Path | None = None) -> Path:
         raise LayoutError(f"no assembly douprim/magic/{name}.tcl")
     section = next(k for k, v in CELLS.items() if v == name)
     cell = load(design, section=section)
-    mag_dir, gds_dir = (MAG, GDS) if out is None else (Path(out) / "mag", Path(out) / "gds")
+    # absolute: Magic runs in mag_dir and is handed the GDS path
+    out = None if out is None else Path(out).resolve()
+    mag_dir, gds_dir = (MAG, GDS) if out is None else (out / "mag", out / "gds")
     magic = shutil.which("magic")
     if magic is None:
         raise LayoutError("Magic is not installed (no 'magic' on PATH)")

@@ -24,7 +24,9 @@
 # Rings: a group of pfets is enclosed by the n-tap ring of DESIGN whose net is their
 # n-well's (each n-tap ring encloses one group); a group of nfets by a p-tap ring of its
 # own, on the substrate's net and drawn like the p-tap ring of DESIGN (no nfet diffusion
-# is then far from a tap: Magic's LU.2 asks for 15 um at most); the resistor string sits
+# is then far from a tap: Magic's LU.2 asks for 15 um at most); where a row of a group
+# would still be out of its ring's reach (LU.2, LU.3: a narrow row under a wide one), the
+# ring gets a tap rung across it in the row gap next to that row; the resistor string sits
 # on the substrate next to the outer ring. The p-tap ring of DESIGN closes around
 # everything. Every ring is tied to its net's spine; each port is labelled on its
 # spine's top end. Every primitive and ring of DESIGN must be placed.
@@ -177,12 +179,15 @@ proc douprim::cci_core {cell design ports} {
 # Stacks the primitives `names` of `design` from the bottom, `gap` apart, aligned on
 # their right edges at x = 0, and draws their ring around them: the n-tap ring of DESIGN
 # on their n-well's net (`well`), or, for nfets (`substrate`), a p-tap ring of their own
-# drawn with the parameters of DESIGN's p-tap ring `ptap`, on its net. Returns
+# drawn with the parameters of DESIGN's p-tap ring `ptap`, on its net. Where a row would be
+# out of the ring's tap reach (Magic's LU.2, LU.3), the ring gets a tap rung across it in
+# the gap next to that row (douprim::guard_rungs), so `gap` must hold one. Returns
 # {parts extent}: parts a list of {name p dx dy}, each primitive's (and the ring's)
 # offset in the group's frame; extent the group's bbox, ring included.
 proc douprim::stack {cell design names gap ptap} {
     set parts {}
     set ext {}
+    set rows {}
     set wells {}
     set y 0
     foreach name $names {
@@ -195,6 +200,7 @@ proc douprim::stack {cell design names gap ptap} {
         set dy [expr {$y - $y0}]
         lappend parts [list $name $p $dx $dy]
         set bb [shift [list $x0 $y0 $x1 $y1] $dx $dy]
+        lappend rows $bb
         set ext [expr {$ext eq "" ? $bb : [union $ext $bb]}]
         set y [expr {[lindex $bb 3] + $gap}]
         if {[dict exists $p well]} {
@@ -228,16 +234,20 @@ proc douprim::stack {cell design names gap ptap} {
             set rname [lindex $rings 0]
             set r [dict get $design $rname]
             set call [dict get $r call]
+            set params [dict get $r params]
         }
         substrate {
             set rname ${ptap}_[lindex $names 0]
             set r [dict create nets [dict get $design $ptap nets]]
-            set call [list douprim::guard [string tolower ${cell}_$rname] \
-                          [dict get $design $ptap params]]
+            set params [dict get $design $ptap params]
+            set call [list douprim::guard [string tolower ${cell}_$rname] $params]
         }
     }
     box values {*}$ext
     dict set r drawn [uplevel #0 $call]
+    foreach bar [guard_rungs $rows $params] {
+        guard_rung $params $bar
+    }
     dict set r cell [cellname list self]
     load $cell
     lappend parts [list $rname $r 0 0]
@@ -284,13 +294,6 @@ proc douprim::place_part {name p dx dy} {
         error "douprim: $name has pins [dict keys $pins] but nets for [dict keys $nets]"
     }
     return [list $name $pins $nets]
-}
-
-proc douprim::union {a b} {
-    lassign $a ax0 ay0 ax1 ay1
-    lassign $b bx0 by0 bx1 by1
-    return [list [expr {min($ax0, $bx0)}] [expr {min($ay0, $by0)}] \
-                 [expr {max($ax1, $bx1)}] [expr {max($ay1, $by1)}]]
 }
 
 # Wires one pin to the spine {x0 x1} of its net, at the pin's height, and returns the

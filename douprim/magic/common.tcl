@@ -33,6 +33,12 @@ proc douprim::i {um} {
     return [expr {int(round($um * $ipu))}]
 }
 
+# internal units -> um (each of a list)
+proc douprim::um {values} {
+    variable ipu
+    return [lmap v $values {expr {$v / double($ipu)}}]
+}
+
 # A wiring size of the table above, in internal units.
 proc douprim::sz {name} {
     variable size
@@ -110,6 +116,14 @@ proc douprim::place {def name x y} {
     expand
     identify $name
     select clear
+}
+
+# The bbox {x0 y0 x1 y1} that holds both bboxes a and b.
+proc douprim::union {a b} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    return [list [expr {min($ax0, $bx0)}] [expr {min($ay0, $by0)}] \
+                 [expr {max($ax1, $bx1)}] [expr {max($ay1, $by1)}]]
 }
 
 proc douprim::shift {r dx dy} {
