@@ -13,7 +13,7 @@ export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH),)
 PRIMS := $(wildcard douprim/primitives/*.py) $(wildcard douprim/templates/*.j2)
 MAGIC_TCL := $(wildcard douprim/magic/*.tcl)
 
-.PHONY: all venv check-pdk netlists layout test signoff pending core-bench core-startup core-study core-ac bias-study probe fit avt size region-check clean
+.PHONY: all venv check-pdk netlists layout test signoff pending core-bench core-startup core-study core-ac parasitics bias-study probe fit avt size region-check clean
 
 all: venv netlists layout
 
@@ -79,9 +79,15 @@ core-study: netlists venv
 
 # the two cores on the bias cell in small-signal AC at every corner (architecture 2.4 'Bandwidth', 6; design
 # review D1, D2, D5, D6): H's figures by douprim.measure.acfit, the servos frozen, the poles by hand, the follower
-# loops broken (rewrites docs/core-ac.md, generated and committed; `make test` runs its tt point)
+# loops broken (rewrites docs/core-ac.md and data/k_calibration.csv from the AC crossing, generated and
+# committed; `make test` runs its tt point)
 core-ac: netlists venv
 	$(VPY) -m douprim.studies.core_ac
+
+# the drawn core's wiring capacitance per net from `signoff extract` (rewrites data/core_parasitics.csv,
+# generated and committed; the core AC and core-on-bias benches add its vc figure on each core's vc)
+parasitics: layout venv
+	$(VPY) -m douprim.studies.parasitics
 
 # the bias cell on its schematic at every corner, the card's xhigh_po TC restored: currents against the
 # sizer, regions, compliance, supply, line, power-up, second opinions (docs/bias-study.md), and the two

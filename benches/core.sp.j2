@@ -14,6 +14,8 @@
 *   Isq, Ioff      the test input: a 1 uA square (+1 uA, then -1 uA, 5 us each) from 2 us,
 *   Vmeas          through a 0 V source that measures it
 {% endif %}
+* Convergence aid: .option rshunt=1e15 (1e15 ohm from every node to ground, 1 fA a volt): the xhigh_po
+* degeneration strings left the first Newton step singular at the cold corners without it.
 {{ header }}
 .include {{ netlist }}
 Xdut in out vc ib1a ib1b isnk1 isnk2 itail vdd vss cci_core
@@ -36,6 +38,7 @@ Ioff 0 inx PWL(0 0 2u 0 2.01u -1u)
 Vmeas inx in 0
 {% endif %}
 .nodeset {{ nodeset }} v(x)=0
+.option rshunt=1e15
 .control
 set num_threads=1
 op

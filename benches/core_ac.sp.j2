@@ -9,6 +9,8 @@
 *   Vdd, Vss       the supply
 *   Vouta, Voutb   hold each core's output at {{ vout }} V (the subtractor's input level) and measure iout
 *   Vicm           holds icm (the common-mode loop's reference, 2 I0) at {{ vicm }} V and measures it
+*   Cvca, Cvcb     the wiring capacitance on each core's vc from the core's own extraction
+*                  (signoff extract; data/core_parasitics.csv): {{ cvc }} F
 *   Bxa, Cxa, Rxa, Bsrva (and ..b)  the servo at each core's input: it injects at `in` the DC current
 *                  that holds the core's output at half of icm's current, clamped to +-5 uA; its
 *                  integrator is Cxa = 1 F, and a second sweep with Cxa = Cxb = 1e12 F (the servo frozen)
@@ -19,6 +21,8 @@
 *                  only for the sweeps named `route` (the first sweeps have none)
 *   Vlb_*, Ilb_*   the loop-break probes of douprim.measure.loopgain (0 V and 0 A at DC; AC 0 except
 *                  in their own two sweeps)
+* Convergence aid: .option rshunt=1e15 (1e15 ohm from every node to ground, 1 fA a volt): the xhigh_po
+* degeneration strings left the first Newton step singular at the cold corners without it.
 * Convergence aids: the .nodeset below (start values of every inner net of both cores, of the bias
 * cell's loops and of its strings' inner nodes: an initial guess only) and the servo's clamp. The study
 * checks the operating point against the running state (supply current and node range) and fails a false
@@ -35,6 +39,8 @@ Vss vss 0 0
 Vouta outa 0 {{ vout }}
 Voutb outb 0 {{ vout }}
 Vicm icm 0 {{ vicm }}
+Cvca vca 0 {{ cvc }}
+Cvcb vcb 0 {{ cvc }}
 * servos: iout = -I(Vout); x integrates (icm/2 - iout); 1 V at x injects 1 uA into `in`
 Bxa 0 xa I = -0.5 * I(Vicm) + I(Vouta)
 Cxa xa 0 1
@@ -51,6 +57,7 @@ Cr_{{ n }} {{ n }} 0 1e-21
 {{ probes }}
 * start values of the operating point (an initial guess only{{ start_note }})
 .nodeset {{ nodeset }} v(xa)=0 v(xb)=0
+.option rshunt=1e15
 .control
 set num_threads=1
 set wr_vecnames

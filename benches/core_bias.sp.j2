@@ -6,6 +6,8 @@
 *   Vdd, Vss       the supply
 *   Vouta, Voutb   hold each core's output at {{ vout }} V, the level the subtractor's input is to hold
 *   Vicm           holds icm (the common-mode loop's reference, 2 I0) at {{ vicm }} V and measures it
+*   Cvca, Cvcb     the wiring capacitance on each core's vc from the core's own extraction
+*                  (signoff extract; data/core_parasitics.csv): {{ cvc }} F
 *   Bxa, Cxa, Rxa, Bsrva (and ..b)  the servo at each core's input: it injects at `in` the DC current
 *                  that holds the core's output at half of icm's current (what the common-mode loop will
 *                  hold), clamped to +-5 uA (without the clamp the operating point's solver found false
@@ -16,6 +18,8 @@
 *   Vmeas          source from inb to ina (architecture 2.2: iin into core A, out of core B), through a
 *                  0 V source that measures it
 {% endif %}
+* Convergence aid: .option rshunt=1e15 (1e15 ohm from every node to ground, 1 fA a volt): the xhigh_po
+* degeneration strings left the first Newton step singular at the cold corners without it.
 {{ header }}
 .include {{ core }}
 .include {{ bias }}
@@ -27,6 +31,8 @@ Vss vss 0 0
 Vouta outa 0 {{ vout }}
 Voutb outb 0 {{ vout }}
 Vicm icm 0 {{ vicm }}
+Cvca vca 0 {{ cvc }}
+Cvcb vcb 0 {{ cvc }}
 * servos: iout = -I(Vout); x integrates (icm/2 - iout); 1 V at x injects 1 uA into `in`
 Bxa 0 xa I = -0.5 * I(Vicm) + I(Vouta)
 Cxa xa 0 1
@@ -43,6 +49,7 @@ Vmeas inx ina 0
 {% endif %}
 * start values of the operating point (an initial guess only)
 .nodeset {{ nodeset }} v(xa)=0 v(xb)=0
+.option rshunt=1e15
 .control
 set num_threads=1
 op

@@ -17,6 +17,8 @@
 *                  1 uA tone of the block's input in full)
 * The record: a transient at a fixed step of {{ step_ns }} ns, {{ settle_us }} us of settling, then
 * {{ record_us }} us (a whole number of the tones' common period) written at that step by linearize.
+* Convergence aid: .option rshunt=1e15 (1e15 ohm from every node to ground, 1 fA a volt): the xhigh_po
+* degeneration strings left the first Newton step singular at the cold corners without it.
 {{ header }}
 .include {{ netlist }}
 Xdut in out vc ib1a ib1b isnk1 isnk2 itail vdd vss cci_core
@@ -38,6 +40,7 @@ Bsrv 0 in I = {{ servo_gain }} * V(x)
 Itone1 0 in SIN(0 {{ amp }}u {{ f1 }} 0 0 0)
 Itone2 0 in SIN(0 {{ amp }}u {{ f2 }} 0 0 0)
 .nodeset {{ nodeset }} v(x)=0
+.option rshunt=1e15
 .control
 set num_threads=1
 op

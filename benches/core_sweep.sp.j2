@@ -16,6 +16,11 @@
 {% endif %}
 *   Iset, Fx, Rx, Bsrv  a DC servo that injects at `in` the DC current holding the output at the
 *                  swept value of Iset (gain 1000 A/A)
+* The sweep runs in two halves from the output's operating point ({{ mid }} uA, its first point, where the
+* start values below hold) down to {{ start }} uA and up to {{ stop }} uA: from its far end the first point
+* of one sweep landed on a false state (tail nodes at -5 kV) at two corners of the bias spread.
+* Convergence aid: .option rshunt=1e15 (1e15 ohm from every node to ground, 1 fA a volt): the xhigh_po
+* degeneration strings left the first Newton step singular at the cold corners without it.
 {{ header }}
 .include {{ netlist }}
 Xdut in out vc ib1a ib1b isnk1 isnk2 itail vdd vss cci_core
@@ -42,19 +47,24 @@ Isnk2 isnk2 vss {{ isnk }}u
 Itail itail vss {{ itail }}u
 {% endif %}
 * servo: x carries Iset - iout into 1 GOhm (I(Vout) = -iout); 1 V at x injects 1 uA into `in`
-Iset 0 x {{ start }}u
+Iset 0 x {{ mid }}u
 Fx 0 x Vout 1
 Rx x 0 1e9
 Bsrv 0 in I = 1e-6 * V(x)
 .nodeset {{ nodeset }}
+.option rshunt=1e15
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save {{ saves | join(' ') }}
-dc Iset {{ start }}u {{ stop }}u {{ step }}u
+dc Iset {{ mid }}u {{ start }}u -{{ step }}u
 let iout = -i(vout)
 let idd = -i(vdd)
-wrdata {{ record }} iout idd {{ columns | join(' ') }}
+wrdata {{ record_lo }} iout idd {{ columns | join(' ') }}
+dc Iset {{ mid }}u {{ stop }}u {{ step }}u
+let iout = -i(vout)
+let idd = -i(vdd)
+wrdata {{ record_hi }} iout idd {{ columns | join(' ') }}
 .endc
 .end

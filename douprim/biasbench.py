@@ -18,7 +18,6 @@ from douprim import ROOT, cells, spice
 from douprim.measure import vdsat
 from douprim.sizer.data import load
 from douprim.sizer.devices import Mos, pnp_dveb, pnp_veb, vg_sat, vs_sat
-from douprim.sizer.core import TAIL_RATIO
 from douprim.sizer.core_search import build, read_choice
 from douprim.sizer.bias import P_UNIT, bias_flat, bias_laws, bias_ptat, compliance, read_bias
 
@@ -35,10 +34,37 @@ NODESET = {"ea": 0.7, "rb": 0.7, "eb": 0.64, "y": 0.7, "pg1": 0.75, "pg2": 0.75,
 _DATA = {}
 
 
-def start_values(corner: str | None) -> dict:
+def nfet_diodes(data, corner: str, cell, ip: float, fu: float) -> dict:
+    """net -> the gate voltage of each nfet mirror's diode (its first member) at the current that the
+    pfet mirrors' outputs on that net give (a unit on pg1 carries the PTAT current, on pg2 the flat unit),
+    from the fitted ACM."""
+    from douprim.primitives.mirror import Mirror
+    feed = {}
+    for inst in cell.instances:
+        p = inst.primitive
+        if isinstance(p, Mirror) and p.kind == "pfet":
+            unit_i = {"pg1": ip, "pg2": fu}.get(inst.members[0][1][1])
+            if unit_i is None:
+                continue
+            for (name, (d, *_)), r in zip(inst.members[1:], p.ratio[1:]):
+                feed[d] = feed.get(d, 0.0) + r * p.multiplier * unit_i
+    out = {}
+    for inst in cell.instances:
+        p = inst.primitive
+        if isinstance(p, Mirror) and p.kind == "nfet":
+            net = inst.members[0][1][0]
+            if feed.get(net, 0) > 0:
+                dev = Mos("nfet", p.w, p.l, units=p.ratio[0] * p.multiplier)
+                out[net] = vg_sat(data, corner, dev, feed[net], 0.0)
+    return out
+
+
+def start_values(corner: str | None, cell=None) -> dict:
     """NODESET with the loops' nodes at the sizer's values for the corner (the PNP's VEB at the PTAT
     current, dVEB below it, the mirrors' diodes and the pairs' tails from the fitted ACM): a start
-    near the answer; a start 0.1 V off left ss_cold_rclow's first Newton pass on a singular matrix."""
+    near the answer; a start 0.1 V off left ss_cold_rclow's first Newton pass on a singular matrix.
+    With the cell given, the nfet mirrors' diodes too (nfet_diodes): with them at NODESET's 0.5 V, the
+    two cores on the bias cell at ss_cold_rclow left that pass singular as well."""
     out = dict(NODESET)
     if corner is None:
         return out
@@ -53,6 +79,8 @@ def start_values(corner: str | None) -> dict:
                pg1=vdd - vg_sat(data, corner, unit, ip, 0.0), pg2=vdd - vg_sat(data, corner, unit, fu, 0.0),
                t1=vs_sat(data, corner, b.pair, ip, ea), t2=vs_sat(data, corner, b.pair, fu, ea))
     out.update(px1=out["pg1"], px2=out["pg2"])
+    if cell is not None:
+        out.update(nfet_diodes(data, corner, cell, ip, fu))
     return out
 
 
@@ -74,7 +102,7 @@ def nodeset(cell, prefix: str = "xbias.", corner: str | None = None) -> str:
     """The .nodeset pairs of the bias cell's inner nets (start_values), and of the strings' inner
     nodes, spaced evenly between their ends (the xhigh_po body's voltage law turns negative far
     outside the rails, where a free inner node otherwise lets the solver land)."""
-    vals = start_values(corner)
+    vals = start_values(corner, cell)
     start = dict(vals, vss=0.0)
     out = {n: vals[n] for n in cell.nets() if n in vals and n not in cell.ports}
     for node, a, b, frac in string_nodes(cell):
@@ -119,8 +147,8 @@ def drops(corner: str, data=None) -> dict:
     b = read_bias()
     m = compliance(data, corner, d, b)
     vdd = data.corners[corner]["vdd"]
-    ref = d.itail * TAIL_RATIO[0] / (TAIL_RATIO[1] + TAIL_RATIO[2]) * bias_laws(data, corner, b)["tail"]
-    m11 = Mos("pfet", d.tail.unit_w, d.tail.unit_l, units=TAIL_RATIO[0])
+    ref = d.tail_ref * bias_laws(data, corner, b)["tail"]
+    m11 = Mos("pfet", d.tail.unit_w, d.tail.unit_l, units=d.tail_ratio[0])
     out = {}
     for p in kinds():
         if p.startswith("isnk"):

@@ -35,10 +35,69 @@ def nodes(cell) -> list[str]:
     return [p for p in cell.ports] + [f"xdut.{n}" for n in inner]
 
 
-def nodeset(cell) -> str:
-    """The .nodeset pairs of the core's nets that NODESET gives a start value."""
-    return " ".join(f"v({n})={NODESET[n.removeprefix('xdut.')]}" for n in nodes(cell)
-                    if n.removeprefix("xdut.") in NODESET)
+STRING_SPREAD_V = 0.002        # start of ta and tb either side of the string's midpoint
+
+
+def start_values(corner: str | None = None, flat: float = 1.0, tail: float = 1.0) -> dict:
+    """Start values of the core's nets: NODESET, and at a corner the sizer's stack (douprim.sizer.core.stack:
+    the fitted ACM with the flat currents and the tail at `flat` and `tail` of nominal, I0 out, no input)
+    for VS (in, isnk1, isnk2), vc, ib1a, ib1b, the tail nodes and d8, and the tail mirror's gate (M11 at
+    its reference). A guess only: from NODESET's fixed values ngspice's first Newton step was singular at
+    ss_cold_rclow once the degeneration was xhigh_po. The string's ends start STRING_SPREAD_V apart: a
+    split tail's string carries almost no current."""
+    out = dict(NODESET)
+    if corner is None:
+        return out
+    from douprim.sizer.core import stack
+    from douprim.sizer.core_search import build, read_choice
+    from douprim.sizer.data import load
+    from douprim.sizer.devices import Mos, vg_sat
+    data = load(kcal_csv=None)
+    d = build(data, read_choice())
+    st = stack(data, corner, d, flat, d.i0 * flat, tail=tail)
+    if st["fails"]:
+        return out
+    m11 = Mos("pfet", d.tail.unit_w, d.tail.unit_l, units=d.tail_ratio[0])
+    out.update({n: st["vs"] for n in ("in", "isnk1", "isnk2")})
+    out.update({"vc": st["vc"], "ib1a": st["ib1a"], "ib1b": st["ib1b"], "d8": st["d8"],
+                "ta": st["ta"] + STRING_SPREAD_V, "tb": st["ta"] - STRING_SPREAD_V, "tm": st["ta"], "tc": st["ta"],
+                "itail": data.corners[corner]["vdd"] - vg_sat(data, corner, m11, d.tail_ref * tail, 0.0)})
+    return out
+
+
+def string_starts(cell, start: dict) -> dict:
+    """Start values of the core's resistor strings' inner nodes (MEMBER_xK, spaced evenly between the
+    string's ends) and of each unit's body ends inside the kit's subcircuit (the width's wrapper x0 of the
+    generic sky130_fd_pr__res_xhigh_po, whose body runs from t1 to t2 between the two heads), at the unit's
+    middle: left free, they start at 0 V, far from the string, where the xhigh_po body's voltage law
+    misleads the first Newton step."""
+    from douprim.primitives.resistor import ResistorString
+    out = {}
+    for inst in cell.instances:
+        if not isinstance(inst.primitive, ResistorString):
+            continue
+        for (name, (a, b, _)), r in zip(inst.members, inst.primitive.ratio):
+            if a not in start or b not in start:
+                continue
+            units = r * inst.primitive.multiplier
+            for k in range(units):
+                if k:
+                    out[f"{name}_x{k}"] = start[a] + (start[b] - start[a]) * k / units
+                mid = start[a] + (start[b] - start[a]) * (k + 0.5) / units
+                out[f"x{name.lower()}_{k}.x0.t1"] = out[f"x{name.lower()}_{k}.x0.t2"] = mid
+    return out
+
+
+def nodeset(cell, corner: str | None = None, flat: float = 1.0, tail: float = 1.0, prefix: str = "xdut.",
+            portmap: dict | None = None) -> str:
+    """The .nodeset pairs of the core's nets (start_values) and of its strings (string_starts): inner nets
+    under `prefix`, ports by portmap (default: their own name); vdd and vss are left to their sources."""
+    start = start_values(corner, flat, tail)
+    portmap = portmap or {p: p for p in cell.ports}
+    pairs = [(portmap[n], start[n]) for n in cell.ports if n in start and n not in ("vdd", "vss")]
+    pairs += [(f"{prefix}{n}", start[n]) for n in sorted(cell.nets()) if n not in cell.ports and n in start]
+    pairs += [(f"{prefix}{n}", x) for n, x in string_starts(cell, start).items()]
+    return " ".join(f"v({n})={x:.4g}" for n, x in pairs)
 
 
 def deck(cell, corner_name: str, tran: bool, prints: list[str], netlist: Path | None = None,
@@ -53,7 +112,7 @@ def deck(cell, corner_name: str, tran: bool, prints: list[str], netlist: Path | 
     return spice.bench_template("core.sp.j2").render(
         corner=corner_name, header=header, netlist=str(netlist or ROOT / "cells" / "cci_core.spice"),
         vout=s["vout_v"], ib1=s["ib1_ua"], isnk=s["isnk_ua"], itail=s["itail_ref_ua"], i0=s["i0_ua"],
-        tail=s["itail_ua"], tran=tran, prints=prints, nodes=[f"v({n})" for n in names], nodeset=nodeset(cell))
+        tail=s["itail_ua"], tran=tran, prints=prints, nodes=[f"v({n})" for n in names], nodeset=nodeset(cell, corner_name))
 
 
 def small_signal(cell) -> list[str]:
@@ -106,7 +165,8 @@ def hand_k(cell, res: dict) -> dict:
     W/L from the design file, Gm = the pair's gm (ngspice op, both M7 units), n = (gm+gmbs)/gm
     of the follower M3 (its source moves 1/n of its gate). The pair is degenerated by R (R1a +
     R1b between its sources, the n-well on their midpoint): Gm = gm / (1 + (gm + gmbs) R / 2). R and C from the kit's values at tt
-    (data/kit_corners.csv: res_high_po_0p35 ohm per um and heads; MiM area and perimeter)."""
+    (data/kit_corners.csv: the resistor's ohm per um and heads, by douprim.sizer.core.r_unit; MiM area and
+    perimeter)."""
     from douprim import fit as fitmod
     k = fitmod.load_kit(corners=list(spice.corners()))["tt"]
     dev = {i.names[0]: i.primitive for i in cell.instances}
@@ -120,10 +180,16 @@ def hand_k(cell, res: dict) -> dict:
     mim = dev["C1"]
     c = mim.multiplier * (k.c_mim_area_f_per_um2 * mim.w * mim.l + k.c_mim_perim_f_per_um * 2 * (mim.w + mim.l))
     res = dev.get("R1a")
-    if res is not None and (res.kind, res.w) != ("high_po", 0.35):
-        raise spice.SimError(f"hand_k knows res_high_po_0p35 only, not {res.model}")
-    r = (sum(res.ratio) * res.multiplier * (k.r_high_0p35_per_um * res.l + k.r_high_0p35_head)
-         if res is not None else 0.0)
+    if res is not None:
+        from douprim.sizer.core import r_unit
+        from douprim.sizer.data import SizerError, load
+        try:
+            unit = r_unit(load(kcal_csv=None), "tt", res.kind, res.w, res.l)
+        except SizerError as exc:
+            raise spice.SimError(f"hand_k: {exc}") from None
+        r = sum(res.ratio) * res.multiplier * unit
+    else:
+        r = 0.0
     gm_deg = gm / (1.0 + (gm + gmbs) * r / 2.0)      # the sources move against the well: gm + gmbs
     # weak-inversion estimate of the pair's gm for comparison: I/(n_p phi_t), n_p = 1.3
     gm_wi = (cell.sizes["itail_ua"] * 1e-6 / 2) / (1.3 * PHI_T)

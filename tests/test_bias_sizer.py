@@ -401,7 +401,7 @@ def test_a_missing_kit_table_fails_naming_it(tmp_path):
     (lambda t: _edit(t, ",veb_w0p68_125n,", ",veb_w0p68_12n,"), "columns differ"),
     (lambda t: "\n".join(ln for ln in t.splitlines() if not ln.startswith("fs_hot,")) + "\n", "corners missing ['fs_hot']"),
     (lambda t: "\n".join(ln.rsplit(",", 1)[0] if ln.startswith("sf_cold,") else ln for ln in t.splitlines()) + "\n",
-     "has 18 values, not 19"),
+     "has 28 values, not 29"),
     (lambda t: _edit(t, "tt,tt,27,typ,typ,3139.02,", "tt,tt,27,typ,typ,nan,"), "is not finite"),
     (lambda t: "# only a comment\n", "no column line"),
     (lambda t: t + t.splitlines()[-1] + "\n", "appears twice"),
@@ -517,7 +517,7 @@ def test_a_missing_key_is_named_in_the_message(tmp_path):
     ("rp_l = 36.13", 'rp_l = "36.13"', "rp_l"),
     ("\nfine = [", "\nfine = 2.0  # [", "fine"),
     ("i_unit = 2.5e-07", "i_unit = 0.0", "i_unit"),
-    ("\ntail_share = 0.4\nrp_units", "\ntail_share = 1.7\nrp_units", "tail_share"),
+    ("\ntail_share = 1.0\nrp_units", "\ntail_share = 1.7\nrp_units", "tail_share"),
 ])
 def test_a_bias_choice_of_the_wrong_type_fails_clearly(tmp_path, old, new, key):
     path = _copy(tmp_path, _edit(DESIGN.read_text(), old, new))
@@ -697,7 +697,8 @@ def test_the_tail_reference_is_its_ptat_and_flat_parts(core, sized, design):
         assert o["ptat"] + o["flat"] == pytest.approx(ref, rel=1e-12)
         assert o["flat"] / ref == pytest.approx(b.tail_share)
         fine = b.i_unit / sz_bias.FINE
-        assert (o["units"]["ptat_fine"] + o["units"]["flat_fine"]) * fine == pytest.approx(ref)
+        # a part of no units is not drawn (a share of 0 or 1 leaves one of them out)
+        assert (o["units"].get("ptat_fine", 0) + o["units"].get("flat_fine", 0)) * fine == pytest.approx(ref)
     # in the netlist: the PTAT (ND) and flat (NFT) fine outputs on each itail port
     cell = cells.load(DESIGN, "bias")
     on = {}
@@ -706,8 +707,8 @@ def test_the_tail_reference_is_its_ptat_and_flat_parts(core, sized, design):
             for (name, nets), r in zip(inst.members, inst.primitive.ratio):
                 on.setdefault(nets[0], []).append((nets[1], r * inst.primitive.multiplier))
     for port in ("itail_a", "itail_b"):
-        assert sorted(on[port]) == sorted([("nd", round((1 - b.tail_share) * sz_bias.FINE)),
-                                           ("nft", round(b.tail_share * sz_bias.FINE))])
+        want = [("nd", round((1 - b.tail_share) * sz_bias.FINE)), ("nft", round(b.tail_share * sz_bias.FINE))]
+        assert sorted(on[port]) == sorted(x for x in want if x[1])
 
 
 def test_the_committed_bias_netlist_is_the_generated_one():

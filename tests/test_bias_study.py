@@ -405,3 +405,10 @@ def test_a_refused_tt_run_is_never_a_pass():
     assert v["tt currents"][0] is False and v["regions"][0] is False and v["hand PTAT"][0] is False
     assert v["every run gave its figure"][0] is False
     assert "singular matrix" in bs.report(f)
+
+
+def test_a_tail_with_no_ptat_part_reads_no_ptat_swing():
+    # the re-sized core's tail is all VEB/R (share 1): the power-up table says so instead of a swing
+    assert bs._sw(None) == "no PTAT part (tail share 1)"
+    s = bs.swing(np.array([0.0, 1.0, 2.0]), np.array([1.0, 1.0, 1.0]), 1.0, 0.5)
+    assert bs._sw(s).startswith("1.000-1.000")

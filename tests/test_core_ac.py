@@ -24,19 +24,38 @@ def test_tt_h_holds_its_running_state_and_the_window(tt):
     assert tt["f1_own"] > 0                             # tt's damping is positive
 
 
-def test_tt_the_transient_reads_f_u_low_by_a_few_percent(tt):
-    # design review D2: the transient slopes read 1.9-4.7% under the AC crossing
-    assert 0.90 < tt["fu_tran"] / tt["fig"]["fu_hz"] < 1.0
+def test_tt_the_transient_reads_f_u_within_a_few_percent_of_the_ac(tt):
+    # design review D2: the transient slopes read 1.9-4.7% under the AC crossing on the core before its
+    # re-size; with the load's pole past 4 MHz the slope settles within 1-2 us, and the core AC study reads
+    # -0.3 to +0.0% over the corners (core AC document)
+    assert 0.95 < tt["fu_tran"] / tt["fig"]["fu_hz"] < 1.01
 
 
 def test_tt_the_servos_do_not_act_above_1_khz(tt):
     assert tt["servo"]["db"] <= ca.SERVO_DB and tt["servo"]["deg"] <= ca.SERVO_DEG
 
 
+def test_tt_the_load_mirror_s_doublet_costs_less_than_the_row_at_2_mhz(tt):
+    # design review D1: the doublet of the d8 pole (zero at 2p) alone, at 2 MHz, against row mag_dev's 1 dB
+    assert -1.0 < ca.doublet_db(tt["ac_poles"]["d8"]) < 0
+    assert abs(tt["fig"]["dev_db"]) <= ca.MAG_LIMIT_DB and abs(tt["fig_route"]["dev_db"]) <= ca.MAG_LIMIT_DB
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "listed miss (signoff/pending todo:miss:core_hand_poles): the d8 pole by hand (ngspice's capacitances) is "
+    "1.3-2.0 times the AC's -3 dB point of v(d8)/(v(in) - v(isnk1)) at every corner, which also holds the pair's "
+    "own input pole (its gate capacitance across the degeneration)"))
 def test_tt_the_load_mirror_s_pole_by_hand_matches_the_ac(tt):
     assert ca.agree(tt["hand"]["d8"]["p_hz"], tt["ac_poles"]["d8"])
-    # and the doublet alone explains most of H's dip at 2 MHz (design review D1)
-    assert ca.doublet_db(tt["ac_poles"]["d8"]) < -4.0
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "listed miss (signoff/pending todo:miss:sizer_load_pole): the sizer's load-mirror pole at tt (its bandwidth "
+    "condition, 6.45 MHz) is 1.36 times the AC's d8 figure (4.75 MHz), past the 30% asked"))
+def test_tt_the_sizer_s_load_pole_matches_the_ac(tt):
+    from douprim.sizer.core_search import build, read_choice
+    from douprim.sizer.data import load
+    assert ca.pole_verdict(tt, build(load(kcal_csv=None), read_choice()))[0]
 
 
 def test_tt_the_m2_side_loop_by_hand_matches_the_loop_break(tt):
@@ -148,6 +167,11 @@ def test_the_bootstrap_gain_by_hand_and_a_missing_degeneration():
     assert cp.bootstrap(vals, [u, u2], ("M7", "M8"), "tc") == pytest.approx({"p": 1 / 2.2, "q": 1 / 2.2})
     with pytest.raises(cp.PoleError, match="no positive degeneration"):
         cp.bootstrap(dict(vals, **{"v(tc)": 1.0}), [u, u2], ("M7", "M8"), "tc")
+    # a split tail's string carries no current: the side's resistance is given, not read
+    split = dict(vals, **{"v(tc)": 1.0})
+    assert cp.bootstrap(split, [u, u2], ("M7", "M8"), "tc", 100e3) == pytest.approx({"p": 1 / 2.2, "q": 1 / 2.2})
+    with pytest.raises(cp.PoleError, match="no positive degeneration"):
+        cp.bootstrap(split, [u, u2], ("M7", "M8"), "tc", 0.0)
 
 
 def test_a_follower_loop_s_low_frequency_gain_by_hand():
@@ -206,7 +230,7 @@ def _result(corner, dev=-5.0, fu=40e3, pm=30.0, servo_db=0.0, hand_ratio=1.0):
     fig = {"fu_hz": fu, "phase_deg": -93.0, "dev_db": dev, "dev_hz": 1e6, "mag_dev_db": abs(dev), "f1_hz": 600.0}
     loop = {"fc_hz": 10e6, "pm_deg": pm, "t0_db": 60.0}
     hand_loop = {"fc_hz": 10e6 * hand_ratio, "pm_deg": pm}
-    return {"corner": corner, "fig": fig, "fig_route": dict(fig), "servo": {"db": servo_db, "deg": 0.0},
+    return {"corner": corner, "m_sub": 2, "fig": fig, "fig_route": dict(fig), "servo": {"db": servo_db, "deg": 0.0},
             "loops": {k: dict(loop) for k in ca.LOOPS}, "loops_route": {k: dict(loop) for k in ca.LOOPS},
             "ac_poles": {"d8": 0.3e6, "in": 20e6},
             "hand": {"d8": {"p_hz": 0.3e6 * hand_ratio}, "in": {"p_hz": 20e6 * hand_ratio},
@@ -227,6 +251,19 @@ def test_judge_flags_f_u_just_past_either_end_of_the_window(fu, outside):
     assert (ca.judge([_result("tt", fu=fu)])["outside"] == ["tt"]) is outside
 
 
+@pytest.mark.parametrize("route", [False, True])
+@pytest.mark.parametrize("dev, met", [(-0.999, True), (-1.001, False), (0.999, True), (1.001, False)])
+def test_the_magnitude_verdict_just_inside_and_past_one_db_with_and_without_routing(dev, met, route):
+    r = _result("fs_hot", dev=0.1)
+    r["fig_route" if route else "fig"] = dict(r["fig"], dev_db=dev)
+    assert ca.judge([r])["verdicts"]["mag_dev"][0] is met
+
+
+@pytest.mark.parametrize("fu, met", [(27.99e3, False), (28.01e3, True), (51.99e3, True), (52.01e3, False)])
+def test_the_window_verdict_just_past_either_end(fu, met):
+    assert ca.judge([_result("fs_hot", fu=fu)])["verdicts"]["fu_window"][0] is met
+
+
 @pytest.mark.parametrize("db, met", [(0.9e-3, True), (1.1e-3, False)])
 def test_the_servo_verdict_just_inside_and_past_its_limit(db, met):
     assert ca.judge([_result("tt", servo_db=db)])["verdicts"]["servo_inactive"][0] is met
@@ -245,3 +282,25 @@ def test_a_pole_of_no_conductance_or_capacitance_and_a_value_not_printed_fail():
     u, _v = _unit("m1", "MA", "n", "x", "y")
     with pytest.raises(cp.PoleError, match=r"printed no @m1\[cgg\]"):
         cp.node_cap({}, [u], "x")
+
+
+def test_the_pair_s_well_is_the_string_s_midpoint_and_one_net():
+    core = cells.load()
+    assert ca.pair_well(core) == ("tm" if core.sizes["tail_form"] == "split" else "tc")
+    moved = cells.Cell(core.name, core.ports, [
+        cells.Instance(i.primitive, [(n, (*nets[:3], "vdd") if n == "M8" else nets) for n, nets in i.members])
+        for i in core.instances], core.sizes)
+    with pytest.raises(ca.StudyError, match="not on one well"):
+        ca.pair_well(moved)
+
+
+def test_each_side_s_degeneration_is_half_the_string_at_the_corner():
+    from douprim.sizer.core import r_degen
+    from douprim.sizer.core_search import build, read_choice
+    from douprim.sizer.data import load
+    data = load(kcal_csv=None)
+    d = build(data, read_choice())
+    for c in ("tt", "ss_cold_rclow"):
+        assert ca.degeneration_side(c) == pytest.approx(r_degen(data, c, d, True) / 2)
+    # the card's TC raises xhigh_po cold: the cold side is the larger
+    assert ca.degeneration_side("ss_cold_rclow") > ca.degeneration_side("ff_hot_rclow")

@@ -93,18 +93,15 @@ def test_tt_outputs_held_at_half_of_icm(tt):
     assert tt["icm"] == pytest.approx(2.5e-6, rel=0.10)
 
 
-@pytest.mark.parametrize("keep", [True, False])
-def test_keep_calibration_writes_the_document_only(monkeypatch, tmp_path, keep):
-    """The command with its runs stubbed: --keep-calibration leaves the calibration file untouched and
-    says so in the document; without it both are written."""
-    kcal, doc = tmp_path / "k.csv", tmp_path / "doc.md"
-    kcal.write_text("committed\n")
+def test_the_command_writes_its_document_and_never_the_calibration(monkeypatch, tmp_path):
+    """The command with its runs stubbed: the document is written; the K calibration is the core AC
+    study's (its AC crossing) and this study leaves it alone."""
+    doc = tmp_path / "doc.md"
+    before = cob.KCAL_CSV.read_bytes()
     monkeypatch.setattr(cob, "run_all", lambda *a, **k: [])
     monkeypatch.setattr(cob, "judge", lambda results: "j")
-    monkeypatch.setattr(cob, "doc", lambda j, s, kept="": f"doc kept={kept!r}")
-    monkeypatch.setattr(cob, "kcal_text", lambda j: "rewritten\n")
-    monkeypatch.setattr(cob, "KCAL", kcal)
+    monkeypatch.setattr(cob, "doc", lambda j, s: "doc")
     monkeypatch.setattr(cob, "DOC", doc)
-    assert cob.main(["--keep-calibration"] if keep else []) == 0
-    assert kcal.read_text() == ("committed\n" if keep else "rewritten\n")
-    assert doc.read_text() == (f"doc kept={cob.KEPT!r}" if keep else "doc kept=''")
+    assert cob.main([]) == 0
+    assert doc.read_text() == "doc"
+    assert cob.KCAL_CSV.read_bytes() == before

@@ -105,7 +105,7 @@ NET = """* test
 XM7_0 vc in ta tc sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1
 XM8_0 d8 isnk1 tb tc sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1
 XM9_0 d8 d8 vss vss sky130_fd_pr__nfet_01v8 W=16 L=20 nf=1
-XR1a_0 ta tc vss sky130_fd_pr__res_high_po_0p35 L=40 mult=1
+XR1a_0 ta tc vss sky130_fd_pr__res_xhigh_po_5p73 L=20 mult=1
 .ends cci_core
 """
 
@@ -147,7 +147,8 @@ def test_read_sweep_good_and_garbled(tmp_path):
 
 
 def test_kit_resistor_coefficient_read_and_refused():
-    assert cs.kit_res_coefficient() == pytest.approx(0.0206)
+    assert cs.kit_res_coefficient() == pytest.approx(0.0464)            # xhigh_po, the degeneration's kind
+    assert cs.kit_res_coefficient(kind="high_po") == pytest.approx(0.0206)
     with pytest.raises(cs.StudyError):
         cs.kit_res_coefficient("+ sw_mm_sky130_fd_pr__res_generic_po = 1.2e-01\n")
 

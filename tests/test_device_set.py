@@ -20,31 +20,21 @@ EXPECTED = ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr_
             "sky130_fd_pr__res_xhigh_po_1p41", "sky130_fd_pr__res_xhigh_po_2p85", "sky130_fd_pr__res_xhigh_po_5p73",
             "sky130_fd_pr__pnp_05v5_W0p68L0p68", "sky130_fd_pr__pnp_05v5_W3p40L3p40"]
 
-LISTED_MISS = {
-    "cci_core": pytest.mark.xfail(
-        strict=True, raises=AssertionError,
-        reason="listed miss (signoff/pending todo:core:device_set): R1a/R1b of cci_core are res_high_po_0p35, "
-               "outside the device set (design review D3); the core's re-size replaces them"),
-}
-
-
 # --- the cells ----------------------------------------------------------------------------
 
 def test_cells_holds_netlists():
     assert CELLS, f"no netlist in {ROOT / 'cells'}"
 
 
-@pytest.mark.parametrize("path", [pytest.param(p, id=p.stem, marks=LISTED_MISS.get(p.stem, ())) for p in CELLS])
+@pytest.mark.parametrize("path", [pytest.param(p, id=p.stem) for p in CELLS])
 def test_each_cell_uses_only_the_device_set(path):
     assert deviceset.check([path], also=[p for p in CELLS if p != path]) == []
 
 
-def test_the_listed_miss_of_cci_core_is_only_r1a_r1b():
-    """Nothing but R1a/R1b's res_high_po_0p35 hides behind the core's listed miss."""
-    others = [p for p in CELLS if p != CORE]
-    for line in deviceset.check([CORE], also=others):
-        assert re.fullmatch(r".*: cci_core: XR1[ab]_\d+ uses sky130_fd_pr__res_high_po_0p35, "
-                            r"a kit subcircuit outside the device set", line), line
+def test_the_core_s_degeneration_is_the_device_set_s_xhigh_po():
+    """R1a/R1b (design review D3): every unit is a res_xhigh_po of one of the kit's widths."""
+    found = [m for cell, name, m in deviceset.models(CORE.read_text()) if name.startswith("XR1")]
+    assert found and all(re.fullmatch(r"sky130_fd_pr__res_xhigh_po_\d+p\d+", m) for m in found), found
 
 
 def test_the_set_read_from_the_kit_is_the_specification_s():
@@ -56,7 +46,7 @@ def test_models_reads_every_element_of_a_subcircuit():
     found = deviceset.models(CORE.read_text())
     assert len(found) == sum(1 for line in CORE.read_text().splitlines() if line.startswith("X"))
     assert ("cci_core", "XM1_0", "sky130_fd_pr__nfet_01v8") in found
-    assert ("cci_core", "XR1b_2", "sky130_fd_pr__res_high_po_0p35") in found
+    assert ("cci_core", "XR1b_2", "sky130_fd_pr__res_xhigh_po_5p73") in found
     assert ("cci_core", "XC1_8", "sky130_fd_pr__cap_mim_m3_1") in found
 
 
@@ -81,10 +71,10 @@ def _bias_with(tmp_path, line):
     return path
 
 
-def _core_fixed(tmp_path):
-    """cci_core with R1a/R1b on the xhigh_po the set allows."""
+def _core_broken(tmp_path):
+    """cci_core with R1a/R1b on res_high_po, as the core was drawn before its re-size (outside the set)."""
     path = tmp_path / "cci_core.spice"
-    path.write_text(CORE.read_text().replace("res_high_po_0p35", "res_xhigh_po_0p35"))
+    path.write_text(CORE.read_text().replace("res_xhigh_po_5p73", "res_high_po_0p35"))
     return path
 
 
@@ -93,9 +83,13 @@ def test_each_allowed_model_passes(tmp_path, model):
     assert deviceset.check([_cell(tmp_path, f"X1 {_nodes(model)} {model} W=1 L=2")]) == []
 
 
-def test_the_cells_copy_with_xhigh_po_in_the_core_passes(tmp_path):
-    core = _core_fixed(tmp_path)
-    assert deviceset.check([core, BIAS]) == []
+def test_the_cells_copy_with_high_po_in_the_core_fails_on_each_unit(tmp_path):
+    core = _core_broken(tmp_path)
+    found = deviceset.check([core, BIAS])
+    units = sum(1 for line in CORE.read_text().splitlines() if line.startswith("XR1"))
+    assert len(found) == units and units > 0
+    assert all(re.fullmatch(r".*: cci_core: XR1[ab]_\d+ uses sky130_fd_pr__res_high_po_0p35, "
+                            r"a kit subcircuit outside the device set", line) for line in found), found
 
 
 @pytest.mark.parametrize("model, what", [
@@ -160,25 +154,25 @@ TOP = (".subckt top in out vc ib1a ib1b isnk1 isnk2 itail vdd vss\n"
 
 
 def test_a_top_cell_over_a_passing_core_passes(tmp_path):
-    core = _core_fixed(tmp_path)
+    core = CORE
     top = tmp_path / "top.spice"
     top.write_text(TOP.format(sub="cci_core"))
     assert deviceset.check([top], also=[core]) == []
     assert deviceset.check([top, core]) == []
 
 
-def test_a_top_cell_over_today_s_core_fails_through_it(tmp_path):
+def test_a_top_cell_over_a_core_outside_the_set_fails_through_it(tmp_path):
     top = tmp_path / "top.spice"
     top.write_text(TOP.format(sub="cci_core"))
-    found = deviceset.check([top], also=[CORE])
-    assert len(found) == 6
+    found = deviceset.check([top], also=[_core_broken(tmp_path)])
+    assert len(found) == sum(1 for line in CORE.read_text().splitlines() if line.startswith("XR1"))
     assert found[0] == (f"{top}: top: XCORE/XR1a_0 uses sky130_fd_pr__res_high_po_0p35, "
                         f"a kit subcircuit outside the device set")
 
 
 def test_a_top_cell_in_one_file_with_its_core(tmp_path):
     top = tmp_path / "top.spice"
-    top.write_text(_core_fixed(tmp_path).read_text() + TOP.format(sub="cci_core"))
+    top.write_text(CORE.read_text() + TOP.format(sub="cci_core"))
     assert deviceset.check([top]) == []
 
 
@@ -186,7 +180,7 @@ def test_a_top_cell_in_one_file_with_its_core(tmp_path):
 def test_a_subcircuit_defined_nowhere_fails(tmp_path, sub):
     top = tmp_path / "top.spice"
     top.write_text(TOP.format(sub=sub))
-    assert deviceset.check([top], also=[_core_fixed(tmp_path)]) == [
+    assert deviceset.check([top], also=[CORE]) == [
         f"{top}: top: XCORE uses {sub}, neither in the device set nor a subcircuit of these netlists"]
 
 
@@ -200,7 +194,7 @@ def test_a_core_not_in_the_set_read_fails(tmp_path):
 def test_a_top_instance_with_a_port_short_fails(tmp_path):
     top = tmp_path / "top.spice"
     top.write_text(TOP.format(sub="cci_core").replace(" vdd vss cci_core", " vdd cci_core"))
-    assert deviceset.check([top], also=[_core_fixed(tmp_path)]) == [
+    assert deviceset.check([top], also=[CORE]) == [
         f"{top}: top: XCORE has 9 nodes, cci_core takes 10"]
 
 

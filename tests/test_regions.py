@@ -410,9 +410,6 @@ def tt_op():
     return res, cell, fit, regions_check.compare(res, cell, fit, "tt")
 
 
-@pytest.mark.xfail(reason="listed miss (signoff/pending todo:miss:region_check_moderate): on the sized "
-                          "core at tt the load mirror M9/M10 (i_f 1.8) parts by 58 mV, past the 45 mV set "
-                          "on the first core (region check document)", strict=False)
 def test_moderate_inversion_vdssat_agrees_with_ngspice(tt_op):
     """Where the ACM's and BSIM4's definitions of VDSsat meet (moderate inversion, 1 <= i_f <= 100;
     a series group is left out, its ngspice side is one unit of a different VDS), the ACM's VDSsat

@@ -334,7 +334,7 @@ def test_a_wide_load_is_drawn_as_units_of_at_most_16_um(data, chosen):
     from dataclasses import replace
     ch, d, v = chosen
     for w, units in ((16.0, 1), (16.5, 2), (32.0, 2)):
-        text = sz_core_report.design_toml(replace(d, load=sz_devices.Mos("nfet", w, sz_search.LOAD_L)), v, ch)
+        text = sz_core_report.design_toml(replace(d, load=sz_devices.Mos("nfet", w, 20.0)), v, ch)
         load = [x for x in tomllib.loads(text)["core"]["device"] if x["members"][0][0] == "M9"][0]["params"]
         assert load["multiplier"] == units and load["w"] * units == pytest.approx(w)
         assert load["w"] <= sz_search.LOAD_UNIT_W_MAX
@@ -346,9 +346,13 @@ def test_the_sinks_are_whole_units_of_a_quarter_microamp(chosen):
 
 
 def test_the_load_pick_does_not_depend_on_the_list_order(data, chosen, monkeypatch):
-    # with the sized core's choice every narrower load would need a pair past its cap to meet the
-    # offset aim, so the widest load wins, whichever order the list of loads is in
+    # the load of least offset among those that meet the bandwidth condition wins, whichever order
+    # the lists of widths and lengths are in
     ch, d, _ = chosen
-    for order in (sz_search.LOAD_W, tuple(reversed(sz_search.LOAD_W))):
-        monkeypatch.setattr(sz_search, "LOAD_W", order)
-        assert sz_search.build(data, ch).load.unit_w == max(order)
+    picks = set()
+    for ws in (sz_search.LOAD_W, tuple(reversed(sz_search.LOAD_W))):
+        for ls in (sz_search.LOAD_LS, tuple(reversed(sz_search.LOAD_LS))):
+            monkeypatch.setattr(sz_search, "LOAD_W", ws)
+            monkeypatch.setattr(sz_search, "LOAD_LS", ls)
+            picks.add(sz_search.build(data, ch).load)
+    assert picks == {d.load}

@@ -13,7 +13,7 @@ from douprim.sizer.data import DESIGN, SizerError, read_table, window
 from douprim.sizer.devices import (Mos, PNP_VEB, highest, lowest, pnp_dveb, pnp_veb, r_xhigh, row, spec_i, temp, vdsat,
                                    vg_sat, vs_sat, xres)
 from douprim.sizer.writers import table_toml
-from douprim.sizer.core import (Design, FLAT_SPREAD, REGION_MARGIN_V, SINK_UNIT_A, TAIL_RATIO, TONES_PEAK_A, Verdict,
+from douprim.sizer.core import (Design, FLAT_SPREAD, REGION_MARGIN_V, SINK_UNIT_A, TONES_PEAK_A, Verdict,
                                 centre_scale, fu_terms, judge, least_margin, stack)
 from douprim.sizer.core_search import Choice, build
 
@@ -119,7 +119,7 @@ def bias_outputs(d: Design, b: Bias) -> list[dict]:
     (sinks) and itail (a sink: the core's tail mirror draws its reference through it); the
     common-mode loop takes icm, a flat sink of 2 I0 (architecture 2.4: iout_A + iout_B against a
     bias current)."""
-    ref = d.itail * TAIL_RATIO[0] / (TAIL_RATIO[1] + TAIL_RATIO[2])
+    ref = d.tail_ref
     fine = b.i_unit / FINE
     out = []
     for core in ("a", "b"):
@@ -201,8 +201,8 @@ def compliance(data, corner: str, d: Design, b: Bias, law: dict | None = None) -
     vs_lo = min(c["vs"] for c in cases)
     ib1_hi = max(max(c["ib1a"], c["ib1b"]) for c in cases)
     sink = Mos("nfet", *SINK_UNIT, units=round(d.isnk / b.i_unit))
-    ref = d.itail * TAIL_RATIO[0] / (TAIL_RATIO[1] + TAIL_RATIO[2]) * law["tail"]
-    m11 = Mos("pfet", d.tail.unit_w, d.tail.unit_l, units=TAIL_RATIO[0])
+    ref = d.tail_ref * law["tail"]
+    m11 = Mos("pfet", d.tail.unit_w, d.tail.unit_l, units=d.tail_ratio[0])
     fine = b.fine_dev()
     return {"vs_low": vs_lo, "ib1_high": ib1_hi,
             "sinks": vs_lo - vdsat(data, corner, sink, d.isnk * flat),
@@ -331,21 +331,21 @@ def better_bias(v: BiasVerdict, best: BiasVerdict | None, share0: float) -> bool
     return key(v) < key(best)
 
 
-CENTRE_TOL = 0.002             # the bias stage re-centres C when f_u's middle is off by more than this
 
 
 def bias_stage(data, ch: Choice) -> tuple[Choice, Verdict, BiasVerdict, list]:
     """The bias cell for the core of a choice, then the core's tail share set to the bias cell's and
     its C re-centred on the calibrated f_u at the bias cell's laws (c_scale). Returns the updated
     choice, the core's verdict on it, the bias verdict on the updated core, and every candidate.
-    A second pass on its own result changes nothing (the centring is within CENTRE_TOL)."""
+    c_scale is taken from the core built with c_scale 1 (the search's centred C) at the new share, so
+    it does not depend on the c_scale the choice came with: a second pass on its own result changes
+    nothing, and the search's choice and the design file's own settle on the same c_scale (the MiM's
+    0.01 um grid left a band of c_scales that an iterated re-centring would each have kept)."""
     d = build(data, ch)
     bv, tried = size_bias(data, d)
-    new = replace(ch, tail_veb=bv.bias.tail_share)
-    if new != ch:
-        bv = judge_bias(data, build(data, new), bv.bias)
-    if abs(bv.c_factor - 1) > CENTRE_TOL:
-        new = replace(new, c_scale=round(new.c_scale / bv.c_factor, 4))
+    new = replace(ch, tail_veb=bv.bias.tail_share, c_scale=1.0)
+    bv = judge_bias(data, build(data, new), bv.bias)
+    new = replace(new, c_scale=round(1.0 / bv.c_factor, 4))
     d2 = build(data, new)
     return new, judge(data, d2), judge_bias(data, d2, bv.bias), tried
 

@@ -173,9 +173,9 @@ def bias_report(data, d: Design, bv: BiasVerdict, tried: list, c_scale: float = 
           "## f_u at the bias cell's tail law",
           "",
           "The core's K_core (core sizing document) with the tail at the mix above, per corner, and times the "
-          "simulated K calibration: K_core of the two cores on this bias cell from their integration transient "
-          "over the sizer's K_core at the same corner (data/k_calibration.csv, written by the core-on-bias study; "
-          "design review, finding P6: the sizer's K runs 4-12% high, most at the cold corners). The bias stage "
+          "simulated K calibration: K_core of the two cores on this bias cell from their AC unity crossing "
+          "over the sizer's K_core at the same corner (data/k_calibration.csv, written by the core AC study; "
+          "design review, findings D2 and P6). The bias stage "
           "sets the core's tail share to the bias cell's and centres the calibrated spread on the window's "
           f"geometric middle by the MiM: the core search's C times c_scale = {c_scale:g} (with its wiring).",
           "",
@@ -189,8 +189,7 @@ def bias_report(data, d: Design, bv: BiasVerdict, tried: list, c_scale: float = 
           f"Calibrated: {f_lo['fu'] / 1e3:.2f} kHz ({f_lo['corner']}) to {f_hi['fu'] / 1e3:.2f} kHz ({f_hi['corner']}) "
           f"against {lo / 1e3:g}-{hi / 1e3:g} kHz, a spread of {f_hi['fu'] / f_lo['fu']:.3f} against "
           f"{hi / lo:.3f}: {bv.fu_room * 100:.1f}% (ln) of room on each side once centred. The calibration was "
-          "measured on the previous design of the loop (the core-on-bias study names it); the study on this "
-          "design is the figure that counts.",
+          "measured on the design the core AC study names; the study on this design is the figure that counts.",
           "",
           "| tail share s (N, trickle, pair, fine unit of the winner) | calibrated f_u low, kHz | high, kHz | room once centred, % | meets all |",
           "|---|---:|---:|---:|---|"]

@@ -8,9 +8,15 @@ Closed forms (all voltages from the fitted ACM of douprim.acm at each corner):
                                            held at the string's midpoint, so the source's
                                            transconductance n_vsb gm7 enters)
   n      = the follower's slope dVG/dVS at its current (fit column n_vsb)
-and every spread term of f_u is a kit run: R (res_high_po), the tail's law (PTAT on the
-xhigh_po string, with and without the card's TC), the pair's gm/ID over temperature, n, C
-(MiM), the M1/M2 ratio drift (series stack against parallel units) and the wiring on vc.
+and every spread term of f_u is a kit run: R (res_xhigh_po_5p73 strings, with and without the
+card's TC, as the tail's law is; design review D3), the tail's law (PTAT on the bias cell's
+xhigh_po string, with and without the card's TC), the pair's gm/ID over temperature, n, C (MiM),
+the M1/M2 ratio drift (series stack against parallel units) and the wiring on vc.
+
+The load mirror's pole (design review D1; the bandwidth condition) is gm9 over the capacitance on
+d8: the ACM's intrinsic gate capacitances of M9 and M10 (source and bulk on vss) from C'ox and the
+inversion level, their gate overlaps, and the drain junctions and gate-drain overlap of M9 and M8
+(load_pole).
 """
 from __future__ import annotations
 
@@ -20,8 +26,9 @@ from dataclasses import dataclass, field
 from douprim import acm
 
 from douprim.sizer.data import SizerError, window
+from douprim import pdk
 from douprim.sizer.devices import (Mos, avt, gm, highest, i_f, lowest, row, spec_i, tail_law, temp, vdsat,
-                                   vg_sat, vs_sat)
+                                   vg_sat, vs_sat, xhigh_tc_factor)
 
 # The sizer's own targets, each from a named source (none is a limit of the specification):
 OFFSET_TARGET_NA = 75.0        # block 3 sigma the core is sized for (architecture 8: 40 samples scatter +-11%)
@@ -33,12 +40,25 @@ REGION_MARGIN_V = 0.050        # the sizer's stack margin: the aim of 30 mV (arc
                                # fit's gate-voltage error (data/acm_fit.csv)
 FLAT_SPREAD = (0.8, 1.25)      # the flat reference's spread the core must hold (review C8)
 VOUT_V = 1.4                   # M2's drain, held by the subtractor's low-voltage input (review R1)
-WIRING_VC_F = 60e-15           # wiring on vc, from the core's R-C extraction (cci_core pex; see report)
-A_RES = 0.0206                 # res_high_po body mismatch, relative, um (models_global sw_mm_sky130_fd_pr__res_high_po)
-RES_W = 0.35                   # um
+A_RES = {"high_po": 0.0206,    # body mismatch, relative, um (models_global sw_mm_sky130_fd_pr__res_high_po
+         "xhigh_po": 0.0464}   # and sw_mm_sky130_fd_pr__res_xhigh_po)
+RES_KIND = "xhigh_po"          # the degeneration: the device set's poly resistor (design review D3)
+RES_W = 5.73                   # um: the kit's widest xhigh_po; a wide unit gives the string its matching area
+                               # at a few kOhm a unit (area = R w^2 / R_sheet)
 A0_ASSUMED = 50.0              # the pair's DC voltage gain assumed for output-side offset terms
-C_MAX_F = 12e-12               # one core's MiM, at most (area)
-RES_L = 40.0                   # um, one res_high_po_0p35 unit
+C_MAX_F = 30e-12               # one core's MiM, at most (area: about 15,000 um2; design review D7 met the core's
+                               # targets with 26 pF)
+RES_L = 16.0                   # um, one res_xhigh_po_5p73 unit (the string is drawn as a meander of such units)
+VC_WIRING_F_PER_UM2 = 0.109e-15   # wiring on vc per um2 of MiM: the drawn core's extraction (data/core_parasitics.csv,
+                               # 1407 fF on vc with 12,871 um2 of MiM; most of it the array's top-plate wiring over
+                               # its bottom plates); a constant here, so that a redrawn layout does not re-size
+                               # the core (tests/test_sizer_bandwidth.py holds it within 5% of the committed file)
+BW_POLE_MIN_HZ = 5e6           # the load mirror's pole at every corner, at least (the bandwidth condition:
+                               # a doublet at p costs about 1 dB at 2 MHz when p = 3.3 MHz; design review D1)
+LOAD_SI = 1.3                  # a short load mirror in strong inversion: its simulated offset over the A_VT
+                               # estimate (current-factor mismatch; design review D7's lesson); A_VT itself is
+                               # measured at 50 nA a square (data/avt_tt_mm.csv)
+TAIL_REF_A = 0.25e-6           # the tail mirror's reference drawn out of itail (the bias cell's output)
 
 
 # -- the design ---------------------------------------------------------------------------------
@@ -54,9 +74,9 @@ class Design:
     fol: Mos                   # M3, M4 (each)
     shunt: Mos                 # M5, M6 (each)
     pair: Mos                  # M7, M8 (each side)
-    tail: Mos                  # M12, M13 (each: TAIL_RATIO[1] units); M11 is TAIL_RATIO[0] units
+    tail: Mos                  # M12, M13 (each: tail_ratio[1] units); M11 is one unit
     load: Mos                  # M9, M10 (each)
-    res_units: int             # res_high_po_0p35 units in each half of R1 (0: no degeneration)
+    res_units: int             # resistor units in each half of R1 (0: no degeneration)
     res_l: float               # um, one unit's length
     mim_side: float            # um, square unit
     mim_units: int
@@ -64,20 +84,58 @@ class Design:
     tail_form: str = "split"   # "split": M12 -> ta, M13 -> tb, well on the string's midpoint tm;
                                # "common": one source (M12 and M13 together) on the midpoint tc,
                                # which is also the pair's well
+    res_kind: str = RES_KIND   # the degeneration's kind and unit width (an earlier design: high_po, 0.35)
+    res_w: float = RES_W
 
     @property
     def ratio(self) -> float:
         """(W2/L2)/(W1/L1), output over input."""
         return (self.m2.w / self.m2.l) / (self.m1.w / self.m1.l)
 
+    @property
+    def tail_ratio(self) -> tuple[int, int, int]:
+        """M11 : M12 : M13 in units: the reference M11 is one unit at TAIL_REF_A, M12 and M13 carry
+        half of the tail each."""
+        k = self.itail / 2 / TAIL_REF_A
+        if abs(k - round(k)) > 1e-6 or round(k) < 1:
+            raise SizerError(f"a tail of {self.itail * 1e6:g} uA is not a whole number of "
+                             f"{2 * TAIL_REF_A * 1e6:g} uA pairs of units")
+        return (1, round(k), round(k))
 
-def r_degen(data, corner, d: Design) -> float:
-    """R1a + R1b: 2 * res_units units of res_high_po_0p35, res_l long (kit run per corner: ohm
-    per um of length plus the two heads of each unit)."""
+    @property
+    def tail_ref(self) -> float:
+        """The reference current drawn out of itail at tt."""
+        r = self.tail_ratio
+        return self.itail * r[0] / (r[1] + r[2])
+
+
+RES_COLUMNS = {("high_po", 0.35): "r_high_0p35", ("xhigh_po", 5.73): "r_xhigh_5p73"}   # kit run columns
+
+
+def r_unit(data, corner, kind: str, w: float, l: float, tc: bool = True) -> float:
+    """One resistor unit at a corner (kit run: ohm per um of length plus the unit's two heads). The
+    xhigh_po body carries the card's TC (the kit run restores it); tc=False divides it out of the
+    body, which is what ngspice alone would give (architecture 2.3)."""
+    col = RES_COLUMNS.get((kind, w))
+    if col is None:
+        raise SizerError(f"no kit run of a {kind} unit {w:g} um wide (known: {sorted(RES_COLUMNS)})")
+    k = data.kit[corner]
+    body = getattr(k, f"{col}_per_um") * l
+    if kind == "xhigh_po" and not tc:
+        body /= xhigh_tc_factor(k, temp(data, corner))
+    return body + getattr(k, f"{col}_head")
+
+
+def r_degen(data, corner, d: Design, tc: bool = True) -> float:
+    """R1a + R1b: 2 * res_units units of the degeneration's kind and width, res_l long each."""
     if d.res_units == 0:
         return 0.0
-    k = data.kit[corner]
-    return 2 * d.res_units * (k.r_high_0p35_per_um * d.res_l + k.r_high_0p35_head)
+    return 2 * d.res_units * r_unit(data, corner, d.res_kind, d.res_w, d.res_l, tc)
+
+
+def wiring_vc(data, d: Design) -> float:
+    """The wiring on vc: VC_WIRING_F_PER_UM2 times this design's MiM area."""
+    return VC_WIRING_F_PER_UM2 * d.mim_units * d.mim_side ** 2
 
 
 def c_mim(data, corner, d: Design) -> float:
@@ -92,11 +150,11 @@ def fu_terms(data, corner: str, d: Design, tc: bool, tail: float | None = None) 
     this corner when a bias cell's own law gives it (default: the sizer's tail_law)."""
     it = d.itail * (tail_law(data, corner, tc, d.tail_veb) if tail is None else tail)
     g7 = gm(data, corner, d.pair, it / 2)
-    r = r_degen(data, corner, d)
+    r = r_degen(data, corner, d, tc)
     nb7 = row(data, corner, d.pair).n_vsb
     gmd = g7 / (1.0 + nb7 * g7 * r / 2.0)     # the source moves against a fixed well: gms = n_vsb gm
     n = row(data, corner, d.fol).n_vsb
-    c = c_mim(data, corner, d) + WIRING_VC_F
+    c = c_mim(data, corner, d) + wiring_vc(data, d)
     drift = data.kit[corner].stack_drift
     k_core = d.ratio * drift * gmd / (n * c)
     return {"corner": corner, "itail": it, "gm7": g7, "gm_id7": g7 / (it / 2), "r": r, "gm_deg": gmd,
@@ -119,6 +177,49 @@ def centre_scale(rows: list[dict], lo: float, hi: float) -> float:
     on the window's geometric middle."""
     mid = math.sqrt(highest(rows, "fu")["fu"] * lowest(rows, "fu")["fu"])
     return math.sqrt(lo * hi) / mid
+
+
+# -- the load mirror's pole (design review D1: the bandwidth condition) -----------------------------
+def gate_cap(data, corner, dev: Mos, ids: float) -> float:
+    """Intrinsic gate capacitance of a saturated device whose source and bulk are on one node (the
+    gate's whole capacitance to that node), from the ACM: with q = sqrt(1 + i_f) - 1 the source's
+    normalised charge, Cgs = (2/3) C'ox W L q (q + 3) / (q + 2)^2 and Cgb = (n - 1)/n (C'ox W L - Cgs)
+    (the drain's charge is nil in saturation); C'ox per corner from the kit run."""
+    k = data.kit[corner]
+    cox = getattr(k, f"cox_{dev.kind}_f_per_um2") * dev.area
+    q = math.sqrt(1 + i_f(data, corner, dev, ids)) - 1
+    n = row(data, corner, dev).n
+    cgs = 2 / 3 * cox * q * (q + 3) / (q + 2) ** 2
+    return cgs + (n - 1) / n * (cox - cgs)
+
+
+def drain_junction(data, corner, dev: Mos) -> float:
+    """A device's drain junction: each unit drawn with one finger, its drain a strip DIFF_STRIP wide
+    (douprim.primitives' MosPrimitive.diffusion), the kit run's area and perimeter coefficients."""
+    k = data.kit[corner]
+    ad = pdk.DIFF_STRIP * dev.unit_w
+    pd = 2 * (dev.unit_w + pdk.DIFF_STRIP)
+    return dev.units * (getattr(k, f"cj_{dev.kind}_f_per_um2") * ad + getattr(k, f"cjsw_{dev.kind}_f_per_um") * pd)
+
+
+def overlap(data, corner, dev: Mos) -> float:
+    """One gate edge's overlap capacitance over the device's whole width (kit run, per um)."""
+    return getattr(data.kit[corner], f"cov_{dev.kind}_f_per_um") * dev.unit_w * dev.units
+
+
+def load_pole(data, corner, d: Design, ft: dict | None = None) -> dict:
+    """The load mirror's pole at one corner, the tail at its law with the card's TC: p = gm9 / (2 pi C),
+    C on d8 = M9's and M10's gate capacitance (gate_cap) and source-side overlaps, M10's gate-drain
+    overlap (its drain vc is held by the MiM), M9's and the pair's M8 drain junctions and M8's
+    gate-drain overlap (its gate isnk1 counted as held). gds is left out."""
+    ft = ft or fu_terms(data, corner, d, tc=True)
+    i9 = ft["itail"] / 2
+    g9 = gm(data, corner, d.load, i9)
+    parts = {"gates": 2 * gate_cap(data, corner, d.load, i9) + 3 * overlap(data, corner, d.load),
+             "junctions": drain_junction(data, corner, d.load) + drain_junction(data, corner, d.pair),
+             "pair overlap": overlap(data, corner, d.pair)}
+    c = sum(parts.values())
+    return {"corner": corner, "gm9": g9, "c": c, "parts": parts, "pole_hz": g9 / (2 * math.pi * c)}
 
 
 # -- linearity (review R3, C4, C5) ----------------------------------------------------------------
@@ -169,7 +270,8 @@ def offset_budget(data, d: Design, corner: str = "tt", ft: dict | None = None) -
     """One core's input-referred offset sigma, every device referred to the pair's input:
     the core integrates until vDS1 equals the pair's input offset, so iin_os = gms1 Vos.
       pair       sqrt(2) A_VTp / sqrt(W7 L7)
-      load       sqrt(2) A_VTn / sqrt(W9 L9) * gm9 / Gm          (its current error over the pair's Gm)
+      load       LOAD_SI * sqrt(2) A_VTn / sqrt(W9 L9) * gm9 / Gm (its current error over the pair's Gm; LOAD_SI
+                                                                    for its current-factor mismatch)
       tail       (R/2) * sqrt(2) gm12 A_VTp / sqrt(W12 L12)      (split tail: the tails' difference through R)
       resistors  (I7 R/2) * sqrt(2) A_R / sqrt(w L)               (common tail: the halves' mismatch carries I7;
                                                                     A_R the kit's res_high_po coefficient)
@@ -184,10 +286,10 @@ def offset_budget(data, d: Design, corner: str = "tt", ft: dict | None = None) -
     g12 = gm(data, corner, d.tail, it / 2)
     terms = {
         "pair": math.sqrt(2) * avt(data, d.pair) / math.sqrt(d.pair.area * um2),
-        "load": math.sqrt(2) * avt(data, d.load) / math.sqrt(d.load.area * um2) * g9 / ft["gm_deg"],
+        "load": LOAD_SI * math.sqrt(2) * avt(data, d.load) / math.sqrt(d.load.area * um2) * g9 / ft["gm_deg"],
         "tail": (ft["r"] / 2 * math.sqrt(2) * g12 * avt(data, d.tail) / math.sqrt(d.tail.area * um2)
                  if d.tail_form == "split" else 0.0),
-        "resistors": (it / 2 * ft["r"] / 2 * math.sqrt(2) * A_RES / math.sqrt(RES_W * d.res_units * d.res_l)
+        "resistors": (it / 2 * ft["r"] / 2 * math.sqrt(2) * A_RES[d.res_kind] / math.sqrt(d.res_w * d.res_units * d.res_l)
                       if d.res_units else 0.0),
         "followers": math.sqrt(2) * avt(data, d.fol) / math.sqrt(d.fol.area * um2) * ft["n"] / A0_ASSUMED,
     }
@@ -302,19 +404,16 @@ def least_margin(cases: list[dict]) -> tuple[str, str, float]:
 # -- area and power ----------------------------------------------------------------------------------
 def active_area(d: Design) -> float:
     """Sum of W*L of the core's transistors, um2 (the area row counts transistors only)."""
-    m11 = d.tail.unit_w * d.tail.unit_l * TAIL_RATIO[0]
+    m11 = d.tail.unit_w * d.tail.unit_l * d.tail_ratio[0]
     return (d.m1.area + d.m2.area + 2 * d.fol.area + 2 * d.shunt.area + 2 * d.pair.area
             + 2 * d.tail.area + m11 + 2 * d.load.area)
-
-
-TAIL_RATIO = (1, 2, 2)     # M11 : M12 : M13, so the reference drawn from itail is a quarter of the tail
 
 
 def core_current(d: Design) -> float:
     """Current one core draws at tt: the two sinks (fed by the shunts, the followers' ib1 and the
     input and output currents; the output's I0 comes through the subtractor), the tail, and the
     tail mirror's reference. The core bench's I(vdd) is this less I0."""
-    return 2 * d.isnk + d.itail * (1 + TAIL_RATIO[0] / (TAIL_RATIO[1] + TAIL_RATIO[2]))
+    return 2 * d.isnk + d.itail + d.tail_ref
 
 
 # -- the sizer's judgement of one design -----------------------------------------------------------
@@ -326,6 +425,7 @@ class Verdict:
     fu_tc: list = field(default_factory=list)
     fu_nominal: list = field(default_factory=list)
     lin: list = field(default_factory=list)
+    poles: list = field(default_factory=list)
     offset: dict = field(default_factory=dict)
     stack_least: tuple = ("", "", 0.0)
     c_total: float = 0.0
@@ -366,6 +466,12 @@ def judge(data, d: Design, with_stack: bool = True) -> Verdict:
     v.slack["vds1"] = 1 - w_vds["vds1"] / VDS1_MAX_V
     if w_vds["vds1"] > VDS1_MAX_V:
         v.fails.append(f"vDS1 {w_vds['vds1'] * 1e3:.1f} mV a tone at {w_vds['corner']} over {VDS1_MAX_V * 1e3:g}")
+    v.poles = [load_pole(data, r["corner"], d, r) for r in v.fu_tc]
+    w_pole = lowest(v.poles, "pole_hz")
+    v.slack["bandwidth"] = w_pole["pole_hz"] / BW_POLE_MIN_HZ - 1
+    if w_pole["pole_hz"] < BW_POLE_MIN_HZ:
+        v.fails.append(f"load pole {w_pole['pole_hz'] / 1e6:.2f} MHz at {w_pole['corner']} under "
+                       f"{BW_POLE_MIN_HZ / 1e6:g} MHz")
     v.offset = offset_budget(data, d, "tt", next(r for r in v.fu_tc if r["corner"] == "tt"))
     v.slack["offset"] = 1 - v.offset["block_3sigma_a"] / (OFFSET_TARGET_NA * 1e-9)
     if v.offset["block_3sigma_a"] > OFFSET_TARGET_NA * 1e-9:
@@ -375,7 +481,7 @@ def judge(data, d: Design, with_stack: bool = True) -> Verdict:
     if v.c_total > C_MAX_F:
         v.fails.append(f"C {v.c_total * 1e12:.2f} pF over {C_MAX_F * 1e12:g}")
     v.area_transistors = active_area(d)
-    v.area_silicon = v.area_transistors + d.mim_units * d.mim_side ** 2 + 2 * d.res_units * RES_L * 1.0
+    v.area_silicon = v.area_transistors + d.mim_units * d.mim_side ** 2 + 2 * d.res_units * d.res_l * d.res_w
     v.current = core_current(d)
     if with_stack:
         v.stack_least = least_margin(stack_cases(data, d))

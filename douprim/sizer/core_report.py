@@ -8,9 +8,9 @@ from douprim import ROOT
 from douprim.sizer.data import window
 from douprim.sizer.devices import flat_scale, gm_over_id, highest, i_f, lowest, tail_law
 from douprim.sizer.writers import COMMAND, device_tables, inline_table, micro, names_toml
-from douprim.sizer.core import (A0_ASSUMED, Design, FLAT_SPREAD, IM3_PAIR_TARGET_DBC, OFFSET_TARGET_NA, REGION_MARGIN_V,
-                                RES_W, TAIL_RATIO, TONES_PEAK_A, VDS1_MAX_V, VOUT_V, Verdict, WIRING_VC_F, c_mim,
-                                least_margin, sink_device, stack_cases)
+from douprim.sizer.core import (A0_ASSUMED, BW_POLE_MIN_HZ, Design, FLAT_SPREAD, IM3_PAIR_TARGET_DBC, LOAD_SI,
+                                OFFSET_TARGET_NA, REGION_MARGIN_V, TONES_PEAK_A, VDS1_MAX_V, VOUT_V, Verdict,
+                                c_mim, wiring_vc, least_margin, sink_device, stack_cases)
 from douprim.sizer.core_search import Choice, LOAD_UNIT_W_MAX, choice_toml
 
 
@@ -51,14 +51,14 @@ def report(data, v: Verdict, won: Choice, compared: list, stats: tuple) -> str:
          f"| M3, M4 | followers | {d.fol.w:g}/{d.fol.l:g} | i_f {i_f(data, 'tt', d.fol, d.ib1):.2f} |",
          f"| M5, M6 | shunts | {d.shunt.units} x {d.shunt.unit_w:g}/{d.shunt.unit_l:g} | |",
          f"| M7, M8 | pair | {d.pair.units} x {d.pair.unit_w:g}/{d.pair.unit_l:g} a side ({d.pair.area:g} um2) | gm/ID {tt_tc['gm_id7']:.1f} /V, gm {micro(tt_tc['gm7'])} uS |",
-         f"| R1a, R1b | degeneration | {d.res_units} x res_high_po_0p35 {d.res_l:g} um each | R1a + R1b = {tt_tc['r'] / 1e3:.0f} kOhm |",
-         f"| M11 / M12, M13 | tail mirror {':'.join(map(str, TAIL_RATIO))} | units of {d.tail.unit_w:g}/{d.tail.unit_l:g} | |",
-         f"| M9, M10 | load mirror | {d.load.w:g}/{d.load.l:g} | gm/ID {gm_over_id(data, 'tt', d.load, d.itail / 2):.1f} /V |",
+         f"| R1a, R1b | degeneration | {d.res_units} x res_{d.res_kind}_{f'{d.res_w:.2f}'.replace('.', 'p')} {d.res_l:g} um each (a string a side) | R1a + R1b = {tt_tc['r'] / 1e3:.1f} kOhm |",
+         f"| M11 / M12, M13 | tail mirror {':'.join(map(str, d.tail_ratio))} | units of {d.tail.unit_w:g}/{d.tail.unit_l:g} | |",
+         f"| M9, M10 | load mirror | {d.load.units} x {d.load.unit_w:g}/{d.load.unit_l:g} | gm/ID {gm_over_id(data, 'tt', d.load, d.itail / 2):.1f} /V, i_f {i_f(data, 'tt', d.load, d.itail / 2):.1f} |",
          f"| C1 | MiM | {d.mim_units} x {d.mim_side:g} x {d.mim_side:g} um | {c_mim(data, 'tt', d) * 1e12:.2f} pF at tt |",
          "",
          f"Currents (at tt): I0 = {micro(d.i0)} uA, ib1 = {micro(d.ib1)} uA, sinks {micro(d.isnk)} uA each (ib1 plus "
          f"the two tones' 2 uA peak at the flat spread's low end, 10% to spare), tail {micro(d.itail)} uA "
-         f"(reference drawn from `itail`: {micro(d.itail * TAIL_RATIO[0] / (TAIL_RATIO[1] + TAIL_RATIO[2]))} uA). "
+         f"(reference drawn from `itail`: {micro(d.tail_ref)} uA). "
          f"One core draws {micro(v.current)} uA. Active W*L of the core: {v.area_transistors:.0f} um2 (the "
          "stretch row `area` allows 60 um2 for the whole block and bias: unmet, as architecture 8 expects).",
          "",
@@ -74,7 +74,8 @@ def report(data, v: Verdict, won: Choice, compared: list, stats: tuple) -> str:
          "against the well on the string's midpoint, so the source's transconductance n_vsb gm7 sets D); "
          "n is the follower's slope (fit "
          "column n_vsb: the constant-n fit's n, 1.36-1.44, would set K 10-20% low); C includes "
-         f"{WIRING_VC_F * 1e15:.0f} fF of wiring on vc.",
+         f"{wiring_vc(data, d) * 1e15:.0f} fF of wiring on vc (the drawn core's extracted wiring on vc per um2 of its "
+         "MiM, data/core_parasitics.csv, times this MiM's area).",
          "",
          "## f_u at every corner",
          "",
@@ -114,13 +115,30 @@ def report(data, v: Verdict, won: Choice, compared: list, stats: tuple) -> str:
     L += ["",
           "Why this form: with the PTAT tail on the xhigh_po string, an undegenerated pair's Gm follows the "
           "tail and the string's TC, which the card gives and ngspice drops, so its f_u spread with the TC is "
-          "far over the window (architecture 2.3's 0.66-1.51 of tt); degeneration by res_high_po (whose TC "
-          "ngspice models, and which moves with the string's process corner) moves Gm onto R1, and widens "
+          "far over the window (architecture 2.3's 0.66-1.51 of tt); degeneration moves Gm onto R1, and widens "
           "the pair's linear range by D^1.5 in amplitude for the same IM3, which lets M1's conductance fall "
-          "for the offset (review C4, C5). Its price is the offset of the load (referred through Gm = gm/D) "
+          "for the offset (review C4, C5). R1 is res_xhigh_po (the device set's; design review D3), whose TC "
+          "(the card's, restored in every deck) Gm now follows too, so the tail's VEB/R share is searched to "
+          "cancel it (the bias stage takes 1: the whole tail VEB/R). Its price is the offset of the load (referred through Gm = gm/D) "
           "and, with a split tail, of the two tail sources through R1; the common tail trades the latter "
           "for the resistors' own mismatch and a higher tail node.",
           "",
+          "## The load mirror's pole at every corner (design review D1: the bandwidth condition)",
+          "",
+          "p = gm9 / (2 pi C_d8), gm9 from the fitted ACM at half the tail (its law with the card's TC); C_d8 "
+          "from the kit run's C'ox, overlap and junction coefficients and the primitives' geometry: M9's and "
+          "M10's gates by the ACM (Cgs = (2/3) C'ox W L q (q+3)/(q+2)^2, q = sqrt(1+i_f) - 1, and "
+          "Cgb = (n-1)/n (C'ox W L - Cgs)) with three gate overlaps, M9's and M8's drain junctions (one-finger "
+          "units, strips DIFF_STRIP wide) and M8's gate-drain overlap. The sizer asks "
+          f"{BW_POLE_MIN_HZ / 1e6:g} MHz at every corner; the core AC study's AC figure at tt is the check.",
+          "",
+          "| corner | gm9, uS | gates, fF | junctions, fF | M8 overlap, fF | C_d8, fF | pole, MHz |",
+          "|---|---:|---:|---:|---:|---:|---:|"]
+    for p in v.poles:
+        q = p["parts"]
+        L.append(f"| {p['corner']} | {micro(p['gm9'])} | {q['gates'] * 1e15:.0f} | {q['junctions'] * 1e15:.0f} | "
+                 f"{q['pair overlap'] * 1e15:.0f} | {p['c'] * 1e15:.0f} | {p['pole_hz'] / 1e6:.2f} |")
+    L += ["",
           "## Linearity, offset and area (review R3)",
           "",
           "vDS1 a tone = 1 uA / gms1; the pair's IM3 in closed form: a weak-inversion tanh with its scale "
@@ -155,7 +173,8 @@ def report(data, v: Verdict, won: Choice, compared: list, stats: tuple) -> str:
           f"sigma; block (os_A - os_B)/2 (architecture 2.2): {v.offset['block_sigma_a'] * 1e9:.1f} nA sigma, "
           f"{v.offset['block_3sigma_a'] * 1e9:.1f} nA at 3 sigma against the {OFFSET_TARGET_NA:g} nA the sizer "
           f"aims at (row offset: {data.spec['offset'].hi:g} nA; 40 samples scatter about 11%). The followers' "
-          f"term assumes a pair voltage gain of {A0_ASSUMED:g} (not yet measured).",
+          f"term assumes a pair voltage gain of {A0_ASSUMED:g} (not yet measured); the load's term carries a "
+          f"factor {LOAD_SI:g} for its current-factor mismatch in strong inversion (design review D7).",
           "",
           "## Stack budget at every corner (dissertation eq. 19-25 re-derived; review R1, C1, C2, C8)",
           "",
@@ -196,10 +215,10 @@ def report(data, v: Verdict, won: Choice, compared: list, stats: tuple) -> str:
         L += ["",
               f"The MiM above is the search's centred C times c_scale = {won.c_scale:g} (with its wiring), and the "
               f"tail share {won.tail_veb:g} is the bias cell's: the bias stage set both, centring f_u at the bias "
-              "cell's own laws times the K_core simulated on the two cores fed by that cell (bias sizing document, "
-              "'f_u at the bias cell's tail law'). The f_u figures of this document are the closed forms without "
-              "that calibration, so their window check above reads high by 4-12%; the core-on-bias study is the "
-              "simulated figure."]
+              "cell's own laws times the K_core of the two cores fed by that cell by their AC unity crossing (bias "
+              "sizing document, 'f_u at the bias cell's tail law'; data/k_calibration.csv). The f_u figures of this "
+              "document are the closed forms without that calibration, so their window check above reads high by "
+              "the calibration's 2-9%; the core AC study is the simulated figure."]
     L += ["",
           "## Not done here",
           "",
@@ -211,8 +230,9 @@ def report(data, v: Verdict, won: Choice, compared: list, stats: tuple) -> str:
           "follower slope n_vsb wherever a source moves against its bulk.",
           "- The flipped followers' loops are not modelled: with 32/1 followers the loop at M1's source rang in "
           "the transient bench (about 3 MHz, 0.7 V peak to peak on isnk1 under -1 uA), so the search keeps the "
-          "followers at 16/1 or less and the pair's gate at 256 um2 a side or less; the core study's transients ran at every corner, with no loop analysis.",
-          f"- The wiring on vc is an assumed {WIRING_VC_F * 1e15:.0f} fF, not read from the extraction.",
+          "followers at 16/1 or less; the core AC study breaks both loops at every corner.",
+          "- The wiring on vc scales the last drawn core's extraction with the MiM's area; the core AC study adds "
+          "the drawn core's own figure on vc.",
           ""]
     return "\n".join(L)
 
@@ -225,12 +245,12 @@ def design_toml(d: Design, v: Verdict, ch: Choice | None = None) -> str:
     """design/integrator.toml for the sized core (douprim.cells reads it)."""
     well = "tm" if d.tail_form == "split" else "tc"
     ta_out, tb_out = ("ta", "tb") if d.tail_form == "split" else ("tc", "tc")
-    ref = d.itail * TAIL_RATIO[0] / (TAIL_RATIO[1] + TAIL_RATIO[2])
+    ref = d.tail_ref
     tt = next(r for r in v.fu_tc if r["corner"] == "tt")
     fol_units = 2 if d.fol.unit_w >= 16 else 1
     # a load wider than LOAD_UNIT_W_MAX is drawn as interdigitated units of that width: one
     # 32 um finger leaves its middle more than 15 um from the ring's taps (rule LU.2)
-    load_units = max(1, math.ceil(d.load.unit_w / LOAD_UNIT_W_MAX - 1e-9))
+    load_units = max(1, math.ceil(d.load.unit_w / LOAD_UNIT_W_MAX - 1e-9)) * d.load.units
     dev = [
         ("group", inline_table(kind="nfet", w=d.m1.unit_w, l=d.m1.unit_l, multiplier=d.m1.units, pattern="parallel"),
          [["M1", ["in", "vdd", "isnk1", "vss"]]]),
@@ -243,13 +263,13 @@ def design_toml(d: Design, v: Verdict, ch: Choice | None = None) -> str:
          [["M5", ["isnk2", "ib1a", "vdd", "vdd"]], ["M6", ["isnk1", "ib1b", "vdd", "vdd"]]]),
         ("pair", inline_table(kind="pfet", w=d.pair.unit_w, l=d.pair.unit_l, multiplier=d.pair.units, pattern="ABBA"),
          [["M7", ["vc", "in", "ta", well]], ["M8", ["d8", "isnk1", "tb", well]]]),
-        ("resistor", inline_table(kind="high_po", w=RES_W, l=d.res_l, multiplier=1, ratio=[d.res_units, d.res_units]),
+        ("resistor", inline_table(kind=d.res_kind, w=d.res_w, l=d.res_l, multiplier=1, ratio=[d.res_units, d.res_units]),
          [["R1a", ["ta", well, "vss"]], ["R1b", [well, "tb", "vss"]]]),
-        ("mirror", inline_table(kind="pfet", w=d.tail.unit_w, l=d.tail.unit_l, multiplier=1, ratio=list(TAIL_RATIO),
+        ("mirror", inline_table(kind="pfet", w=d.tail.unit_w, l=d.tail.unit_l, multiplier=1, ratio=list(d.tail_ratio),
                                 pattern="interdigitated"),
          [["M11", ["itail", "itail", "vdd", "vdd"]], ["M12", [ta_out, "itail", "vdd", "vdd"]],
           ["M13", [tb_out, "itail", "vdd", "vdd"]]]),
-        ("mirror", inline_table(kind="nfet", w=d.load.unit_w / load_units, l=d.load.unit_l, multiplier=load_units,
+        ("mirror", inline_table(kind="nfet", w=d.load.unit_w * d.load.units / load_units, l=d.load.unit_l, multiplier=load_units,
                                 ratio=[1, 1], pattern="AB" if load_units == 1 else "interdigitated"),
          [["M9", ["d8", "d8", "vss", "vss"]], ["M10", ["vc", "d8", "vss", "vss"]]]),
         ("mim", inline_table(w=d.mim_side, l=d.mim_side, multiplier=d.mim_units), [["C1", ["vc", "vss"]]]),
@@ -272,7 +292,7 @@ def design_toml(d: Design, v: Verdict, ch: Choice | None = None) -> str:
         f"ib1_ua = {d.ib1 * 1e6:g}       # into ib1a and ib1b: the followers M3, M4",
         f"isnk_ua = {d.isnk * 1e6:g}     # out of isnk1 and isnk2: the folded flipped-follower sinks",
         f"itail_ua = {d.itail * 1e6:g}    # the pair's whole tail at tt (PTAT in the bias cell)",
-        f"itail_ref_ua = {ref * 1e6:g} # drawn out of itail: the tail mirror's reference ({':'.join(map(str, TAIL_RATIO))})",
+        f"itail_ref_ua = {ref * 1e6:g} # drawn out of itail: the tail mirror's reference ({':'.join(map(str, d.tail_ratio))})",
         f"vout_v = {VOUT_V:g}       # output level the subtractor input will hold (an ideal source in the core bench)",
         f'tail_form = "{d.tail_form}"',
         f"predicted_fu_khz_tt = {tt['fu'] / 1e3:.3f}   # the sizer's f_u at tt (with and without the card's TC)",

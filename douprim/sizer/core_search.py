@@ -10,19 +10,23 @@ from pathlib import Path
 from douprim.sizer.data import DESIGN, SizerError, read_table, window
 from douprim.sizer.devices import Mos, avt, gm, row, tail_law, vdsat
 from douprim.sizer.writers import table_toml
-from douprim.sizer.core import (A_RES, Design, FLAT_SPREAD, OFFSET_TARGET_NA, RES_L, RES_W, TAIL_RATIO, TONES_PEAK_A,
-                                Verdict, WIRING_VC_F, c_mim, centre_scale, fu_spread, gms1, judge, r_degen)
+from douprim.sizer.core import (A_RES, BW_POLE_MIN_HZ, Design, FLAT_SPREAD, LOAD_SI, OFFSET_TARGET_NA, RES_KIND, RES_L,
+                                RES_W, TAIL_REF_A, TONES_PEAK_A, Verdict, c_mim, centre_scale, fu_spread,
+                                gms1, judge, load_pole, r_degen, r_unit, wiring_vc)
 
 
 # -- building a design from a few choices -------------------------------------------------------------
 UNIT_M12 = (0.5, 8.0)          # the one nfet unit of M1 and M2 (W, L um)
 PAIR_UNIT_W = 8.0              # um, one unit of the pair; units a side are even (ABBA)
-PAIR_MAX_UNITS = 16            # a side: the pair is drawn as one ABBA row (about 9 um a unit)
-PAIR_MAX_AREA = 256.0          # um2 a side: the largest gate on M1's source node that the tran bench
-                               # has shown the flipped follower holding (with 16/1 followers; report)
-LOAD_L = 20.0                  # um, the load mirror: the models' longest bin (low gm/ID, review C3)
+PAIR_MAX_UNITS = 32            # a side: the pair is drawn as ABBA rows (about 9 um a unit)
+PAIR_MAX_AREA = 512.0          # um2 a side (design review D7 met the core's targets with 448 um2; the follower
+                               # loops with this gate on isnk1 are judged by the core AC study's loop break)
+
 LOAD_UNIT_W_MAX = 16.0         # um, the widest load unit drawn (see design_toml)
-LOAD_W = (1.0, 2.0, 4.0, 8.0, 16.0, 32.0)   # um at LOAD_L (16 and 32: the core study's offset runs, load the largest share)
+LOAD_W = (1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 16.0)   # um, one load unit
+LOAD_LS = (2.0, 4.0, 8.0, 16.0, 20.0)                # um, grid lengths of the fit: the bandwidth condition
+                                                     # (design review D1) wants the load short
+LOAD_UNITS = (1, 2)            # units a side
 TAIL_SIZES = ((1.0, 16.0), (2.0, 16.0), (4.0, 16.0), (8.0, 16.0), (2.0, 8.0), (4.0, 8.0), (4.0, 4.0),
               (8.0, 4.0), (16.0, 4.0))   # (W, L) of one tail-mirror unit
 MIM_COUNTS = (4, 9, 16, 25, 36, 49, 64)
@@ -52,6 +56,62 @@ class Choice:
                                    # bias stage, which centres f_u at the bias cell's laws and the simulated K
 
 
+def tail_units(itail: float) -> int:
+    """Units of M12 (and of M13): each carries TAIL_REF_A, as the reference M11 does."""
+    k = itail / 2 / TAIL_REF_A
+    if abs(k - round(k)) > 1e-6 or round(k) < 1:
+        raise SizerError(f"a tail of {itail * 1e6:g} uA is not a whole number of {2 * TAIL_REF_A * 1e6:g} uA pairs of units")
+    return round(k)
+
+
+RES_L_MAX = 25.0               # um, the longest unit of the degeneration's string
+RES_UNITS_MAX = 4              # units a side
+
+
+def degen_string(data, r_half: float) -> tuple[int, float]:
+    """(units, l): the fewest units of at most RES_L_MAX um (of RES_KIND, RES_W) whose string a side makes
+    r_half at tt with the card's TC, l rounded to 0.01 um; SizerError if RES_UNITS_MAX units are too few
+    or one unit would be shorter than the resistor primitive allows."""
+    from douprim.primitives.resistor import ResistorString
+    for units in range(1, RES_UNITS_MAX + 1):
+        if units * r_unit(data, "tt", RES_KIND, RES_W, RES_L_MAX) >= r_half:
+            head = r_unit(data, "tt", RES_KIND, RES_W, 0.0)
+            per_um = r_unit(data, "tt", RES_KIND, RES_W, 1.0) - head
+            l = round((r_half / units - head) / per_um, 2)
+            if l < ResistorString.LMIN:
+                raise SizerError(f"a degeneration of {r_half / 1e3:.2f} kOhm a side needs units shorter than "
+                                 f"{ResistorString.LMIN} um")
+            return units, l
+    raise SizerError(f"a degeneration of {r_half / 1e3:.1f} kOhm a side needs more than {RES_UNITS_MAX} units")
+
+
+def load_candidates(data, d: Design) -> list[Mos]:
+    """Every load (units a side of LOAD_W x LOAD_LS) whose pole meets BW_POLE_MIN_HZ at every corner with
+    d's pair and tail (douprim.sizer.core.load_pole); when none does, the one with the highest least pole.
+    Kept on the data object (the search asks the same pair, tail and share many times)."""
+    cache = data.__dict__.setdefault("_load_candidates", {})
+    key = (d.pair, d.itail, d.tail_veb, BW_POLE_MIN_HZ, LOAD_W, LOAD_LS, LOAD_UNITS)
+    if key not in cache:
+        cache[key] = _load_candidates(data, d)
+    return cache[key]
+
+
+def _load_candidates(data, d: Design) -> list[Mos]:
+    best, out = None, []
+    for units in LOAD_UNITS:
+        for lw in LOAD_W:
+            for ll in LOAD_LS:
+                load = Mos("nfet", lw, ll, units=units)
+                dd = replace(d, load=load)
+                least = min(load_pole(data, c, dd, {"itail": d.itail * tail_law(data, c, True, d.tail_veb)})["pole_hz"]
+                            for c in data.corners)
+                if least >= BW_POLE_MIN_HZ:
+                    out.append(load)
+                if best is None or least > best[0]:
+                    best = (least, load)
+    return out or [best[1]]
+
+
 def headroom_tail(data, itail: float, veb_share: float) -> "Mos":
     """The tail-mirror unit (of TAIL_SIZES) whose greatest VDSsat over the corners, at half the
     tail at its law (with and without the card's TC), is least; ties: the smaller area, then the
@@ -59,7 +119,7 @@ def headroom_tail(data, itail: float, veb_share: float) -> "Mos":
     review C1, C8), which a 1/16 unit in strong inversion made worse."""
     best = None
     for tw, tl in TAIL_SIZES:
-        tail = Mos("pfet", tw, tl, units=TAIL_RATIO[1])
+        tail = Mos("pfet", tw, tl, units=tail_units(itail))
         worst = max(vdsat(data, c, tail, itail * tail_law(data, c, tc, veb_share) / 2)
                     for c in data.corners for tc in (True, False))
         key = (round(worst, 6), tail.area)
@@ -97,8 +157,9 @@ def build(data, ch: Choice) -> Design:
     m2 = Mos("nfet", *UNIT_M12, units=ch.b, series=True)
     d = Design(m_sub=ch.m_sub, i0=ch.i0, ib1=ch.ib1, isnk=ch.isnk, itail=ch.itail, m1=m1, m2=m2,
                fol=Mos("nfet", ch.fol_w, 1.0), shunt=Mos("pfet", 16.0, 0.5, units=ch.shunt_units),
-               pair=Mos("pfet", PAIR_UNIT_W, ch.pair_l, units=4), tail=Mos("pfet", *TAIL_SIZES[0], units=TAIL_RATIO[1]),
-               load=Mos("nfet", 2.0, LOAD_L), res_units=0, res_l=RES_L, mim_side=10.0, mim_units=16,
+               pair=Mos("pfet", PAIR_UNIT_W, ch.pair_l, units=4),
+               tail=Mos("pfet", *TAIL_SIZES[0], units=tail_units(ch.itail)),
+               load=Mos("nfet", 2.0, 4.0), res_units=0, res_l=RES_L, mim_side=10.0, mim_units=16,
                tail_veb=ch.tail_veb, tail_form=ch.tail_form)
     if ch.pair_if is not None:       # a strong-inversion pair: W/L from the inversion level at tt,
         # L (a grid length, or the longest bin) for an area near PAIR_SI_AREA
@@ -111,39 +172,40 @@ def build(data, ch: Choice) -> Design:
     g1 = gms1(data, "tt", d, d.i0)
     sigma_max = OFFSET_TARGET_NA * 1e-9 / 3 * math.sqrt(2) / g1      # Vos sigma of one core
     best = None
-    for _ in range(3):        # the pair's gm (hence R and the load's share) depends on its size
-        it = d.itail
+    for _ in range(5):        # the pair's gm (hence R, the load's share and its pole) depends on its size:
+        it = d.itail          # until the pair, load and tail stay as they were (at most 5 passes)
+        was = (d.pair, d.load, d.tail, d.res_units, d.res_l)
         g7 = gm(data, "tt", d.pair, it / 2)
-        units = 0
+        units, res_l = 0, RES_L
         if ch.degen > 1.0:
-            k = data.kit["tt"]
-            r_unit = k.r_high_0p35_per_um * RES_L + k.r_high_0p35_head
             nb7 = row(data, "tt", d.pair).n_vsb
-            units = max(1, round(2 * (ch.degen - 1) / (nb7 * g7) / 2 / r_unit))
-        d = replace(d, res_units=units)
+            units, res_l = degen_string(data, (ch.degen - 1) / (nb7 * g7))
+        d = replace(d, res_units=units, res_l=res_l)
         r = r_degen(data, "tt", d)
         gmd = g7 / (1 + row(data, "tt", d.pair).n_vsb * g7 * r / 2)
         if ch.pair_if is not None:
             break
         best = None
         roomy = headroom_tail(data, ch.itail, ch.tail_veb)
-        for lw in LOAD_W:
-            load = Mos("nfet", lw, LOAD_L)
-            t_load = math.sqrt(2) * avt(data, load) / math.sqrt(load.area * 1e-12) * gm(data, "tt", load, it / 2) / gmd
+        for load in load_candidates(data, d):
+            t_load = LOAD_SI * math.sqrt(2) * avt(data, load) / math.sqrt(load.area * 1e-12) * gm(data, "tt", load, it / 2) / gmd
             # a common tail's sources carry no offset term (both on one node): take the unit that
             # leaves them the most headroom; a split tail's units trade their mismatch against area
             for tw, tl in ([(roomy.unit_w, roomy.unit_l)] if ch.tail_form == "common" else TAIL_SIZES):
-                tail = Mos("pfet", tw, tl, units=TAIL_RATIO[1])
+                tail = Mos("pfet", tw, tl, units=tail_units(ch.itail))
                 if ch.tail_form == "split":
                     t_tail = r / 2 * math.sqrt(2) * gm(data, "tt", tail, it / 2) * avt(data, tail) / math.sqrt(tail.area * 1e-12)
                 else:
-                    t_tail = (it / 2 * r / 2 * math.sqrt(2) * A_RES / math.sqrt(RES_W * units * RES_L)) if units else 0.0
+                    t_tail = (it / 2 * r / 2 * math.sqrt(2) * A_RES[RES_KIND] / math.sqrt(RES_W * units * res_l)
+                              if units else 0.0)
                 rest = sigma_max ** 2 - t_load ** 2 - t_tail ** 2
-                if rest <= 0:
-                    continue
-                area7 = 2 * avt(data, d.pair) ** 2 / rest * 1e12
-                mult = max(2, 2 * math.ceil(area7 / (PAIR_UNIT_W * ch.pair_l) / 2 - 1e-9))
-                mult = min(mult, PAIR_MAX_UNITS, 2 * int(PAIR_MAX_AREA / (PAIR_UNIT_W * ch.pair_l) / 2))
+                largest = min(PAIR_MAX_UNITS, 2 * int(PAIR_MAX_AREA / (PAIR_UNIT_W * ch.pair_l) / 2))
+                if rest > 0:
+                    area7 = 2 * avt(data, d.pair) ** 2 / rest * 1e12
+                    mult = max(2, 2 * math.ceil(area7 / (PAIR_UNIT_W * ch.pair_l) / 2 - 1e-9))
+                    mult = min(mult, largest)
+                else:           # the load and tail alone are over the budget: the largest pair
+                    mult = largest
                 total = 2 * mult * PAIR_UNIT_W * ch.pair_l + 2 * load.area + 4 * tail.area
                 # a pair held at its largest size may leave the budget unmet: then the least
                 # offset wins, not the least area (the core study's offset runs, load first)
@@ -152,22 +214,25 @@ def build(data, ch: Choice) -> Design:
                 key = (over, math.sqrt(t_pair ** 2 + t_load ** 2 + t_tail ** 2) if over else total)
                 if best is None or key < best[0]:
                     best = (key, load, tail, mult)
-        if best is None:        # no split meets the budget: take the largest load and tail, 16 units a side
-            best = (0, Mos("nfet", LOAD_W[-1], LOAD_L), roomy,
-                    min(PAIR_MAX_UNITS, 2 * int(PAIR_MAX_AREA / (PAIR_UNIT_W * ch.pair_l) / 2)))
+        if best is None:
+            raise SizerError("no load or tail to choose from")
         _, load, tail, mult = best
         d = replace(d, load=load, tail=tail, pair=Mos("pfet", PAIR_UNIT_W, ch.pair_l, units=max(2, mult)))
-    # centre the spread: C such that the corners' geometric middle is the window's
-    c_total = c_mim(data, "tt", d)
+        if (d.pair, d.load, d.tail, d.res_units, d.res_l) == was:
+            break
+    # centre the spread: C (the MiM and its wiring, which grows with the MiM's area) such that the corners'
+    # geometric middle is the window's
+    def total(dd):
+        return c_mim(data, "tt", dd) + wiring_vc(data, dd)
+
     for _ in range(4):
         scale = centre_scale(fu_spread(data, d, tc=True), lo, hi)
-        c_total = (c_total + WIRING_VC_F) / scale - WIRING_VC_F
-        side, units = _mim_for(data, c_total)
+        side, units = _mim_for(data, total(d) / scale * c_mim(data, "tt", d) / total(d))
         d = replace(d, mim_side=side, mim_units=units)
     if ch.c_scale != 1.0:       # the bias stage's centring (bias_stage)
         if not (math.isfinite(ch.c_scale) and 0.5 <= ch.c_scale <= 2.0):
             raise SizerError(f"c_scale {ch.c_scale!r} is not within 0.5-2")
-        side, units = _mim_for(data, (c_total + WIRING_VC_F) * ch.c_scale - WIRING_VC_F)
+        side, units = _mim_for(data, total(d) * ch.c_scale * c_mim(data, "tt", d) / total(d))
         d = replace(d, mim_side=side, mim_units=units)
     return d
 
@@ -237,20 +302,27 @@ def search(data, cands, jobs: int = 4) -> tuple[Verdict, Choice, tuple]:
     return best, won, (feasible, len(cands))
 
 
+TAILS_A = (1.0e-6, 2.0e-6, 3.0e-6, 4.0e-6)   # the pair's whole tail at tt (design review D7's point: 4 uA)
+DEGENS = (1.5, 2.0, 2.5)                      # D at tt (D7: 1.8; today's 2.4 is the top)
+VEB_SHARES = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0)   # the tail's VEB/R share (design review D3: near 0.8 or more
+                                              # fits the window at D 2.4 with xhigh_po degeneration)
+
+
 def choices() -> list[Choice]:
     """The sizer's search: subtractor ratio, output current, tail, degeneration, M1 and M2 unit
-    counts, the pair's length, the followers' width (the rest follows in build())."""
+    counts, the pair's length, the followers' width, the shunts, the tail's VEB/R share and form
+    (the rest follows in build())."""
     out = []
     isnk = sink_current(0.5e-6)
     for m_sub, i0 in ((1, 1.0e-6), (2, 1.0e-6), (2, 1.25e-6), (2, 1.5e-6)):
-        for itail in (1.0e-6, 1.5e-6):
-            for degen in (2.5, 3.0, 4.0):
+        for itail in TAILS_A:
+            for degen in DEGENS:
                 for b in range(2, 7):
                     for a in range(1, 7):
                         for pl in (1.0, 2.0, 4.0):
                             for fw in FOLLOWER_W:
                                 for su in (4, 8):
-                                    for veb in (0.0, 0.3):
+                                    for veb in VEB_SHARES:
                                         for form in ("split", "common"):
                                             out.append(Choice(m_sub, i0, itail, degen, a, b, pl, isnk=isnk,
                                                               fol_w=fw, shunt_units=su, tail_veb=veb,

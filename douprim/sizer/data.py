@@ -17,7 +17,9 @@ from douprim import fit as fitmod
 SPEC = ROOT / "spec" / "table.csv"
 DESIGN = ROOT / "design" / "integrator.toml"
 AVT_CSV = ROOT / "data" / "avt_tt_mm.csv"
-KCAL_CSV = ROOT / "data" / "k_calibration.csv"   # K_core simulated over the sizer's, per corner (core on bias study)
+PARASITICS_CSV = ROOT / "data" / "core_parasitics.csv"   # the drawn core's wiring per net (douprim.studies.parasitics)
+PARASITICS_COLUMNS = ["net", "c_f", "elements", "mim_area_um2"]
+KCAL_CSV = ROOT / "data" / "k_calibration.csv"   # K_core simulated over the sizer's, per corner (core AC study)
 
 
 class SizerError(RuntimeError):
@@ -122,8 +124,8 @@ class Data:
 
 def load(spec: Path = SPEC, fit_csv: Path = fitmod.FIT_CSV, kit_csv: Path = fitmod.KIT_CSV,
          avt_csv: Path = AVT_CSV, kcal_csv: Path | None = KCAL_CSV) -> Data:
-    """Every input of the sizer; kcal_csv=None leaves the K calibration out (the core-on-bias study,
-    which writes it, reads the sizer's own predictions so)."""
+    """Every input of the sizer; kcal_csv=None leaves the K calibration out (the core AC study, which
+    writes it, reads the sizer's own predictions so)."""
     try:
         corners = spice.corners()
         return Data(read_spec(spec), corners, fitmod.load_fit(fit_csv, corners),
@@ -137,15 +139,37 @@ KCAL_COLUMNS = ["corner", "k_sim_per_s", "k_sizer_per_s", "ratio"]
 KCAL_RANGE = (0.5, 1.5)        # a ratio outside this is a broken run or table, not a model error
 
 
+def read_parasitics(path: Path = PARASITICS_CSV) -> dict:
+    """net -> {c_f, elements, mim_area_um2}: the drawn core's wiring capacitance on each net from its own
+    extraction (douprim.studies.parasitics writes the table), and the MiM area of the design that was
+    drawn. Fails on a missing file, a missing vc row, or a value that is not a positive number."""
+    path = Path(path)
+    rows = _rows(path, PARASITICS_COLUMNS, f"no parasitics table {path} (python3 -m douprim.studies.parasitics writes it)")
+    out = {}
+    for r in rows:
+        try:
+            x = {"c_f": float(r["c_f"]), "elements": int(r["elements"]), "mim_area_um2": float(r["mim_area_um2"])}
+        except (TypeError, ValueError):
+            raise SizerError(f"{path}: {r.get('net')}: a value is not a number") from None
+        if not all(math.isfinite(v) and v > 0 for v in x.values()):
+            raise SizerError(f"{path}: {r['net']}: {x} is not positive")
+        if r["net"] in out:
+            raise SizerError(f"{path}: net {r['net']} twice")
+        out[r["net"]] = x
+    if "vc" not in out:
+        raise SizerError(f"{path}: no row for vc")
+    return out
+
+
 def read_kcal(path: Path = KCAL_CSV, corners=None) -> dict:
-    """corner -> K_core simulated (the two cores on the bias cell, their integration transient) over
-    the sizer's K_core at the same corner (douprim.studies.core_on_bias writes the table). The bias
+    """corner -> K_core simulated (the two cores on the bias cell, their AC unity crossing) over the
+    sizer's K_core at the same corner (douprim.studies.core_ac writes the table). The bias
     stage multiplies the sizer's f_u by it: where the plan and the simulation disagree, the
     simulation decides (design review, finding P6). Fails on a missing file, a missing corner, or a
     ratio that is not a number within KCAL_RANGE."""
     corners = list(corners or spice.corners())
     path = Path(path)
-    rows = _rows(path, KCAL_COLUMNS, f"no K calibration {path} (python3 -m douprim.studies.core_on_bias writes it)")
+    rows = _rows(path, KCAL_COLUMNS, f"no K calibration {path} (python3 -m douprim.studies.core_ac writes it)")
     out = {}
     for r in rows:
         try:

@@ -659,7 +659,8 @@ def power_figures(f: Findings) -> dict:
         share = f.bias.tail_share * f.nominal[SLOPE_PORT] * law_f / f.pred[c][SLOPE_PORT]
         flat_op = share * op[SLOPE_PORT]
         ptat_t = np.asarray(tr[SLOPE_PORT]) - flat_op * np.asarray(tr["ib1a_a"]) / op["ib1a_a"]
-        ptat = swing(t, ptat_t, op[SLOPE_PORT] - flat_op, late)
+        # a tail with no PTAT part (share 1) has no PTAT swing to read
+        ptat = swing(t, ptat_t, op[SLOPE_PORT] - flat_op, late) if f.bias.tail_share < 1 else None
         never = sorted(p for p, x in st.items() if x is None)
         done = [(x, p) for p, x in st.items() if x is not None]
         out[(c, r)] = {"ref": op, "settle": st, "half": half, "never": never, "slowest": max(done) if done else None,
@@ -830,6 +831,8 @@ def _us(x):
 
 
 def _sw(s):
+    if s is None:
+        return "no PTAT part (tail share 1)"
     per = ("no period" if s["period"] is None else
            f"period {s['period'] * 1e6:.3g} us = {s['steps']:.1f} steps")
     return f"{s['lo']:.3f}-{s['hi']:.3f}; {per}"

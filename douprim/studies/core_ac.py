@@ -36,14 +36,17 @@ import numpy as np
 from douprim import ROOT, biasbench, cells, spice
 from douprim.measure import acfit, loopgain, opcheck
 from douprim.sizer.bias import bias_laws, read_bias
+from douprim.sizer.core import fu_terms, load_pole, r_degen
 from douprim.sizer.core_search import build, read_choice
-from douprim.sizer.data import SizerError, load, window
+from douprim.sizer.data import KCAL_CSV, SizerError, load, window
 from douprim.studies import core_on_bias as cob
 from douprim.studies import core_poles as cp
-from douprim.studies import finish
+from douprim.studies import core_kcal as kcal
+from douprim.studies import finish, parasitics
 
 RUNS = ROOT / "build" / "bench" / "core_ac"
 DOC = ROOT / "docs" / "core-ac.md"
+KCAL = KCAL_CSV
 COMMAND = "python3 -m douprim.studies.core_ac"
 PPD, FSTART, FSTOP = 20, 100, 10e6          # the issue's sweep: 100 Hz-10 MHz, 20 points a decade
 LOOP_FSTOP = 1e9                            # the loop breaks' sweep runs on to 1 GHz: their crossovers lie
@@ -57,7 +60,10 @@ RAIL_V = 0.05                               # a node this far outside the rails 
 POLE_REF_HZ = 30e3      # the AC poles' -3 dB points are taken from this frequency: above the damping pole, where
                         # the pair's inputs no longer swing together by several times their difference
 HAND_AGREE = 0.30                           # the issue's agreement of a hand pole with the AC
+MAG_LIMIT_DB, MAG_AIM_DB = 1.0, 0.5          # row mag_dev's limit; the issue's aim
+ROOM_AIM = 0.03                              # f_u's room to each end of row fu's window the issue aims at
 PM_AIM_DEG = 45.0                           # the follower loops' phase margin the study asks for
+SENSE_SOURCE = "design/integrator.toml (douprim.studies.core_kcal's copy of cci_core with M2 one unit shorter)"
 LB_SOURCE = "design/integrator.toml (douprim.studies.core_ac's loop-break variant of cci_core, in a run folder)"
 PAIR = ("M7", "M8")                         # the degenerated pair, its sources on R1a/R1b to tc
 # the loops: name -> (node the PMOS gates sit on, follower, PMOS, the follower's source, input branch)
@@ -124,9 +130,9 @@ def false_start(bias, volts: float = -1.26e4) -> str:
 
 
 def deck(corner: str, core, bias, core_lb: Path, units: list[dict], start: str | None = None,
-         analyses: bool = True) -> str:
+         analyses: bool = True, core_path: Path | None = None) -> str:
     """The bench's deck; start: start values in place of the bench's .nodeset (a note in the deck says
-    so); analyses False: the operating point only."""
+    so); analyses False: the operating point only; core_path: core B's netlist (default the cell's)."""
     s = core.sizes
     sweep = f"dec {PPD} {FSTART:g} {LOOP_FSTOP:g}"
     probes = "".join(loopgain.probe_lines(k, *probe_names()[k]) for k in LOOPS)
@@ -139,9 +145,9 @@ def deck(corner: str, core, bias, core_lb: Path, units: list[dict], start: str |
     nodes = cob.bench_nodes(core, bias)
     ac_nodes = ["v(ina)", "v(isnk1_a)", "v(xa.d8)", "v(vca)"]
     return spice.bench_template("core_ac.sp.j2").render(
-        corner=corner, header=spice.header(spice.corners()[corner]), core=str(ROOT / "cells" / "cci_core.spice"),
-        core_lb=str(core_lb), bias=str(ROOT / "cells" / "cci_bias.spice"), vout=s["vout_v"], vicm=cob.VICM,
-        croute=f"{ROUTE_F:g}", routed=[f"{n}_{x}" for x in "ab" for n in ROUTED], probes=probes,
+        corner=corner, header=spice.header(spice.corners()[corner]),
+        core=str(core_path or ROOT / "cells" / "cci_core.spice"), core_lb=str(core_lb), bias=str(ROOT / "cells" / "cci_bias.spice"), vout=s["vout_v"], vicm=cob.VICM,
+        croute=f"{ROUTE_F:g}", cvc=f"{parasitics.vc_wiring():.6g}", routed=[f"{n}_{x}" for x in "ab" for n in ROUTED], probes=probes,
         nodeset=start if start is not None else cob.nodeset(core, bias, corner),
         start_note="; here the false state's of design review D6, not the bench's" if start is not None else "",
         analyses=analyses, nodes=[f"v({n})" for n in nodes],
@@ -216,9 +222,24 @@ def loop_figures(folder: Path, tag: str = "") -> tuple[dict, np.ndarray]:
     return out, f
 
 
-def hand(vals: dict, units: list[dict], f) -> dict:
+def degeneration_side(corner: str) -> float:
+    """Each side's degeneration at a corner (half of R1a + R1b: the sizer's kit run of the string's units,
+    the card's TC restored), ohm."""
+    data = load(kcal_csv=None)
+    return r_degen(data, corner, build(data, read_choice()), True) / 2
+
+
+def pair_well(core) -> str:
+    """The pair's well: the degeneration string's midpoint (tc of a common tail, tm of a split one)."""
+    wells = {nets[3] for inst in core.instances for name, nets in inst.members if name in PAIR}
+    if len(wells) != 1:
+        raise StudyError(f"the pair's members are not on one well ({sorted(wells)})")
+    return wells.pop()
+
+
+def hand(vals: dict, units: list[dict], f, well: str = "tc", r_side: float | None = None) -> dict:
     a = [u for u in units if u["path"].startswith("m.xa.")]
-    boot = cp.bootstrap(vals, a, PAIR, "xa.tc")
+    boot = cp.bootstrap(vals, a, PAIR, f"xa.{well}", r_side)
     d8 = cp.d8_pole(vals, a, "xa.d8")
     inn = cp.in_pole(vals, a, "ina", boot=boot)
     loops = {}
@@ -229,18 +250,25 @@ def hand(vals: dict, units: list[dict], f) -> dict:
     return {"d8": d8, "in": inn, "loops": loops, "boot": boot}
 
 
-def run_corner(corner: str, core=None, bias=None, folder: Path | None = None, tran: bool = True) -> dict:
+def run_corner(corner: str, core=None, bias=None, folder: Path | None = None, tran: bool = True,
+               own_core: bool = False) -> dict:
+    """One corner; own_core: `core` is a copy other than the cell's (the sense run), netlisted into the run
+    folder for core B as core A's loop-break variant is."""
     core = core or cells.load()
     bias = bias or cells.load(cells.DESIGN, "bias")
     folder = folder or RUNS / corner
     folder.mkdir(parents=True, exist_ok=True)
     lb = folder / "cci_core_lb.spice"
     lb.write_text(loop_break_core(core).netlist(source=LB_SOURCE))
+    core_path = None
+    if own_core:
+        core_path = folder / "cci_core.spice"
+        core_path.write_text(core.netlist(source=SENSE_SOURCE))
     units = bench_units(core, bias)
     names = cob.bench_nodes(core, bias)
     want = [f"v({n})" for n in names] + ["i(vouta)", "i(voutb)", "i(vicm)", "i(vdd)"]
     try:
-        vals = spice.run(deck(corner, core, bias, lb, units), folder, want)
+        vals = spice.run(deck(corner, core, bias, lb, units, core_path=core_path), folder, want)
     except spice.SimError as exc:
         raise StudyError(f"{corner}: {exc}") from None
     op = check_op(vals, names, spice.corners()[corner]["vdd"], budget(corner), corner)
@@ -254,7 +282,7 @@ def run_corner(corner: str, core=None, bias=None, folder: Path | None = None, tr
         fig, fig_route = acfit.fit(f, h), acfit.fit(f, hr)
         f1_own = acfit.lf_pole(f, hf)
         (loops, f_loop), (loops_route, _) = loop_figures(folder), loop_figures(folder, "_route")
-        byhand = hand(vals, units, f_loop)
+        byhand = hand(vals, units, f_loop, pair_well(core), degeneration_side(corner))
     except (acfit.AcFitError, loopgain.LoopGainError, cp.PoleError) as exc:
         raise StudyError(f"{corner}: {exc}") from None
     vds1 = vin - vs1
@@ -268,10 +296,17 @@ def run_corner(corner: str, core=None, bias=None, folder: Path | None = None, tr
     return res
 
 
-def run_all(corners: list[str], jobs: int = 4) -> list[dict]:
+def run_all(corners: list[str], jobs: int = 4, sense: bool = True) -> tuple[list[dict], dict | None]:
+    """Every corner, and (sense) the sense copy at tt without its transient: (results, sense's result)."""
     core, bias = cells.load(), cells.load(cells.DESIGN, "bias")
+    copy, factor = kcal.sense_core(core) if sense else (None, None)
+    jobs_ = [lambda c=c: run_corner(c, core, bias) for c in corners]
+    if sense:
+        jobs_.append(lambda: dict(run_corner("tt", copy, bias, RUNS / "sense_tt", tran=False, own_core=True),
+                                  factor=factor))
     with ThreadPoolExecutor(max(1, jobs)) as pool:
-        return list(pool.map(lambda c: run_corner(c, core, bias), corners))
+        out = list(pool.map(lambda f: f(), jobs_))
+    return (out[:-1], out[-1]) if sense else (out, None)
 
 
 # -- judging and the document -----------------------------------------------------------------------
@@ -279,9 +314,11 @@ def agree(hand_x: float, ac_x: float) -> bool:
     return abs(hand_x / ac_x - 1) <= HAND_AGREE
 
 
-def judge(results: list[dict]) -> dict:
+def judge(results: list[dict], sense: dict | None = None) -> dict:
     data = load(kcal_csv=None)
     lo, hi = window(data.spec)
+    pred, _, d = cob.predictions()
+    krows = kcal.rows(results, pred)
     worst = acfit.largest([dict(r["fig"], corner=r["corner"]) for r in results])
     worst_route = acfit.largest([dict(r["fig_route"], corner=r["corner"]) for r in results])
     outside = [r["corner"] for r in results if not lo <= r["fig"]["fu_hz"] <= hi]
@@ -295,9 +332,34 @@ def judge(results: list[dict]) -> dict:
         "servo_inactive": (servo <= SERVO_DB and servo_deg <= SERVO_DEG,
                            f"{servo:.2g} dB, {servo_deg:.2g} deg at most above {SERVO_HZ:g} Hz"),
         "hand_poles": (not hand_off, "; ".join(f"{c} {w}" for c, w in hand_off)),
+        "mag_dev": (abs(worst["dev_db"]) <= MAG_LIMIT_DB and abs(worst_route["dev_db"]) <= MAG_LIMIT_DB,
+                    f"largest {worst['dev_db']:+.2f} dB ({worst['corner']}), {worst_route['dev_db']:+.2f} dB with "
+                    f"+{ROUTE_F * 1e15:.0f} fF ({worst_route['corner']}); at most {MAG_LIMIT_DB:g} dB"),
+        "fu_window": (not outside, f"outside {lo / 1e3:g}-{hi / 1e3:g} kHz: {', '.join(outside) or 'none'}"),
     }
+    if any(r["corner"] == "tt" for r in results):
+        verdicts["fu_sizer_tt"] = kcal.sizer_verdict(krows)
+        verdicts["pole_sizer_tt"] = pole_verdict(next(r for r in results if r["corner"] == "tt"), d)
+    if sense is not None:
+        tt = next((r for r in results if r["corner"] == "tt"), None)
+        if tt is None:
+            raise StudyError("the sense run needs the tt point")
+        verdicts["fu_sense_m2"] = kcal.sense_verdict(tt["fig"]["fu_hz"], sense["fig"]["fu_hz"], sense["factor"])
     return {"rows": results, "window": (lo, hi), "worst": worst, "worst_route": worst_route,
-            "outside": outside, "least_pm": least, "verdicts": verdicts, "hand_off": hand_off}
+            "outside": outside, "least_pm": least, "verdicts": verdicts, "hand_off": hand_off, "kcal": krows,
+            "sense": sense, "basis": f"MiM {d.mim_units} x {d.mim_side:g} um, tail share {d.tail_veb:g}",
+            "cvc": parasitics.vc_wiring()}
+
+
+def pole_verdict(r: dict, d) -> tuple[bool, str]:
+    """The sizer's load-mirror pole (douprim.sizer.core.load_pole, its bandwidth condition) against the AC's
+    d8 pole at the same corner, within HAND_AGREE."""
+    data = load(kcal_csv=None)
+    law = bias_laws(data, r["corner"], read_bias())
+    p = load_pole(data, r["corner"], d, fu_terms(data, r["corner"], d, True, law["tail"]))["pole_hz"]
+    ac = r["ac_poles"]["d8"]
+    return agree(p, ac), (f"{r['corner']}: sizer {p / 1e6:.2f} MHz against the AC's {ac / 1e6:.2f} MHz "
+                          f"({p / ac:.2f}; within {HAND_AGREE:.0%} asked)")
 
 
 def checks(r: dict) -> dict:
@@ -348,7 +410,23 @@ def doc(j: dict, seconds: float, corners_run: list[str]) -> str:
          "f_u is the core-on-bias study's figure (slopes of the integration transient) on the same netlists, "
          "run here.",
          "",
-         "## Operating point",
+         "## Targets",
+         "",
+         "| target | met | figure |",
+         "|---|---|---|"]
+    L += [f"| {k} | {'yes' if ok else '**no**'} | {why} |" for k, (ok, why) in j["verdicts"].items()]
+    lows = [r["fig"]["fu_hz"] / j["window"][0] - 1 for r in rows]
+    highs = [1 - r["fig"]["fu_hz"] / j["window"][1] for r in rows]
+    dev_all = [max(abs(r["fig"]["dev_db"]), abs(r["fig_route"]["dev_db"])) for r in rows]
+    L += ["",
+          f"Aims: f_u {ROOM_AIM:.0%} or more inside each end of the window (least room {min(lows) * 100:+.1f}% to "
+          f"{lo:g} kHz, {min(highs) * 100:+.1f}% to {hi:g} kHz: {'met' if min(lows + highs) >= ROOM_AIM else 'not met'}); "
+          f"the deviation within {MAG_AIM_DB:g} dB at every corner with and without the routing capacitance "
+          f"(largest {max(dev_all):.2f} dB: {'met' if max(dev_all) <= MAG_AIM_DB else 'not met'}). vc carries "
+          f"{j['cvc'] * 1e15:.1f} fF of wiring from the core's own extraction (data/core_parasitics.csv, "
+          "`python3 -m douprim.studies.parasitics`), as one capacitor on each core's vc.",
+          "",
+          "## Operating point",
          "",
          "Each corner's operating point is checked against the running state before any figure is taken: every "
          f"node within {RAIL_V * 1e3:.0f} mV of the rails, and I(vdd) within {OP_BAND[0]:g}-{OP_BAND[1]:g} of the "
@@ -395,6 +473,23 @@ def doc(j: dict, seconds: float, corners_run: list[str]) -> str:
           f"{max(r['servo']['db'] for r in rows):.2g} dB and arg H by {max(r['servo']['deg'] for r in rows):.2g} deg "
           f"above {SERVO_HZ:g} Hz at any corner: they do not act on the AC above 1 kHz.",
           "",
+          "## K calibration (data/k_calibration.csv)",
+          "",
+          "K_core = 2 pi f_u / 2M from the AC crossing, over the sizer's K_core at the bias cell's laws "
+          "(its closed form, uncalibrated): the bias stage's input that centres f_u; a run of every corner rewrites "
+          f"the file. Design: {j['basis']}. The transient's f_u (core on bias) is a second opinion; its settling "
+          "error is its f_u over the AC's, less 1.",
+          "",
+          "| corner | K_core AC, /s | sizer, /s | AC / sizer | f_u sizer, kHz | settling error of the transient |",
+          "|---|---:|---:|---:|---:|---:|"]
+    for k, r in zip(j["kcal"], rows):
+        tr = r.get("fu_tran")
+        L.append(f"| {k['corner']} | {k['k_sim_per_s']:.5g} | {k['k_sizer_per_s']:.5g} | {k['ratio']:.3f} | "
+                 f"{k['fu_sizer'] / 1e3:.2f} | {(_pct(tr, r['fig']['fu_hz']) if tr else 'not run')} |")
+    if j.get("sense"):
+        L += ["", f"The sense, at tt (a copy of the core with M2 one series unit shorter, in both cores): "
+                  f"{j['verdicts']['fu_sense_m2'][1]}."]
+    L += ["",
           "## Poles by hand",
           "",
           "From the operating point's gm, gds and device capacitances (ngspice's, BSIM4's cgg, cdd, css, capbd, "
@@ -460,11 +555,14 @@ def main(argv=None) -> int:
         return 1
     t0 = time.time()
     try:
-        j = judge(run_all(names, args.jobs))
-    except (StudyError, cob.StudyError, spice.SimError, SizerError, cells.DesignError) as exc:
+        j = judge(*run_all(names, args.jobs, sense="tt" in names))
+    except (StudyError, cob.StudyError, spice.SimError, SizerError, cells.DesignError, parasitics.ParasiticsError) as exc:
         print(f"douprim.studies.core_ac: {exc}", file=sys.stderr)
         return 1
     text = doc(j, time.time() - t0, names)
+    if not args.only:
+        KCAL.write_text(kcal.text(j["kcal"], j["basis"], COMMAND))
+        print(f"wrote {KCAL}")
     return finish("douprim.studies.core_ac", text, None if args.only else DOC, j["verdicts"])
 
 

@@ -103,9 +103,11 @@ def node_cap(vals: dict, units: list[dict], nets, extra: float = 0.0, boot: dict
     return c
 
 
-def bootstrap(vals: dict, units: list[dict], pair: tuple[str, str], mid: str) -> dict:
+def bootstrap(vals: dict, units: list[dict], pair: tuple[str, str], mid: str, r_side: float | None = None) -> dict:
     """unit path -> A of every unit of the two pair members whose sources sit on a degeneration
-    to mid (module docstring)."""
+    to mid (module docstring). r_side: each side's degeneration in ohm when given (a split tail's
+    string carries almost no current at balance, so the operating point cannot show it); without it,
+    (v(source) - v(mid)) / id from the operating point (a common tail's halves carry the pair's current)."""
     out = {}
     for name in pair:
         side = member(units, name)
@@ -117,7 +119,10 @@ def bootstrap(vals: dict, units: list[dict], pair: tuple[str, str], mid: str) ->
             if f"v({v})" not in vals:
                 raise PoleError(f"the deck printed no v({v})")
         i = abs(total(vals, side, "id"))
-        r = abs(vals[f"v({s_net})"] - vals[f"v({mid})"]) / i if i > 0 else 0.0
+        if r_side is not None:
+            r = r_side
+        else:
+            r = abs(vals[f"v({s_net})"] - vals[f"v({mid})"]) / i if i > 0 else 0.0
         if not r > 0:
             raise PoleError(f"{name}: no positive degeneration from {s_net} to {mid} ({r:.3g} ohm)")
         gm, g = total(vals, side, "gm"), total(vals, side, "gm") + total(vals, side, "gmbs") + total(vals, side, "gds")

@@ -40,7 +40,7 @@ import numpy as np
 
 from douprim import ROOT, acm, avt, cells, corebench, spice
 from douprim.measure import im3 as im3mod
-from douprim.measure import regions, vdsat
+from douprim.measure import opcheck, regions, vdsat
 from douprim.sizer.data import DESIGN, SizerError, load, window
 from douprim.sizer.devices import tail_law
 from douprim.sizer.core import im3_tanh_dbc
@@ -86,6 +86,9 @@ GROUPS = {
 
 # the sweep (design review C2: 0.05 uA steps at most)
 SWEEP_UA = (0.20, 2.50, 0.05)
+RAIL_V = 0.05                   # V past a rail at which the sweep's operating point is a false state (design
+                                # review D6); past the core's range at the far ends the servo's ideal current
+                                # drives `in` out of the rails, which the region margins judge
 # the bench mirrors standing in for the bias cell's outputs (the bias cell's issue sizes its own)
 MIRROR_UNIT_UA = 0.25
 NFET_UNIT = (5.0, 2.0)          # W, L um: the sizer's sink unit (douprim.sizer.core.sink_device)
@@ -113,7 +116,7 @@ def lossy_deck(cell, corner: str, amp_ua: float, netlist: Path | None = None) ->
         leak_hz=f"{1 / (2 * math.pi * rx):.2g}",
         amp=f"{amp_ua:g}", f1=f"{TONES_HZ[0]:.0f}", f2=f"{TONES_HZ[1]:.0f}", step_ns=STEP_NS,
         settle_us=SETTLE_US, record_us=RECORD_US, stop_us=SETTLE_US + RECORD_US, record="record.txt",
-        nodeset=corebench.nodeset(cell))
+        nodeset=corebench.nodeset(cell, corner))
 
 
 def run_im3(corner: str, amp_ua: float, cell=None, netlist: Path | None = None,
@@ -214,14 +217,20 @@ def hand_budget(cell, op: dict) -> dict:
       pair       sqrt(2) A_p / sqrt(area of a side)                 (A_p the kit's pfet coefficient)
       load       sqrt(2) A_n f(W,L) / sqrt(W9 L9) * gm9 / Gm        (the mirror's current error over
                                                                      the degenerated pair's Gm)
-      resistors  I7 R_half sqrt(2) A_R / sqrt(w L_half)             (the halves of the common tail)
-      others     0: the followers, shunts, M1/M2, the tail mirror and the MiM act on a ratio or
-                 through the loop's gain, not on the pair's balance (their runs say how much)
-    A_p, A_n, A_R and the nfet's geometry factor are read from the kit's model files; gm9, the
-    pair's gm and gmbs, and gds1 from ngspice's operating point at tt."""
+      resistors  I7 R_half sqrt(2) A_R / sqrt(w L_half)             (the halves of a common tail carry I7;
+                                                                     a split tail's string carries no current
+                                                                     at balance: 0)
+      tail       R_half sqrt(2) A_p gm12 / sqrt(W12 L12)           (a split tail: M12's and M13's difference
+                                                                     flows through the string; a common
+                                                                     tail's sources share one node: 0)
+      others     0: the followers, shunts, M1/M2 and the MiM act on a ratio or through the loop's gain,
+                 not on the pair's balance (their runs say how much)
+    A_p, A_n, A_R (of the degeneration's kind) and the nfet's geometry factor are read from the kit's
+    model files; gm9, gm12, the pair's gm and gmbs, and gds1 from ngspice's operating point at tt."""
     coef = avt.kit_coefficients()
-    a_res = kit_res_coefficient()
     dev = {i.names[0]: i.primitive for i in cell.instances}
+    a_res = kit_res_coefficient(kind=dev["R1a"].kind)
+    split = cell.sizes.get("tail_form") == "split"
     v = op["values"]
     paths = {u.label: u.path for u in vdsat.units(cell)}
 
@@ -232,6 +241,8 @@ def hand_budget(cell, op: dict) -> dict:
         return sum(v[f"@{paths[k]}[{q}]".lower()] for k in keys)
     hk = corebench.hand_k(cell, op)
     gm_deg = hk["gm_deg"]
+    tail = dev["M11"]
+    tail_area = tail.w * tail.l * tail.multiplier * tail.ratio[1]
     gds1 = sum_of("M1", "gds")
     gm9 = sum_of("M9", "gm")
     pair, load = dev["M7"], dev["M9"]
@@ -246,7 +257,9 @@ def hand_budget(cell, op: dict) -> dict:
         "pair": math.sqrt(2) * coef["pfet"] * 1e-3 * um / math.sqrt(side_area * um * um),
         "load": (math.sqrt(2) * coef["nfet"] * 1e-3 * um * avt.kit_geometry_factor("nfet", load.w, load.l)
                  / math.sqrt(load_area * um * um) * gm9 / gm_deg),
-        "resistors": i7 * r_half * math.sqrt(2) * a_res / math.sqrt(res.w * half_l),
+        "resistors": 0.0 if split else i7 * r_half * math.sqrt(2) * a_res / math.sqrt(res.w * half_l),
+        "tail mirror": (r_half * math.sqrt(2) * coef["pfet"] * 1e-3 * um * sum_of("M12", "gm")
+                        / math.sqrt(tail_area * um * um)) if split else 0.0,
     }
     terms_a = {k: gds1 * x for k, x in terms_v.items()}
     total = math.sqrt(sum(x * x for x in terms_a.values()))
@@ -280,10 +293,10 @@ def hand_im3(cell, hand: dict, tone_a: float = 1e-6) -> dict:
 HAND_IM3_DB = 6.0               # the hand IM3 against the simulated at tt (a factor 2 in amplitude)
 
 
-def kit_res_coefficient(text: str | None = None) -> float:
-    """The kit's res_high_po body mismatch (relative, um) from models_global.spice."""
+def kit_res_coefficient(text: str | None = None, kind: str = "xhigh_po") -> float:
+    """The kit's body mismatch of a poly resistor kind (relative, um) from models_global.spice."""
     try:
-        return avt.kit_global("sw_mm_sky130_fd_pr__res_high_po", text)
+        return avt.kit_global(f"sw_mm_sky130_fd_pr__res_{kind}", text)
     except avt.AvtError as exc:
         raise StudyError(str(exc)) from None
 
@@ -333,8 +346,22 @@ def sweep_deck(cell, corner: str, bias: Bias, netlist: Path | None = None, sweep
         unit=MIRROR_UNIT_UA, nw=f"{NFET_UNIT[0]:g}", nl=f"{NFET_UNIT[1]:g}", pw=f"{PFET_UNIT[0]:g}",
         pl=f"{PFET_UNIT[1]:g}", **units,
         ib1=s["ib1_ua"], isnk=s["isnk_ua"], itail=s["itail_ref_ua"],
-        start=f"{sweep[0]:g}", stop=f"{sweep[1]:g}", step=f"{sweep[2]:g}", nodeset=corebench.nodeset(cell),
-        saves=cols + ["i(vout)", "i(vdd)"], columns=cols, record="sweep.txt")
+        start=f"{sweep[0]:g}", stop=f"{sweep[1]:g}", step=f"{sweep[2]:g}", mid=f"{sweep_mid(s['i0_ua'] * bias.flat, sweep):g}",
+        nodeset=corebench.nodeset(cell, corner, bias.flat, bias.tail),
+        saves=cols + ["i(vout)", "i(vdd)"], columns=cols, record_lo="sweep_lo.txt", record_hi="sweep_hi.txt")
+
+
+def sweep_mid(i0_ua: float, sweep=SWEEP_UA) -> float:
+    """The sweep's grid point nearest the output's operating point, uA (both halves start there)."""
+    start, stop, step = sweep
+    k = round((min(max(i0_ua, start), stop) - start) / step)
+    return round(start + k * step, 6)
+
+
+def read_halves(folder: Path) -> list[dict]:
+    """Both halves of the sweep as one table, lowest output first; the shared first point once."""
+    lo, hi = read_sweep(folder / "sweep_lo.txt"), read_sweep(folder / "sweep_hi.txt")
+    return list(reversed(lo)) + hi[1:]
 
 
 def read_sweep(path: Path) -> list[dict]:
@@ -392,8 +419,19 @@ def run_sweep(corner: str, bias: Bias, cell=None, netlist: Path | None = None,
               folder: Path | None = None, sweep=SWEEP_UA) -> dict:
     cell = cell or cells.load()
     folder = folder or RUNS / "sweep" / f"{corner}_{bias.name}"
+    for stale in ("sweep_lo.txt", "sweep_hi.txt"):
+        (folder / stale).unlink(missing_ok=True)
     spice.run(sweep_deck(cell, corner, bias, netlist, sweep), folder)
-    rows = read_sweep(folder / "sweep.txt")
+    rows = read_halves(folder)
+    vdd = spice.corners()[corner]["vdd"]
+    op = read_sweep(folder / "sweep_hi.txt")[0]          # both halves start at the operating point
+    try:
+        bad = opcheck.rails(op, vdd, RAIL_V, [n for n in corebench.nodes(cell) if f"v({n})" in op])
+    except opcheck.OpError as exc:
+        raise StudyError(f"{folder}: {exc}") from None
+    if bad:
+        raise StudyError(f"{folder}: false operating point at iout {op['iout'] * 1e6:.3g} uA: {len(bad)} nodes "
+                         f"outside the rails, {bad[0][0][2:-1]} at {bad[0][1]:.4g} V (design review D6)")
     devs = regions.devices(cell)
     fit_rows = regions.fit_rows(regions.load_fit(), corner, devs)
     points = []
@@ -513,7 +551,7 @@ def run_all(corners: list[str], jobs: int, full: bool = True, design: Path | Non
                 offset[g] = run_offsets(cell, SEEDS_A, keep, g.replace("/", "_").replace(" ", "_"), jobs,
                                         netlist, runs)
         offset["second core"] = run_offsets(cell, SEEDS_B, None, "second_core", jobs, netlist, runs)
-    paths = [u for u in vdsat.units(cell) if u.label.split("_")[0] in ("M1", "M9")]
+    paths = [u for u in vdsat.units(cell) if u.label.split("_")[0] in ("M1", "M9", "M12")]
     op = corebench.run_corner("tt", False, cell, netlist, folder=runs / "offset" / "op_tt",
                               extra=[f"@{u.path}[{q}]" for u in paths for q in ("gds", "gm")])
     hand = hand_budget(cell, op)
@@ -615,11 +653,11 @@ def report(f: Findings, cell, corners: list[str], design: Path | None = None) ->
     h = f.hand
     out += ["", "Hand budget per device (every device referred to the pair's input, then times gds1; the kit's "
             f"coefficients from its model files: pfet {h['coef']['pfet']:.3f} and nfet {h['coef']['nfet']:.3f} mV um, "
-            f"res_high_po {h['a_res']:.4f} um; gds1 {h['gds1'] * 1e6:.2f} uS, the pair's gm {h['gm7'] * 1e6:.2f} uS "
+            f"the degeneration's kind {h['a_res']:.4f} um; gds1 {h['gds1'] * 1e6:.2f} uS, the pair's gm {h['gm7'] * 1e6:.2f} uS "
             f"degenerated to {h['gm_deg'] * 1e6:.2f} uS, gm9 {h['gm9'] * 1e6:.2f} uS, from the nominal operating "
             "point at tt):", "",
             "| device | referred to the pair's input, mV | hand sigma, nA | its group's run, nA |", "|---|---:|---:|---:|"]
-    group_of = {"pair": "pair", "load": "load", "resistors": "resistors"}
+    group_of = {"pair": "pair", "load": "load", "resistors": "resistors", "tail mirror": "tail mirror"}
     for k, x in h["terms_v"].items():
         sim = o.get(group_of[k])
         out.append(f"| {k} | {x * 1e3:.3f} | {h['terms_a'][k] * 1e9:.2f} | "

@@ -15,7 +15,7 @@ Two loops on one 1:N array of pnp_05v5 (QA one unit in the middle of QB's N, bas
 
 ## The choice
 
-Searched: N in [8, 24], tail share s in 0-1 by 1/10, the trickle's units [10, 20, 30], the pairs' units a side [2, 4, 8], the fine unit ['1/8', '2/4']: 396 candidates, 12 meet every condition below. The winner has the widest room of f_u in the window, then the share nearest the core's own (0.4, on which its C was centred), then the smaller parts.
+Searched: N in [8, 24], tail share s in 0-1 by 1/10, the trickle's units [10, 20, 30], the pairs' units a side [2, 4, 8], the fine unit ['1/8', '2/4']: 396 candidates, 36 meet every condition below. The winner has the widest room of f_u in the window, then the share nearest the core's own (1, on which its C was centred), then the smaller parts.
 
 | part | size |
 |---|---|
@@ -29,7 +29,7 @@ Searched: N in [8, 24], tail share s in 0-1 by 1/10, the trickle's units [10, 20
 | sink unit | nfet 5/2, 0.25 uA a unit |
 | PST | pfet 10 x 0.5/20 in series |
 | NST | nfet 0.5/2 |
-| tail share s | 0.4 |
+| tail share s | 1 |
 
 ## Each output at the seven corners (the card's TC restored), uA
 
@@ -39,12 +39,12 @@ Searched: N in [8, 24], tail share s in 0-1 by 1/10, the trickle's units [10, 20
 | ib1b_a | source | 0.500 | 0.436 | 0.583 | 0.577 | 0.423 | 0.490 | 0.496 |
 | isnk1_a | sink | 3.250 | 2.836 | 3.791 | 3.748 | 2.753 | 3.186 | 3.227 |
 | isnk2_a | sink | 3.250 | 2.836 | 3.791 | 3.748 | 2.753 | 3.186 | 3.227 |
-| itail_a | sink | 0.250 | 0.269 | 0.233 | 0.356 | 0.169 | 0.196 | 0.306 |
+| itail_a | sink | 0.250 | 0.218 | 0.292 | 0.288 | 0.212 | 0.245 | 0.248 |
 | ib1a_b | source | 0.500 | 0.436 | 0.583 | 0.577 | 0.423 | 0.490 | 0.496 |
 | ib1b_b | source | 0.500 | 0.436 | 0.583 | 0.577 | 0.423 | 0.490 | 0.496 |
 | isnk1_b | sink | 3.250 | 2.836 | 3.791 | 3.748 | 2.753 | 3.186 | 3.227 |
 | isnk2_b | sink | 3.250 | 2.836 | 3.791 | 3.748 | 2.753 | 3.186 | 3.227 |
-| itail_b | sink | 0.250 | 0.269 | 0.233 | 0.356 | 0.169 | 0.196 | 0.306 |
+| itail_b | sink | 0.250 | 0.218 | 0.292 | 0.288 | 0.212 | 0.245 | 0.248 |
 | icm | sink | 2.500 | 2.182 | 2.916 | 2.883 | 2.117 | 2.451 | 2.482 |
 
 | law over tt | tt | ss_hot_rchigh | ss_cold_rclow | ff_hot_rclow | ff_cold_rchigh | sf_cold | fs_hot |
@@ -53,40 +53,40 @@ Searched: N in [8, 24], tail share s in 0-1 by 1/10, the trickle's units [10, 20
 | PTAT, without TC | 1.000 | 1.039 | 0.908 | 1.405 | 0.671 | 0.771 | 1.195 |
 | flat, with TC | 1.000 | 0.873 | 1.166 | 1.153 | 0.847 | 0.980 | 0.993 |
 | flat, without TC | 1.000 | 0.741 | 1.368 | 1.002 | 1.010 | 1.160 | 0.853 |
-| tail mix, with TC | 1.000 | 1.077 | 0.933 | 1.425 | 0.678 | 0.785 | 1.225 |
-| tail mix, without TC | 1.000 | 0.920 | 1.092 | 1.243 | 0.807 | 0.926 | 1.058 |
+| tail mix, with TC | 1.000 | 0.873 | 1.166 | 1.153 | 0.847 | 0.980 | 0.993 |
+| tail mix, without TC | 1.000 | 0.741 | 1.368 | 1.002 | 1.010 | 1.160 | 0.853 |
 
 The flat law spans 0.847-1.166 of tt with the card's TC (the core holds 0.8-1.25, review C8). Without the TC (ngspice's own model) the same cell would read the other row; every bench of the project restores the TC (douprim.spice).
 
 ## f_u at the bias cell's tail law
 
-The core's K_core (core sizing document) with the tail at the mix above, per corner, and times the simulated K calibration: K_core of the two cores on this bias cell from their integration transient over the sizer's K_core at the same corner (data/k_calibration.csv, written by the core-on-bias study; design review, finding P6: the sizer's K runs 4-12% high, most at the cold corners). The bias stage sets the core's tail share to the bias cell's and centres the calibrated spread on the window's geometric middle by the MiM: the core search's C times c_scale = 0.892 (with its wiring).
+The core's K_core (core sizing document) with the tail at the mix above, per corner, and times the simulated K calibration: K_core of the two cores on this bias cell from their AC unity crossing over the sizer's K_core at the same corner (data/k_calibration.csv, written by the core AC study; design review, findings D2 and P6). The bias stage sets the core's tail share to the bias cell's and centres the calibrated spread on the window's geometric middle by the MiM: the core search's C times c_scale = 0.9363 (with its wiring).
 
 | corner | tail / tt | Gm, uS | f_u by the sizer, kHz | K calibration | f_u calibrated, kHz |
 |---|---:|---:|---:|---:|---:|
-| tt | 1.000 | 3.9 | 40.94 | 0.930 | 38.08 |
-| ss_hot_rchigh | 1.077 | 3.5 | 32.75 | 0.949 | 31.08 |
-| ss_cold_rclow | 0.933 | 4.8 | 57.00 | 0.892 | 50.83 |
-| ff_hot_rclow | 1.425 | 4.47 | 53.18 | 0.964 | 51.25 |
-| ff_cold_rchigh | 0.678 | 3.42 | 31.72 | 0.895 | 28.39 |
-| sf_cold | 0.785 | 4 | 41.83 | 0.898 | 37.58 |
-| fs_hot | 1.225 | 3.91 | 41.10 | 0.949 | 39.01 |
+| tt | 1.000 | 18.6 | 39.81 | 0.941 | 37.45 |
+| ss_hot_rchigh | 0.873 | 16.2 | 30.99 | 0.975 | 30.21 |
+| ss_cold_rclow | 1.166 | 22.5 | 53.87 | 0.916 | 49.37 |
+| ff_hot_rclow | 1.153 | 21.3 | 51.27 | 0.972 | 49.82 |
+| ff_cold_rchigh | 0.847 | 16.4 | 31.16 | 0.937 | 29.21 |
+| sf_cold | 0.980 | 19 | 40.39 | 0.928 | 37.50 |
+| fs_hot | 0.993 | 18.4 | 39.36 | 0.969 | 38.14 |
 
-Calibrated: 28.39 kHz (ff_cold_rchigh) to 51.25 kHz (ff_hot_rclow) against 28-52 kHz, a spread of 1.805 against 1.857: 1.4% (ln) of room on each side once centred. The calibration was measured on the previous design of the loop (the core-on-bias study names it); the study on this design is the figure that counts.
+Calibrated: 29.21 kHz (ff_cold_rchigh) to 49.82 kHz (ff_hot_rclow) against 28-52 kHz, a spread of 1.706 against 1.857: 4.3% (ln) of room on each side once centred. The calibration was measured on the design the core AC study names; the study on this design is the figure that counts.
 
 | tail share s (N, trickle, pair, fine unit of the winner) | calibrated f_u low, kHz | high, kHz | room once centred, % | meets all |
 |---|---:|---:|---:|---|
-| 0 | 26.23 | 53.54 | -4.7 | no: f_u 26.7 kHz (ff_cold_rchigh) to 54.5 kHz (ff_hot_rclow) leaves 28-52 kHz once centred |
-| 0.1 | 26.81 | 53.00 | -3.1 | no: f_u 27.1 kHz (ff_cold_rchigh) to 53.6 kHz (ff_hot_rclow) leaves 28-52 kHz once centred |
-| 0.2 | 27.36 | 52.44 | -1.6 | no: f_u 27.6 kHz (ff_cold_rchigh) to 52.8 kHz (ff_hot_rclow) leaves 28-52 kHz once centred |
-| 0.3 | 27.89 | 51.86 | -0.1 | no: f_u 28.0 kHz (ff_cold_rchigh) to 52.0 kHz (ff_hot_rclow) leaves 28-52 kHz once centred |
-| 0.4 | 28.39 | 51.25 | +1.4 | yes |
-| 0.5 | 28.87 | 51.70 | +1.8 | no: the core's stack at the bias laws: 48 mV (M7, fs_hot flat 0.992776 iout 0.99 uA iin +0.0 uA) at fs_hot |
-| 0.6 | 29.32 | 52.53 | +1.8 | no: the core's stack at the bias laws: 45 mV (M7, fs_hot flat 0.992776 iout 0.99 uA iin +0.0 uA) at fs_hot |
-| 0.7 | 29.75 | 53.32 | +1.8 | no: the core's stack at the bias laws: 47 mV (M12/M13, sf_cold flat 0.980353 iout 0.98 uA iin +0.0 uA) at sf_cold |
-| 0.8 | 29.41 | 54.08 | +0.5 | no: the core's stack at the bias laws: 43 mV (M12/M13, sf_cold flat 0.980353 iout 0.98 uA iin +0.0 uA) at sf_cold |
-| 0.9 | 28.95 | 54.80 | -1.0 | no: f_u 27.7 kHz (ss_hot_rchigh) to 52.5 kHz (ss_cold_rclow) leaves 28-52 kHz once centred |
-| 1 | 28.47 | 55.49 | -2.4 | no: f_u 27.3 kHz (ss_hot_rchigh) to 53.3 kHz (ss_cold_rclow) leaves 28-52 kHz once centred |
+| 0 | 24.39 | 59.13 | -13.3 | no: f_u 24.5 kHz (ff_cold_rchigh) to 59.4 kHz (ff_hot_rclow) leaves 28-52 kHz once centred |
+| 0.1 | 24.98 | 58.32 | -11.4 | no: f_u 25.0 kHz (ff_cold_rchigh) to 58.3 kHz (ff_hot_rclow) leaves 28-52 kHz once centred |
+| 0.2 | 25.54 | 57.49 | -9.6 | no: f_u 25.4 kHz (ff_cold_rchigh) to 57.3 kHz (ff_hot_rclow) leaves 28-52 kHz once centred |
+| 0.3 | 26.07 | 56.63 | -7.8 | no: f_u 25.9 kHz (ff_cold_rchigh) to 56.2 kHz (ff_hot_rclow) leaves 28-52 kHz once centred |
+| 0.4 | 26.58 | 55.75 | -6.1 | no: f_u 26.3 kHz (ff_cold_rchigh) to 55.3 kHz (ff_hot_rclow) leaves 28-52 kHz once centred |
+| 0.5 | 27.07 | 54.84 | -4.4 | no: f_u 26.8 kHz (ff_cold_rchigh) to 54.3 kHz (ff_hot_rclow) leaves 28-52 kHz once centred |
+| 0.6 | 27.53 | 53.90 | -2.6 | no: f_u 27.3 kHz (ff_cold_rchigh) to 53.4 kHz (ff_hot_rclow) leaves 28-52 kHz once centred |
+| 0.7 | 27.98 | 52.93 | -0.9 | no: f_u 27.7 kHz (ff_cold_rchigh) to 52.5 kHz (ff_hot_rclow) leaves 28-52 kHz once centred |
+| 0.8 | 28.41 | 51.93 | +0.8 | yes |
+| 0.9 | 28.82 | 50.89 | +2.5 | yes |
+| 1 | 29.21 | 49.82 | +4.3 | yes |
 
 ## Margins (the fitted ACM), mV; the start-up ratio
 
@@ -108,8 +108,8 @@ Compliance at the voltages the core puts on the outputs (the core's stack at the
 |---|---:|---:|---:|---:|---:|---:|---:|
 | sinks | +211 | +110 | +214 | +138 | +394 | +349 | +90 |
 | ib1 sources | +679 | +506 | +901 | +533 | +816 | +914 | +473 |
-| tail reference | +700 | +769 | +592 | +772 | +629 | +572 | +810 |
-| the core's least margin | +180 (M7) | +104 (M7) | +214 (sinks) | +122 (M7) | +70 (M12/M13) | +60 (M12/M13) | +50 (M7) |
+| tail reference | +557 | +622 | +466 | +618 | +509 | +451 | +658 |
+| the core's least margin | +211 (sinks) | +110 (sinks) | +214 (sinks) | +138 (sinks) | +77 (M12/M13) | +64 (M12/M13) | +83 (M7) |
 
 ## Not met
 

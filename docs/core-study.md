@@ -7,11 +7,11 @@ Run: `python3 -m douprim.studies.core_study (make core-study)` on cells/cci_core
 
 | target | met | figure |
 |---|---|---|
-| im3 | yes | worst -54.4 dBc at ff_hot_rclow (at most -46) |
-| offset | yes | one core 3 sigma 87.7 nA (share 106.1 nA) |
+| im3 | yes | worst -50.9 dBc at ff_hot_rclow (at most -46) |
+| offset | yes | one core 3 sigma 104.5 nA (share 106.1 nA) |
 | swing | yes | I0 +- 0.5/M held with 30 mV at every corner |
-| spread | yes | least margin +46 mV (M12, sf_cold, tail0.94_flat0.80) |
-| k_core | yes | K_core 5.9e+04 /s against the sizer's 6.431e+04 (0.917); f_u 37.6 kHz at tt |
+| spread | yes | least margin +56 mV (M13, sf_cold, tail1.18_flat0.80) |
+| k_core | yes | K_core 6.106e+04 /s against the sizer's 6.254e+04 (0.976); f_u 38.9 kHz at tt |
 
 ## IM3 in the lossy loop
 
@@ -19,20 +19,20 @@ Bench benches/core_lossy.sp.j2: one core, feedback 2M = 4 times the output's cha
 
 | corner | tone, uA | a100, nA | a105, nA | p95, pA | p110, pA | IM3, dBc |
 |---|---:|---:|---:|---:|---:|---:|
-| tt | 1 | 93.75 | 89.53 | 117.1 | 116.4 | -57.7 |
-| ss_hot_rchigh | 1 | 74.70 | 71.10 | 104.6 | 104.6 | -56.6 |
-| ss_cold_rclow | 1 | 125.91 | 121.03 | 200.7 | 190.3 | -55.6 |
-| ff_hot_rclow | 1 | 107.52 | 102.82 | 196.3 | 189.0 | -54.4 |
-| ff_cold_rchigh | 1 | 84.48 | 80.63 | 50.1 | 56.7 | -63.1 |
-| sf_cold | 1 | 103.08 | 98.64 | 108.7 | 107.8 | -59.2 |
-| fs_hot | 1 | 88.52 | 84.40 | 152.5 | 147.6 | -54.9 |
-| tt | 0.5 | 47.00 | 44.89 | 11.6 | 12.0 | -71.4 |
-| tt | 2 | 198.84 | 189.54 | 10882.0 | 9294.1 | -24.8 |
+| tt | 1 | 91.85 | 88.04 | 164.0 | 146.8 | -54.6 |
+| ss_hot_rchigh | 1 | 79.20 | 75.79 | 202.5 | 179.4 | -51.5 |
+| ss_cold_rclow | 1 | 111.59 | 107.29 | 159.8 | 144.0 | -56.5 |
+| ff_hot_rclow | 1 | 109.85 | 105.60 | 301.1 | 270.4 | -50.9 |
+| ff_cold_rchigh | 1 | 78.24 | 74.86 | 46.2 | 44.6 | -64.2 |
+| sf_cold | 1 | 93.48 | 89.62 | 79.6 | 71.5 | -61.0 |
+| fs_hot | 1 | 92.89 | 89.06 | 250.3 | 222.8 | -51.0 |
+| tt | 0.5 | 46.10 | 44.19 | 17.1 | 15.4 | -68.2 |
+| tt | 2 | 188.94 | 181.02 | 5710.3 | 5008.9 | -30.0 |
 
-By hand at tt (the pair's tanh over D^3 from ngspice's operating point: vDS1 31.8 mV a tone from gds1, n 2.15 from the pair's gm/ID, D 2.39): -56.5 dBc against the simulated -57.7 dBc (+1.2 dB; held within 6 dB, a factor 2 in amplitude). The hand form leaves out M1's own nonlinearity and the companding error, and is made at tt only; the sizer's closed form, with its own gms1, is in the core sizing document.
+By hand at tt (the pair's tanh over D^3 from ngspice's operating point: vDS1 31.8 mV a tone from gds1, n 2.25 from the pair's gm/ID, D 1.96): -52.1 dBc against the simulated -54.6 dBc (+2.5 dB; held within 6 dB, a factor 2 in amplitude). The hand form leaves out M1's own nonlinearity and the companding error, and is made at tt only; the sizer's closed form, with its own gms1, is in the core sizing document.
 
-Slope at tt from 0.5 to 1 uA: 2.28 dB per dB (2 for a third-order product).  
-Slope at tt from 1 to 2 uA: 5.46 dB per dB (2 for a third-order product).  
+Slope at tt from 0.5 to 1 uA: 2.26 dB per dB (2 for a third-order product).  
+Slope at tt from 1 to 2 uA: 4.08 dB per dB (2 for a third-order product).  
 
 ## Offset (tt, 40 fixed-seed samples of the kit's tt_mm section)
 
@@ -40,35 +40,35 @@ Bench benches/core.sp.j2 with the mismatch section and `.option seed=N`, one run
 
 | run | seeds | mean, nA | sigma, nA | 3 sigma, nA |
 |---|---|---:|---:|---:|
-| all | 1-40 | -0.04 | 29.25 | 87.7 |
-| pair | 1-40 | -1.58 | 20.30 | 60.9 |
-| load | 1-40 | +2.47 | 18.15 | 54.5 |
-| resistors | 1-40 | -0.74 | 11.06 | 33.2 |
-| followers | 1-40 | -0.05 | 0.38 | 1.1 |
+| all | 1-40 | -0.05 | 34.83 | 104.5 |
+| pair | 1-40 | -1.64 | 11.73 | 35.2 |
+| load | 1-40 | +1.64 | 31.89 | 95.7 |
+| resistors | 1-40 | -0.00 | 0.02 | 0.1 |
+| followers | 1-40 | -0.01 | 0.14 | 0.4 |
 | shunts | 1-40 | -0.00 | 0.00 | 0.0 |
-| M1/M2 | 1-40 | -0.02 | 0.42 | 1.3 |
-| tail mirror | 1-40 | -0.09 | 0.27 | 0.8 |
-| MiM | 1-40 | +0.00 | 0.00 | 0.0 |
-| second core | 101-140 | +3.70 | 29.75 | 89.2 |
+| M1/M2 | 1-40 | -0.00 | 0.21 | 0.6 |
+| tail mirror | 1-40 | -0.00 | 6.87 | 20.6 |
+| MiM | 1-40 | -0.00 | 0.00 | 0.0 |
+| second core | 101-140 | -4.45 | 32.07 | 96.2 |
 
-Hand budget per device (every device referred to the pair's input, then times gds1; the kit's coefficients from its model files: pfet 5.856 and nfet 3.356 mV um, res_high_po 0.0206 um; gds1 31.45 uS, the pair's gm 8.99 uS degenerated to 3.76 uS, gm9 10.39 uS, from the nominal operating point at tt):
+Hand budget per device (every device referred to the pair's input, then times gds1; the kit's coefficients from its model files: pfet 5.856 and nfet 3.356 mV um, the degeneration's kind 0.0464 um; gds1 31.46 uS, the pair's gm 34.43 uS degenerated to 17.59 uS, gm9 20.76 uS, from the nominal operating point at tt):
 
 | device | referred to the pair's input, mV | hand sigma, nA | its group's run, nA |
 |---|---:|---:|---:|
-| pair | 0.553 | 17.40 | 20.30 |
-| load | 0.505 | 15.89 | 18.15 |
-| resistors | 0.275 | 8.64 | 11.06 |
-| followers | 0 (no first-order path) | 0 | 0.38 |
+| pair | 0.366 | 11.51 | 11.73 |
+| load | 1.017 | 32.00 | 31.89 |
+| resistors | 0.000 | 0.00 | 0.02 |
+| tail mirror | 0.145 | 4.58 | 6.87 |
+| followers | 0 (no first-order path) | 0 | 0.14 |
 | shunts | 0 (no first-order path) | 0 | 0.00 |
-| M1/M2 | 0 (no first-order path) | 0 | 0.42 |
-| tail mirror | 0 (no first-order path) | 0 | 0.27 |
+| M1/M2 | 0 (no first-order path) | 0 | 0.21 |
 | MiM | 0 (no first-order path) | 0 | 0.00 |
 
-Hand total 25.10 nA against the simulated sigma 29.25 nA: ratio 0.858 (within 25%).
+Hand total 34.32 nA against the simulated sigma 34.83 nA: ratio 0.985 (within 25%).
 
 Input convention (architecture 2.2, review C6): the block's floating input sees (os_A - os_B)/2, so its sigma is one core's over sqrt(2), and a block 3 sigma of 75 nA (architecture 8) leaves one core 106.1 nA of 3 sigma.
 
-Two independent cores (seeds 1-40 and 101-140) combined sample by sample as (os_A - os_B)/2: block 3 sigma 69.5 nA against the convention's one-core 3 sigma over sqrt(2), 62.6 nA (the two runs' pooled sigma); ratio 1.110.
+Two independent cores (seeds 1-40 and 101-140) combined sample by sample as (os_A - os_B)/2: block 3 sigma 71.3 nA against the convention's one-core 3 sigma over sqrt(2), 71.0 nA (the two runs' pooled sigma); ratio 1.004.
 
 ## Swing (nominal ideal bias)
 
@@ -76,13 +76,13 @@ Bench benches/core_sweep.sp.j2: the servo sets the output current from 0.2 to 2.
 
 | corner | range, uA | least margin at I0 - 0.5/M | at I0 + 0.5/M | holds |
 |---|---|---|---|---|
-| tt | 0.35-2.50 | M7 +177 | M7 +209 | yes |
-| ss_hot_rchigh | 0.30-2.50 | M7 +108 | M7 +149 | yes |
-| ss_cold_rclow | 0.60-2.50 | M12 +163 | M12 +286 | yes |
-| ff_hot_rclow | 0.35-2.50 | M7 +92 | M7 +127 | yes |
-| ff_cold_rchigh | 0.85-2.50 | M12 +71 | M12 +180 | yes |
-| sf_cold | 1.00-2.50 | M12 +41 | M12 +155 | yes |
-| fs_hot | 0.90-2.40 | M7 +40 | M7 +78 | yes |
+| tt | 0.30-2.50 | M7 +222 | M7 +253 | yes |
+| ss_hot_rchigh | 0.20-1.85 | M7 +157 | M8 +139 | yes |
+| ss_cold_rclow | 0.55-2.50 | M13 +177 | M13 +300 | yes |
+| ff_hot_rclow | 0.20-2.40 | M7 +144 | M7 +179 | yes |
+| ff_cold_rchigh | 0.70-2.50 | M13 +110 | M13 +220 | yes |
+| sf_cold | 0.90-2.50 | M13 +66 | M13 +182 | yes |
+| fs_hot | 0.40-1.70 | M7 +90 | M8 +103 | yes |
 
 ## Bias spread (transistor mirrors from a flat and a PTAT reference)
 
@@ -90,33 +90,33 @@ The sinks, the followers' sources and the tail's reference are mirrored by trans
 
 | corner | case | VS, V | least margin at the operating point | swing range, uA |
 |---|---|---:|---|---|
-| tt | tail1.00_flat0.80 | 0.439 | M7 +188 | 0.35-2.00 |
-| tt | tail1.00_flat1.25 | 0.283 | M7 +204 | 0.35-2.40 |
-| ss_hot_rchigh | tail0.91_flat0.80 | 0.334 | M7 +114 | 0.25-1.70 |
-| ss_hot_rchigh | tail0.91_flat1.25 | 0.143 | bench MN1 +81 | 0.55-1.70 |
-| ss_hot_rchigh | tail1.07_flat0.80 | 0.334 | M7 +126 | 0.30-1.70 |
-| ss_hot_rchigh | tail1.07_flat1.25 | 0.143 | bench MN1 +81 | 0.60-1.70 |
-| ss_cold_rclow | tail0.94_flat0.80 | 0.451 | M12 +168 | 0.60-2.00 |
-| ss_cold_rclow | tail0.94_flat1.25 | 0.315 | bench MN1 +274 | 0.60-2.50 |
-| ss_cold_rclow | tail1.10_flat0.80 | 0.451 | M12 +150 | 0.65-2.00 |
-| ss_cold_rclow | tail1.10_flat1.25 | 0.315 | bench MN1 +274 | 0.65-2.50 |
-| ff_hot_rclow | tail1.23_flat0.80 | 0.440 | M7 +119 | 0.30-2.00 |
-| ff_hot_rclow | tail1.23_flat1.25 | 0.268 | M7 +136 | 0.30-2.20 |
-| ff_hot_rclow | tail1.41_flat0.80 | 0.440 | M7 +129 | 0.30-2.00 |
-| ff_hot_rclow | tail1.41_flat1.25 | 0.268 | M7 +147 | 0.30-2.20 |
-| ff_cold_rchigh | tail0.69_flat0.80 | 0.541 | M12 +113 | 0.70-2.05 |
-| ff_cold_rchigh | tail0.69_flat1.25 | 0.421 | M12 +232 | 0.70-2.50 |
-| ff_cold_rchigh | tail0.82_flat0.80 | 0.541 | M12 +93 | 0.80-2.05 |
-| ff_cold_rchigh | tail0.82_flat1.25 | 0.421 | M12 +213 | 0.80-2.50 |
-| sf_cold | tail0.80_flat0.80 | 0.534 | M12 +65 | 0.90-2.05 |
-| sf_cold | tail0.80_flat1.25 | 0.407 | M12 +189 | 0.90-2.50 |
-| sf_cold | tail0.94_flat0.80 | 0.534 | M12 +46 | 0.95-2.05 |
-| sf_cold | tail0.94_flat1.25 | 0.407 | M12 +171 | 0.95-2.50 |
-| fs_hot | tail1.05_flat0.80 | 0.352 | M7 +56 | 0.75-1.80 |
-| fs_hot | tail1.05_flat1.25 | 0.170 | M7 +77 | 0.95-1.80 |
-| fs_hot | tail1.21_flat0.80 | 0.352 | M7 +67 | 0.60-1.80 |
-| fs_hot | tail1.21_flat1.25 | 0.170 | M7 +88 | 0.85-1.80 |
+| tt | tail1.00_flat0.80 | 0.440 | M7 +231 | 0.30-2.00 |
+| tt | tail1.00_flat1.25 | 0.283 | bench MN1 +231 | 1.55-2.40 |
+| ss_hot_rchigh | tail0.73_flat0.80 | 0.334 | M7 +149 | 0.20-1.70 |
+| ss_hot_rchigh | tail0.73_flat1.25 | 0.143 | bench MN1 +81 | 1.55-1.70 |
+| ss_hot_rchigh | tail0.85_flat0.80 | 0.334 | M7 +158 | 0.25-1.70 |
+| ss_hot_rchigh | tail0.85_flat1.25 | 0.143 | bench MN1 +81 | 1.55-1.70 |
+| ss_cold_rclow | tail1.19_flat0.80 | 0.451 | M13 +166 | 0.60-2.00 |
+| ss_cold_rclow | tail1.19_flat1.25 | 0.315 | bench MN1 +274 | 0.60-2.50 |
+| ss_cold_rclow | tail1.39_flat0.80 | 0.451 | M13 +155 | 0.60-2.00 |
+| ss_cold_rclow | tail1.39_flat1.25 | 0.315 | bench MN1 +274 | 0.60-2.50 |
+| ff_hot_rclow | tail0.97_flat0.80 | 0.440 | M7 +152 | 0.20-2.00 |
+| ff_hot_rclow | tail0.97_flat1.25 | 0.268 | M7 +170 | 0.20-2.20 |
+| ff_hot_rclow | tail1.11_flat0.80 | 0.440 | M7 +160 | 0.20-2.00 |
+| ff_hot_rclow | tail1.11_flat1.25 | 0.268 | M7 +178 | 0.20-2.20 |
+| ff_cold_rchigh | tail0.87_flat0.80 | 0.542 | M13 +118 | 0.70-2.05 |
+| ff_cold_rchigh | tail0.87_flat1.25 | 0.421 | M13 +239 | 0.70-2.50 |
+| ff_cold_rchigh | tail1.03_flat0.80 | 0.542 | M13 +108 | 0.75-2.05 |
+| ff_cold_rchigh | tail1.03_flat1.25 | 0.421 | M13 +228 | 0.75-2.50 |
+| sf_cold | tail1.00_flat0.80 | 0.534 | M13 +66 | 0.90-2.05 |
+| sf_cold | tail1.00_flat1.25 | 0.407 | M13 +192 | 0.90-2.50 |
+| sf_cold | tail1.18_flat0.80 | 0.534 | M13 +56 | 0.90-2.05 |
+| sf_cold | tail1.18_flat1.25 | 0.407 | M13 +182 | 0.90-2.50 |
+| fs_hot | tail0.83_flat0.80 | 0.352 | M7 +90 | 0.55-1.75 |
+| fs_hot | tail0.83_flat1.25 | 0.170 | M8 +94 | 0.60-1.75 |
+| fs_hot | tail0.96_flat0.80 | 0.352 | M7 +98 | 0.60-1.55 |
+| fs_hot | tail0.96_flat1.25 | 0.170 | M8 +88 | 0.50-1.70 |
 
 ## K_core at tt
 
-Integration transient (douprim.corebench, a 1 uA square): slopes 0.06013 and -0.05787 A/s, K_core 5.9e+04 /s against the sizer's 6.431e+04 /s (ratio 0.917, held within 20%); f_u = 2 M K_core / 2 pi = 37.6 kHz (the sizer: 40.9 kHz; window 28-52 kHz).
+Integration transient (douprim.corebench, a 1 uA square): slopes 0.06193 and -0.06019 A/s, K_core 6.106e+04 /s against the sizer's 6.254e+04 /s (ratio 0.976, held within 20%); f_u = 2 M K_core / 2 pi = 38.9 kHz (the sizer: 39.8 kHz; window 28-52 kHz).

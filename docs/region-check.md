@@ -9,25 +9,25 @@ The ACM margin is the check of the op bench's row "regions" (douprim.measure.reg
 
 | device | kind | meant | units | i_f | inversion | VDS, V | ngspice unit | ngspice vds, V | ngspice vdsat, mV | ACM VDSsat, mV | VDSsat ACM - ngspice, mV | ngspice margin, mV | ACM margin, mV | margin ACM - ngspice, mV | plain ACM margin, mV |
 |---|---|---|---:|---:|---|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| M1 | nfet | triode | 3 | 411 | strong | 0.005 | M1_0 | 0.005 | 701 | 603 | -98 | +696 | +598 | -98 | +545 |
+| M1 | nfet | triode | 3 | 407 | strong | 0.001 | M1_0 | 0.001 | 697 | 600 | -97 | +696 | +599 | -97 | +545 |
 | M2 | nfet | saturation | 3 series | 405 | strong | 1.036 | M2_0 | 0.730 | 406 | 599 | n/a | +324 | +437 | +113 | +491 |
-| M3 | nfet | saturation | 1 | 0.451 | weak | 0.595 | M3_0 | 0.595 | 50 | 109 | +58 | +544 | +486 | -58 | +490 |
-| M4 | nfet | saturation | 1 | 0.453 | weak | 0.557 | M4_0 | 0.557 | 50 | 109 | +58 | +507 | +449 | -58 | +453 |
+| M3 | nfet | saturation | 2 | 0.216 | weak | 0.595 | M3_0 | 0.595 | 47 | 106 | +59 | +548 | +489 | -59 | +491 |
+| M4 | nfet | saturation | 2 | 0.217 | weak | 0.560 | M4_0 | 0.560 | 47 | 106 | +59 | +512 | +454 | -59 | +456 |
 | M5 | pfet | saturation | 4 | 0.0721 | weak | 1.436 | M5_0 | 1.436 | 48 | 104 | +56 | +1387 | +1331 | -56 | +1331 |
-| M6 | pfet | saturation | 4 | 0.143 | weak | 1.436 | M6_0 | 1.436 | 52 | 105 | +53 | +1384 | +1331 | -53 | +1331 |
-| M7 | pfet | saturation | 14 | 0.0592 | weak | 0.298 | M7_0 | 0.298 | 45 | 104 | +59 | +253 | +194 | -59 | +194 |
-| M8 | pfet | saturation | 14 | 0.0565 | weak | 0.724 | M8_0 | 0.724 | 45 | 104 | +59 | +679 | +619 | -59 | +620 |
-| M11 | pfet | saturation | 1 | 0.432 | weak | 1.008 | M11_0 | 1.008 | 59 | 109 | +49 | +949 | +900 | -49 | +900 |
-| M12 | pfet | saturation | 2 | 0.432 | weak | 0.475 | M12_0 | 0.475 | 59 | 109 | +49 | +415 | +366 | -49 | +366 |
-| M13 | pfet | saturation | 2 | 0.432 | weak | 0.475 | M13_0 | 0.475 | 59 | 109 | +49 | +415 | +366 | -49 | +366 |
-| M9 | nfet | saturation | 2 | 1.81 | moderate | 0.542 | M9_0 | 0.542 | 63 | 121 | +58 | +479 | +421 | -58 | +421 |
-| M10 | nfet | saturation | 2 | 1.81 | moderate | 0.966 | M10_0 | 0.966 | 63 | 121 | +58 | +903 | +845 | -58 | +845 |
+| M6 | pfet | saturation | 4 | 0.137 | weak | 1.436 | M6_0 | 1.436 | 52 | 105 | +53 | +1384 | +1331 | -53 | +1331 |
+| M7 | pfet | saturation | 32 | 0.0986 | weak | 0.343 | M7_0 | 0.343 | 47 | 105 | +58 | +296 | +238 | -58 | +238 |
+| M8 | pfet | saturation | 32 | 0.0972 | weak | 0.571 | M8_0 | 0.571 | 47 | 105 | +58 | +525 | +467 | -58 | +467 |
+| M11 | pfet | saturation | 1 | 2.91 | moderate | 1.141 | M11_0 | 1.141 | 115 | 129 | +14 | +1026 | +1012 | -14 | +1012 |
+| M12 | pfet | saturation | 8 | 2.91 | moderate | 0.519 | M12_0 | 0.519 | 115 | 129 | +14 | +405 | +391 | -14 | +391 |
+| M13 | pfet | saturation | 8 | 2.91 | moderate | 0.519 | M13_0 | 0.519 | 115 | 129 | +14 | +404 | +390 | -14 | +390 |
+| M9 | nfet | saturation | 1 | 20.6 | moderate | 0.709 | M9_0 | 0.709 | 165 | 198 | +33 | +545 | +512 | -33 | +512 |
+| M10 | nfet | saturation | 1 | 20.6 | moderate | 0.938 | M10_0 | 0.938 | 165 | 198 | +33 | +773 | +740 | -33 | +740 |
 
 ## What the difference means
 
 The two VDSsat are two definitions. The ACM's (the dissertation's appendix A, eq. A10) is the VDS at which the drain's inversion charge has fallen to e^-4 (about 2%) of the source's: phi_t (q + 4), with q = sqrt(1 + i_f) - 1 the source's normalised charge. BSIM4's vdsat is (Vgsteff + 2 phi_t)/Abulk on a long channel: in weak inversion it tends to about 2 phi_t, where the ACM's tends to 4 phi_t. So in weak inversion the ACM's VDSsat is larger by about 2 phi_t (52 mV at 27 C), whatever the device; in moderate inversion the charge terms grow at different rates (n q in Vgsteff against q) and the two meet; in strong inversion they part again through the slope: the ACM divides the gate overdrive by its constant n, BSIM4 by Abulk and the body effect at the device's own VSB.
 
-At tt: weak inversion (i_f < 1): M3, M4, M5, M6, M7, M8, M11, M12, M13, VDSsat ACM - ngspice +49 to +59 mV (+1.9 to +2.3 phi_t). Moderate inversion (1 <= i_f <= 100): M9, M10, +58 mV (+2.2 phi_t). Strong inversion (i_f > 100): M1, -98 mV (-3.8 phi_t).
+At tt: weak inversion (i_f < 1): M3, M4, M5, M6, M7, M8, VDSsat ACM - ngspice +53 to +59 mV (+2.1 to +2.3 phi_t). Moderate inversion (1 <= i_f <= 100): M11, M12, M13, M9, M10, +14 to +33 mV (+0.5 to +1.3 phi_t). Strong inversion (i_f > 100): M1, -97 mV (-3.8 phi_t).
 
 A series group's margin is compared with its drain-end unit's: the ACM judges the whole channel (VDS from the group's drain to its source), ngspice one unit (VDS from the group's drain to the first inner node), so only the margins compare, not VDS or VDSsat. On the long-channel model the two margins both measure the drain's distance from pinch-off, VD - VP, and differ by phi_t ln(q_group/q_unit) (of order phi_t). At tt: M2 margin ACM - ngspice +113 mV, plain ACM +167 mV.
 
@@ -35,54 +35,52 @@ The column 'plain ACM' repeats the margin with the fit's n for the source too, V
 
 ## Known differences (more than 50 mV)
 
-- M1 (nfet, triode, i_f 411, strong inversion): margin ACM +598 mV, ngspice +696 mV, difference -98 mV; VDSsat ACM 603 mV against ngspice 701 mV; the ACM is the more cautious. Plain ACM: +545 mV (difference -151 mV).
+- M1 (nfet, triode, i_f 407, strong inversion): margin ACM +599 mV, ngspice +696 mV, difference -97 mV; VDSsat ACM 600 mV against ngspice 697 mV; the ACM is the more cautious. Plain ACM: +545 mV (difference -151 mV).
 - M2 (nfet, saturation, i_f 405, strong inversion): margin ACM +437 mV, ngspice +324 mV, difference +113 mV; whole group against its drain-end unit M2_0; the ACM is the less cautious: it sees more margin than ngspice. Plain ACM: +491 mV (difference +167 mV).
-- M3 (nfet, saturation, i_f 0.451, weak inversion): margin ACM +486 mV, ngspice +544 mV, difference -58 mV; VDSsat ACM 109 mV against ngspice 50 mV; the ACM is the more cautious. Plain ACM: +490 mV (difference -54 mV).
-- M4 (nfet, saturation, i_f 0.453, weak inversion): margin ACM +449 mV, ngspice +507 mV, difference -58 mV; VDSsat ACM 109 mV against ngspice 50 mV; the ACM is the more cautious. Plain ACM: +453 mV (difference -54 mV).
+- M3 (nfet, saturation, i_f 0.216, weak inversion): margin ACM +489 mV, ngspice +548 mV, difference -59 mV; VDSsat ACM 106 mV against ngspice 47 mV; the ACM is the more cautious. Plain ACM: +491 mV (difference -57 mV).
+- M4 (nfet, saturation, i_f 0.217, weak inversion): margin ACM +454 mV, ngspice +512 mV, difference -59 mV; VDSsat ACM 106 mV against ngspice 47 mV; the ACM is the more cautious. Plain ACM: +456 mV (difference -57 mV).
 - M5 (pfet, saturation, i_f 0.0721, weak inversion): margin ACM +1331 mV, ngspice +1387 mV, difference -56 mV; VDSsat ACM 104 mV against ngspice 48 mV; the ACM is the more cautious. Plain ACM: +1331 mV (difference -56 mV).
-- M6 (pfet, saturation, i_f 0.143, weak inversion): margin ACM +1331 mV, ngspice +1384 mV, difference -53 mV; VDSsat ACM 105 mV against ngspice 52 mV; the ACM is the more cautious. Plain ACM: +1331 mV (difference -53 mV).
-- M7 (pfet, saturation, i_f 0.0592, weak inversion): margin ACM +194 mV, ngspice +253 mV, difference -59 mV; VDSsat ACM 104 mV against ngspice 45 mV; the ACM is the more cautious. Plain ACM: +194 mV (difference -59 mV).
-- M8 (pfet, saturation, i_f 0.0565, weak inversion): margin ACM +619 mV, ngspice +679 mV, difference -59 mV; VDSsat ACM 104 mV against ngspice 45 mV; the ACM is the more cautious. Plain ACM: +620 mV (difference -59 mV).
-- M9 (nfet, saturation, i_f 1.81, moderate inversion): margin ACM +421 mV, ngspice +479 mV, difference -58 mV; VDSsat ACM 121 mV against ngspice 63 mV; the ACM is the more cautious. Plain ACM: +421 mV (difference -58 mV).
-- M10 (nfet, saturation, i_f 1.81, moderate inversion): margin ACM +845 mV, ngspice +903 mV, difference -58 mV; VDSsat ACM 121 mV against ngspice 63 mV; the ACM is the more cautious. Plain ACM: +845 mV (difference -58 mV).
+- M6 (pfet, saturation, i_f 0.137, weak inversion): margin ACM +1331 mV, ngspice +1384 mV, difference -53 mV; VDSsat ACM 105 mV against ngspice 52 mV; the ACM is the more cautious. Plain ACM: +1331 mV (difference -53 mV).
+- M7 (pfet, saturation, i_f 0.0986, weak inversion): margin ACM +238 mV, ngspice +296 mV, difference -58 mV; VDSsat ACM 105 mV against ngspice 47 mV; the ACM is the more cautious. Plain ACM: +238 mV (difference -58 mV).
+- M8 (pfet, saturation, i_f 0.0972, weak inversion): margin ACM +467 mV, ngspice +525 mV, difference -58 mV; VDSsat ACM 105 mV against ngspice 47 mV; the ACM is the more cautious. Plain ACM: +467 mV (difference -58 mV).
 
-The pytest cases in tests/test_regions.py run the operating point at tt once and hold every device in moderate inversion (not a series group) to |ACM VDSsat - ngspice vdsat| <= 45 mV (the largest at tt: 58 mV); that tolerance, under the issue's 50 mV, was set after this comparison was first run at tt. They also hold that a 50 mV shift of a device's drain voltage moves its ACM margin by 50 mV (every device whose drain is not also its gate or bulk), and that each weak-inversion device's ACM VDSsat lies above ngspice's.
+The pytest cases in tests/test_regions.py run the operating point at tt once and hold every device in moderate inversion (not a series group) to |ACM VDSsat - ngspice vdsat| <= 45 mV (the largest at tt: 33 mV); that tolerance, under the issue's 50 mV, was set after this comparison was first run at tt. They also hold that a 50 mV shift of a device's drain voltage moves its ACM margin by 50 mV (every device whose drain is not also its gate or bulk), and that each weak-inversion device's ACM VDSsat lies above ngspice's.
 
 ## Margin ACM - ngspice at every corner, mV (the check; the plain ACM after the slash)
 
 | device | tt | ss_hot_rchigh | ss_cold_rclow | ff_hot_rclow | ff_cold_rchigh | sf_cold | fs_hot |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| M1 | -98 / -151 | -79 / -103 | -124 / -209 | -87 / -126 | -116 / -226 | -123 / -231 | -77 / -103 |
+| M1 | -97 / -151 | -79 / -103 | -123 / -209 | -86 / -126 | -115 / -225 | -122 / -231 | -76 / -103 |
 | M2 | +113 / +167 | +102 / +126 | +139 / +226 | +104 / +144 | +128 / +240 | +137 / +246 | +96 / +123 |
-| M3 | -58 / -54 | -71 / -69 | -45 / -41 | -70 / -66 | -44 / -40 | -44 / -40 | -71 / -68 |
-| M4 | -58 / -54 | -71 / -69 | -45 / -41 | -70 / -66 | -44 / -40 | -44 / -40 | -71 / -68 |
+| M3 | -59 / -57 | -71 / -70 | -45 / -43 | -70 / -69 | -45 / -43 | -45 / -43 | -71 / -70 |
+| M4 | -59 / -57 | -71 / -70 | -45 / -43 | -70 / -69 | -45 / -43 | -45 / -43 | -71 / -70 |
 | M5 | -56 / -56 | -68 / -68 | -43 / -43 | -68 / -68 | -43 / -43 | -43 / -43 | -68 / -68 |
 | M6 | -53 / -53 | -65 / -65 | -40 / -40 | -65 / -65 | -40 / -40 | -40 / -40 | -65 / -65 |
-| M7 | -59 / -59 | -71 / -71 | -45 / -45 | -71 / -71 | -45 / -45 | -45 / -45 | -71 / -71 |
-| M8 | -59 / -59 | -71 / -71 | -46 / -45 | -72 / -71 | -46 / -45 | -46 / -45 | -72 / -71 |
-| M11 | -49 / -49 | -61 / -61 | -37 / -37 | -61 / -61 | -37 / -37 | -37 / -37 | -62 / -62 |
-| M12 | -49 / -49 | -61 / -61 | -37 / -37 | -61 / -61 | -37 / -37 | -37 / -37 | -62 / -62 |
-| M13 | -49 / -49 | -61 / -61 | -37 / -37 | -61 / -61 | -37 / -37 | -37 / -37 | -62 / -62 |
-| M9 | -58 / -58 | -70 / -70 | -43 / -43 | -70 / -70 | -43 / -43 | -43 / -43 | -70 / -70 |
-| M10 | -58 / -58 | -70 / -70 | -43 / -43 | -70 / -70 | -43 / -43 | -43 / -43 | -70 / -70 |
+| M7 | -58 / -58 | -70 / -70 | -44 / -44 | -70 / -70 | -44 / -44 | -44 / -44 | -70 / -70 |
+| M8 | -58 / -58 | -70 / -70 | -44 / -44 | -70 / -70 | -44 / -44 | -44 / -44 | -70 / -70 |
+| M11 | -14 / -14 | -24 / -24 | -7 / -7 | -24 / -24 | -7 / -7 | -7 / -7 | -24 / -24 |
+| M12 | -14 / -14 | -24 / -24 | -7 / -7 | -24 / -24 | -7 / -7 | -7 / -7 | -24 / -24 |
+| M13 | -14 / -14 | -24 / -24 | -7 / -7 | -24 / -24 | -7 / -7 | -7 / -7 | -24 / -24 |
+| M9 | -33 / -33 | -40 / -40 | -23 / -23 | -39 / -39 | -23 / -23 | -22 / -22 | -40 / -40 |
+| M10 | -33 / -33 | -40 / -40 | -23 / -23 | -39 / -39 | -23 / -23 | -22 / -22 | -40 / -40 |
 | phi_t, mV | 25.9 | 30.9 | 20.1 | 30.9 | 20.1 | 20.1 | 30.9 |
 
 Inversion level at each corner (i_f of the check):
 
 | device | tt | ss_hot_rchigh | ss_cold_rclow | ff_hot_rclow | ff_cold_rchigh | sf_cold | fs_hot |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| M1 | 411 | 475 | 433 | 368 | 336 | 370 | 429 |
+| M1 | 407 | 472 | 427 | 364 | 329 | 363 | 426 |
 | M2 | 405 | 471 | 425 | 363 | 326 | 360 | 425 |
-| M3 | 0.451 | 0.45 | 0.446 | 0.421 | 0.407 | 0.424 | 0.439 |
-| M4 | 0.453 | 0.453 | 0.449 | 0.423 | 0.41 | 0.428 | 0.442 |
-| M5 | 0.0721 | 0.0747 | 0.103 | 0.07 | 0.0943 | 0.0966 | 0.0733 |
-| M6 | 0.143 | 0.139 | 0.214 | 0.132 | 0.203 | 0.205 | 0.137 |
-| M7 | 0.0592 | 0.0593 | 0.0812 | 0.0567 | 0.0804 | 0.0802 | 0.0583 |
-| M8 | 0.0565 | 0.0577 | 0.0763 | 0.0546 | 0.0745 | 0.0744 | 0.0565 |
-| M11 | 0.432 | 0.398 | 0.627 | 0.39 | 0.612 | 0.609 | 0.394 |
-| M12 | 0.432 | 0.398 | 0.627 | 0.39 | 0.612 | 0.609 | 0.394 |
-| M13 | 0.432 | 0.398 | 0.627 | 0.39 | 0.612 | 0.609 | 0.394 |
-| M9 | 1.81 | 1.93 | 1.56 | 1.86 | 1.54 | 1.54 | 1.91 |
-| M10 | 1.81 | 1.93 | 1.56 | 1.86 | 1.54 | 1.54 | 1.91 |
+| M3 | 0.216 | 0.209 | 0.218 | 0.199 | 0.201 | 0.21 | 0.204 |
+| M4 | 0.217 | 0.211 | 0.22 | 0.2 | 0.202 | 0.212 | 0.205 |
+| M5 | 0.0721 | 0.0746 | 0.103 | 0.0697 | 0.0943 | 0.0966 | 0.0733 |
+| M6 | 0.137 | 0.136 | 0.204 | 0.127 | 0.188 | 0.192 | 0.133 |
+| M7 | 0.0986 | 0.0966 | 0.136 | 0.0926 | 0.13 | 0.133 | 0.0953 |
+| M8 | 0.0972 | 0.0964 | 0.134 | 0.0916 | 0.126 | 0.129 | 0.0947 |
+| M11 | 2.91 | 2.72 | 4.14 | 2.65 | 4.03 | 4.14 | 2.68 |
+| M12 | 2.91 | 2.72 | 4.14 | 2.65 | 4.03 | 4.14 | 2.68 |
+| M13 | 2.91 | 2.72 | 4.14 | 2.65 | 4.03 | 4.14 | 2.68 |
+| M9 | 20.6 | 21.1 | 20 | 19.9 | 18.9 | 18.8 | 20.8 |
+| M10 | 20.6 | 21.1 | 20 | 19.9 | 18.9 | 18.8 | 20.8 |
 
-Weak-inversion devices at every corner: VDSsat ACM - ngspice from 1.8 to 2.3 phi_t (37 to 72 mV): the difference scales with temperature as phi_t does, as a difference of definitions should.
+Weak-inversion devices at every corner: VDSsat ACM - ngspice from 2.0 to 2.3 phi_t (40 to 71 mV): the difference scales with temperature as phi_t does, as a difference of definitions should.
