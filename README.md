@@ -20,12 +20,14 @@ schematic alone (`docs/bias-study.md`) and feeding both cores at every corner
 (`docs/core-on-bias.md`), with the card's xhigh_po temperature coefficient restored in every
 deck (`douprim.spice`); what changed and why is in `docs/bias-study-notes.md`. Its layout is not
 drawn yet. The two cores on the bias cell are also run in small-signal AC at every corner
-(`docs/core-ac.md`): f_u by the AC unity crossing is inside the window, but the load mirror's
-pole bends the -20 dB/decade line by about 5.5 dB at 1-1.4 MHz, the row allows 1 dB, and the
-follower loop at M1's source holds only about 17 degrees of phase margin; the core's re-size for
-bandwidth comes next. Every MOS of the netlists carries its drawn drain and source junctions
-(`docs/junctions.md`). R1a/R1b of the core are res_high_po, outside the specification's device
-set (a listed miss of `tests/test_device_set.py`). Everything not built or not met yet is listed
+(`docs/core-ac.md`), with the wiring capacitance on vc from the core's own extraction: the core
+was re-sized for bandwidth and the device set (`docs/core-resize-notes.md`): its degeneration is
+now res_xhigh_po, the load mirror's pole is past 4 MHz, H stays within 0.4 dB of the -20
+dB/decade line to 2 MHz, and f_u by the AC crossing sits 4.2-4.3% inside each end of the window;
+the K calibration that centres it comes from the AC crossing. The follower loop at M1's source
+holds only about 8-10 degrees of phase margin. Every MOS of the netlists carries its drawn drain
+and source junctions (`docs/junctions.md`), and every cell uses only the specification's device
+set (`tests/test_device_set.py`). Everything not built or not met yet is listed
 in `signoff/pending`.
 
 ## Tools it needs
@@ -64,14 +66,16 @@ Other targets (none is part of `make`; each rewrites generated, committed files)
 kit's mismatch section, `data/avt_tt_mm.csv`), `make size` (the sizer: `design/integrator.toml`,
 `docs/core-sizing.md` and `docs/bias-sizing.md`, from the committed data only, the K calibration
 `data/k_calibration.csv` included), `make bias-study` (the bias cell alone and the two cores on
-it at every corner: `docs/bias-study.md`, `docs/core-on-bias.md`, `data/k_calibration.csv`;
-`make test` runs their tt points), `make core-bench` (the core's
+it at every corner: `docs/bias-study.md`, `docs/core-on-bias.md`; `make test` runs their tt
+points), `make core-bench` (the core's
 operating point and integration, `docs/`), `make region-check` (the ACM region check against
 ngspice's vdsat, `docs/region-check.md`), `make core-study` (the core's IM3 in a lossy loop,
 40-sample offset with its hand budget, swing and bias spread at every corner,
 `docs/core-study.md`; `make test` runs its tt points), `make core-ac` (the two cores on the bias
 cell in small-signal AC at every corner: H's figures, the poles by hand, the follower loops broken,
-`docs/core-ac.md`; `make test` runs its tt point), `make core-startup`, `make probe`.
+`docs/core-ac.md` and the K calibration `data/k_calibration.csv`; `make test` runs its tt point),
+`make parasitics` (the drawn core's wiring per net from `signoff extract`,
+`data/core_parasitics.csv`, which the core benches add on vc), `make core-startup`, `make probe`.
 
 ## Layout of the repository
 

@@ -38,9 +38,9 @@ with their reasons).
 | M3, M4 | matched followers, gates on vc, sources on M2's and M1's sources | saturation |
 | M5, M6 | PMOS shunts of the folded flipped followers, from VDD into the sources of M2 and M1 | saturation |
 | M7, M8 | PMOS pair sensing vDS1 (M7's gate on M1's drain, M8's on its source), ABBA | saturation |
-| R1a, R1b | res_high_po_0p35 string between the pair's sources; its midpoint carries the pair's n-well | |
-| M11, M12, M13 | PMOS tail mirror 1:2:2; the reference is drawn out of `itail` | saturation |
-| M9, M10 | NMOS load mirror, output into vc (long: low gm/ID for the offset) | saturation |
+| R1a, R1b | res_xhigh_po_5p73 strings between the pair's sources; their midpoint tm carries the pair's n-well | |
+| M11, M12, M13 | PMOS tail mirror 1:8:8, M12 into M7's source and M13 into M8's (a split tail); the reference is drawn out of `itail` | saturation |
+| M9, M10 | NMOS load mirror, output into vc (short: its pole past 5 MHz, design review D1) | saturation |
 | C1 | MiM from vc to vss | |
 
 Ports: `in out vc ib1a ib1b isnk1 isnk2 itail vdd vss` (unchanged). The bias cell (not built
@@ -61,13 +61,15 @@ mirror's reference out of itail; the subtractor (not built yet) holds `out`. Wit
 4. **A degenerated pair** (design review C4, C5; the core sizing document compares the forms).
    The string R1 between the pair's sources sets Gm = gm / (1 + n gm R/2) (n the source's body
    slope, since the sources move against the well on the string's midpoint), widens the linear
-   range by D^1.5 and moves Gm's spread onto res_high_po, whose TC ngspice models and which
-   moves with the bias string's process corner. With the tail 0.7 PTAT + 0.3 VEB/R on the
-   xhigh_po string, the sizer's f_u spread over the seven corners is 1.78 with the card's TC
-   (window 1.857). The bias cell issue moved the share to 0.4 and the MiM to 9 x 17.39 um on
-   the simulated K_core (bias study notes): simulated on the bias cell, f_u spans 28.4-51.3 kHz. The sizer chose the common tail (one source on the string's midpoint, the
-   pair's well there too) over the split one: the split tail's two sources put their
-   mismatch through R1 into the offset.
+   range by D^1.5. The first cell's string was res_high_po, outside the device set (design review
+   D3); the re-sized core's is res_xhigh_po, whose TC (the card's, restored in every deck) Gm now
+   follows as the tail does, and the tail is all VEB/R (share 1), the only shares from 0.8 up
+   leaving f_u room in the window. The re-size (core re-size notes) took a split tail: M12 and M13
+   feed the two sources, the string between them carries only their difference, and the tail node
+   sits no higher than the sources (the common tail's node is I7 R/2 above them); its price is the
+   two tail sources' mismatch through R1 (20.6 nA of the core's 104.5 nA at 3 sigma, core study).
+   Simulated on the bias cell with vc's extracted wiring, f_u spans 29.2-49.8 kHz by the AC
+   crossing (core AC document).
 5. **The output needs 1.2 V or more** (unchanged): the subtractor needs a low-voltage input; the
    bench holds `out` at 1.4 V.
 
@@ -76,8 +78,9 @@ mirror's reference out of itail; the subtractor (not built yet) holds `out`. Wit
 `docs/core-op-table.md` has the node voltages, currents and every transistor's margin by
 ngspice's own vdsat at all seven locked corners, with every bias current at its nominal value
 from ideal sources and the output at I0 = 1.25 uA: every region holds at every corner (least
-margin +131 mV, M7 at fs_hot; M12 +137 mV at sf_cold). The core draws 6.6-6.8 uA from the
-supply over the corners (ideal sources; the output's 1.25 uA comes through `out`). The swing and
+margin +134 mV, M12 at sf_cold; `make core-bench` on the re-sized core). The core draws
+9.4-9.5 uA from the supply over the corners (ideal sources; the output's 1.25 uA comes through
+`out`). The swing and
 the bias spread with transistor mirrors are the core study's (core study document).
 
 ## Integration

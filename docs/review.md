@@ -9,7 +9,7 @@ finding that a later issue covers stays `open`, with its row in `signoff/pending
 | finding | what the project does | test or run that covers it | status |
 |---|---|---|---|
 | R1 no DC operating point at 1.8 V | Stack budget of the core before layout: M2 deeply inverted so that the sources sit at 0.14-0.54 V over the corners and the bias spread, a PMOS input pair, folded flipped followers, output held at 1.4 V. The sizer re-derives the dissertation's eq. 19-25 for this kit and judges the stack at every corner, both ends of the flat spread, the tail's law with and without the card's TC and the output's swing (core sizing document, 'Stack budget'). The core study simulates it: every transistor holds its region by 30 mV or more at every corner over I0 +- 0.5/M with nominal bias, and at the operating point with bench transistor mirrors at both ends of the bias spread (least +51 mV, M12 at sf_cold); with nominal ideal bias `make core-bench` holds every region at all seven corners (least +131 mV). The subtractor's low-voltage input is not built. | `make core-study` (core study document); `tests/test_core_study.py` (tt points); `tests/test_core_op.py`; `make core-bench`; pending `todo:cell:cci_subtractor` | open: the subtractor |
-| R2 xhigh_po TC dropped by ngspice; f_u cannot be centred | Every deck header the project writes restores the card's tc1/tc2 on the xhigh_po body at the deck's temperature (douprim.spice.xhigh_tc_lines; named in the header); one 40 um xhigh_po_0p69 follows R(27 C)(1 + tc1 dT + tc2 dT^2) within 0.013% at -40 and 85 C, ngspice alone stays flat within 0.5%, and a copy with the restoration patched out fails the same check (-15.1%, +15.5%). The kit data were refitted with it (only the xhigh_po columns moved). The bias cell (PTAT loop on a 1:8 PNP array and an xhigh_po string; flat VEB/R loop) feeds the two cores at all seven corners: K_core from their integration transient is 0.89-0.96 of the sizer's closed form (cold corners lowest; P6), so the bias stage of the sizer takes the simulated calibration, sets the tail share to 0.4 and scales the MiM by 0.892: f_u 28.39 kHz (ff_cold_rchigh) to 51.25 kHz (ff_hot_rclow), tt 38.08 kHz, every corner inside 28-52 kHz by 1.4-1.5% (core-on-bias document; bias study notes, 'Attempts'). With the card's TC the flat law spans 0.85-1.17 of tt and the PTAT 0.57-1.61. Since the netlists carry the drain junctions (core AC issue) the transient f_u reads 28.22-50.86 kHz and the AC unity crossing 29.66-51.20 kHz (core-on-bias and core AC documents); the calibration was kept as committed until the re-size takes it from the AC. | `tests/test_xhigh_tc.py` (card's law, planted copy), `make bias-study` (core-on-bias document), `make size` (bias sizing document), `tests/test_core_on_bias.py` (tt), `tests/test_bias_sizer.py`; pending `integrator:spec:fu`, `todo:miss:sizer_k_cold` | open: f_u on the block's ac bench (Part 3); the room is 1.4% without the cell's mismatch |
+| R2 xhigh_po TC dropped by ngspice; f_u cannot be centred | Every deck header the project writes restores the card's tc1/tc2 on the xhigh_po body at the deck's temperature (douprim.spice.xhigh_tc_lines; named in the header); one 40 um xhigh_po_0p69 follows R(27 C)(1 + tc1 dT + tc2 dT^2) within 0.013% at -40 and 85 C, ngspice alone stays flat within 0.5%, and a copy with the restoration patched out fails the same check (-15.1%, +15.5%). The kit data were refitted with it (only the xhigh_po columns moved). The bias cell (PTAT loop on a 1:8 PNP array and an xhigh_po string; flat VEB/R loop) feeds the two cores at all seven corners: K_core from their integration transient is 0.89-0.96 of the sizer's closed form (cold corners lowest; P6), so the bias stage of the sizer takes the simulated calibration, sets the tail share to 0.4 and scales the MiM by 0.892: f_u 28.39 kHz (ff_cold_rchigh) to 51.25 kHz (ff_hot_rclow), tt 38.08 kHz, every corner inside 28-52 kHz by 1.4-1.5% (core-on-bias document; bias study notes, 'Attempts'). With the card's TC the flat law spans 0.85-1.17 of tt and the PTAT 0.57-1.61. Since the netlists carry the drain junctions (core AC issue) the transient f_u reads 28.22-50.86 kHz and the AC unity crossing 29.66-51.20 kHz (core-on-bias and core AC documents); the calibration was kept as committed until the re-size took it from the AC. With the re-sized core (xhigh_po degeneration, whose TC Gm now follows too; the tail all VEB/R) the AC crossing with vc's extracted wiring runs 29.18-49.77 kHz, 4.2-4.3% inside each end (core AC document). | `tests/test_xhigh_tc.py` (card's law, planted copy), `make core-ac` (core AC document), `make size` (bias sizing document), `tests/test_core_ac.py` (tt), `tests/test_bias_sizer.py`; pending `integrator:spec:fu` | open: f_u on the block's ac bench (Part 3); the room is 4.2% without the cell's mismatch |
 | R3 IM3 and offset force a large pair | The sizer's closed-form trade (vDS1 a tone against the pair's linear range, gms1, every device's offset referred to the pair's input, area), then the core study's simulation: the degenerated pair (D 2.4 at tt, 14 x 8/2 um a side) gives IM3 -54.3 dBc at worst in one core's lossy loop and one core's 3 sigma offset 87.7 nA (40 samples), against the 106.1 nA share that leaves the block at 75 nA; the load mirror, widened to 2 x 16/20 um a side, is no longer the largest term (pair 20.3, load 18.2, resistors 11.1 nA sigma). The core's active W*L is 2152 um2: the area stretch row is lost, as architecture 8 expects. | `make core-study` (core study document); `make size`; `tests/test_core_study.py`; `tests/test_sizer.py`; pending `integrator:spec:im3`, `integrator:spec:offset`, `todo:spec:area` | open: the block's im3 and offset benches |
 | R4 the cores' common mode floats | The core alone has no DC definition of vc; its own bench holds the output with a servo at the input, named in the bench's header, never on vc. The block's common-mode loop and the ac bench's differential-only servo are not built. | `benches/core.sp.j2` header; pending `integrator:spec:regions_mc`, `integrator:spec:fu` | open |
 | R5 trnoise check could not see a factor of 2 | Not started (noise bench). | pending `integrator:spec:dr` | open |
@@ -18,12 +18,12 @@ finding that a later issue covers stays `open`, with its row in `signoff/pending
 | R8 the ratio-halved fault could vanish | The fit runs on a fixed W/L grid, one deck a corner, independent of any sizing (`make fit`); the sizer reads only the committed data files (`make size`) and records its choice in the design file, which a test rebuilds and compares; `make` neither refits nor resizes (a test reads the Makefile's `all`). `make size` and `python3 -m douprim.sizer --bias-only` both rewrite design/integrator.toml and the two sizing documents byte for byte (run in the set-up and sizer repair issue: an empty git diff after each); before that repair `make size` printed the bias sizing document's candidate table judged on the uncentred core, so the committed document was the --bias-only pass; the bias stage is now repeated until its choice settles. The planted fault itself is not built. | `tests/test_sizer.py` (`test_committed_design_is_the_build_of_its_recorded_choice`, `test_the_bias_stage_settles_from_the_search_s_uncentred_choice_on_the_committed_files`, `test_the_sizer_reads_only_committed_data`); pending `todo:fault:ratio_halved` | open: the fault comes with the ac bench |
 | R9 CI gate at the wrong core count | `.ci/run` is timed on this machine and once on two cores (`taskset -c 0,1`); each signoff check's seconds go into the closing note. For the first cell: 13.5 s wall on eight cores, and 14.9 s on two cores from a clean clone with an empty HOME (`.ci/run`, signoff drc 5-6 s, pex 2-3 s, lvs 1 s). For the sized core (ACM sizer issue): 45.5 s on eight cores and 48.4 s on two cores (`taskset -c 0,1`), clean clone, empty HOME; pytest 27 s, signoff drc 8-12 s, pex 11-13 s, lvs 3-4 s. For the re-sized core (core study issue): 61 s on eight cores and 110 s on two cores, clean clone, empty HOME; pytest 47 s and 90 s (the core study's tt points included), signoff drc 7/10 s, pex 8/12 s, lvs 2/3 s. `make core-study` alone (not in CI): 85 s on eight cores. For the bias cell issue: 99 s on eight cores and 166 s on two cores (`taskset -c 0,1`), clean clone, empty HOME; pytest 85 s on eight cores (the bias study's and the cores-on-bias tt points add about 25 s), signoff drc 9-12 s, pex 9-15 s, lvs 2-3 s; `make bias-study` is not in CI (435 s for the bias study with 6 jobs, 35 s for the cores on the bias cell with 4). For the set-up and sizer repair issue (CI now makes build/venv from pyproject.toml first): 84 s on eight cores and 134 s on two cores (`taskset -c 0,1`), clean clone, empty HOME; pytest 59 s and 107 s; signoff drc 6/11 s, pex 6/10 s, lvs 2/2 s. A clean clone under `env -i` (empty HOME, PATH /usr/local/bin:/usr/bin:/bin, the system's Python 3.13): `make` 12 s (the venv about 10 s of it), `make test` 62 s. For the core AC issue (the AC study's tt point with its transient, the junction, device-set, acfit and loop-break tests added): 116 s on eight cores and 134 s on two cores (`taskset -c 0,1`), clean clone, empty HOME; pytest 92 s and 107 s; signoff drc 5/6 s, pex 5/9 s, lvs 1/2 s; `make core-ac` alone (not in CI) 25 s with 7 jobs. | `.ci/run`; the closing note of each issue | open: it is a standing budget, checked again each layout issue |
 | R10 work items far larger than three hours | Work follows architecture section 10; this issue is its item 1. | the issue list | done |
-| D1 the load mirror's pole bends the -20 dB/decade line by 6 dB at 1-2 MHz | Measured in the project: the core AC study (the two cores on cci_bias, AC 100 Hz-10 MHz at 20 points a decade, H = M (iA - iB)/iin through douprim.measure.acfit) gives the largest deviation from the ideal line through the unity point -5.41 to -5.59 dB at 1.0-1.4 MHz at every corner (-6.09 dB at 1.6 MHz before the netlists carried drain junctions, as the review found); the load mirror's pole is 0.26-0.39 MHz by the AC and 0.85-0.86 of that by hand (gm + gds of M9 over d8's ngspice capacitance), and the doublet alone gives -5.6 to -5.8 dB at 2 MHz. The re-size is the next issue's. | `make core-ac` (core AC document); `tests/test_core_ac.py` (tt); `tests/test_acfit.py`; pending `todo:core:bandwidth`, `integrator:spec:mag_dev` | open: the re-size |
-| D2 f_u centred on a figure that is not the specification's | f_u is now measured by the AC unity crossing (douprim.measure.acfit, tested against an ideal integrator, an extra pole and a doublet by hand): 29.66-51.20 kHz over the seven corners, inside 28-52 kHz, 1.5% from 52 kHz at ss_cold_rclow and ff_hot_rclow and 5.9% from 28 kHz at ff_cold_rchigh; the transient slopes of the core-on-bias bench read 0.7-4.9% lower on the same netlists (most at ff_cold_rchigh), the sense and size the review found. The review's 52.10 and 52.22 kHz at ss_cold_rclow and ff_hot_rclow were not reproduced: the project's bench reads at most 51.60 kHz over the corners on the netlists before the junctions (junctions document) and 51.18 and 51.20 kHz there with them. The drains now on vc lower the AC f_u by 0.5-0.8%. Centring on the AC crossing with vc's extracted capacitance, and the K calibration from the AC, are the re-size's. | `make core-ac` (core AC document); `tests/test_core_ac.py` (tt: inside the window, the transient 0-10% under the AC); junctions document; pending `integrator:spec:fu` | open: centring on the AC crossing (the re-size) |
-| D3 a resistor outside the device set sets Gm | tests/test_device_set.py reads every subcircuit of every cell netlist against the device set, which douprim.deviceset reads from the kit (nfet_01v8, pfet_01v8, cap_mim_m3_1, res_xhigh_po and its widths, pnp_05v5); a copy with res_high_po_0p35, a made-up `nokit`, an ideal element, an empty or unreadable netlist each fail, each allowed model passes. cci_core fails it (R1a/R1b, six res_high_po_0p35 units), kept as a listed miss; cci_bias passes. | `tests/test_device_set.py`; pending `todo:core:device_set` | open: the re-size replaces R1a/R1b |
-| D5 the flipped-follower loops are not analysed | Both follower loops of core A are broken at the PMOS gates by Middlebrook's double injection (douprim.measure.loopgain, tested on a linear two-pole loop against its hand crossover and margin, where voltage injection alone is shown wrong) at every corner, with no added capacitance and with +200 fF on isnk1, isnk2, ib1a and ib1b: the M1-side loop (M4, M6) holds 16.3-17.3 deg at 15-25 MHz (21.9-23.3 deg with +200 fF), the M2-side loop (M3, M5) 37.8-43.2 deg (45.6-49.6 deg). The +200 fF moves H's largest deviation by +0.08 to +0.20 dB (toward the line; H's peak near 10 MHz lies outside the row's band). The hand loop (two nodes, from the operating point's gm and device capacitances) matches the M2-side crossover within 11% and the M1-side only to 0.62-0.72 (a listed miss). No share of the 1 dB is assigned yet: the load mirror alone takes all of it today. | `make core-ac` (core AC document, 'The follower loops'); `tests/test_loopgain.py`; `tests/test_core_ac.py`; pending `todo:core:follower_loop_stability`, `todo:miss:core_hand_poles` | open: the loops' margin (the re-size) |
-| D6 the operating point is not unique; damping of either sign | The core AC study checks each corner's operating point against the running state (every node within 50 mV of the rails, I(vdd) within 0.5-2 of the sizer's budget of the cores' branches) and fails a false one; tests hold the check to D6's false state (-12.6 kV, 6.7 mA), a zero-current state, nodes just past each rail and a supply just past each end of the band, and run the bench started from D6's false state at ff_hot_rclow, which lands on the running state. No false state was found on this bench (the bench's start values, none, and D6's, at the corners tried). The damping pole f1 is measured at every corner: 238-1092 Hz, and -0.5 Hz at ff_cold_rchigh (a right-half-plane pole, as the review found near 0.9 Hz). The convergence aids (start values, the servo's clamp) are named in the deck's header. The block's op bench and its loops for either damping sign are the subtractor issue's. | `make core-ac` (core AC document, 'Operating point'); `tests/test_core_ac.py` | open: the signoff benches' own checks (subtractor issue, Part 3) |
-| D7 what the four-sided trade can reach | Of the review's conditions, the drain and source junctions are built: every MOS of the generated netlists carries its drawn ad/as/pd/ps (0.29 um strips of Magic's generator; equal to `signoff extract` of the drawn core on every unit), and the studies were re-run with them (junctions document: f_u -0.4 to -0.8%, H's dip 0.5 dB shallower). The re-size toward the review's point is the next issue's. | `tests/test_junctions.py`, `tests/test_primitives.py`; junctions document | open: the re-size |
+| D1 the load mirror's pole bends the -20 dB/decade line by 6 dB at 1-2 MHz | The core was re-sized (core re-size notes): the sizer now asks the load mirror's pole, gm9 over d8's capacitance from the ACM's gate capacitance and the kit run's C'ox, overlap and junction coefficients, to be at least 5 MHz at every corner (5.07-8.30 MHz for the sized core; tests hold the pole to a term-by-term hand sum and the condition just inside and past 5 MHz). The load is now 4/8 a side (was 2 x 16/20), the tail 4 uA, D 2.0. The core AC study (two cores on cci_bias, vc's extracted wiring on) gives the largest deviation -0.40 dB (ss_hot_rchigh, 2 MHz) and +0.21 dB with +200 fF on the follower nets: within the row's 1 dB and the 0.5 dB aim at every corner. The sizer's pole at tt (6.45 MHz) is 1.36 times the AC's d8 figure (4.75 MHz), past the 30% asked; ngspice's own capacitances give 6.89 MHz, so the AC figure, which also holds the pair's input pole, is the one the hand models do not describe (a listed miss). | `make size` (core sizing document), `make core-ac` (core AC document); `tests/test_sizer_bandwidth.py`, `tests/test_core_ac.py` (tt); pending `todo:miss:sizer_load_pole`, `integrator:spec:mag_dev` | met on the two cores; the block's ac bench is Part 3's |
+| D2 f_u centred on a figure that is not the specification's | f_u is now measured by the AC unity crossing (douprim.measure.acfit, tested against an ideal integrator, an extra pole and a doublet by hand): 29.66-51.20 kHz over the seven corners, inside 28-52 kHz, 1.5% from 52 kHz at ss_cold_rclow and ff_hot_rclow and 5.9% from 28 kHz at ff_cold_rchigh; the transient slopes of the core-on-bias bench read 0.7-4.9% lower on the same netlists (most at ff_cold_rchigh), the sense and size the review found. The review's 52.10 and 52.22 kHz at ss_cold_rclow and ff_hot_rclow were not reproduced: the project's bench reads at most 51.60 kHz over the corners on the netlists before the junctions (junctions document) and 51.18 and 51.20 kHz there with them. The drains now on vc lower the AC f_u by 0.5-0.8%. With the core re-sized (core re-size notes), the K calibration comes from the AC crossing (the core AC study writes data/k_calibration.csv; the transient is a second opinion, now -0.3 to +0.0% of the AC), and the benches carry vc's wiring from the core's own extraction (1.41 pF, `signoff extract`, held to a fresh extraction by a test): f_u runs 29.18-49.77 kHz, 4.2% inside 28 kHz (ff_cold_rchigh) and 4.3% inside 52 kHz (ff_hot_rclow), past the 3% aimed at; f_u at tt is 0.941 of the sizer's, and a copy with M2's W/L 1.5 times larger crosses 1.523 times higher. The bias cell's multi-unit references are its layout's. | `make core-ac` (core AC document), `make parasitics`; `tests/test_core_ac.py` (tt), `tests/test_core_kcal.py`; pending `integrator:spec:fu` | met on the two cores; the block's ac bench is Part 3's |
+| D3 a resistor outside the device set sets Gm | R1a/R1b are now strings of res_xhigh_po_5p73 (3 x 20.68 um a side, 21.9 kOhm at tt); the sizer's R carries the card's TC with and without it, as the tail does, and the tail's VEB/R share is searched (0-1): the bias stage takes 1, and only shares from 0.8 up leave the calibrated f_u room in the window (bias sizing document), as the review foresaw. tests/test_device_set.py passes on every cell netlist (its listed miss is gone); a copy of the core with res_high_po fails on each of its six units. | `tests/test_device_set.py`, `tests/test_sizer_bandwidth.py`; bias sizing document | met |
+| D5 the flipped-follower loops are not analysed | Both follower loops of core A are broken at the PMOS gates by Middlebrook's double injection (douprim.measure.loopgain, tested on a linear two-pole loop against its hand crossover and margin, where voltage injection alone is shown wrong) at every corner, with no added capacitance and with +200 fF on isnk1, isnk2, ib1a and ib1b: the M1-side loop (M4, M6) holds 16.3-17.3 deg at 15-25 MHz (21.9-23.3 deg with +200 fF), the M2-side loop (M3, M5) 37.8-43.2 deg (45.6-49.6 deg). The +200 fF moves H's largest deviation by +0.08 to +0.20 dB (toward the line; H's peak near 10 MHz lies outside the row's band). The hand loop (two nodes, from the operating point's gm and device capacitances) matches the M2-side crossover within 11% and the M1-side only to 0.62-0.72 (a listed miss). No share of the 1 dB is assigned yet: the load mirror alone takes all of it today. After the re-size (pair 2.3 times larger on isnk1, followers 16/1) the M1-side loop holds 8.3-9.7 deg (13.8-16.1 deg with +200 fF), the M2-side 32.9-37.6 deg (43.5-47.5 deg); H is within -0.40 dB without and +0.21 dB with the routing capacitance to 2 MHz, so the load mirror and the followers share the 1 dB with room for the subtractor's 0.3 dB. The loops' margin is not yet a condition of the sizer. | `make core-ac` (core AC document, 'The follower loops'); `tests/test_loopgain.py`; `tests/test_core_ac.py`; pending `todo:core:follower_loop_stability`, `todo:miss:core_hand_poles` | open: the M1-side loop's margin |
+| D6 the operating point is not unique; damping of either sign | The core AC study checks each corner's operating point against the running state (every node within 50 mV of the rails, I(vdd) within 0.5-2 of the sizer's budget of the cores' branches) and fails a false one; tests hold the check to D6's false state (-12.6 kV, 6.7 mA), a zero-current state, nodes just past each rail and a supply just past each end of the band, and run the bench started from D6's false state at ff_hot_rclow, which lands on the running state. No false state was found on this bench (the bench's start values, none, and D6's, at the corners tried). The damping pole f1 is measured at every corner: 238-1092 Hz, and -0.5 Hz at ff_cold_rchigh (a right-half-plane pole, as the review found near 0.9 Hz) before the re-size; 105-626 Hz, positive at every corner, after it. With xhigh_po strings in the core, ngspice's first Newton step was singular at the cold corners and the core study's DC sweeps landed twice on a state with the tail nodes at -5 kV: the core benches now start from the sizer's stack at the corner and name `.option rshunt=1e15`, and the sweeps start at the output's operating point and fail when it is outside the rails. The convergence aids (start values, the servo's clamp) are named in the deck's header. The block's op bench and its loops for either damping sign are the subtractor issue's. | `make core-ac` (core AC document, 'Operating point'); `tests/test_core_ac.py` | open: the signoff benches' own checks (subtractor issue, Part 3) |
+| D7 what the four-sided trade can reach | The sizer searched toward the review's point (tail to 4 uA, D 1.5-2.5, the pair to 512 um2 a side, short loads that meet the bandwidth condition, the MiM to 30 pF) and took tail 4 uA, D 2.0, pair 32 x 8/2 a side, load 4/8, R 21.9 kOhm a side, MiM 26.1 pF, gms1/Gm 2.3. In simulation every target holds at every corner: magnitude -0.40 dB (+0.21 with +200 fF), f_u 29.18-49.77 kHz with 4.2% and 4.3% of room, IM3 -50.9 dBc, one core's offset 104.5 nA against its 106.1 nA share (the load 95.7 of it), swing and bias spread (+56 mV), 10.75 uA a core. The sizer's closed forms are pessimistic by about 1.5 on the offset and 1 dB on IM3. D7's 1.3 on the load's offset (taken into the sizer's load term) is not borne out here: the core study's hand budget, from the kit's own coefficients with its geometry factor, gives the load 32.0 nA sigma against 31.9 nA simulated, and the sizer's load term is 1.16 times that hand term. | `make size`, `make core-study`, `make core-ac` (core sizing, core study, core AC documents; core re-size notes) | met |
 | S1 no bench drives the output to 1 uA (second review, case 1) | Holds for the plan: the cores clip at 2 M I0 and no planned bench drives a 1 uA-peak in-band sine. The sizer must require 2 M I0 above 1 uA with margin at the lowest bias corner, and an own check must run the lossy bench with a 1 uA-peak 5 kHz sine at every corner. Neither is built. | pending `todo:check:output_swing` | open |
 | S2 start-up judged on bias currents only (second review, case 2) | Holds in part. The dead state the case describes (an NMOS pair with its gates near 0 V) does not occur in this core, whose PMOS pair conducts at power-up and charges vc; but the core reaches its running state only through the block's DC loops, in up to 327 us after a 10 us ramp with a 5 kHz stand-in loop, so bias currents alone cannot show start-up. The startup bench must judge both cores' vc and output currents, for both ramps at every corner. | `make core-startup` (`docs/core-startup.md`); pending `todo:bench:startup_core_states` | open |
 | C1 the stack breaks at the top of the bias spread | The core study sweeps the output current at every corner with the sinks, the followers' sources and the tail's reference mirrored by transistors (bench 5/2 um units at 0.25 uA), the flat currents and I0 at 0.8 and 1.25, the tail at its law with and without the card's TC: the sized core of the ACM sizer issue failed at sf_cold (M12 -67 mV) and lost its range above 1.25 uA at ss_hot_rchigh; the re-sized core (tail units for headroom, M2 3 in series, I0 1.25 uA) holds every region by +51 mV at least at the operating point of every case, the bench sinks by +81 mV at VS 0.143 V (ss_hot_rchigh, flat 1.25). The sizer's closed form still reads -20 mV for the sinks there (P5). The bias cell's own outputs now feed both cores at all seven corners: every region of both cores and of the cell holds (least +81 mV by the ACM, M7 at fs_hot; ngspice's least is the cell's start-up sense NS2, +30 mV at ff_cold_rchigh), the cores' VS at the bias cell's sinks as the sizer's compliance has it, and the sinks' 1% knee 41-51 mV under the voltage the core puts on them (bias study document). | `make core-study` (core study document, 'Bias spread'; core study notes, 'Attempts'); `tests/test_core_study.py` (tt cases) | done on the schematic (core-on-bias document); the swing at the bias cell's own flat law is not swept (pending `todo:check:output_swing`) |
@@ -34,12 +34,12 @@ finding that a later issue covers stays `open`, with its row in `signoff/pending
 | C6 the input convention decides f_u and the offset by 2x | f_u = 2 M K_core / 2 pi and the block's offset (os_A - os_B)/2 in the sizer and in `tests/test_sizer_sim.py`. | `douprim/sizer/core.py` (fu_terms, offset_budget); `tests/test_sizer.py` | done for the sizer; each bench takes it again |
 | C7 pfet_01v8 has no single weak-inversion plateau | The fit states its method and range: the pfet over 10 nA-3 uA a square (the design's range), worst current error 6.0%, gate voltage 6.1 mV; its fitted n (1.93-2.22) is not used as a slope: the sizer and the region check take the follower slope n_vsb (1.19-1.24) wherever a source moves against its bulk. The simulated gm/ID table (`data/gmid.csv`) is committed; the sizer does not need it at this error. | `make fit` (ACM fit document); `tests/test_fit.py` | done |
 | C8 headroom holds only on a narrow bias spread with I0 held | Only the tail follows a temperature law (0.6 PTAT + 0.4 VEB/R since the bias cell issue; 0.7 + 0.3 before); I0, ib1 and the sinks at 0.8-1.25 with I0 following them; the core study holds every region at the operating point of every case at every corner with bench transistor mirrors (least +46 mV, M12 at sf_cold, after the bias cell issue's MiM and share). The tail's ends are taken per corner (its law with and without the card's TC), not over all corners (core study notes, 'Choices'). The bias cell's own flat law spans 0.85-1.17 of tt with the card's TC, inside 0.8-1.25, and its outputs hold both cores' regions at every corner (core-on-bias document). | `make core-study` (core study document, 'Bias spread'); `make bias-study` | done on the schematic |
-| P1 the fitted n overstates the body effect (ACM sizer issue) | The plain ACM with the fitted n put M2's saturation margin up to about 250 mV above ngspice's over the corners and K 10-20% low. The project's ACM takes the follower slope n_vsb for the source (douprim.acm, 'The body slope'); M2 is still 120 mV less cautious than ngspice at tt, and the tail mirror in moderate inversion 83 mV, past the 45 mV the comparison was held to on the first core; on the re-sized core (core study) M2 113 mV and the load mirror 58 mV, so the core study judges by the lesser of the two margins. | `make region-check` (region check document); `tests/test_regions.py` (that case listed as a miss) ; pending `todo:miss:region_check_moderate` | open |
+| P1 the fitted n overstates the body effect (ACM sizer issue) | The plain ACM with the fitted n put M2's saturation margin up to about 250 mV above ngspice's over the corners and K 10-20% low. The project's ACM takes the follower slope n_vsb for the source (douprim.acm, 'The body slope'); M2 is still 120 mV less cautious than ngspice at tt, and the tail mirror in moderate inversion 83 mV, past the 45 mV the comparison was held to on the first core; on the re-sized core (core study) M2 113 mV and the load mirror 58 mV, so the core study judges by the lesser of the two margins. On the core re-sized for bandwidth every device in moderate inversion at tt is within 33 mV (the load mirror 4/8 at i_f 21, the tail mirror 14 mV; region check document), so that case passes and its listed miss is gone; M2 (a series group, left out of the comparison) still reads less cautious by the ACM, and the core study still judges by the lesser of the two. | `make region-check` (region check document); `tests/test_regions.py` | met at tt on the re-sized core; the studies keep the lesser margin |
 | P2 the degenerated pair's Gm needs the body slope (ACM sizer issue) | With the pair's well on the string's midpoint, the sources move against it: Gm = gm/(1 + n gm R/2), not gm/(1 + gm R/2); with the first form the simulated f_u at tt came out 17% below the sizer's, with this one 5.6% (P2 changed the design: R1 from D counted with n). | `tests/test_sizer_sim.py`; `make core-bench` | done |
 | P3 the flipped follower at M1's source rang with 32/1 followers (ACM sizer issue) | Seen in the transient at tt (3 MHz, 0.7 V peak to peak on isnk1 under -1 uA); the closed forms do not model the loop. The sizer keeps the followers at 16/1 or less (it chose 8/1) and the pair's gate at 256 um2 a side or less; the core study's lossy-loop transients at all seven corners kept the tones the two largest lines of the output (the im3 script fails otherwise). The core AC study now breaks both loops at every corner (D5): the M1-side loop holds 16.3-17.3 deg of phase margin. | `tests/test_sizer_sim.py` (the two slopes within 20%); `make core-study`; pending `todo:core:follower_loop_stability` | open |
 | P4 the sizer's tail unit left no headroom (core study) | With a common tail the tail sources carry no offset term, so every tail size tied on area and the narrowest unit (1/16, strongly inverted) won, also in the fallback; simulation put M12/M13 out of saturation at the cold corners (-67 mV at sf_cold on the bias spread). The sizer now picks the common tail's unit by its least VDSsat over the corners (16/4), which gained about 120 mV. Likewise, with the pair held at its largest size, the load was picked by least area although the offset budget could not be met; it is now picked by least offset. | `tests/test_sizer.py` (`test_the_tail_unit_with_the_least_vdssat_wins_in_either_order`); `make core-study` (core study notes, 'Attempts') | done |
 | P5 the sizer's closed forms are more cautious than the simulation at ss_hot_rchigh (core study) | On the re-sized core the sizer reads a sink margin of -20 mV (flat 1.25, output 1.81 uA) and vDS1 30.2 mV against its 30 mV proxy; the simulation holds the bench sinks by +81 mV at the operating point and the swing's high end by +149 mV, and IM3 there is -56.7 dBc. The simulation decides; the sizer's figures stay in its report as 'Not met'. | core sizing document, 'Not met'; core study document | open: the sizer's stack model is not fitted to the simulation |
-| P6 the sizer's K_core is 4-12% above the transient | At tt the integration transient gives K_core 0.944 (attempt 0), 0.951 (attempt 1) and 0.925 (the re-sized core) of the sizer's; on the bias cell at all seven corners 0.892-0.964 (0.892-0.898 at the three cold corners, past 10%). The bias stage of the sizer takes the simulated ratio per corner (data/k_calibration.csv, written by the core-on-bias study) to centre f_u; two passes converged (the calibration moved 0.8%, the MiM 0.3%). The closed form's cold error is not explained. With the drain junctions (core AC issue) 0.884-0.957; the AC crossing reads 0.7-4.9% above the transient on the same netlists (core AC document). | `make bias-study` (core-on-bias document); `tests/test_core_on_bias.py`; pending `todo:miss:sizer_k_cold` | open: the cause of the cold corners' error |
+| P6 the sizer's K_core is 4-12% above the transient | At tt the integration transient gives K_core 0.944 (attempt 0), 0.951 (attempt 1) and 0.925 (the re-sized core) of the sizer's; on the bias cell at all seven corners 0.892-0.964 (0.892-0.898 at the three cold corners, past 10%). The bias stage of the sizer takes the simulated ratio per corner (data/k_calibration.csv, written by the core-on-bias study) to centre f_u; two passes converged (the calibration moved 0.8%, the MiM 0.3%). The closed form's cold error is not explained. With the drain junctions (core AC issue) 0.884-0.957; the AC crossing reads 0.7-4.9% above the transient on the same netlists (core AC document). After the re-size the calibration is taken from the AC crossing (core AC study) against the sizer's K with vc's extracted wiring in its C: 0.916-0.975 over the corners (0.941 at tt), within 10% at every corner, so the row for the cold corners' miss is gone; the cause of the closed form's cold error was not found. | `make core-ac` (core AC document, 'K calibration'); `tests/test_core_kcal.py` | met |
 | P7 the sizer's gms1 is a third above ngspice's (core study) | At tt on the re-sized core the sizer's ACM gms1 is 42.2 uS, ngspice's gds of M1's units 31.5 uS (M1 in triode with about 1.4 V on its gate: the constant-IS ACM leaves out the mobility's fall with the gate field). vDS1 a tone is then 31.8 mV, not 23.7 mV: the sizer's closed-form IM3 is optimistic (-60.8 dBc at tt against -57.8 simulated, -63.5 against -54.3 at ff_hot_rclow) and its offset pessimistic (74.9 nA block against 62 nA from the simulated one-core 87.7 nA). The core study's hand IM3 takes ngspice's gds1 (-56.5 dBc at tt, 1.3 dB from the simulation). | core study document ('IM3', 'Offset'); core sizing document ('Linearity') | open: the sizer's gms1 is not fitted to the triode device |
 | P8 an OTA driving the bias mirror rang on the cores | The bias cell's first form (an OTA per loop, an NMOS driver into the mirror's diode, 1 pF at the OTA's output) had the right operating point at every corner, but on the two cores' integration transient its flat loop swung the 1.4 MOhm string between 0.09 and 1.77 V (two high-impedance nodes, about 20 of gain after the OTA). Replaced by self-biased pairs steering into the diodes (one high-impedance node a loop): a 0.2 uA kick settles in 1.2-4.6 us at four corners, without a compensation capacitor. | bias study notes, 'Attempts'; `make bias-study` | done on the schematic; no loop analysis (the kick and the ramps only) |
 | P9 ngspice's operating point lands on xhigh_po strings at -1e4 V | The xhigh_po body's voltage law turns negative far outside the rails; with the input servo unbounded, the operating point of the cores on the bias cell settled at ff_hot_rclow and ff_cold_rchigh with a string node near -7e3 V (and the transient then ran for minutes). The benches give the bias nets and the strings' inner nodes start values, clamp the servo to +-5 uA (named in the headers), and every study refuses an operating point with a node outside the rails. | douprim.biasbench (NODESET), benches/core_bias.sp.j2; the rails checks of both studies | done |
