@@ -251,3 +251,25 @@ def test_hand_im3_by_hand():
 
 class _Cell2:
     sizes = {"itail_ua": 1.0}
+
+
+@pytest.mark.parametrize("v_in, ok", [(-0.049, True), (-0.051, False), (1.849, True), (1.851, False)])
+def test_the_sweep_s_operating_point_just_inside_and_past_the_rails(v_in, ok):
+    op = {"iout": 1.25e-6, "v(in)": v_in, "v(vc)": 1.0}
+    if ok:
+        cs.check_sweep_op(op, 1.8, ["in", "vc"], "t")
+    else:
+        with pytest.raises(cs.StudyError, match="false operating point"):
+            cs.check_sweep_op(op, 1.8, ["in", "vc"], "t")
+
+
+def test_the_sweep_s_operating_point_missing_a_node_fails():
+    with pytest.raises(cs.StudyError, match="printed no v"):
+        cs.check_sweep_op({"iout": 1e-6, "v(in)": 0.3}, 1.8, ["in", "vc"], "t")
+
+
+def test_both_halves_of_a_sweep_read_as_one_table_lowest_first(tmp_path):
+    (tmp_path / "sweep_lo.txt").write_text("i-sweep iout\n1.0 1.0\n0.9 0.9\n0.8 0.8\n")
+    (tmp_path / "sweep_hi.txt").write_text("i-sweep iout\n1.0 1.0\n1.1 1.1\n")
+    assert [r["iout"] for r in cs.read_halves(tmp_path)] == [0.8, 0.9, 1.0, 1.1]
+    assert cs.sweep_mid(1.25) == 1.25 and cs.sweep_mid(1.26) == 1.25 and cs.sweep_mid(9.0) == 2.5

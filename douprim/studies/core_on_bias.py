@@ -28,7 +28,7 @@ from douprim import ROOT, cells, spice
 from douprim import corebench
 from douprim.measure import opcheck, regions, vdsat
 from douprim.studies import parasitics
-from douprim.sizer.data import KCAL_COLUMNS, KCAL_CSV, SizerError, load, read_kcal, window
+from douprim.sizer.data import KCAL_CSV, SizerError, load, read_kcal, window
 from douprim.sizer.core import fu_terms
 from douprim.sizer.core_search import build, read_choice
 from douprim.sizer.bias import bias_laws, read_bias

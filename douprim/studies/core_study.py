@@ -358,6 +358,18 @@ def sweep_mid(i0_ua: float, sweep=SWEEP_UA) -> float:
     return round(start + k * step, 6)
 
 
+def check_sweep_op(op: dict, vdd: float, names: list[str], where: str):
+    """The sweep's operating point (its first point) must lie within RAIL_V of the rails (design review
+    D6); StudyError otherwise, or when a node is missing or garbled."""
+    try:
+        bad = opcheck.rails(op, vdd, RAIL_V, names)
+    except opcheck.OpError as exc:
+        raise StudyError(f"{where}: {exc}") from None
+    if bad:
+        raise StudyError(f"{where}: false operating point at iout {op['iout'] * 1e6:.3g} uA: {len(bad)} nodes "
+                         f"outside the rails, {bad[0][0][2:-1]} at {bad[0][1]:.4g} V (design review D6)")
+
+
 def read_halves(folder: Path) -> list[dict]:
     """Both halves of the sweep as one table, lowest output first; the shared first point once."""
     lo, hi = read_sweep(folder / "sweep_lo.txt"), read_sweep(folder / "sweep_hi.txt")
@@ -423,15 +435,9 @@ def run_sweep(corner: str, bias: Bias, cell=None, netlist: Path | None = None,
         (folder / stale).unlink(missing_ok=True)
     spice.run(sweep_deck(cell, corner, bias, netlist, sweep), folder)
     rows = read_halves(folder)
-    vdd = spice.corners()[corner]["vdd"]
     op = read_sweep(folder / "sweep_hi.txt")[0]          # both halves start at the operating point
-    try:
-        bad = opcheck.rails(op, vdd, RAIL_V, [n for n in corebench.nodes(cell) if f"v({n})" in op])
-    except opcheck.OpError as exc:
-        raise StudyError(f"{folder}: {exc}") from None
-    if bad:
-        raise StudyError(f"{folder}: false operating point at iout {op['iout'] * 1e6:.3g} uA: {len(bad)} nodes "
-                         f"outside the rails, {bad[0][0][2:-1]} at {bad[0][1]:.4g} V (design review D6)")
+    check_sweep_op(op, spice.corners()[corner]["vdd"], [n for n in corebench.nodes(cell) if f"v({n})" in op],
+                   str(folder))
     devs = regions.devices(cell)
     fit_rows = regions.fit_rows(regions.load_fit(), corner, devs)
     points = []

@@ -84,13 +84,13 @@ cell in small-signal AC at every corner: H's figures, the poles by hand, the fol
 | `spec/table.csv`, `signoff/integrator.limits.toml` | the locked specification (equal copies of the locked files) |
 | `signoff/integrator.toml`, `signoff/pending` | the sign-off configuration and the open items |
 | `design/integrator.toml`, `design/attempts/` | the sized cells (written by the sizer); the core study's earlier attempts |
-| `data/` | the ACM fit, the kit's values per corner, the gm/ID table, the measured A_VT, the simulated K calibration (generated) |
+| `data/` | the ACM fit, the kit's values per corner (MOS capacitances included), the gm/ID table, the measured A_VT, the K calibration from the AC crossing, the drawn core's wiring per net (generated) |
 | `douprim/primitives/`, `douprim/templates/`, `douprim/magic/` | dataclasses, SPICE templates, Magic Tcl generators |
 | `douprim/cells.py`, `douprim/layout.py` | netlists and layouts of the cells |
 | `douprim/acm.py`, `douprim/fit.py`, `douprim/avt.py` | ACM equations, the fit, A_VT |
 | `douprim/sizer/` | the core and bias sizer, one module a cell with its report beside it (`core.py`, `core_search.py`, `core_report.py`; `bias.py`, `bias_report.py`), the per-corner device and kit helpers (`devices.py`), the readers of the committed data (`data.py`), the text the reports share (`writers.py`), the command (`cli.py`) |
 | `douprim/project.py` | what `pyproject.toml` names: the requirement list `make` installs, the package list against the folders |
-| `douprim/spice.py`, `douprim/corebench.py`, `douprim/biasbench.py`, `douprim/measure/` | our own ngspice runs (every header restores the card's xhigh_po TC) and figures (`measure/regions.py`: the region check from node voltages; `measure/im3.py`: IM3 from a coherent two-tone record) |
+| `douprim/spice.py`, `douprim/corebench.py`, `douprim/biasbench.py`, `douprim/measure/` | our own ngspice runs (every header restores the card's xhigh_po TC) and figures (`measure/regions.py`: the region check from node voltages; `measure/im3.py`: IM3 from a coherent two-tone record; `measure/netcap.py`: a net's wiring capacitance in an extracted netlist) |
 | `douprim/studies/` | design studies run by make targets (the region check's second opinion, the core study, the bias study, the cores on the bias cell) |
 | `cells/` | generated SPICE of the cells (committed, header names the generator) |
 | `benches/` | ngspice decks |

@@ -102,7 +102,12 @@ ff_cold_rchigh (D6) is gone with the larger Gm.
   showed none, and the gain read 0).
 - **The follower loop at M1's source (`todo:core:follower_loop_stability`).** Its phase margin fell
   to 8.3-9.7 degrees (13.8-16.1 with +200 fF): the pair's gate on isnk1 is now 2.3 times larger, and
-  the followers 16/1. Not re-sized here; H holds the magnitude row to 2 MHz.
+  the followers 16/1. Not re-sized here; H holds the magnitude row to 2 MHz. Tried once at tt on copies
+  of the core in the core AC bench (a one-off run, not kept): a Miller MiM from each follower's PMOS gate
+  to its drain raises the M1-side margin to 45 deg at 0.2 pF (37 deg with +200 fF) with H within
+  0.25 dB, and to 65 deg at 0.5 pF, where H's deviation reaches -0.85 dB; smaller followers or a cap to
+  vdd help less (pending `todo:core:follower_loop_stability` has the figures). The floor plan does not
+  place such a cap yet.
 - **The sizer's closed forms** (above): pessimistic against the simulation, on the offset by about
   1.5 (the block's 3 sigma 112 nA by hand against 104.5/sqrt(2) = 74 nA from one core's 40 samples)
   and on IM3 by 1.0 dB at ss_hot_rchigh (-50.5 dBc by hand against -51.5 simulated).
