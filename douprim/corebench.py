@@ -66,13 +66,17 @@ def start_values(corner: str | None = None, flat: float = 1.0, tail: float = 1.0
 
 
 def string_starts(cell, start: dict) -> dict:
-    """Start values of the core's resistor strings' inner nodes (MEMBER_xK, spaced evenly between the
-    string's ends) and of each unit's body ends inside the kit's subcircuit (the width's wrapper x0 of the
-    generic sky130_fd_pr__res_xhigh_po, whose body runs from t1 to t2 between the two heads), at the unit's
-    middle: left free, they start at 0 V, far from the string, where the xhigh_po body's voltage law
-    misleads the first Newton step."""
-    from douprim.primitives.resistor import ResistorString
+    """Start values of the core's resistor strings' inner nodes (douprim.biasbench.string_nodes, spaced
+    evenly between the string's ends, as the bias cell's are) and of each unit's body ends inside the kit's
+    subcircuit (the width's wrapper x0 of the generic sky130_fd_pr__res_xhigh_po, whose body runs from t1
+    to t2 between the two heads), at the unit's middle: left free, they start at 0 V, far from the string,
+    where the xhigh_po body's voltage law misleads the first Newton step."""
+    from douprim.biasbench import string_nodes
     out = {}
+    for node, a, b, frac in string_nodes(cell):
+        if a in start and b in start:
+            out[node] = start[a] + (start[b] - start[a]) * frac
+    from douprim.primitives.resistor import ResistorString
     for inst in cell.instances:
         if not isinstance(inst.primitive, ResistorString):
             continue
@@ -81,8 +85,6 @@ def string_starts(cell, start: dict) -> dict:
                 continue
             units = r * inst.primitive.multiplier
             for k in range(units):
-                if k:
-                    out[f"{name}_x{k}"] = start[a] + (start[b] - start[a]) * k / units
                 mid = start[a] + (start[b] - start[a]) * (k + 0.5) / units
                 out[f"x{name.lower()}_{k}.x0.t1"] = out[f"x{name.lower()}_{k}.x0.t2"] = mid
     return out

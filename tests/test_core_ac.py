@@ -304,3 +304,13 @@ def test_each_side_s_degeneration_is_half_the_string_at_the_corner():
         assert ca.degeneration_side(c) == pytest.approx(r_degen(data, c, d, True) / 2)
     # the card's TC raises xhigh_po cold: the cold side is the larger
     assert ca.degeneration_side("ss_cold_rclow") > ca.degeneration_side("ff_hot_rclow")
+
+
+@pytest.mark.parametrize("ratio, ok", [(1.299, True), (1.301, False), (0.701, True), (0.699, False)])
+def test_the_sizer_s_pole_verdict_just_inside_and_past_30_percent_either_side(monkeypatch, ratio, ok):
+    from douprim.sizer.core_search import build, read_choice
+    from douprim.sizer.data import load
+    monkeypatch.setattr(ca, "load_pole", lambda *a, **k: {"pole_hz": ratio * 4e6})
+    r = {"corner": "tt", "ac_poles": {"d8": 4e6}}
+    got = ca.pole_verdict(r, build(load(kcal_csv=None), read_choice()))
+    assert got[0] is ok and f"({ratio:.2f};" in got[1]

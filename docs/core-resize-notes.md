@@ -42,7 +42,7 @@ The sized core (core sizing document): tail 4 uA (split, 1:8:8 of 8/16 units), D
 32 x 8/2 a side, load 4/8 a side, followers 16/1, MiM 25 x 22.7 um (26.1 pF), gms1/Gm 2.3, 10.75
 uA a core. The sizer's own closed forms still miss four of its aims: the pair's IM3 -50.5 dBc
 against its -52 (ss_hot_rchigh), vDS1 30.2 mV against 30, the block's offset 112 nA against its 75,
-and the stack 20 mV under its 50 mV aim at ss_hot_rchigh with the flat spread at 1.25 (the same case
+and the stack margin -20 mV (the sinks) against its 50 mV aim at ss_hot_rchigh with the flat spread at 1.25 (the same case
 the core before the re-size missed). None met every aim among the 207,360 choices. Where the sizer
 and the simulation disagree, the simulation decides; every target of the issue holds in the
 simulation below, so no attempt was recorded in `design/attempts/`.
