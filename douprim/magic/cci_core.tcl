@@ -10,15 +10,18 @@
 #
 # Floor plan (by the primitives' names; every size comes from what was drawn). A group
 # is a list of primitives stacked from the bottom and aligned on their right edges.
-#   bottom   M1, M2 (groups) and M9/M10 (mirror), one group, its left edge on the
-#            cell's; its tracks cross under the spines
+#   bottom   M1, M2 (groups) and M9/M10 (mirror), one group, its right edge under
+#            the left stack's, so that its tracks to the spines stay short
 #   left     above it, groups stacked and aligned on their right edge: M3/M4 (pair);
 #            M5/M6 (pair) with M11/M12/M13 (tail mirror), both in the vdd n-well;
 #            M7/M8 (ABBA pair) in its n-well on tm
 #   side     left of the left stack, above the bottom group: the resistor string
 #            R1a/R1b; its pins rise to metal4 and run right over the left stack
 #   spines   right of the left stack, one vertical metal3 wire for each net, vss
-#            rightmost; every pin's track runs to its net's spine and drops a via on it
+#            rightmost; every pin's track runs to its net's spine and drops a via on it.
+#            The follower loops' gate nodes (ib1a, ib1b) come first, each between
+#            quiet nets (vdd, itail): a few fF from a signal spine into ib1a reach the
+#            output through M5 and bend H by tenths of a dB at 2 MHz
 #   C1       right of the spines, above the bottom group: the MiM array; its metal4
 #            bar runs left to the vc spine, its metal3 plate reaches the vss spine
 # Rings: a group of pfets is enclosed by the n-tap ring of DESIGN whose net is their
@@ -49,7 +52,8 @@ proc douprim::cci_core {cell design ports} {
     }
     set ptap [lindex $ptap 0]
 
-    # Spines, in the order left to right: vc and vss next to the MiM.
+    # Spines, in the order left to right: the gate nodes between quiet nets first,
+    # vc and vss last, next to the MiM.
     set nets {}
     dict for {name d} $design {
         dict for {pin net} [dict get $d nets] {
@@ -57,6 +61,11 @@ proc douprim::cci_core {cell design ports} {
         }
     }
     set nets [lsort $nets]
+    foreach net [lreverse {ib1a vdd ib1b itail}] {
+        if {$net in $nets} {
+            set nets [concat $net [lsearch -all -inline -not $nets $net]]
+        }
+    }
     foreach net {vc vss} {
         set nets [concat [lsearch -all -inline -not $nets $net] $net]
     }
@@ -72,8 +81,8 @@ proc douprim::cci_core {cell design ports} {
     foreach column {bottom left side} {
         set st($column) [lmap g [set $column] {stack $cell $design $g $row_gap $ptap}]
     }
-    # Column offsets: the left stack's right edges at x = 0, the side column's right
-    # edges a gap left of the left stack, the bottom group's left edge under the leftmost.
+    # Column offsets: the left stack's and the bottom group's right edges at x = 0, the
+    # side column's right edges a gap left of the left stack.
     set xl 0
     foreach s $st(left) {
         lassign [lindex $s 1] x0 - x1 -
@@ -96,7 +105,7 @@ proc douprim::cci_core {cell design ports} {
             lassign $s parts ext
             lassign $ext x0 y0 x1 y1
             switch $column {
-                bottom { set gdx [expr {$xs - $x0}] }
+                bottom { set gdx [expr {-$x1}] }
                 left   { set gdx [expr {-$x1}] }
                 side   { set gdx [expr {$xs_right - $x1}] }
             }
