@@ -1,7 +1,6 @@
-"""The AC figures of the integrator (rows fu and mag_dev): synthetic records of H = iout/iin in
-ngspice's wrdata format, 20 points a decade from 100 Hz to 10 MHz as on the bench, against
-hand values; each window limit just past; the worst of several records in both orders;
-garbled records by the functions and by the command line; one ngspice run."""
+# ---------------------------------------------------------------------------
+# test_acfit.py   AC figures of the integrator against hand values
+# ---------------------------------------------------------------------------
 import math
 import os
 import shutil
@@ -12,7 +11,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from douprim.measure.acfit import AcFitError, deviation, fit, largest, lf_pole, read_record, unity
+from douprim.measure.acfit import (AcFitError, deviation, fit, largest, lf_pole, peak_above, read_record,
+                                  report_lines, unity)
 
 ROOT = Path(__file__).resolve().parent.parent
 FU = 40e3
@@ -260,7 +260,7 @@ def test_one_bad_file_among_good_ones_fails_the_command_line(tmp_path):
     ([1.0, 2.0, 3.0], [3, 0, 1], r"\|h\| is 0"),
 ])
 def test_garbled_rows_fail_by_the_functions(f, h, message):
-    for fn in (unity, lf_pole, fit, lambda a, b: deviation(a, b, FU)):
+    for fn in (unity, lf_pole, fit, lambda a, b: deviation(a, b, FU), lambda a, b: peak_above(a, b, FU)):
         with pytest.raises(AcFitError, match=message):
             fn(f, h)
 
@@ -330,10 +330,116 @@ def test_the_record_must_cover_10_khz_to_2_mhz(f, passes):
 @pytest.mark.parametrize("kw, message", [({"fu": 0.0}, "fu = 0.0 is not positive"),
                                          ({"fu": math.inf}, "not finite"),
                                          ({"fu": FU, "lo": 2e6, "hi": 10e3}, "empty")])
-def test_bad_window_arguments_fail(kw, message):
+@pytest.mark.parametrize("fn", [deviation, peak_above])
+def test_bad_window_arguments_fail(kw, message, fn):
     f = grid()
     with pytest.raises(AcFitError, match=message):
-        deviation(f, ideal(f), **kw)
+        fn(f, ideal(f), **kw)
+
+
+# -- 10. the peak above the line from 2 to 10 MHz ----------------------------------------------
+def peak_figure(f, b):
+    h = ideal(f) * b(f)
+    return peak_above(f, h, unity(f, h)[0])
+
+
+def test_an_ideal_integrator_has_no_peak_above_the_line():
+    f = grid(digits=15)
+    db, hz = peak_figure(f, lambda x: np.ones(len(x)))
+    assert abs(db) < 1e-9 and 2e6 <= hz <= 10e6
+
+
+def test_a_resonant_peak_at_5_mhz_against_its_hand_height():
+    b = peaking(5e6, 2.0)                     # 2 dB at 5 MHz, between grid points 4.47 and 5.01 MHz
+    db, hz = peak_figure(grid(), b)
+    assert hand_dev(FU, b, 5e6) == pytest.approx(2.0, abs=1e-3)
+    assert db == pytest.approx(hand_dev(FU, b, 5e6), abs=0.05)
+    assert hz == pytest.approx(10 ** 6.7, rel=1e-8)
+
+
+def test_a_response_below_the_line_gives_a_negative_peak_at_2_mhz():
+    b = lambda x: pole(x, 3e6)                                   # noqa: E731
+    db, hz = peak_figure(grid(), b)
+    assert db == pytest.approx(hand_dev(FU, b, 2e6), abs=0.01) and db < -1.0 and hz == 2e6
+
+
+def test_a_peak_at_11_mhz_counts_only_through_the_interpolated_end():
+    # the grid from 110 Hz holds 9.80 and 11.0 MHz, not 10 MHz: |H| at 10 MHz is interpolated
+    b = peaking(11e6, 3.0)
+    f = grid(start=110.0, stop=22e6)
+    assert 10e6 not in f and 11e6 in f
+    db, hz = peak_figure(f, b)
+    assert hz == 10e6 and db == pytest.approx(hand_dev(FU, b, 10e6), abs=0.01)
+    assert db < hand_dev(FU, b, 11e6) - 1.0
+
+
+@pytest.mark.parametrize("heights", [(1.0, 0.6), (0.6, 1.0)])
+def test_the_larger_of_two_peaks_in_either_order(heights):
+    at = (10 ** 6.5, 10 ** 6.85)              # grid points, 3.16 and 7.08 MHz
+    one, two = peaking(at[0], heights[0], q=8.0), peaking(at[1], heights[1], q=8.0)
+    b = lambda x: one(x) * two(x)                                # noqa: E731
+    big = at[heights.index(1.0)]
+    db, hz = peak_figure(grid(), b)
+    assert hz == pytest.approx(big, rel=1e-8)
+    assert db == pytest.approx(hand_dev(FU, b, big), abs=0.01) and db == pytest.approx(1.0, abs=0.05)
+
+
+@pytest.mark.parametrize("f, passes", [
+    (np.append(grid(stop=9e6), 10e6 * (1 - 1e-5)), False),
+    (np.append(grid(stop=9e6), 10e6 * (1 - 1e-7)), True),
+    (np.append(grid(stop=2e6), 2e6), False),                     # stops at 2 MHz
+    (np.insert(grid(start=2.2e6, stop=11e6), 0, 2e6 * (1 + 1e-5)), False),
+    (np.insert(grid(start=2.2e6, stop=11e6), 0, 2e6 * (1 + 1e-7)), True),
+])
+def test_the_record_must_cover_2_to_10_mhz(f, passes):
+    h = ideal(f) * pole(f, 3e6)
+    if passes:
+        db, hz = peak_above(f, h, FU)
+        assert hz == pytest.approx(2e6, rel=1e-6) and db == pytest.approx(-20 * math.log10(math.hypot(1, 2 / 3)),
+                                                                        abs=1e-3)
+    else:
+        with pytest.raises(AcFitError, match="does not cover the window 2000000-10000000 Hz"):
+            peak_above(f, h, FU)
+
+
+def test_fit_still_takes_a_record_that_stops_at_2_mhz(tmp_path):
+    f = np.append(grid(stop=2e6), 2e6)
+    rec = write_record(tmp_path / "h.txt", f, {"h": ideal(f) * pole(f, 3e6)})
+    assert fit(*read_record(rec))["dev_hz"] == 2e6
+    assert run_cli(rec).returncode == 0
+    p = run_cli(rec, "--peak")
+    assert p.returncode == 1 and p.stdout == ""
+    assert len(p.stderr.strip().splitlines()) == 1 and "does not cover the window 2000000-10000000" in p.stderr
+
+
+def test_report_lines_add_the_peak_only_when_asked():
+    f = grid()
+    h = ideal(f) * peaking(5e6, 2.0)(f)
+    fig = fit(f, h)
+    assert report_lines(fig) == report_lines(fig, None) and len(report_lines(fig)) == 5
+    lines = report_lines(fig, peak_above(f, h, fig["fu_hz"]))
+    assert lines[:5] == report_lines(fig) and [x.split(" = ")[0] for x in lines[5:]] == ["peak_above_db",
+                                                                                        "peak_above_hz"]
+    assert lines[6] == "peak_above_hz = 5011872.3"
+    with pytest.raises(AcFitError, match="not finite"):
+        report_lines(fig, (math.nan, 5e6))
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_command_line_prints_the_peak_of_each_record(tmp_path, flip):
+    f = grid()
+    bs = [peaking(5e6, 2.0), lambda x: pole(x, 3e6)]
+    files = [write_record(tmp_path / f"h{k}.txt", f, {"h": ideal(f) * b(f)}) for k, b in enumerate(bs)]
+    if flip:
+        files.reverse()
+    p = run_cli(*files, "--peak")
+    assert p.returncode == 0, p.stderr
+    lines = p.stdout.splitlines()
+    assert len(lines) == 15 and lines[-1].startswith("mag_dev_worst_db = ")
+    got = [float(x.split(" = ")[1]) for x in lines if x.startswith("peak_above_db")]
+    want = [peak_figure(f, b)[0] for b in bs]
+    assert got == pytest.approx(want[::-1] if flip else want, abs=1e-4)
+    assert all("e" not in x.split(" = ")[1] for x in lines)
 
 
 # -- the command line -------------------------------------------------------------------------
@@ -356,7 +462,7 @@ def test_command_line_prints_the_five_figures(tmp_path):
     assert all("e" not in v for v in got.values())
 
 
-# -- 10. one ngspice run ----------------------------------------------------------------------
+# -- 11. one ngspice run ----------------------------------------------------------------------
 def test_an_ngspice_integrator_with_one_pole(tmp_path):
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH: this check cannot run"
@@ -403,6 +509,12 @@ wrdata h.txt h v(a)
     assert got["mag_dev_db"] == pytest.approx(-hand_dev(fu0, b, 2e6), abs=0.01)
     assert got["mag_dev_hz"] == 2e6
     assert got["lf_pole_hz"] == pytest.approx(f1, rel=0.03)
+    # ngspice's last frequency of `dec 20 100 10meg` covers 10 MHz; |H| falls below the line
+    p_cli = run_cli(rec, "--peak")
+    assert p_cli.returncode == 0, p_cli.stderr
+    got = {k: float(v) for k, v in (line.split(" = ") for line in p_cli.stdout.splitlines())}
+    assert got["peak_above_db"] == pytest.approx(hand_dev(fu0, b, 2e6), abs=0.01)
+    assert got["peak_above_hz"] == 2e6
 
 
 def test_a_record_without_singlescale_reads_and_a_repeated_frequency_that_differs_fails(tmp_path):

@@ -1,6 +1,6 @@
-"""The loop-gain probe (Middlebrook's double injection): a linear two-pole loop on ngspice against
-its hand values, the single injection's wrong figure, the probe reversed and positive feedback,
-the margins' limits on synthetic loops, garbled records, and one sky130 follower loop at tt."""
+# ---------------------------------------------------------------------------
+# test_loopgain.py   the loop-gain probe, its margins and records
+# ---------------------------------------------------------------------------
 import math
 import os
 import subprocess
@@ -12,7 +12,7 @@ import pytest
 
 from douprim import spice
 from douprim.measure.loopgain import (LoopGainError, Run, control_lines, least, loop_gain, margins,
-                                      probe_lines, read_runs, single_injection)
+                                      probe_lines, read_runs, report_lines, single_injection)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -215,6 +215,106 @@ def test_least_fails_on_nothing_or_a_garbled_item(items):
         least(items)
 
 
+# -- the gain margin -------------------------------------------------------------------------
+def phase_crossover(t0, ps):
+    """(gm_db, f at -180 deg) of t0 / prod(1 + j f / p) by bisection in log f (the phase falls
+    monotonically)."""
+    lo, hi = math.log(min(ps)), math.log(1e3 * max(ps))
+    for _ in range(200):
+        mid = 0.5 * (lo + hi)
+        lag = sum(math.atan(math.exp(mid) / p) for p in ps)
+        lo, hi = (mid, hi) if lag < math.pi else (lo, mid)
+    fx = math.exp(0.5 * (lo + hi))
+    mag = t0 / math.prod(math.hypot(1, fx / p) for p in ps)
+    return -20 * math.log10(mag), fx
+
+
+def test_hand_three_pole_loops_give_the_gain_margin():
+    # three equal poles: 60 deg each at sqrt(3) p, where |T| = t0 / 8 (6.02 dB for t0 = 4)
+    for sweep in (F, np.logspace(2, 9, 7 * 20 + 1)):          # 50 and 20 points a decade
+        t = 4 * np.ones(len(sweep), dtype=complex) / (1 + 1j * sweep / 1e5) ** 3
+        m = margins(sweep, t)
+        assert m["gm_db"] == pytest.approx(20 * math.log10(2), abs=0.05)
+        assert m["gm_hz"] == pytest.approx(math.sqrt(3) * 1e5, rel=0.01)
+        assert m["gm_floor_db"] is None and m["gm_hz"] > m["fc_hz"]
+    gm, fx = phase_crossover(100, (1e4, 1e6, 1e7))
+    assert 15 < gm < 30 and 1e6 < fx < 1e7                       # 20.9 dB at 3.18 MHz
+    m = margins(F, poles(100, 1e4, 1e6, 1e7))
+    assert m["gm_db"] == pytest.approx(gm, abs=0.05)
+    assert m["gm_hz"] == pytest.approx(fx, rel=0.01)
+
+
+def test_a_two_pole_loop_has_no_phase_crossover_and_gives_its_floor():
+    t = poles(100, 1e4, 1e6)
+    m = margins(F, t)
+    assert m["gm_db"] == math.inf and m["gm_hz"] is None
+    assert m["gm_floor_db"] == pytest.approx(-20 * math.log10(abs(t[-1])), abs=1e-9)
+    assert m["gm_floor_db"] == pytest.approx(120.0, abs=0.01)
+    assert m["pm_deg"] == pytest.approx(margins(F, poles(100, 1e4, 1e6))["pm_deg"])
+
+
+@pytest.mark.parametrize("end, inside", [(1 + 1e-4, True), (1 - 1e-4, False)])
+def test_a_phase_crossover_just_inside_and_just_past_the_last_point(end, inside):
+    fx = math.sqrt(3) * 1e5                   # three equal poles: -180 deg here, |T| = 4 / 8
+    sweep = np.append(F[F < 0.85 * fx], end * fx)
+    t = 4 * np.ones(len(sweep), dtype=complex) / (1 + 1j * sweep / 1e5) ** 3
+    m = margins(sweep, t)
+    if inside:
+        assert m["gm_hz"] == pytest.approx(fx, rel=0.01) and m["gm_hz"] <= sweep[-1]
+        assert m["gm_db"] == pytest.approx(20 * math.log10(2), abs=0.05) and m["gm_floor_db"] is None
+    else:
+        assert m["gm_db"] == math.inf and m["gm_hz"] is None
+        assert m["gm_floor_db"] == pytest.approx(-20 * math.log10(abs(t[-1])), abs=1e-9)
+        assert m["gm_floor_db"] == pytest.approx(20 * math.log10(2), abs=0.01)
+
+
+def test_a_dip_below_minus_180_before_the_crossover_is_not_looked_for():
+    # three poles at 1 kHz take the phase to -219 deg; two zeros at 30 kHz bring it back
+    # to -105 deg at fc near 1 MHz; two poles at 10 MHz take it through -180 again there
+    s = 1j * F
+    t = 9e5 * (1 + s / 3e4) ** 2 / (1 + s / 1e3) ** 3 / (1 + s / 1e7) ** 2
+    m = margins(F, t)
+    phase = np.degrees(np.unwrap(np.angle(t)))
+    assert np.min(phase[F < m["fc_hz"]]) < -210 and m["pm_deg"] > 60
+    assert m["gm_hz"] > m["fc_hz"] and 9e6 < m["gm_hz"] < 11e6 and 20 < m["gm_db"] < 30
+
+
+def test_a_negative_phase_margin_gives_a_negative_gain_margin_before_fc():
+    m = margins(F, poles(100, 1e5, 1e5, 1e5))             # -180 deg at sqrt(3) 100 kHz, |T| = 12.5
+    assert m["pm_deg"] < 0
+    assert m["gm_hz"] == pytest.approx(math.sqrt(3) * 1e5, rel=0.01) and m["gm_hz"] < m["fc_hz"]
+    assert m["gm_db"] == pytest.approx(-20 * math.log10(12.5), abs=0.05)
+
+
+@pytest.mark.parametrize("bad, message", [(math.nan, "not finite"), (math.inf, "not finite"),
+                                          (0.0, "T is 0 at 1e\\+09 Hz")])
+def test_a_non_finite_or_zero_t_past_the_phase_crossover_fails(bad, message):
+    t = poles(4, 1e5, 1e5, 1e5)
+    t[-1] = bad
+    with pytest.raises(LoopGainError, match=message):
+        margins(F, t)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_least_goes_by_the_phase_margin_alone(order):
+    # loop 0: the smaller phase margin and no phase crossover; loop 1: a 6 dB gain margin
+    loops = [margins(F, poles(100, 1e4, 1e5)), margins(F, poles(4, 1e5, 1e5, 1e5))]
+    assert loops[0]["pm_deg"] < loops[1]["pm_deg"] - 5
+    assert loops[0]["gm_db"] == math.inf and loops[1]["gm_db"] < 7
+    got = least([loops[k] for k in order])
+    assert got is loops[0] and got["gm_floor_db"] > 100
+
+
+def test_report_lines_print_the_gain_margin_or_inf_and_the_floor():
+    finite_lines = report_lines(margins(F, poles(4, 1e5, 1e5, 1e5)))
+    assert [x.split(" = ")[0] for x in finite_lines] == ["fc_hz", "pm_deg", "t0_db", "gm_db", "gm_hz"]
+    assert finite_lines[3] == "gm_db = 6.022"
+    inf_lines = report_lines(margins(F, poles(100, 1e4, 1e6)))
+    assert inf_lines[3:] == ["gm_db = inf", "gm_floor_db = 120.000"]
+    assert float(inf_lines[3].split(" = ")[1]) == math.inf
+    assert spice.values("\n".join(inf_lines))["gm_floor_db"] == pytest.approx(120.0)
+
+
 # -- the records -----------------------------------------------------------------------------
 NAMES = ("v(n_load)", "v(n_drv)", "i(vlb_n)")
 
@@ -229,12 +329,13 @@ def write_record(path: Path, f, vectors, names=NAMES):
     path.write_text(head + "\n" + "\n".join(rows) + "\n")
 
 
-def synthetic_runs(tmp_path: Path, f=(1e2, 1e3, 1e4, 1e5, 1e6)):
-    """Two records of a probe on a unilateral loop with T = 100 / (1 + j f / 10 kHz) and YD = YL,
-    so that Tv = (gm + YL)/YD and Ti = (YD + gm)/YL are both 2 T + 1. Voltage run: vl - vd = 1 V and
-    Tv = -vd/vl give vl = 1/(1 + Tv). Current run: Ti = -(1 + i)/i gives i = -1/(1 + Ti)."""
+def synthetic_runs(tmp_path: Path, f=(1e2, 1e3, 1e4, 1e5, 1e6), t=None):
+    """Two records of a probe on a unilateral loop with T (default 100 / (1 + j f / 10 kHz)) and
+    YD = YL, so that Tv = (gm + YL)/YD and Ti = (YD + gm)/YL are both 2 T + 1. Voltage run:
+    vl - vd = 1 V and Tv = -vd/vl give vl = 1/(1 + Tv). Current run: Ti = -(1 + i)/i gives
+    i = -1/(1 + Ti)."""
     f = np.asarray(f, dtype=float)
-    t = 100 / (1 + 1j * f / 1e4)
+    t = 100 / (1 + 1j * f / 1e4) if t is None else np.asarray(t, dtype=complex)
     tv = 2 * t + 1
     vl = 1 / (1 + tv)
     vd = vl - 1
@@ -329,14 +430,26 @@ def run_cli(*args):
                           capture_output=True, text=True, env=env, cwd=ROOT, timeout=60)
 
 
-def test_command_line_prints_the_three_figures(tmp_path):
+def test_command_line_prints_the_figures(tmp_path):
     fv, fi, t = synthetic_runs(tmp_path, f=np.logspace(2, 8, 121))
     p = run_cli(fv, fi, "--vectors", *NAMES)
     assert p.returncode == 0, p.stderr
-    got = spice.values(p.stdout)
-    assert list(got) == ["fc_hz", "pm_deg", "t0_db"]
+    assert p.stdout.splitlines()[3:] == ["gm_db = inf", "gm_floor_db = 40.000"]
+    got = spice.values(p.stdout)                          # numbers only: the inf line is skipped
+    assert list(got) == ["fc_hz", "pm_deg", "t0_db", "gm_floor_db"]
     assert got["fc_hz"] == pytest.approx(1e4 * math.sqrt(9999), rel=1e-3)
     assert got["t0_db"] == pytest.approx(40.0, abs=1e-3)
+
+
+def test_command_line_prints_a_finite_gain_margin(tmp_path):
+    f = np.logspace(2, 8, 121)
+    fv, fi, t = synthetic_runs(tmp_path, f=f, t=4 / (1 + 1j * f / 1e5) ** 3)
+    p = run_cli(fv, fi)
+    assert p.returncode == 0, p.stderr
+    got = spice.values(p.stdout)
+    assert list(got) == ["fc_hz", "pm_deg", "t0_db", "gm_db", "gm_hz"]
+    assert got["gm_db"] == pytest.approx(20 * math.log10(2), abs=0.05)
+    assert got["gm_hz"] == pytest.approx(math.sqrt(3) * 1e5, rel=0.01)
 
 
 @pytest.mark.parametrize("which", ["missing", "reversed", "two vectors"])
@@ -380,5 +493,9 @@ def test_a_sky130_follower_loop_keeps_its_operating_point_and_has_margins(tmp_pa
         assert abs(probed[key] - bare[ref]) < 1e-6, (key, probed[key], bare[ref])
     f, run_v, run_i = read_runs(tmp_path / "probed" / "lg_v.txt", tmp_path / "probed" / "lg_i.txt")
     m = margins(f, loop_gain(f, run_v, run_i))
-    assert all(math.isfinite(v) for v in m.values())
+    assert all(math.isfinite(m[k]) for k in ("fc_hz", "pm_deg", "t0_db"))
     assert 1e6 < m["fc_hz"] < 1e10 and -180 < m["pm_deg"] < 180 and m["t0_db"] > 20
+    if m["gm_hz"] is None:
+        assert m["gm_db"] == math.inf and math.isfinite(m["gm_floor_db"])
+    else:
+        assert m["gm_db"] > 0 and m["gm_hz"] > m["fc_hz"] and m["gm_floor_db"] is None

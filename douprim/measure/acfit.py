@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------
+# acfit.py        AC figures of the integrator's current transfer
+# ---------------------------------------------------------------------------
 """The integrator's AC figures from a record of its current transfer H = iout/iin.
 
 Rows (specification table): fu, the integrator unity-gain frequency, the AC unity crossing
@@ -25,6 +28,12 @@ Method:
   frequency on a tie), signed, with its frequency; mag_dev is its absolute value. The record
   must cover [lo, hi]; an end within 1e-6 (relative) of lo or hi counts (ngspice's last
   frequency of a sweep may round below the stop) and is extrapolated on its end segment.
+- peak_above: the project's figure ac.peak_above_db, the largest rise of |H| over the same
+  line from 2 to 10 MHz. It is max dev(f), signed, over the record's points strictly inside
+  [lo, hi] and at lo and hi themselves, with ends, interpolation and cover exactly as for
+  deviation (lowest frequency on a tie). It is negative when H stays below the line, and a
+  peak beyond hi counts only through the interpolated value at hi. fit() leaves it out, so a
+  record that stops at 2 MHz still gives fit()'s figures; the caller asks for it.
 - lf_pole: the low-frequency (damping) pole of H ~ K/(s + 2 pi f1), K > 0. For that form
   1/H = (s + 2 pi f1)/K, so f Re(1/H) / Im(1/H) = f1 at every frequency, whatever f1 is; with
   the high-frequency poles (fh) it becomes (f1 - f^2/fh)/(1 + f1/fh). The points f <= fmax
@@ -40,18 +49,22 @@ Run so far: the tests' synthetic records (numpy, written in the wrdata format), 
 ngspice 45 run of an ideal behavioural integrator with a damping pole and one pole
 (G sources, capacitors and resistors; AC dec 20 100 10meg), against the hand values, in the
 tests; and the core AC study's records of the two cores on the bias cell at all seven corners
-(core AC document). Not yet run on a bench of the block.
+(core AC document). Not yet run on a bench of the block. peak_above so far only by the
+tests: the synthetic records and the same ngspice run (whose last frequency covers 10 MHz);
+not yet on the core AC study's records.
 
 Command line (a bench's post script):
 
-    python3 -m douprim.measure.acfit FILE [FILE ...] [--name h]
+    python3 -m douprim.measure.acfit FILE [FILE ...] [--name h] [--peak]
 
 prints, for each file in order, `fu_khz`, `phase_fu_deg`, `mag_dev_db`, `mag_dev_hz` and
 `lf_pole_hz` as `name = number` lines, and with several files last `mag_dev_worst_db`, the
-largest mag_dev_db of them (the first file on a tie). Numbers are fixed-point, never with an
-exponent: fu_khz to 0.1 Hz (4 decimals of kHz), phase_fu_deg 3 decimals, mag_dev_db and
-mag_dev_worst_db 4 decimals, mag_dev_hz 1 decimal, lf_pole_hz 4 decimals (signed). On a
-missing, garbled or unfit record it prints one line to stderr, exits 1 and prints no figure.
+largest mag_dev_db of them (the first file on a tie). With --peak each file's lines go on with
+`peak_above_db` and `peak_above_hz`, and a record that does not reach 10 MHz (within 1e-6)
+fails. Numbers are fixed-point, never with an exponent: fu_khz to 0.1 Hz (4 decimals of kHz),
+phase_fu_deg 3 decimals, mag_dev_db and mag_dev_worst_db 4 decimals, mag_dev_hz 1 decimal,
+lf_pole_hz and peak_above_db 4 decimals (signed), peak_above_hz 1 decimal. On a missing,
+garbled or unfit record it prints one line to stderr, exits 1 and prints no figure.
 """
 from __future__ import annotations
 
@@ -64,11 +77,12 @@ import numpy as np
 
 from douprim.measure import finite
 
-LO_HZ, HI_HZ = 10e3, 2e6          # the mag_dev window (row mag_dev)
-FMAX_HZ = 1e3                     # the damping-pole fit uses the points at or below this
-COVER_TOL = 1e-6                  # relative: a record end this close to lo or hi covers it
+LO_HZ, HI_HZ = 10e3, 2e6              # the mag_dev window (row mag_dev)
+PEAK_LO_HZ, PEAK_HI_HZ = 2e6, 10e6    # the ac.peak_above_db window
+FMAX_HZ = 1e3                         # the damping-pole fit uses the points at or below this
+COVER_TOL = 1e-6                      # relative: a record end this close to lo or hi covers it
 MIN_ROWS = 3
-FREQ_TOL = 1e-9                   # relative: a repeated frequency column against column 0
+FREQ_TOL = 1e-9                       # relative: a repeated frequency column against column 0
 
 
 class AcFitError(ValueError):
@@ -186,9 +200,9 @@ def unity(f, h) -> tuple[float, float]:
     return math.exp(lfu), math.degrees(ph_fu)
 
 
-def deviation(f, h, fu: float, lo: float = LO_HZ, hi: float = HI_HZ) -> tuple[float, float]:
-    """(dev in dB, signed, and its frequency in Hz): the largest |20 log10(|h| f / fu)| over
-    the record's points inside [lo, hi] and at lo and hi (module docstring)."""
+def _line_dev(f, h, fu: float, lo: float, hi: float) -> tuple[np.ndarray, np.ndarray]:
+    """(frequencies, dev in dB): 20 log10(|h| f / fu) at the record's points strictly inside
+    [lo, hi] and at lo and hi, |h| interpolated log-log there; the record must cover [lo, hi]."""
     f, h = _check(f, h)
     fu, lo, hi = _positive("fu", fu), _positive("lo", lo), _positive("hi", hi)
     if not lo < hi:
@@ -199,8 +213,22 @@ def deviation(f, h, fu: float, lo: float = LO_HZ, hi: float = HI_HZ) -> tuple[fl
     inside = (f > lo) & (f < hi)
     at = np.concatenate(([lo], f[inside], [hi]))
     lmag = np.concatenate(([_log_mag_at(f, h, lo)], np.log(np.abs(h[inside])), [_log_mag_at(f, h, hi)]))
-    dev = 20.0 / math.log(10) * (lmag + np.log(at) - math.log(fu))
+    return at, 20.0 / math.log(10) * (lmag + np.log(at) - math.log(fu))
+
+
+def deviation(f, h, fu: float, lo: float = LO_HZ, hi: float = HI_HZ) -> tuple[float, float]:
+    """(dev in dB, signed, and its frequency in Hz): the largest |20 log10(|h| f / fu)| over
+    the record's points inside [lo, hi] and at lo and hi (module docstring)."""
+    at, dev = _line_dev(f, h, fu, lo, hi)
     k = int(np.argmax(np.abs(dev)))
+    return float(dev[k]), float(at[k])
+
+
+def peak_above(f, h, fu: float, lo: float = PEAK_LO_HZ, hi: float = PEAK_HI_HZ) -> tuple[float, float]:
+    """(ac.peak_above_db, signed, and its frequency in Hz): the largest 20 log10(|h| f / fu)
+    over the record's points inside [lo, hi] and at lo and hi (module docstring)."""
+    at, dev = _line_dev(f, h, fu, lo, hi)
+    k = int(np.argmax(dev))
     return float(dev[k]), float(at[k])
 
 
@@ -249,21 +277,39 @@ def largest(figs: list) -> dict:
     return figs[int(np.argmax(values))]
 
 
-def report_lines(fig: dict) -> list[str]:
-    """One record's `name = number` lines (module docstring)."""
-    return [f"fu_khz = {fig['fu_hz'] / 1e3:.4f}", f"phase_fu_deg = {fig['phase_deg']:.3f}",
-            f"mag_dev_db = {fig['mag_dev_db']:.4f}", f"mag_dev_hz = {fig['dev_hz']:.1f}",
-            f"lf_pole_hz = {fig['f1_hz']:.4f}"]
+def report_lines(fig: dict, peak: tuple[float, float] | None = None) -> list[str]:
+    """One record's `name = number` lines (module docstring); peak_above's (db, hz) adds
+    `peak_above_db` and `peak_above_hz`."""
+    lines = [f"fu_khz = {fig['fu_hz'] / 1e3:.4f}", f"phase_fu_deg = {fig['phase_deg']:.3f}",
+             f"mag_dev_db = {fig['mag_dev_db']:.4f}", f"mag_dev_hz = {fig['dev_hz']:.1f}",
+             f"lf_pole_hz = {fig['f1_hz']:.4f}"]
+    if peak is None:
+        return lines
+    db, hz = peak
+    return lines + [f"peak_above_db = {finite('peak_above_db', db, AcFitError):.4f}",
+                    f"peak_above_hz = {finite('peak_above_hz', hz, AcFitError):.1f}"]
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("files", nargs="+", type=Path, help="wrdata records of the AC analysis")
     ap.add_argument("--name", default="h", help="the vector of H in the records (default h)")
+    ap.add_argument("--peak", action="store_true",
+                    help="also print peak_above_db and peak_above_hz (2-10 MHz) for each record")
     args = ap.parse_args(argv)
     try:
-        figs = [fit(*read_record(p, args.name)) for p in args.files]
-        lines = [line for fig in figs for line in report_lines(fig)]
+        figs, lines = [], []
+        for path in args.files:
+            f, h = read_record(path, args.name)
+            fig = fit(f, h)
+            peak = None
+            if args.peak:
+                try:
+                    peak = peak_above(f, h, fig["fu_hz"])
+                except AcFitError as exc:
+                    raise AcFitError(f"{path}: {exc}") from None
+            figs.append(fig)
+            lines += report_lines(fig, peak)
         if len(figs) > 1:
             lines.append(f"mag_dev_worst_db = {largest(figs)['mag_dev_db']:.4f}")
     except AcFitError as exc:

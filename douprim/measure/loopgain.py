@@ -1,4 +1,8 @@
-"""Loop gain, gain crossover and phase margin of a local loop, by Middlebrook's double injection.
+# ---------------------------------------------------------------------------
+# loopgain.py     loop gain and margins by Middlebrook's double injection
+# ---------------------------------------------------------------------------
+"""Loop gain, gain crossover, phase and gain margins of a local loop, by Middlebrook's double
+injection.
 
 Method: the bench splits the loop's node N into N_drv (the side that drives it: in the
 flipped followers, the follower NMOS's drain and its bias current source) and N_load (the side it
@@ -47,7 +51,18 @@ looked at. Fails (LoopGainError): T at the first point more than 90 deg from the
 axis (the probe the wrong way round, or positive feedback); |T| below 1 everywhere (a loop
 whose gain never reaches 1 has no crossover and no phase margin); |T| below 1 at the first
 point but not everywhere (the sweep starts too high, or the gain rises through 1 within it);
-|T| not falling through 1 before the last point (extend the sweep).
+|T| not falling through 1 before the last point (extend the sweep); T = 0 at any point.
+
+Gain margin (`margins`): gm_db = -20 log10 |T| at the phase crossover gm_hz, the first fall of the
+unwrapped phase through -180 deg after fc (above -180 at one point, at or below it at the next),
+interpolated in the same way (phase and ln |T| linear in ln f, with fc a point of its own between
+its neighbours). A phase that dips below -180 deg before fc and rises above it again (a
+conditionally stable loop) is not looked for. When the phase is already at or below -180 deg at
+fc (pm_deg <= 0), the phase crossover is instead the last fall through -180 deg before fc, and
+gm_db is 0 or negative there. When the phase does not fall through -180 deg between fc and the
+last point, gm_db is math.inf, gm_hz is None and gm_floor_db = -20 log10 |T| at the last point:
+the margin is at least that much, within the sweep. gm_floor_db is None whenever gm_hz is a
+frequency.
 
 Run so far, by the tests on ngspice 45: a linear two-pole loop of resistors, capacitors and
 VCCSs (2.502 MHz and 52.56 deg against the hand 2.502 MHz and 52.56 deg; voltage injection
@@ -56,15 +71,21 @@ the probe reversed and with positive feedback; one sky130 nfet_01v8 follower clo
 pfet_01v8 at tt with the kit's models and ideal bias sources (0.92 GHz, 10 deg; the probe
 leaves its operating point unchanged in all 13 printed digits); and synthetic arrays. Then the
 core AC study's two follower loops of core A on the bias cell at all seven corners, with and
-without routing capacitance (core AC document).
+without routing capacitance (core AC document). The gain margin so far only by the tests:
+synthetic three-pole loops against their hand values (three equal poles at 20 points a decade,
+6.04 dB at 173.3 kHz against 6.02 dB at 173.2 kHz), and on ngspice 45 the sky130 follower above
+(1.5 dB at 1.07 GHz) and the linear two-pole loop (no phase crossover, at least 20.3 dB).
 
 Command line (a bench's post script):
 
     python3 -m douprim.measure.loopgain FILE_V FILE_I [--vectors V_LOAD V_DRV I_PROBE]
 
-prints `fc_hz = `, `pm_deg = `, `t0_db = `; on a missing, garbled or unfit record it prints
-the reason to stderr, exits 1 and prints no figure. Without --vectors each file must hold
-exactly the three vectors control_lines writes, in its order.
+prints `fc_hz = `, `pm_deg = `, `t0_db = `, `gm_db = ` and `gm_hz = `; without a phase
+crossover in the sweep it prints `gm_db = inf` and `gm_floor_db = ` in place of the last two.
+Python's float() reads `inf`, but douprim.spice.values reads numbers only and skips that line:
+a reader that finds gm_floor_db and no gm_db has the floor. On a missing, garbled or unfit record
+it prints the reason to stderr, exits 1 and prints no figure. Without --vectors each file must
+hold exactly the three vectors control_lines writes, in its order.
 """
 from __future__ import annotations
 
@@ -252,8 +273,9 @@ def loop_gain(f, run_v: Run, run_i: Run) -> np.ndarray:
 
 
 def margins(f, t) -> dict:
-    """{fc_hz, pm_deg, t0_db} of the loop gain T over the sweep f (module docstring: the
-    crossover, the unwrapped phase, the failures)."""
+    """{fc_hz, pm_deg, t0_db, gm_db, gm_hz, gm_floor_db} of the loop gain T over the sweep f
+    (module docstring: the crossovers, the unwrapped phase, the failures). gm_db is math.inf,
+    gm_hz None and gm_floor_db a number when the phase does not reach -180 deg after fc."""
     f = np.asarray(f, dtype=float)
     t = np.asarray(t, dtype=complex)
     if f.ndim != 1 or t.shape != f.shape or len(f) < 2:
@@ -263,6 +285,8 @@ def margins(f, t) -> dict:
     if f[0] <= 0 or np.any(np.diff(f) <= 0):
         raise LoopGainError("the frequencies must be positive and rising")
     mag = np.abs(t)
+    if np.any(mag == 0):
+        raise LoopGainError(f"T is 0 at {f[np.argmin(mag)]:.9g} Hz: its logarithm is taken")
     phase = np.degrees(np.unwrap(np.angle(t)))
     if abs(phase[0]) > DIRECTION_DEG:
         raise LoopGainError(f"T at {f[0]:.6g} Hz has phase {phase[0]:.1f} deg, more than {DIRECTION_DEG:g} deg "
@@ -285,7 +309,27 @@ def margins(f, t) -> dict:
     w = -y0 / (y1 - y0)                       # y0 >= 0 > y1
     fc = math.exp(x0 + w * (x1 - x0))
     pm = 180.0 + phase[k] + w * (phase[k + 1] - phase[k])
-    return {"fc_hz": fc, "pm_deg": float(pm), "t0_db": float(20 * math.log10(mag[0]))}
+    return {"fc_hz": fc, "pm_deg": float(pm), "t0_db": float(20 * math.log10(mag[0])),
+            **_gain_margin(f, mag, phase, k, w)}
+
+
+def _gain_margin(f, mag, phase, k: int, w: float) -> dict:
+    """{gm_db, gm_hz, gm_floor_db} with fc at the fraction w of segment k (module docstring)."""
+    # fc joins the points as a node of its own: phase and ln|T| stay linear in ln f on each side
+    lf = np.insert(np.log(f), k + 1, math.log(f[k]) + w * (math.log(f[k + 1]) - math.log(f[k])))
+    lm = np.insert(np.log(mag), k + 1, 0.0)
+    ph = np.insert(phase, k + 1, phase[k] + w * (phase[k + 1] - phase[k]))
+    falls = np.nonzero((ph[:-1] > -180.0) & (ph[1:] <= -180.0))[0]
+    if ph[k + 1] > -180.0:
+        falls = falls[falls >= k + 1]
+        if not len(falls):
+            return {"gm_db": math.inf, "gm_hz": None, "gm_floor_db": float(-20 * math.log10(mag[-1]))}
+        j = falls[0]
+    else:
+        j = falls[falls <= k][-1]
+    u = (-180.0 - ph[j]) / (ph[j + 1] - ph[j])
+    return {"gm_db": float(-20 / math.log(10) * (lm[j] + u * (lm[j + 1] - lm[j]))),
+            "gm_hz": float(math.exp(lf[j] + u * (lf[j + 1] - lf[j]))), "gm_floor_db": None}
 
 
 def least(margins_list) -> dict:
@@ -303,8 +347,11 @@ def least(margins_list) -> dict:
 
 
 def report_lines(r: dict) -> list[str]:
-    """The command line's `name = value` lines."""
-    return [f"fc_hz = {r['fc_hz']:.6e}", f"pm_deg = {r['pm_deg']:.3f}", f"t0_db = {r['t0_db']:.3f}"]
+    """The command line's `name = value` lines (module docstring)."""
+    lines = [f"fc_hz = {r['fc_hz']:.6e}", f"pm_deg = {r['pm_deg']:.3f}", f"t0_db = {r['t0_db']:.3f}"]
+    if r["gm_hz"] is None:
+        return lines + ["gm_db = inf", f"gm_floor_db = {r['gm_floor_db']:.3f}"]
+    return lines + [f"gm_db = {r['gm_db']:.3f}", f"gm_hz = {r['gm_hz']:.6e}"]
 
 
 class _Parser(argparse.ArgumentParser):
