@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------
+# cells.py        cell netlists from the design file
+# ---------------------------------------------------------------------------
 """Cells built from primitives, as the sized design file describes them.
 
 `python3 -m douprim.cells` writes cells/<cell>.spice for every cell the design
@@ -47,9 +50,10 @@ class Cell:
                 out.update(nets)
         return out
 
-    def netlist(self, source: str) -> str:
+    def netlist(self, source: str, extra: str = "") -> str:
+        """The subcircuit; extra: lines of a bench copy inside it, after the devices."""
         body = "".join(inst.primitive.netlist(inst.members) for inst in self.instances)
-        return template("cell.spice.j2").render(cell=self, body=body, source=source)
+        return template("cell.spice.j2").render(cell=self, body=body, source=source, extra=extra)
 
     def area_um2(self) -> float:
         return sum(i.primitive.area_um2() for i in self.instances if hasattr(i.primitive, "area_um2"))

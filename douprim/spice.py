@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------
+# spice.py        ngspice decks, corners and runs
+# ---------------------------------------------------------------------------
 """Our own ngspice runs: the corner header, one run in its own folder, and the values it printed.
 
 The corners are the locked specification's ([[corner]] of signoff/integrator.limits.toml).
@@ -21,6 +24,7 @@ while a plain `.param` written after the kit's line is ignored (tried on ngspice
 """
 from __future__ import annotations
 
+import math
 import re
 import subprocess
 import tomllib
@@ -53,6 +57,30 @@ def corners(path: Path = LIMITS) -> dict:
                           "res": c.get("res", "typ"), "cap": c.get("cap", "typ")}
     if not out:
         raise SimError(f"{path} lists no corner")
+    return out
+
+
+def base(name: str) -> str:
+    """The locked corner a corner name stands on: NAME of NAME@VDD (a supply crossing), else the name."""
+    return name.split("@", 1)[0]
+
+
+def corner(name: str, path: Path = LIMITS) -> dict:
+    """One corner's values: a locked corner by its name, or a supply crossing NAME@VDD (the locked
+    corner NAME with vdd in V). Fails on an unknown corner or a garbled supply."""
+    table = corners(path)
+    if base(name) not in table:
+        raise SimError(f"no corner {base(name)!r} in {path} (corners: {', '.join(table)})")
+    out = dict(table[base(name)])
+    if "@" in name:
+        text = name.split("@", 1)[1]
+        try:
+            vdd = float(text)
+        except ValueError:
+            raise SimError(f"corner {name!r}: supply {text!r} is not a number of V") from None
+        if not (math.isfinite(vdd) and 0.5 <= vdd <= 2.5):
+            raise SimError(f"corner {name!r}: supply {vdd} V is outside 0.5-2.5 V")
+        out["vdd"] = vdd
     return out
 
 

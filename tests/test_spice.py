@@ -1,4 +1,6 @@
-"""Our ngspice runner: corner headers, value parsing, and runs that must fail."""
+# ---------------------------------------------------------------------------
+# test_spice.py   corners, headers, values and runs of our ngspice
+# ---------------------------------------------------------------------------
 import pytest
 
 from douprim import spice
@@ -9,6 +11,53 @@ def test_corners_are_the_locked_seven():
     assert list(c) == ["tt", "ss_hot_rchigh", "ss_cold_rclow", "ff_hot_rclow", "ff_cold_rchigh",
                        "sf_cold", "fs_hot"]
     assert c["ss_cold_rclow"] == {"process": "ss", "vdd": 1.8, "temp": -40.0, "res": "low", "cap": "low"}
+
+
+def test_a_locked_corner_by_its_name_is_the_table_s():
+    assert spice.corner("tt") == spice.corners()["tt"]
+    assert spice.corner("ss_cold_rclow") == spice.corners()["ss_cold_rclow"]
+
+
+def test_a_supply_crossing_keeps_its_corner_and_sets_vdd():
+    locked = spice.corners()["ff_hot_rclow"]
+    got = spice.corner("ff_hot_rclow@1.62")
+    assert got == dict(locked, vdd=1.62)
+    assert got["process"] == "ff" and got["temp"] == locked["temp"] and locked["vdd"] == 1.8
+
+
+@pytest.mark.parametrize("name, vdd", [("tt@0.5", 0.5), ("tt@2.5", 2.5), ("sf_cold@1.98", 1.98)])
+def test_a_supply_just_inside_the_range_passes(name, vdd):
+    assert spice.corner(name)["vdd"] == vdd
+
+
+@pytest.mark.parametrize("name, why", [
+    ("nokit@1.8", "no corner 'nokit'"),
+    ("nokit", "no corner 'nokit'"),
+    ("tt@abc", "is not a number of V"),
+    ("tt@", "is not a number of V"),
+    ("tt@1.8@1.8", "is not a number of V"),
+    ("tt@3.0", "outside 0.5-2.5 V"),
+    ("tt@0.4", "outside 0.5-2.5 V"),
+    ("tt@2.51", "outside 0.5-2.5 V"),
+    ("tt@0.49", "outside 0.5-2.5 V"),
+    ("tt@nan", "outside 0.5-2.5 V"),
+    ("tt@inf", "outside 0.5-2.5 V"),
+])
+def test_an_unknown_corner_or_a_garbled_or_out_of_range_supply_fails(name, why):
+    with pytest.raises(spice.SimError, match=why):
+        spice.corner(name)
+
+
+def test_base_is_the_locked_corner_of_either_form():
+    assert spice.base("tt") == "tt"
+    assert spice.base("ff_hot_rclow@1.62") == "ff_hot_rclow"
+
+
+def test_a_supply_crossing_s_header_sets_its_vdd_only():
+    h = spice.header(spice.corner("ff_hot_rclow@1.62"))
+    locked = spice.header(spice.corners()["ff_hot_rclow"])
+    assert h.endswith(".param vdd=1.62\n")
+    assert h.replace(".param vdd=1.62", ".param vdd=1.8") == locked
 
 
 def test_header_swaps_the_passive_corner():

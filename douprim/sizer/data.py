@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------
+# data.py         the sizer's readers of committed data
+# ---------------------------------------------------------------------------
 """The sizer's readers of the committed data: the specification (spec/table.csv), the measured
 mismatch (data/avt_tt_mm.csv, douprim.avt), the simulated K calibration (data/k_calibration.csv,
 douprim.studies.core_on_bias), the ACM fit and the kit's values per corner (douprim.fit), and the
@@ -18,8 +21,10 @@ SPEC = ROOT / "spec" / "table.csv"
 DESIGN = ROOT / "design" / "integrator.toml"
 AVT_CSV = ROOT / "data" / "avt_tt_mm.csv"
 PARASITICS_CSV = ROOT / "data" / "core_parasitics.csv"   # the drawn core's wiring per net (douprim.studies.parasitics)
-PARASITICS_COLUMNS = ["net", "c_f", "elements", "mim_area_um2"]
+PARASITICS_COLUMNS = ["net", "other", "c_f", "elements", "mim_area_um2"]
 KCAL_CSV = ROOT / "data" / "k_calibration.csv"   # K_core simulated over the sizer's, per corner (core AC study)
+COMP_TOML = ROOT / "data" / "follower_comp.toml"  # the follower loops' compensation (douprim.studies.follower_comp)
+COMP_SIZES = {"cc": 2, "rz": 2, "cs": 3, "cb": 2}  # part -> how many numbers: (w, l) um, (units, l) um, (w, l, units)
 
 
 class SizerError(RuntimeError):
@@ -139,25 +144,54 @@ KCAL_COLUMNS = ["corner", "k_sim_per_s", "k_sizer_per_s", "ratio"]
 KCAL_RANGE = (0.5, 1.5)        # a ratio outside this is a broken run or table, not a model error
 
 
-def read_parasitics(path: Path = PARASITICS_CSV) -> dict:
-    """net -> {c_f, elements, mim_area_um2}: the drawn core's wiring capacitance on each net from its own
-    extraction (douprim.studies.parasitics writes the table), and the MiM area of the design that was
-    drawn. Fails on a missing file, a missing vc row, or a value that is not a positive number."""
+def read_wiring(path: Path = PARASITICS_CSV) -> dict:
+    """(net, other) -> {c_f, elements, mim_area_um2}: the drawn core's wiring capacitance between each pair
+    of nets from its own extraction (douprim.studies.parasitics writes the table), and the MiM area of
+    the design that was drawn. Fails on a missing file, a pair twice or of one net, a missing vc, or a
+    value that is not a positive number."""
     path = Path(path)
     rows = _rows(path, PARASITICS_COLUMNS, f"no parasitics table {path} (python3 -m douprim.studies.parasitics writes it)")
     out = {}
     for r in rows:
+        where = f"{path}: {r.get('net')}-{r.get('other')}"
         try:
             x = {"c_f": float(r["c_f"]), "elements": int(r["elements"]), "mim_area_um2": float(r["mim_area_um2"])}
         except (TypeError, ValueError):
-            raise SizerError(f"{path}: {r.get('net')}: a value is not a number") from None
+            raise SizerError(f"{where}: a value is not a number") from None
         if not all(math.isfinite(v) and v > 0 for v in x.values()):
-            raise SizerError(f"{path}: {r['net']}: {x} is not positive")
-        if r["net"] in out:
-            raise SizerError(f"{path}: net {r['net']} twice")
-        out[r["net"]] = x
-    if "vc" not in out:
+            raise SizerError(f"{where}: {x} is not positive")
+        if not r["net"] or not r["other"] or r["net"] == r["other"]:
+            raise SizerError(f"{where}: a pair needs two nets")
+        key = tuple(sorted((r["net"], r["other"])))
+        if key in out:
+            raise SizerError(f"{path}: pair {key} twice")
+        out[key] = x
+    if not any("vc" in k for k in out):
         raise SizerError(f"{path}: no row for vc")
+    return out
+
+
+def wiring_totals(pairs: dict) -> dict:
+    """net -> its whole wiring capacitance, F, over every pair it is in (a pair's value a number, or a
+    read_wiring row)."""
+    out = {}
+    for (a, b), x in pairs.items():
+        c = x["c_f"] if isinstance(x, dict) else x
+        for n in (a, b):
+            out[n] = out.get(n, 0.0) + c
+    return out
+
+
+def read_parasitics(path: Path = PARASITICS_CSV) -> dict:
+    """net -> {c_f, elements, mim_area_um2}: each net's whole wiring capacitance over its pairs (read_wiring),
+    the number of extracted elements in them, and the drawn MiM's area."""
+    pairs = read_wiring(path)
+    out = {}
+    for (a, b), x in pairs.items():
+        for n in (a, b):
+            y = out.setdefault(n, {"c_f": 0.0, "elements": 0, "mim_area_um2": x["mim_area_um2"]})
+            y["c_f"] += x["c_f"]
+            y["elements"] += x["elements"]
     return out
 
 
@@ -184,6 +218,55 @@ def read_kcal(path: Path = KCAL_CSV, corners=None) -> dict:
     missing = [c for c in corners if c not in out]
     if missing:
         raise SizerError(f"{path}: no ratio for {missing}")
+    return out
+
+
+def read_compensation(path: Path = COMP_TOML) -> dict:
+    """The follower loops' compensation the study chose: {name, ib1, isnk (A), cc, rz, cs, cb, shunt_units},
+    a part absent from the file None. Fails on a missing or garbled file, an unknown key, a part of the
+    wrong length or a value that is not a positive number."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizerError(f"no compensation {path} (python3 -m douprim.studies.follower_comp writes it)")
+    try:
+        t = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as exc:
+        raise SizerError(f"{path}: {exc}") from None
+    known = {"name", "ib1_ua", "isnk_ua", "shunt_units", *COMP_SIZES}
+    unknown = sorted(set(t) - known)
+    if unknown:
+        raise SizerError(f"{path}: unknown keys {unknown}")
+    for k in ("name", "ib1_ua", "isnk_ua"):
+        if k not in t:
+            raise SizerError(f"{path}: no {k}")
+
+    def positive(what, x):
+        if isinstance(x, bool) or not isinstance(x, (int, float)) or not (math.isfinite(x) and x > 0):
+            raise SizerError(f"{path}: {what} = {x!r} is not a positive number")
+        return x
+    if not isinstance(t["name"], str) or not t["name"]:
+        raise SizerError(f"{path}: name = {t['name']!r} is not a form's name")
+    out = {"name": t["name"], "ib1": positive("ib1_ua", t["ib1_ua"]) * 1e-6,
+           "isnk": positive("isnk_ua", t["isnk_ua"]) * 1e-6, "shunt_units": None}
+    if "shunt_units" in t:
+        n = t["shunt_units"]
+        if isinstance(n, bool) or not isinstance(n, int) or n < 1:
+            raise SizerError(f"{path}: shunt_units = {n!r} is not a whole number of at least 1")
+        out["shunt_units"] = n
+    for part, size in COMP_SIZES.items():
+        x = t.get(part)
+        if x is None:
+            out[part] = None
+            continue
+        if not isinstance(x, list) or len(x) not in (2, size):
+            raise SizerError(f"{path}: {part} = {x!r} is not a list of {size if size == 2 else '2 or 3'} numbers")
+        out[part] = tuple(positive(f"{part}[{k}]", v) for k, v in enumerate(x))
+        counts = [0] if part == "rz" else [2] if part == "cs" and len(x) == 3 else []
+        for k in counts:
+            if x[k] != int(x[k]):
+                raise SizerError(f"{path}: {part}[{k}] = {x[k]!r} is a count of units, not a whole number")
+    if out["rz"] is not None and out["cc"] is None:
+        raise SizerError(f"{path}: a nulling resistor (rz) with no Miller MiM (cc)")
     return out
 
 
