@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------
+# test_cells.py   tests of the cells' netlists
+# ---------------------------------------------------------------------------
 """The design file and the generated netlist of the core."""
 import re
 import subprocess
@@ -32,11 +35,13 @@ def test_core_has_the_architecture_devices_and_ratio():
     assert cell.ports == ["in", "out", "vc", "ib1a", "ib1b", "isnk1", "isnk2", "itail", "vdd", "vss"]
 
 
-def _chain(text, first, last):
+def _chain(text, first, last, members=None):
     """The nets from `first` to `last` along the two-terminal devices of `text` (each
-    device line: name, two nets, body, model), and the bodies and models met."""
+    device line: name, two nets, body, model), and the bodies and models met; only the
+    units of `members` (their names) if given."""
     lines = re.findall(r"^X(R\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__res_\S+) L=(\S+) mult=1$", text, re.M)
-    ends = {a: (b, body, model) for _, a, b, body, model, _ in lines}
+    ends = {a: (b, body, model) for name, a, b, body, model, _ in lines
+            if members is None or name.rsplit("_", 1)[0] in members}
     path, bodies, node = [first], set(), first
     while node != last:
         node, body, model = ends.pop(node)
@@ -53,7 +58,7 @@ def test_core_degenerates_the_pair_with_one_string():
     form = cell.sizes["tail_form"]
     mid = {"split": "tm", "common": "tc"}[form]
     assert dev["R1a"].members == [("R1a", ("ta", mid, "vss")), ("R1b", (mid, "tb", "vss"))]
-    path, bodies = _chain(cell.netlist("d.toml"), "ta", "tb")
+    path, bodies = _chain(cell.netlist("d.toml"), "ta", "tb", [m[0] for m in dev["R1a"].members])
     units = [k * r.multiplier for k in r.ratio]
     assert len(path) - 1 == sum(units) and path[units[0]] == mid
     assert bodies == {("vss", r.model)}

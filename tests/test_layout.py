@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------
+# test_layout.py  tests of the layout and its floor plan
+# ---------------------------------------------------------------------------
 """douprim.layout: pin nets and bulks from the design, the drawn core, and every way a
 Magic run must fail.
 
@@ -188,11 +191,69 @@ def test_blocks_stay_apart_whichever_is_widest(out, tmp_path, edits, widest):
     assert max(stack, key=lambda n: boxes[n].width()) == widest
     for name in stack:      # the left stack's right edges line up
         assert boxes[name].right == pytest.approx(boxes[widest].right, abs=0.2)
-    # the string left of the widest, the bottom group's ring from the leftmost block's
-    # edge (Magic's boxes; the GDS adds implants and resistor markers up to 0.2 um)
+    # the string left of the widest, the bottom group's ring's right edge under the left
+    # stack's (Magic's boxes; the GDS adds implants and resistor markers up to 0.2 um)
     assert boxes["cci_core_r1a"].right < boxes[widest].left
-    left = min(b.left for n, b in boxes.items() if n != "cci_core_gr1")
-    assert boxes["cci_core_gr1_m1"].left == pytest.approx(left, abs=0.2)
+    assert boxes["cci_core_gr1_m1"].right == pytest.approx(boxes[widest].right, abs=0.2)
+
+
+# the follower loops' compensation and the pair's bypass, at the sizes of one study
+COMPENSATION = """
+[[core.device]]
+primitive = "mim"
+params = {w = 24.0, l = 10.3, multiplier = 1}
+members = [["CC1", ["z1", "isnk1"]]]
+
+[[core.device]]
+primitive = "mim"
+params = {w = 24.0, l = 10.3, multiplier = 1}
+members = [["CC2", ["z2", "isnk2"]]]
+
+[[core.device]]
+primitive = "resistor"
+params = {kind = "xhigh_po", w = 0.69, l = 5.0, multiplier = 1, ratio = [1]}
+members = [["RZ1", ["ib1b", "z1", "vss"]]]
+
+[[core.device]]
+primitive = "resistor"
+params = {kind = "xhigh_po", w = 0.69, l = 5.0, multiplier = 1, ratio = [1]}
+members = [["RZ2", ["ib1a", "z2", "vss"]]]
+
+[[core.device]]
+primitive = "mim"
+params = {w = 24.0, l = 8.3, multiplier = 1}
+members = [["CB1", ["ta", "tb"]]]
+"""
+ROW = ["cci_core_rz2", "cci_core_cc2", "cci_core_rz1", "cci_core_cc1", "cci_core_cb1"]
+
+
+def _ports(ly):
+    """{port: x in um} of the labels on the spines' top ends."""
+    top = ly.cell("cci_core")
+    return {sh.text.string: sh.text.x * ly.dbu for li in ly.layer_indexes()
+            for sh in top.shapes(li).each() if sh.is_text()}
+
+
+@pytest.mark.parametrize("compensated", [True, False])
+def test_the_row_under_the_mim_holds_the_compensation(out, tmp_path, compensated):
+    cut = re.compile(r'\[\[core\.device\]\]\nprimitive = "(mim|resistor)"\nparams = [^\n]*\n'
+                     r'members = \[\["(CC1|CC2|RZ1|RZ2|CB1)",[^\n]*\n\n?')
+    path = tmp_path / "design.toml"
+    path.write_text(cut.sub("", DESIGN.read_text()) + (COMPENSATION if compensated else ""))
+    boxes, ly = _instances(layout.build("cci_core", path))
+    _groups_apart(boxes)
+    x = _ports(ly)
+    assert x["ib1a"] < x["vdd"] < x["ib1b"] < x["itail"] < x["vc"] < x["vss"]
+    pitch = x["ib1b"] - x["vdd"]
+    if not compensated:
+        assert not set(ROW) & set(boxes)
+        assert [x["vdd"] - x["ib1a"], x["itail"] - x["ib1b"]] == pytest.approx([pitch, pitch])
+        return
+    # the row from the spines rightwards, under C1; z2's spine next to ib1a's, z1's next to ib1b's
+    assert [boxes[n].left for n in ROW] == sorted(boxes[n].left for n in ROW)
+    assert boxes["cci_core_rz2"].left > x["vss"]
+    assert boxes["cci_core_c1"].bottom > max(boxes[n].top for n in ROW)
+    assert [x["vdd"] - x["ib1a"], x["itail"] - x["ib1b"]] == pytest.approx([2 * pitch, 2 * pitch])
 
 
 def test_floor_plan_without_its_primitive_fails(out, tmp_path):

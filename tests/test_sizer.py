@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------
+# test_sizer.py   tests of the core sizer
+# ---------------------------------------------------------------------------
 """The core sizer's closed forms, picks and limits (douprim.sizer), on the committed data files.
 
 The search itself (make size, about 20 s on four processes) is not run here; the committed design
@@ -356,3 +359,174 @@ def test_the_load_pick_does_not_depend_on_the_list_order(data, chosen, monkeypat
             monkeypatch.setattr(sz_search, "LOAD_LS", ls)
             picks.add(sz_search.build(data, ch).load)
     assert picks == {d.load}
+
+
+# -- the follower loops' compensation (data/follower_comp.toml) -----------------------------------------
+COMP = ('name = "nulled"\nib1_ua = 1.5\nisnk_ua = 5.25\ncc = [15.8, 15.8]\nrz = [1, 5.0]\ncb = [14.1, 14.1]\n')
+
+
+def _comp_file(tmp_path, text):
+    p = tmp_path / "c.toml"
+    if text is not None:
+        p.write_text(text)
+    return p
+
+
+def test_a_compensation_file_is_read_with_its_parts_and_currents_in_amperes(tmp_path):
+    c = sz_data.read_compensation(_comp_file(tmp_path, COMP))
+    assert c == {"name": "nulled", "ib1": pytest.approx(1.5e-6), "isnk": pytest.approx(5.25e-6), "shunt_units": None,
+                 "cc": (15.8, 15.8), "rz": (1, 5.0), "cs": None, "cb": (14.1, 14.1)}
+
+
+@pytest.mark.parametrize("cs", ["[22.4, 22.4]", "[22.4, 22.4, 2]"])
+def test_a_shunt_mim_of_two_or_three_numbers_is_read(tmp_path, cs):
+    c = sz_data.read_compensation(_comp_file(tmp_path, COMP + f"cs = {cs}\nshunt_units = 2\n"))
+    assert c["cs"] == tuple(float(x) for x in cs.strip("[]").split(",")) and c["shunt_units"] == 2
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no compensation"),
+    (COMP + "cc = [1, 2]\n", r"c\.toml: "),
+    (COMP.replace("[14.1, 14.1]", "[14.1, 14.1"), r"c\.toml: "),
+    (COMP + "cf = [1.0, 2.0]\n", r"unknown keys \['cf'\]"),
+    (COMP.replace('name = "nulled"\n', ""), "no name"),
+    (COMP.replace("ib1_ua = 1.5\n", ""), "no ib1_ua"),
+    (COMP.replace("isnk_ua = 5.25\n", ""), "no isnk_ua"),
+    (COMP.replace("cc = [15.8, 15.8]", "cc = [15.8]"), "cc = .* is not a list of 2 numbers"),
+    (COMP.replace("cc = [15.8, 15.8]", "cc = [15.8, 15.8, 1]"), "cc = .* is not a list of 2 numbers"),
+    (COMP.replace("cc = [15.8, 15.8]", "cc = 15.8"), "cc = .* is not a list of 2 numbers"),
+    (COMP.replace("rz = [1, 5.0]", "rz = [1, 5.0, 1]"), "rz = .* is not a list of 2 numbers"),
+    (COMP.replace("cb = [14.1, 14.1]", "cb = [14.1]"), "cb = .* is not a list of 2 numbers"),
+    (COMP + "cs = [22.4]\n", "cs = .* is not a list of 2 or 3 numbers"),
+    (COMP + "cs = [22.4, 22.4, 2, 1]\n", "cs = .* is not a list of 2 or 3 numbers"),
+    (COMP.replace("ib1_ua = 1.5", "ib1_ua = -1.5"), "ib1_ua = -1.5 is not a positive number"),
+    (COMP.replace("isnk_ua = 5.25", "isnk_ua = 0.0"), "isnk_ua = 0.0 is not a positive number"),
+    (COMP.replace("ib1_ua = 1.5", 'ib1_ua = "1.5"'), "ib1_ua = '1.5' is not a positive number"),
+    (COMP.replace("ib1_ua = 1.5", "ib1_ua = true"), "ib1_ua = True is not a positive number"),
+    (COMP.replace("isnk_ua = 5.25", "isnk_ua = inf"), "isnk_ua = inf is not a positive number"),
+    (COMP.replace("isnk_ua = 5.25", "isnk_ua = nan"), "isnk_ua = nan is not a positive number"),
+    (COMP.replace("[15.8, 15.8]", "[15.8, -15.8]"), r"cc\[1\] = -15.8 is not a positive number"),
+    (COMP.replace("[14.1, 14.1]", '[14.1, "a"]'), r"cb\[1\] = 'a' is not a positive number"),
+    (COMP.replace("rz = [1, 5.0]", "rz = [0, 5.0]"), r"rz\[0\] = 0 is not a positive number"),
+    (COMP + "shunt_units = 2.5\n", "shunt_units = 2.5 is not a whole number"),
+    (COMP + "shunt_units = 0\n", "shunt_units = 0 is not a whole number"),
+    (COMP + 'shunt_units = "2"\n', "shunt_units = '2' is not a whole number"),
+    (COMP + "shunt_units = true\n", "shunt_units = True is not a whole number"),
+    (COMP.replace("cc = [15.8, 15.8]\n", ""), r"a nulling resistor \(rz\) with no Miller MiM"),
+])
+def test_a_missing_or_garbled_compensation_fails(tmp_path, text, message):
+    with pytest.raises(SizerError, match=message):
+        sz_data.read_compensation(_comp_file(tmp_path, text))
+
+
+@pytest.mark.parametrize("text", [COMP.replace("rz = [1, 5.0]", "rz = [1.5, 5.0]"),
+                                  COMP + "cs = [22.4, 22.4, 2.5]\n"])
+def test_a_unit_count_that_is_not_a_whole_number_fails(tmp_path, text):
+    with pytest.raises(SizerError):
+        sz_data.read_compensation(_comp_file(tmp_path, text))
+
+
+def test_the_committed_compensation_reads_and_is_the_committed_design_s(chosen):
+    ch, d, _ = chosen
+    c = sz_data.read_compensation()
+    assert c["name"] and c["ib1"] > 0 and c["isnk"] > 0
+    assert (c["ib1"], c["isnk"]) == (pytest.approx(ch.ib1), pytest.approx(ch.isnk))
+    assert (c["cc"], c["rz"], c["cs"], c["cb"]) == (ch.comp_cc, ch.comp_rz, ch.comp_cs, ch.comp_cb)
+    assert (d.cc, d.rz, d.cs, d.cb) == (ch.comp_cc, ch.comp_rz, ch.comp_cs, ch.comp_cb)
+
+
+def _comp(**kw):
+    base = {"name": "x", "ib1": 1.5e-6, "isnk": 5.25e-6, "shunt_units": None, "cc": (15.8, 15.8), "rz": (1, 5.0),
+            "cs": None, "cb": (14.1, 14.1)}
+    return dict(base, **kw)
+
+
+def test_every_choice_carries_the_compensation_s_currents_and_parts():
+    comp = _comp(cs=(22.4, 22.4, 2))
+    out = sz_search.choices(comp)
+    assert out and all((c.ib1, c.isnk, c.comp_cc, c.comp_rz, c.comp_cs, c.comp_cb)
+                       == (1.5e-6, 5.25e-6, (15.8, 15.8), (1, 5.0), (22.4, 22.4, 2), (14.1, 14.1)) for c in out)
+    assert {c.shunt_units for c in out} == {4, 8}
+
+
+def test_the_shunts_are_the_compensation_s_when_it_names_them():
+    assert {c.shunt_units for c in sz_search.choices(_comp(shunt_units=2))} == {2}
+
+
+def test_the_search_reads_the_committed_compensation_by_default():
+    c = sz_data.read_compensation()
+    ch = sz_search.choices()[0]
+    assert (ch.ib1, ch.isnk, ch.comp_cc, ch.comp_rz, ch.comp_cs, ch.comp_cb) == (
+        c["ib1"], c["isnk"], c["cc"], c["rz"], c["cs"], c["cb"])
+
+
+@pytest.mark.parametrize("ib1", [0.5e-6, 1.0e-6, 1.5e-6])
+def test_sinks_equal_to_the_sink_current_pass_and_just_under_fail(ib1):
+    need = sz_search.sink_current(ib1)
+    assert sz_search.choices(_comp(ib1=ib1, isnk=need))[0].isnk == need
+    with pytest.raises(SizerError, match="under the"):
+        sz_search.choices(_comp(ib1=ib1, isnk=need - 1e-9))
+
+
+def _parsed(devices) -> list:
+    import tomllib
+    return [(kind, tomllib.loads(f"p = {params}")["p"], [[m[0], list(m[1])] for m in members])
+            for kind, params, members in devices]
+
+
+def test_compensation_devices_are_the_committed_design_file_s(chosen):
+    import tomllib
+    _, d, _ = chosen
+    names = {"CC1", "CC2", "RZ1", "RZ2", "CS1", "CS2", "CB1"}
+    committed = [(x["primitive"], x["params"], x["members"])
+                 for x in tomllib.loads((ROOT / "design" / "integrator.toml").read_text())["core"]["device"]
+                 if x["members"][0][0] in names]
+    assert committed and _parsed(sz_core_report.compensation_devices(d)) == committed
+
+
+def test_compensation_devices_of_a_nulled_miller_and_bypass_by_hand(chosen):
+    _, d, _ = chosen
+    got = _parsed(sz_core_report.compensation_devices(replace(d, cc=(10.0, 12.0), rz=(2, 4.0), cs=None,
+                                                               cb=(14.1, 14.1))))
+    assert [(k, m) for k, _, m in got] == [
+        ("resistor", [["RZ1", ["ib1b", "z1", "vss"]]]), ("mim", [["CC1", ["z1", "isnk1"]]]),
+        ("resistor", [["RZ2", ["ib1a", "z2", "vss"]]]), ("mim", [["CC2", ["z2", "isnk2"]]]),
+        ("mim", [["CB1", ["ta", "tb"]]])]
+    assert got[0][1] == {"kind": "xhigh_po", "w": sz_core.RZ_W, "l": 4.0, "multiplier": 1, "ratio": [2]}
+    assert got[1][1] == {"w": 10.0, "l": 12.0, "multiplier": 1}
+
+
+@pytest.mark.parametrize("cs, units", [((22.4, 22.4), 1), ((22.4, 22.4, 2), 2), ((22.4, 22.4, 2.0), 2)])
+def test_a_shunt_mim_of_three_numbers_is_drawn_as_that_many_units(chosen, cs, units):
+    _, d, _ = chosen
+    got = _parsed(sz_core_report.compensation_devices(replace(d, cc=(15.8, 15.8), rz=None, cs=cs, cb=None)))
+    assert [m for _, _, m in got] == [[["CC1", ["ib1b", "isnk1"]]], [["CS1", ["ib1b", "vdd"]]],
+                                      [["CC2", ["ib1a", "isnk2"]]], [["CS2", ["ib1a", "vdd"]]]]
+    assert got[1][1] == {"w": 22.4, "l": 22.4, "multiplier": units} == got[3][1]
+
+
+def test_a_design_without_compensation_has_no_compensation_devices(chosen):
+    _, d, _ = chosen
+    assert sz_core_report.compensation_devices(replace(d, cc=None, rz=None, cs=None, cb=None)) == []
+
+
+def test_a_bypass_mim_with_a_common_tail_fails(chosen):
+    _, d, _ = chosen
+    with pytest.raises(SizerError, match="split tail"):
+        sz_core_report.compensation_devices(replace(d, tail_form="common", cb=(14.1, 14.1)))
+
+
+def test_a_design_file_with_shunt_mims_loads_as_cells(tmp_path, chosen):
+    ch, d, v = chosen
+    p = tmp_path / "d.toml"
+    p.write_text(sz_core_report.design_toml(replace(d, rz=None, cs=(22.4, 22.4, 2)), v, ch))
+    m = {n: (nets, i.primitive) for i in cells.load(p).instances for n, nets in i.members}
+    assert m["CC1"][0] == ("ib1b", "isnk1") and m["CS2"][0] == ("ib1a", "vdd")
+    assert m["CS1"][1].multiplier == 2 and "RZ1" not in m
+
+
+def test_the_committed_choice_reads_back_with_the_compensation_as_tuples(chosen):
+    ch, d, _ = chosen
+    assert (ch.comp_cc, ch.comp_rz, ch.comp_cb, ch.comp_cs) == ((15.8, 15.8), (1.0, 5.0), (14.1, 14.1), None)
+    assert all(isinstance(x, tuple) for x in (ch.comp_cc, ch.comp_rz, ch.comp_cb))
+    assert (d.cc, d.rz, d.cs, d.cb) == (ch.comp_cc, ch.comp_rz, None, ch.comp_cb)

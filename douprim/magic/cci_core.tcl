@@ -19,24 +19,31 @@
 #            R1a/R1b; its pins rise to metal4 and run right over the left stack
 #   spines   right of the left stack, one vertical metal3 wire for each net, vss
 #            rightmost; every pin's track runs to its net's spine and drops a via on it.
-#            The follower loops' gate nodes (ib1a, ib1b) come first, each between
-#            quiet nets (vdd, itail): a few fF from a signal spine into ib1a reach the
-#            output through M5 and bend H by tenths of a dB at 2 MHz
-#   C1       right of the spines, above the bottom group: the MiM array; its metal4
-#            bar runs left to the vc spine, its metal3 plate reaches the vss spine
+#            The follower loops' gate and compensation nodes come first, in the order
+#            ib1a z2 vdd ib1b z1 itail, away from the signal spines: a few fF from a
+#            signal spine into ib1a reach the output through M5
+#   row      right of the spines, under C1, groups left to right: RZ2 and CC2, RZ1 and
+#            CC1 (the follower loops' compensation), CB1 (across the pair's degeneration),
+#            those the design has; every pin rises on metal4 into a channel of tracks
+#            over the row, and its track runs left over the spines to its own. A vss
+#            shield runs up the gap between two groups and on between their tracks
+#   C1       right of the spines, above the bottom group and the row: the MiM array;
+#            its metal4 bar runs left to the vc spine, its metal3 plate reaches the vss
+#            spine. The left stack and the side column start level with it
 # Rings: a group of pfets is enclosed by the n-tap ring of DESIGN whose net is their
 # n-well's (each n-tap ring encloses one group); a group of nfets by a p-tap ring of its
 # own, on the substrate's net and drawn like the p-tap ring of DESIGN (no nfet diffusion
 # is then far from a tap: Magic's LU.2 asks for 15 um at most); where a row of a group
 # would still be out of its ring's reach (LU.2, LU.3: a narrow row under a wide one), the
-# ring gets a tap rung across it in the row gap next to that row; the resistor string sits
-# on the substrate next to the outer ring. The p-tap ring of DESIGN closes around
+# ring gets a tap rung across it in the row gap next to that row; the resistor string and
+# the row sit on the substrate next to the outer ring. The p-tap ring of DESIGN closes around
 # everything. Every ring is tied to its net's spine; each port is labelled on its
 # spine's top end. Every primitive and ring of DESIGN must be placed.
 proc douprim::cci_core {cell design ports} {
     set bottom {{M1 M2 M9}}
     set left {M3 {M5 M11} M7}
     set side {R1a}
+    set row {{RZ2 CC2} {RZ1 CC1} {CB1}}
     set mim C1
     set row_gap [i 1.5]
     set spine_w [i 0.4]
@@ -52,8 +59,9 @@ proc douprim::cci_core {cell design ports} {
     }
     set ptap [lindex $ptap 0]
 
-    # Spines, in the order left to right: the gate nodes between quiet nets first,
-    # vc and vss last, next to the MiM.
+    # Spines, in the order left to right: the loops' gate and compensation nodes first,
+    # away from the signal spines (a few fF from a signal spine into ib1a reach the
+    # output through M5), the other nets sorted, vc and vss last, next to the MiM.
     set nets {}
     dict for {name d} $design {
         dict for {pin net} [dict get $d nets] {
@@ -61,7 +69,7 @@ proc douprim::cci_core {cell design ports} {
         }
     }
     set nets [lsort $nets]
-    foreach net [lreverse {ib1a vdd ib1b itail}] {
+    foreach net [lreverse {ib1a z2 vdd ib1b z1 itail}] {
         if {$net in $nets} {
             set nets [concat $net [lsearch -all -inline -not $nets $net]]
         }
@@ -123,6 +131,17 @@ proc douprim::cci_core {cell design ports} {
         }
         if {$column eq "bottom"} {
             set yband $y
+            # the row and its channel under C1, the band raised above them if need be
+            set row [lmap group $row {
+                set group [lmap name $group {expr {[dict exists $design $name] ? $name : [continue]}}]
+                expr {$group eq "" ? [continue] : $group}
+            }]
+            set xrow [expr {[lindex [dict get $spine vss] 1] + $row_gap}]
+            lassign [row_channel $design $row $xrow 0 $row_gap $spine [dict get $design $ptap nets ring0]] \
+                parts top
+            lappend placed {*}$parts
+            lappend done {*}[concat {*}$row]
+            set yband [expr {max($yband, $top + $row_gap)}]
         }
     }
 
@@ -288,6 +307,137 @@ proc douprim::lift {part} {
                                [expr {$xc + $h4}] [expr {$yc + $h4}]]
     }
     return [list $name $out $nets]
+}
+
+# Places the groups of MiMs and resistor strings `groups` (names of `design`) in one row,
+# left to right from x0, their bottoms at y0, `gap` apart, and brings every pin up on
+# metal4 into a channel of tracks above the row. A MiM's top plate rises from the left end
+# of its bar; its bottom plate rises on a metal3 tab at its right edge, past the bar, to a
+# via3. A string's pins are lifted (douprim::lift): those above the string where they are,
+# those below it at the end of a metal2 run left of the string, the last node nearest.
+# The tracks are stacked in the order of the risers from the left, so that no track
+# crosses a riser; risers next to each other on one net share a track. Between two groups
+# a metal4 shield on net `quiet` runs up the gap and on along a track between their
+# tracks, over the length they share. Returns {parts top}: parts the placed parts {name
+# pins nets} with each pin at its riser's top (a metal4 pad on its track, for
+# douprim::to_spine), the shields among them; top the channel's top.
+proc douprim::row_channel {design groups x0 y0 gap spine quiet} {
+    set pitch [i 0.8]
+    set clear [i 0.5]
+    set shift [i 1.0]
+    set h3 [expr {[sz via3] / 2 + [i 0.09]}]
+    set h [expr {[sz via3] / 2 + [i 0.04]}]
+    set parts {}
+    set risers {}
+    set fences {}
+    set top $y0
+    set x $x0
+    foreach group $groups {
+        if {$risers ne ""} {
+            lappend fences $x
+            set x [expr {$x + 2 * $h + $gap}]
+        }
+        set up {}
+        foreach name $group {
+            set p [dict get $design $name]
+            lassign [dict get $p drawn bbox] bx0 by0 bx1 by1
+            set pins [dict get $p drawn pins]
+            set mim [dict exists $pins top0]
+
+            # a string's pins below it, the last node first, each to a column of its own
+            set low {}
+            if {!$mim} {
+                foreach pin [lsort -dictionary -decreasing [dict keys $pins]] {
+                    lassign [dict get $pins $pin] - - py0 - py1
+                    if {$py0 + $py1 < $by0 + $by1} { lappend low $pin }
+                }
+            }
+            set margin [expr {[llength $low] ? [i 0.6] + ([llength $low] - 1) * $shift + $h3 : 0}]
+            set dx [expr {$x + $margin - $bx0}]
+            set dy [expr {$y0 - $by0}]
+            lassign [place_part $name $p $dx $dy] - pins nets
+            set x [expr {$bx1 + $dx + $gap}]
+            set top [expr {max($top, $by1 + $dy)}]
+
+            if {$mim} {
+                # the tab rises from the plate's top in the right column (an array's top
+                # row may end short of it)
+                lassign [dict get $pins top0] - tx0 ty0 tx1 ty1
+                set xc [expr {$tx1 - $h3}]
+                set yc [expr {$ty1 + [i 0.3] + $h}]
+                lassign [probe metal3 [expr {$xc - $h3}] [expr {$by0 + $dy}] $tx1 $ty0] - - - py1
+                rect metal3 [expr {$xc - $h3}] [expr {$py1 - $h3}] $tx1 [expr {$yc + $h3}]
+                via via3 [sz via3] $xc $yc
+                rect metal4 [expr {$xc - $h}] [expr {$yc - $h}] [expr {$xc + $h}] [expr {$yc + $h}]
+                lappend up [list [expr {$tx0 + $h}] [expr {($ty0 + $ty1) / 2}] $name top0] \
+                    [list $xc $yc $name bottom0]
+                set top [expr {max($top, $yc + $h3)}]
+            } else {
+                dict for {pin geom} $pins {
+                    set k [lsearch $low $pin]
+                    if {$k >= 0} {
+                        lassign $geom - gx0 gy0 - gy1
+                        set col [expr {$bx0 + $dx - [i 0.6] - $k * $shift}]
+                        rect metal2 [expr {$col - $h3}] $gy0 $gx0 $gy1
+                        set geom [list metal2 [expr {$col - $h3}] $gy0 [expr {$col + $h3}] $gy1]
+                    }
+                    lassign [lift [list $name [dict create $pin $geom] $nets]] - lifted
+                    lassign [dict get $lifted $pin] - lx0 ly0 lx1 ly1
+                    lappend up [list [expr {($lx0 + $lx1) / 2}] [expr {($ly0 + $ly1) / 2}] $name $pin]
+                }
+            }
+            dict set parts $name [list [dict create] $nets]
+        }
+        lappend risers [lsort -integer -index 0 $up]
+    }
+    if {$risers eq ""} {
+        return [list {} $y0]
+    }
+
+    # The channel, bottom up: each group's tracks, a shield before the next group's. A
+    # shield runs left as far as tracks both below and above it do.
+    set y [expr {$top + $clear - $pitch + $h}]
+    set out {}
+    set shields {}
+    set ends {}
+    set k 0
+    foreach up $risers {
+        set y [expr {$y + $pitch}]
+        if {$k} {
+            lappend shields [list $y [lindex $fences $k-1] [llength $ends]]
+            set y [expr {$y + $pitch}]
+        }
+        set below ""
+        foreach r $up {
+            lassign $r rx ry name pin
+            lassign [dict get $parts $name] pins nets
+            set net [dict get $nets $pin]
+            if {$below ne "" && $net ne $below} {
+                set y [expr {$y + $pitch}]
+            }
+            rect metal4 [expr {$rx - $h}] [expr {$ry - $h}] [expr {$rx + $h}] [expr {$y + $h}]
+            dict set pins $pin [list metal4 [expr {$rx - $h}] [expr {$y - $h}] \
+                                    [expr {$rx + $h}] [expr {$y + $h}]]
+            dict set parts $name [list $pins $nets]
+            lappend ends [lindex [dict get $spine $net] 0]
+            set below $net
+        }
+        incr k
+    }
+    set n 0
+    foreach s $shields {
+        lassign $s sy fx split
+        set sx [expr {max([tcl::mathfunc::min {*}[lrange $ends 0 $split-1]],
+                          [tcl::mathfunc::min {*}[lrange $ends $split end]])}]
+        set geom [list metal4 $sx [expr {$sy - $h}] [expr {$fx + 2 * $h}] [expr {$sy + $h}]]
+        rect {*}$geom
+        rect metal4 $fx $y0 [expr {$fx + 2 * $h}] [expr {$sy + $h}]
+        lappend out [list shield[incr n] [dict create s0 $geom] [dict create s0 $quiet]]
+    }
+    dict for {name part} $parts {
+        lappend out [list $name {*}$part]
+    }
+    return [list $out [expr {$y + $h}]]
 }
 
 # Places primitive `name` (its cell, drawn result and nets in `p`) at (dx, dy);

@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------
+# core.py         the core's closed forms and verdict
+# ---------------------------------------------------------------------------
 """The core cell cci_core: its design (Design), the closed forms of K_core and f_u, linearity,
 offset and the stack at every corner, and the sizer's judgement of one design (judge).
 
@@ -58,6 +61,7 @@ BW_POLE_MIN_HZ = 5e6           # the load mirror's pole at every corner, at leas
 LOAD_SI = 1.3                  # a short load mirror in strong inversion: its simulated offset over the A_VT
                                # estimate (current-factor mismatch; design review D7's lesson); A_VT itself is
                                # measured at 50 nA a square (data/avt_tt_mm.csv)
+RZ_W = 0.69                    # um, the nulling resistor's xhigh_po width (the compensation study's)
 TAIL_REF_A = 0.25e-6           # the tail mirror's reference drawn out of itail (the bias cell's output)
 
 
@@ -86,6 +90,10 @@ class Design:
                                # which is also the pair's well
     res_kind: str = RES_KIND   # the degeneration's kind and unit width (an earlier design: high_po, 0.35)
     res_w: float = RES_W
+    cc: tuple | None = None    # the follower loops' compensation (douprim.sizer.data.read_compensation): Miller
+    rz: tuple | None = None    # MiM (w, l) from each PMOS gate node to its drain, its nulling xhigh_po (units, l),
+    cs: tuple | None = None    # MiM (w, l[, units]) from each gate node to vdd, MiM (w, l) across the degeneration
+    cb: tuple | None = None
 
     @property
     def ratio(self) -> float:

@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------
+# core_search.py  the core's search over its choices
+# ---------------------------------------------------------------------------
 """The core's search: a design built from a few choices (Choice, build), the candidate choices,
 the search over them, the pair forms compared, and the [sizer] table of the design file."""
 from __future__ import annotations
@@ -7,7 +10,7 @@ import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from douprim.sizer.data import DESIGN, SizerError, read_table, window
+from douprim.sizer.data import DESIGN, SizerError, read_compensation, read_table, window
 from douprim.sizer.devices import Mos, avt, gm, row, tail_law, vdsat
 from douprim.sizer.writers import table_toml
 from douprim.sizer.core import (A_RES, BW_POLE_MIN_HZ, Design, FLAT_SPREAD, LOAD_SI, OFFSET_TARGET_NA, RES_KIND, RES_L,
@@ -54,6 +57,10 @@ class Choice:
     tail_form: str = "split"
     c_scale: float = 1.0           # the MiM (with its wiring) over the core search's centred value: set by the
                                    # bias stage, which centres f_u at the bias cell's laws and the simulated K
+    comp_cc: tuple | None = None   # the follower loops' compensation (data/follower_comp.toml): Miller MiM (w, l)
+    comp_rz: tuple | None = None   # its nulling xhigh_po (units, l)
+    comp_cs: tuple | None = None   # MiM from each gate node to vdd (w, l[, units])
+    comp_cb: tuple | None = None   # MiM across the degeneration, ta to tb (w, l)
 
 
 def tail_units(itail: float) -> int:
@@ -160,7 +167,8 @@ def build(data, ch: Choice) -> Design:
                pair=Mos("pfet", PAIR_UNIT_W, ch.pair_l, units=4),
                tail=Mos("pfet", *TAIL_SIZES[0], units=tail_units(ch.itail)),
                load=Mos("nfet", 2.0, 4.0), res_units=0, res_l=RES_L, mim_side=10.0, mim_units=16,
-               tail_veb=ch.tail_veb, tail_form=ch.tail_form)
+               tail_veb=ch.tail_veb, tail_form=ch.tail_form, cc=ch.comp_cc, rz=ch.comp_rz, cs=ch.comp_cs,
+               cb=ch.comp_cb)
     if ch.pair_if is not None:       # a strong-inversion pair: W/L from the inversion level at tt,
         # L (a grid length, or the longest bin) for an area near PAIR_SI_AREA
         isq = row(data, "tt", Mos("pfet", 5.0, 1.0)).is_sq_a
@@ -308,12 +316,19 @@ VEB_SHARES = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0)   # the tail's VEB/R share (design r
                                               # fits the window at D 2.4 with xhigh_po degeneration)
 
 
-def choices() -> list[Choice]:
+def choices(comp: dict | None = None) -> list[Choice]:
     """The sizer's search: subtractor ratio, output current, tail, degeneration, M1 and M2 unit
     counts, the pair's length, the followers' width, the shunts, the tail's VEB/R share and form
-    (the rest follows in build())."""
+    (the rest follows in build()); the followers' and sinks' currents and the loops' compensation are
+    the follower compensation study's (comp, default data/follower_comp.toml)."""
+    comp = read_compensation() if comp is None else comp
+    ib1, isnk = comp["ib1"], comp["isnk"]
+    if isnk < sink_current(ib1) - 1e-12:
+        raise SizerError(f"sinks of {isnk * 1e6:g} uA are under the {sink_current(ib1) * 1e6:g} uA that ib1 "
+                         f"{ib1 * 1e6:g} uA and the input's peak need")
+    shunts = (comp["shunt_units"],) if comp["shunt_units"] else (4, 8)
+    parts = {"comp_cc": comp["cc"], "comp_rz": comp["rz"], "comp_cs": comp["cs"], "comp_cb": comp["cb"]}
     out = []
-    isnk = sink_current(0.5e-6)
     for m_sub, i0 in ((1, 1.0e-6), (2, 1.0e-6), (2, 1.25e-6), (2, 1.5e-6)):
         for itail in TAILS_A:
             for degen in DEGENS:
@@ -321,12 +336,12 @@ def choices() -> list[Choice]:
                     for a in range(1, 7):
                         for pl in (1.0, 2.0, 4.0):
                             for fw in FOLLOWER_W:
-                                for su in (4, 8):
+                                for su in shunts:
                                     for veb in VEB_SHARES:
                                         for form in ("split", "common"):
                                             out.append(Choice(m_sub, i0, itail, degen, a, b, pl, isnk=isnk,
-                                                              fol_w=fw, shunt_units=su, tail_veb=veb,
-                                                              tail_form=form))
+                                                              ib1=ib1, fol_w=fw, shunt_units=su, tail_veb=veb,
+                                                              tail_form=form, **parts))
     return out
 
 
@@ -370,4 +385,4 @@ def choice_toml(ch: Choice) -> str:
 def read_choice(path: Path = DESIGN) -> Choice:
     """The Choice a design file was built from (its [sizer] table)."""
     t = read_table(path, "sizer", Choice)
-    return Choice(**{k: (None if x is False else x) for k, x in t.items()})
+    return Choice(**{k: (None if x is False else tuple(x) if isinstance(x, list) else x) for k, x in t.items()})

@@ -15,7 +15,7 @@ Two loops on one 1:N array of pnp_05v5 (QA one unit in the middle of QB's N, bas
 
 ## The choice
 
-Searched: N in [8, 24], tail share s in 0-1 by 1/10, the trickle's units [10, 20, 30], the pairs' units a side [2, 4, 8], the fine unit ['1/8', '2/4']: 396 candidates, 36 meet every condition below. The winner has the widest room of f_u in the window, then the share nearest the core's own (1, on which its C was centred), then the smaller parts.
+Searched: N in [8, 24], tail share s in 0-1 by 1/10, the trickle's units [10, 20, 30], the pairs' units a side [2, 4, 8], the fine unit ['1/8', '2/4']: 396 candidates, 0 meet every condition below. The winner has the widest room of f_u in the window, then the share nearest the core's own (1, on which its C was centred), then the smaller parts.
 
 | part | size |
 |---|---|
@@ -35,15 +35,15 @@ Searched: N in [8, 24], tail share s in 0-1 by 1/10, the trickle's units [10, 20
 
 | port | kind | tt | ss_hot_rchigh | ss_cold_rclow | ff_hot_rclow | ff_cold_rchigh | sf_cold | fs_hot |
 |---|---|---:|---:|---:|---:|---:|---:|---:|
-| ib1a_a | source | 0.500 | 0.436 | 0.583 | 0.577 | 0.423 | 0.490 | 0.496 |
-| ib1b_a | source | 0.500 | 0.436 | 0.583 | 0.577 | 0.423 | 0.490 | 0.496 |
-| isnk1_a | sink | 3.250 | 2.836 | 3.791 | 3.748 | 2.753 | 3.186 | 3.227 |
-| isnk2_a | sink | 3.250 | 2.836 | 3.791 | 3.748 | 2.753 | 3.186 | 3.227 |
+| ib1a_a | source | 1.500 | 1.309 | 1.750 | 1.730 | 1.270 | 1.471 | 1.489 |
+| ib1b_a | source | 1.500 | 1.309 | 1.750 | 1.730 | 1.270 | 1.471 | 1.489 |
+| isnk1_a | sink | 5.250 | 4.581 | 6.124 | 6.055 | 4.447 | 5.147 | 5.212 |
+| isnk2_a | sink | 5.250 | 4.581 | 6.124 | 6.055 | 4.447 | 5.147 | 5.212 |
 | itail_a | sink | 0.250 | 0.218 | 0.292 | 0.288 | 0.212 | 0.245 | 0.248 |
-| ib1a_b | source | 0.500 | 0.436 | 0.583 | 0.577 | 0.423 | 0.490 | 0.496 |
-| ib1b_b | source | 0.500 | 0.436 | 0.583 | 0.577 | 0.423 | 0.490 | 0.496 |
-| isnk1_b | sink | 3.250 | 2.836 | 3.791 | 3.748 | 2.753 | 3.186 | 3.227 |
-| isnk2_b | sink | 3.250 | 2.836 | 3.791 | 3.748 | 2.753 | 3.186 | 3.227 |
+| ib1a_b | source | 1.500 | 1.309 | 1.750 | 1.730 | 1.270 | 1.471 | 1.489 |
+| ib1b_b | source | 1.500 | 1.309 | 1.750 | 1.730 | 1.270 | 1.471 | 1.489 |
+| isnk1_b | sink | 5.250 | 4.581 | 6.124 | 6.055 | 4.447 | 5.147 | 5.212 |
+| isnk2_b | sink | 5.250 | 4.581 | 6.124 | 6.055 | 4.447 | 5.147 | 5.212 |
 | itail_b | sink | 0.250 | 0.218 | 0.292 | 0.288 | 0.212 | 0.245 | 0.248 |
 | icm | sink | 2.500 | 2.182 | 2.916 | 2.883 | 2.117 | 2.451 | 2.482 |
 
@@ -60,33 +60,33 @@ The flat law spans 0.847-1.166 of tt with the card's TC (the core holds 0.8-1.25
 
 ## f_u at the bias cell's tail law
 
-The core's K_core (core sizing document) with the tail at the mix above, per corner, and times the simulated K calibration: K_core of the two cores on this bias cell from their AC unity crossing over the sizer's K_core at the same corner (data/k_calibration.csv, written by the core AC study; design review, findings D2 and P6). The bias stage sets the core's tail share to the bias cell's and centres the calibrated spread on the window's geometric middle by the MiM: the core search's C times c_scale = 0.9363 (with its wiring).
+The core's K_core (core sizing document) with the tail at the mix above, per corner, and times the simulated K calibration: K_core of the two cores on this bias cell from their AC unity crossing over the sizer's K_core at the same corner (data/k_calibration.csv, written by the core AC study; design review, findings D2 and P6). The bias stage sets the core's tail share to the bias cell's and centres the calibrated spread on the window's geometric middle by the MiM: the core search's C times c_scale = 0.9408 (with its wiring).
 
 | corner | tail / tt | Gm, uS | f_u by the sizer, kHz | K calibration | f_u calibrated, kHz |
 |---|---:|---:|---:|---:|---:|
-| tt | 1.000 | 18.6 | 39.81 | 0.941 | 37.45 |
-| ss_hot_rchigh | 0.873 | 16.2 | 30.99 | 0.975 | 30.21 |
-| ss_cold_rclow | 1.166 | 22.5 | 53.87 | 0.916 | 49.37 |
-| ff_hot_rclow | 1.153 | 21.3 | 51.27 | 0.972 | 49.82 |
-| ff_cold_rchigh | 0.847 | 16.4 | 31.16 | 0.937 | 29.21 |
-| sf_cold | 0.980 | 19 | 40.39 | 0.928 | 37.50 |
-| fs_hot | 0.993 | 18.4 | 39.36 | 0.969 | 38.14 |
+| tt | 1.000 | 18.6 | 39.64 | 0.946 | 37.48 |
+| ss_hot_rchigh | 0.873 | 16.2 | 30.85 | 0.980 | 30.25 |
+| ss_cold_rclow | 1.166 | 22.5 | 53.64 | 0.920 | 49.37 |
+| ff_hot_rclow | 1.153 | 21.3 | 51.04 | 0.978 | 49.91 |
+| ff_cold_rchigh | 0.847 | 16.4 | 31.02 | 0.941 | 29.18 |
+| sf_cold | 0.980 | 19 | 40.21 | 0.932 | 37.46 |
+| fs_hot | 0.993 | 18.4 | 39.19 | 0.974 | 38.15 |
 
-Calibrated: 29.21 kHz (ff_cold_rchigh) to 49.82 kHz (ff_hot_rclow) against 28-52 kHz, a spread of 1.706 against 1.857: 4.3% (ln) of room on each side once centred. The calibration was measured on the design the core AC study names; the study on this design is the figure that counts.
+Calibrated: 29.18 kHz (ff_cold_rchigh) to 49.91 kHz (ff_hot_rclow) against 28-52 kHz, a spread of 1.711 against 1.857: 4.1% (ln) of room on each side once centred. The calibration was measured on the design the core AC study names; the study on this design is the figure that counts.
 
 | tail share s (N, trickle, pair, fine unit of the winner) | calibrated f_u low, kHz | high, kHz | room once centred, % | meets all |
 |---|---:|---:|---:|---|
-| 0 | 24.39 | 59.13 | -13.3 | no: f_u 24.5 kHz (ff_cold_rchigh) to 59.4 kHz (ff_hot_rclow) leaves 28-52 kHz once centred |
-| 0.1 | 24.98 | 58.32 | -11.4 | no: f_u 25.0 kHz (ff_cold_rchigh) to 58.3 kHz (ff_hot_rclow) leaves 28-52 kHz once centred |
-| 0.2 | 25.54 | 57.49 | -9.6 | no: f_u 25.4 kHz (ff_cold_rchigh) to 57.3 kHz (ff_hot_rclow) leaves 28-52 kHz once centred |
-| 0.3 | 26.07 | 56.63 | -7.8 | no: f_u 25.9 kHz (ff_cold_rchigh) to 56.2 kHz (ff_hot_rclow) leaves 28-52 kHz once centred |
-| 0.4 | 26.58 | 55.75 | -6.1 | no: f_u 26.3 kHz (ff_cold_rchigh) to 55.3 kHz (ff_hot_rclow) leaves 28-52 kHz once centred |
-| 0.5 | 27.07 | 54.84 | -4.4 | no: f_u 26.8 kHz (ff_cold_rchigh) to 54.3 kHz (ff_hot_rclow) leaves 28-52 kHz once centred |
-| 0.6 | 27.53 | 53.90 | -2.6 | no: f_u 27.3 kHz (ff_cold_rchigh) to 53.4 kHz (ff_hot_rclow) leaves 28-52 kHz once centred |
-| 0.7 | 27.98 | 52.93 | -0.9 | no: f_u 27.7 kHz (ff_cold_rchigh) to 52.5 kHz (ff_hot_rclow) leaves 28-52 kHz once centred |
-| 0.8 | 28.41 | 51.93 | +0.8 | yes |
-| 0.9 | 28.82 | 50.89 | +2.5 | yes |
-| 1 | 29.21 | 49.82 | +4.3 | yes |
+| 0 | 24.36 | 59.24 | -13.5 | no: f_u 24.5 kHz (ff_cold_rchigh) to 59.5 kHz (ff_hot_rclow) leaves 28-52 kHz once centred |
+| 0.1 | 24.95 | 58.43 | -11.6 | no: f_u 24.9 kHz (ff_cold_rchigh) to 58.4 kHz (ff_hot_rclow) leaves 28-52 kHz once centred |
+| 0.2 | 25.51 | 57.60 | -9.8 | no: f_u 25.4 kHz (ff_cold_rchigh) to 57.3 kHz (ff_hot_rclow) leaves 28-52 kHz once centred |
+| 0.3 | 26.04 | 56.74 | -8.0 | no: f_u 25.9 kHz (ff_cold_rchigh) to 56.3 kHz (ff_hot_rclow) leaves 28-52 kHz once centred |
+| 0.4 | 26.55 | 55.86 | -6.2 | no: f_u 26.3 kHz (ff_cold_rchigh) to 55.3 kHz (ff_hot_rclow) leaves 28-52 kHz once centred |
+| 0.5 | 27.04 | 54.94 | -4.5 | no: f_u 26.8 kHz (ff_cold_rchigh) to 54.4 kHz (ff_hot_rclow) leaves 28-52 kHz once centred |
+| 0.6 | 27.50 | 54.00 | -2.8 | no: f_u 27.2 kHz (ff_cold_rchigh) to 53.5 kHz (ff_hot_rclow) leaves 28-52 kHz once centred |
+| 0.7 | 27.95 | 53.03 | -1.1 | no: f_u 27.7 kHz (ff_cold_rchigh) to 52.6 kHz (ff_hot_rclow) leaves 28-52 kHz once centred |
+| 0.8 | 28.38 | 52.02 | +0.6 | no: the core's stack at the bias laws: 39 mV (M7, fs_hot flat 0.992776 iout 0.99 uA iin +0.0 uA) at fs_hot |
+| 0.9 | 28.78 | 50.99 | +2.4 | no: the core's stack at the bias laws: 37 mV (M7, fs_hot flat 0.992776 iout 0.99 uA iin +0.0 uA) at fs_hot |
+| 1 | 29.18 | 49.91 | +4.1 | no: the core's stack at the bias laws: 35 mV (M7, fs_hot flat 0.992776 iout 0.99 uA iin +0.0 uA) at fs_hot |
 
 ## Margins (the fitted ACM), mV; the start-up ratio
 
@@ -107,13 +107,13 @@ Compliance at the voltages the core puts on the outputs (the core's stack at the
 | output | tt | ss_hot_rchigh | ss_cold_rclow | ff_hot_rclow | ff_cold_rchigh | sf_cold | fs_hot |
 |---|---:|---:|---:|---:|---:|---:|---:|
 | sinks | +211 | +110 | +214 | +138 | +394 | +349 | +90 |
-| ib1 sources | +679 | +506 | +901 | +533 | +816 | +914 | +473 |
+| ib1 sources | +725 | +576 | +930 | +576 | +871 | +951 | +526 |
 | tail reference | +557 | +622 | +466 | +618 | +509 | +451 | +658 |
-| the core's least margin | +211 (sinks) | +110 (sinks) | +214 (sinks) | +138 (sinks) | +77 (M12/M13) | +64 (M12/M13) | +83 (M7) |
+| the core's least margin | +179 (M7) | +89 (M7) | +214 (sinks) | +105 (M7) | +77 (M12/M13) | +64 (M12/M13) | +35 (M7) |
 
 ## Not met
 
-Nothing: every condition of the bias sizer holds.
+- the core's stack at the bias laws: 35 mV (M7, fs_hot flat 0.992776 iout 0.99 uA iin +0.0 uA) at fs_hot
 
 ## Not done here
 
