@@ -13,7 +13,7 @@ export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH),)
 PRIMS := $(wildcard douprim/primitives/*.py) $(wildcard douprim/templates/*.j2)
 MAGIC_TCL := $(wildcard douprim/magic/*.tcl)
 
-.PHONY: all venv check-pdk netlists layout test signoff pending core-bench core-startup core-study core-ac parasitics bias-study probe fit avt size region-check clean
+.PHONY: all venv check-pdk netlists layout test signoff pending core-bench core-startup core-study core-ac follower-comp core-supply parasitics bias-study probe fit avt size region-check clean
 
 all: venv netlists layout
 
@@ -84,8 +84,18 @@ core-study: netlists venv
 core-ac: netlists venv
 	$(VPY) -m douprim.studies.core_ac
 
-# the drawn core's wiring capacitance per net from `signoff extract` (rewrites data/core_parasitics.csv,
-# generated and committed; the core AC and core-on-bias benches add its vc figure on each core's vc)
+# the follower loops' compensation forms tried on the two cores on the bias cell at every corner (rewrites
+# docs/follower-comp.md and data/follower_comp.toml, the chosen form the sizer builds into the core)
+follower-comp: netlists venv
+	$(VPY) -m douprim.studies.follower_comp
+
+# the core AC study and the region check at VDD 1.62 V and 1.98 V at three corners (rewrites docs/core-supply.md;
+# run once, outside CI)
+core-supply: netlists venv
+	$(VPY) -m douprim.studies.core_supply
+
+# the drawn core's wiring capacitance between every pair of its nets from `signoff extract` (rewrites
+# data/core_parasitics.csv, generated and committed; the core benches put each pair inside their copies of the core)
 parasitics: layout venv
 	$(VPY) -m douprim.studies.parasitics
 

@@ -1,4 +1,7 @@
 * cci_bias alone: {{ what }}, corner {{ corner }}
+* ---------------------------------------------------------------------------
+* bias.sp.j2      the bias cell alone
+* ---------------------------------------------------------------------------
 * Own bench of douprim.biasbench (a Jinja2 template it renders); not a bench of the specification.
 * The card's xhigh_po body TC is restored in the header below (douprim.spice.header).
 * Elements of this bench only (none is in the cell):
@@ -7,6 +10,10 @@
 *   B<port>        each output's load: the voltage the core puts on it, as a drop from vdd (the core's
 *                  nodes ride on vdd: VS = VDD - VGS2, ib1a = VDD - VSG5, itail = VDD - VSG11), never below 0 V
 *   V<port>        0 V sources in series, which measure each output's current
+{% if what == "supply sweep" %}
+* Convergence aid: the supply sweep runs down from its top (started at its bottom, the first point's
+* Newton steps overflowed the card's xhigh_po TC expression at ss_cold_rclow).
+{% endif %}
 {% if sweep %}
 *   Vsw            replaces {{ sweep }}'s load: its voltage swept 0 to {{ vdd }} V (compliance)
 {% endif %}

@@ -1,4 +1,7 @@
 * Two cci_core fed by cci_bias: small-signal AC of H = M (iA - iB) / iin, corner {{ corner }}
+* ---------------------------------------------------------------------------
+* core_ac.sp.j2   balanced AC bench of the two cores
+* ---------------------------------------------------------------------------
 * Own bench of douprim.studies.core_ac (a Jinja2 template it renders); not a bench of the specification.
 * Every bias current comes from cci_bias; no ideal current source feeds a core. The card's xhigh_po body
 * TC is restored in the header below (douprim.spice.header).
@@ -9,8 +12,9 @@
 *   Vdd, Vss       the supply
 *   Vouta, Voutb   hold each core's output at {{ vout }} V (the subtractor's input level) and measure iout
 *   Vicm           holds icm (the common-mode loop's reference, 2 I0) at {{ vicm }} V and measures it
-*   Cvca, Cvcb     the wiring capacitance on each core's vc from the core's own extraction
-*                  (signoff extract; data/core_parasitics.csv): {{ cvc }} F
+*   Cw*            inside each core (its copy in the run folder, douprim.studies.parasitics.wired): the
+*                  wiring between every pair of its nets from the core's own extraction (signoff
+*                  extract; data/core_parasitics.csv), {{ wiring }}
 *   Bxa, Cxa, Rxa, Bsrva (and ..b)  the servo at each core's input: it injects at `in` the DC current
 *                  that holds the core's output at half of icm's current, clamped to +-5 uA; its
 *                  integrator is Cxa = 1 F, and a second sweep with Cxa = Cxb = 1e12 F (the servo frozen)
@@ -19,6 +23,8 @@
 *                  into core A, out of core B), 0 A at DC; AC 0 in the loop-break sweeps
 *   Cr_*           routing capacitance on isnk1, isnk2, ib1a and ib1b of both cores: {{ croute }} F, set
 *                  only for the sweeps named `route` (the first sweeps have none)
+*   Izcl           a current source into core A's isnk1: 0 A at DC and AC 0, except in the closed-loop run
+*                  (the impedance at isnk1 by AC 1 A, and a {{ step_na }} nA step at {{ step_us }} us with a 1 ns edge)
 *   Vlb_*, Ilb_*   the loop-break probes of douprim.measure.loopgain (0 V and 0 A at DC; AC 0 except
 *                  in their own two sweeps)
 * Convergence aid: .option rshunt=1e15 (1e15 ohm from every node to ground, 1 fA a volt): the xhigh_po
@@ -39,8 +45,6 @@ Vss vss 0 0
 Vouta outa 0 {{ vout }}
 Voutb outb 0 {{ vout }}
 Vicm icm 0 {{ vicm }}
-Cvca vca 0 {{ cvc }}
-Cvcb vcb 0 {{ cvc }}
 * servos: iout = -I(Vout); x integrates (icm/2 - iout); 1 V at x injects 1 uA into `in`
 Bxa 0 xa I = -0.5 * I(Vicm) + I(Vouta)
 Cxa xa 0 1
@@ -51,6 +55,7 @@ Cxb xb 0 1
 Rxb xb 0 1e9
 Bsrvb 0 inb I = 1e-6 * max(-5, min(5, V(xb)))
 Iin inb ina DC 0 AC 1
+Izcl 0 isnk1_a DC 0 AC 0 PWL(0 0 {{ step_us }}u 0 {{ step_us + 0.001 }}u {{ step_na }}n)
 {% for n in routed %}
 Cr_{{ n }} {{ n }} 0 1e-21
 {% endfor %}
@@ -97,6 +102,16 @@ let h = {{ m_sub }} * (i(voutb) - i(vouta))
 wrdata h_route.dat h
 alter @iin[acmag]=0
 {{ loops_route }}
+{% endif %}
+{% if closed %}
+* 5. the loops closed: the impedance at isnk1 (the input source at AC 0), then the step into isnk1
+alter @iin[acmag]=0
+alter @izcl[acmag]=1
+ac dec {{ ppd }} {{ fstart }} {{ pole_fstop }}
+wrdata zcl.dat v(isnk1_a)
+alter @izcl[acmag]=0
+tran {{ tstep_ns }}n {{ tstop_us }}u 0 {{ tstep_ns }}n
+wrdata step.dat v(ib1b_a)
 {% endif %}
 .endc
 .end

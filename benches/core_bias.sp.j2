@@ -1,4 +1,7 @@
 * Two cci_core fed by cci_bias: operating point{% if tran %} and integration transient{% endif %}, corner {{ corner }}
+* ---------------------------------------------------------------------------
+* core_bias.sp.j2 the two cores on the bias cell
+* ---------------------------------------------------------------------------
 * Own bench of douprim.studies.core_on_bias (a Jinja2 template it renders); not a bench of the specification.
 * Every bias current comes from cci_bias; no ideal current source is left. The card's xhigh_po body TC is
 * restored in the header below (douprim.spice.header).
@@ -6,8 +9,9 @@
 *   Vdd, Vss       the supply
 *   Vouta, Voutb   hold each core's output at {{ vout }} V, the level the subtractor's input is to hold
 *   Vicm           holds icm (the common-mode loop's reference, 2 I0) at {{ vicm }} V and measures it
-*   Cvca, Cvcb     the wiring capacitance on each core's vc from the core's own extraction
-*                  (signoff extract; data/core_parasitics.csv): {{ cvc }} F
+*   Cw*            inside each core (its copy in the run folder, douprim.studies.parasitics.wired): the
+*                  wiring between every pair of its nets from the core's own extraction (signoff
+*                  extract; data/core_parasitics.csv), {{ wiring }}
 *   Bxa, Cxa, Rxa, Bsrva (and ..b)  the servo at each core's input: it injects at `in` the DC current
 *                  that holds the core's output at half of icm's current (what the common-mode loop will
 *                  hold), clamped to +-5 uA (without the clamp the operating point's solver found false
@@ -31,8 +35,6 @@ Vss vss 0 0
 Vouta outa 0 {{ vout }}
 Voutb outb 0 {{ vout }}
 Vicm icm 0 {{ vicm }}
-Cvca vca 0 {{ cvc }}
-Cvcb vcb 0 {{ cvc }}
 * servos: iout = -I(Vout); x integrates (icm/2 - iout); 1 V at x injects 1 uA into `in`
 Bxa 0 xa I = -0.5 * I(Vicm) + I(Vouta)
 Cxa xa 0 1

@@ -18,7 +18,10 @@
 *                  swept value of Iset (gain 1000 A/A)
 * The sweep runs in two halves from the output's operating point ({{ mid }} uA, its first point, where the
 * start values below hold) down to {{ start }} uA and up to {{ stop }} uA: from its far end the first point
-* of one sweep landed on a false state (tail nodes at -5 kV) at two corners of the bias spread.
+* of one sweep landed on a false state (tail nodes at -5 kV) at two corners of the bias spread. Two more
+* sweeps run from each far end back to the middle: where a point of the first two lands on a state with a
+* node outside the rails, the study takes that point from these instead, when it is inside them there (with
+* the followers at 1.5 uA a sweep from the middle jumped to such states, `in` above vdd, mid-range).
 * Convergence aid: .option rshunt=1e15 (1e15 ohm from every node to ground, 1 fA a volt): the xhigh_po
 * degeneration strings left the first Newton step singular at the cold corners without it.
 {{ header }}
@@ -66,5 +69,13 @@ dc Iset {{ mid }}u {{ stop }}u {{ step }}u
 let iout = -i(vout)
 let idd = -i(vdd)
 wrdata {{ record_hi }} iout idd {{ columns | join(' ') }}
+dc Iset {{ start }}u {{ mid }}u {{ step }}u
+let iout = -i(vout)
+let idd = -i(vdd)
+wrdata {{ record_lo_back }} iout idd {{ columns | join(' ') }}
+dc Iset {{ stop }}u {{ mid }}u -{{ step }}u
+let iout = -i(vout)
+let idd = -i(vdd)
+wrdata {{ record_hi_back }} iout idd {{ columns | join(' ') }}
 .endc
 .end

@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------
+# biasbench.py    the bias cell's own bench runs
+# ---------------------------------------------------------------------------
 """cci_bias alone on its own bench (benches/bias.sp.j2): operating point, supply sweep, an output's
 compliance sweep and power-up ramps, each output loaded at the voltage the core puts on it.
 
@@ -176,7 +179,7 @@ def currents(vals: dict, ks: dict, prefix: str = "i(v") -> dict:
 
 
 def deck(corner: str, mode: str, cell=None, netlist: Path | None = None, corner_dict: dict | None = None,
-         drop: dict | None = None, ramp: float = 0.0, sweep: str = "", line=(1.6, 2.0, 0.01),
+         drop: dict | None = None, ramp: float = 0.0, sweep: str = "", line=(2.0, 1.6, -0.01),
          prints=(), points: int = 20000, vdd: float | None = None) -> str:
     cell = cell or load_cell()
     c = dict(corner_dict or spice.corners()[corner])
@@ -228,7 +231,7 @@ def read_table(path: Path, columns: int) -> np.ndarray:
     return data
 
 
-def run_line(corner: str, cell=None, line=(1.6, 2.0, 0.01), folder: Path | None = None) -> dict:
+def run_line(corner: str, cell=None, line=(2.0, 1.6, -0.01), folder: Path | None = None) -> dict:
     """Each output's current over a supply sweep: port -> (vdd, current) arrays."""
     cell = cell or load_cell()
     ks = kinds(cell)

@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------
+# test_core_study.py  tests of the core study
+# ---------------------------------------------------------------------------
 """The core study (douprim.studies.core_study): its picks and limits on made-up points, its
 readers on garbled input, and the tt points of the study on the sized core (ngspice)."""
 import math
@@ -273,3 +276,48 @@ def test_both_halves_of_a_sweep_read_as_one_table_lowest_first(tmp_path):
     (tmp_path / "sweep_hi.txt").write_text("i-sweep iout\n1.0 1.0\n1.1 1.1\n")
     assert [r["iout"] for r in cs.read_halves(tmp_path)] == [0.8, 0.9, 1.0, 1.1]
     assert cs.sweep_mid(1.25) == 1.25 and cs.sweep_mid(1.26) == 1.25 and cs.sweep_mid(9.0) == 2.5
+
+
+def _row(i, v_in, tag=0.0):
+    return {"i-sweep": i, "iout": i, "v(in)": v_in, "v(vc)": 1.0, "tag": tag}
+
+
+@pytest.mark.parametrize("v_in, taken", [(1.849, False), (1.851, True), (-0.049, False), (-0.051, True)])
+def test_a_point_past_the_rails_is_taken_from_the_back_sweeps_just_past_them(v_in, taken):
+    back = [_row(1.1e-6, 0.3, tag=1.0)]
+    got = cs.back_point(_row(1.1e-6, v_in), back, 1.8, ["in", "vc"])
+    assert (got["tag"] == 1.0) is taken and bool(got.get("from_back")) is taken
+
+
+def test_a_back_point_outside_the_rails_or_at_another_current_is_not_taken():
+    row = _row(1.1e-6, 3.2)
+    assert cs.back_point(row, [_row(1.1e-6, 3.0, tag=1.0)], 1.8, ["in", "vc"]) is row
+    assert cs.back_point(row, [_row(1.15e-6, 0.3, tag=1.0)], 1.8, ["in", "vc"]) is row
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_back_point_inside_the_rails_wins_in_either_order(order):
+    back = [_row(1.1e-6, 2.5, tag=1.0), _row(1.1e-6, 0.3, tag=2.0)]
+    got = cs.back_point(_row(1.1e-6, 3.2), [back[i] for i in order], 1.8, ["in", "vc"])
+    assert got["tag"] == 2.0
+
+
+def test_a_sweep_point_without_its_swept_current_or_a_node_fails():
+    row = {"iout": 1.1e-6, "v(in)": 3.2, "v(vc)": 1.0}
+    with pytest.raises(cs.StudyError, match="i-sweep"):
+        cs.back_point(row, [], 1.8, ["in", "vc"])
+    with pytest.raises(cs.StudyError, match="printed no v"):
+        cs.back_point({"i-sweep": 1e-6, "iout": 1e-6, "v(in)": 0.3}, [], 1.8, ["in", "vc"])
+
+
+def test_the_halves_take_a_point_past_the_rails_from_the_back_sweeps(tmp_path):
+    (tmp_path / "sweep_lo.txt").write_text("i-sweep iout v(in)\n1.0 1.0 0.3\n0.9 0.9 3.2\n0.8 0.8 0.4\n")
+    (tmp_path / "sweep_hi.txt").write_text("i-sweep iout v(in)\n1.0 1.0 0.3\n1.1 1.1 0.2\n")
+    (tmp_path / "sweep_lo_back.txt").write_text("i-sweep iout v(in)\n0.8 0.8 0.4\n0.9 0.9 0.35\n1.0 1.0 0.3\n")
+    (tmp_path / "sweep_hi_back.txt").write_text("i-sweep iout v(in)\n1.1 1.1 0.2\n1.0 1.0 0.3\n")
+    rows = cs.read_halves(tmp_path, 1.8, ["in"])
+    assert [r["v(in)"] for r in rows] == [0.4, 0.35, 0.3, 0.2]
+    assert [bool(r.get("from_back")) for r in rows] == [False, True, False, False]
+    (tmp_path / "sweep_hi_back.txt").unlink()
+    with pytest.raises(cs.StudyError, match="no sweep table"):
+        cs.read_halves(tmp_path, 1.8, ["in"])

@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------
+# bias_study.py   the bias cell on its schematic
+# ---------------------------------------------------------------------------
 """The bias cell alone on its own bench (douprim.biasbench, benches/bias.sp.j2), judged on its schematic
 (architecture, sections 2.3 and 2.4; design review, findings R2, R7, C1 and C8):
 
@@ -59,7 +62,8 @@ SIZER_TOL = 0.10                # each output against the sizer's prediction (th
 MARGIN_AIM_V = 0.030            # every region held by at least this (architecture, section 2.4)
 KNEE_BAND = 0.01                # compliance: the current within 1% of its value at the core's voltage
 LINE_ROW = "line_reg"           # the specification's row of the line regulation
-LINE_SWEEP = (1.6, 2.0, 0.01)   # V: start, stop, step
+LINE_SWEEP = (2.0, 1.6, -0.01)  # V: start, stop, step; down from the top: started at 1.6 V, the first point's Newton
+                                # steps overflowed the card's xhigh_po TC expression at ss_cold_rclow
 LINE_REF_V = 1.8
 LINE_OP_TOL = 0.01              # the sweep's 1.8 V point against the operating point
 SETTLE_BAND = 0.02              # power-up: within 2% of the operating-point value (row startup)
@@ -954,7 +958,7 @@ def report(f: Findings, seconds: float | None = None) -> str:
         lf = line_figures(f)
         lim = f.line_limit
         out += ["", "## 4. Line regulation", "",
-                f"Each output over a DC sweep of VDD from {LINE_SWEEP[0]:g} to {LINE_SWEEP[1]:g} V in "
+                f"Each output over a DC sweep of VDD from {LINE_SWEEP[0]:g} down to {LINE_SWEEP[1]:g} V in "
                 f"{abs(LINE_SWEEP[2]) * 1e3:g} mV steps (the loads ride on vdd, as the core's nodes do). The specification's row line_reg (stretch): bias "
                 f"current line regulation, at most {lim:.0%}, VDD 1.6 V to 2.0 V, every corner; here the largest "
                 "deviation of each output from its value at 1.8 V. The locked row's wording (the largest change "

@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------
+# core_ac.py      the two cores on the bias cell in AC
+# ---------------------------------------------------------------------------
 """The two cores on the bias cell in small-signal AC at every corner (benches/core_ac.sp.j2): H, the
 poles by hand, and the follower loops broken (architecture, sections 2.3, 2.4 'Bandwidth' and 6; design
 review D1, D2, D5 and D6).
@@ -14,7 +17,10 @@ f_u at the unity crossing, the largest deviation from the ideal line through the
 at 1e12 F shows that they do not act above 1 kHz. The follower loops are broken by Middlebrook's
 double injection (douprim.measure.loopgain) at the PMOS gates (ib1b: the loop at M1's source, isnk1;
 ib1a: the loop at M2's source, isnk2), with no routing capacitance and with ROUTE_F on isnk1, isnk2,
-ib1a and ib1b of both cores. The poles by hand are douprim.studies.core_poles. Beside each corner's AC
+ib1a and ib1b of both cores. The poles by hand are douprim.studies.core_poles. Each core carries every
+pair of its nets' wiring from the drawn core's extraction (douprim.studies.parasitics). The M1-side loop
+is also judged closed (run_closed: the impedance at isnk1 and a step into it, douprim.measure.closedloop)
+at tt and at its corner of least margin. Beside each corner's AC
 f_u stands the transient f_u of the core-on-bias study's bench (douprim.studies.core_on_bias), run
 here on the same netlists.
 
@@ -34,7 +40,7 @@ from pathlib import Path
 import numpy as np
 
 from douprim import ROOT, biasbench, cells, spice
-from douprim.measure import acfit, loopgain, opcheck
+from douprim.measure import acfit, closedloop, finite, loopgain, opcheck
 from douprim.sizer.bias import bias_laws, read_bias
 from douprim.sizer.core import fu_terms, load_pole, r_degen
 from douprim.sizer.core_search import build, read_choice
@@ -63,6 +69,14 @@ HAND_AGREE = 0.30                           # the issue's agreement of a hand po
 MAG_LIMIT_DB, MAG_AIM_DB = 1.0, 0.5          # row mag_dev's limit; the issue's aim
 ROOM_AIM = 0.03                              # f_u's room to each end of row fu's window the issue aims at
 PM_AIM_DEG = 45.0                           # the follower loops' phase margin the study asks for
+GM_AIM_DB = 10.0                            # ... and gain margin
+PEAK_MAX_DB = 1.0                           # H's largest rise over the ideal line from 2 to 10 MHz
+MAG_CORE_DB = 0.7                           # the core's share of row mag_dev (the subtractor keeps 0.3 dB)
+STEP_NA, STEP_US = 10.0, 1.0                # the closed-loop step into isnk1 and its time
+TSTEP_NS, TSTOP_US = 0.5, 4.0               # its transient's fixed step and end
+Z_REF_BAND = (0.3e6, 3e6)                   # the impedance's inductive asymptote is taken in this band, where its
+                                            # slope is nearest +20 dB/decade
+CLOSED_TOL_DEG = 10.0                       # a closed-loop method's implied phase margin against the loop break
 SENSE_SOURCE = "design/integrator.toml (douprim.studies.core_kcal's copy of cci_core with M2 one unit shorter)"
 LB_SOURCE = "design/integrator.toml (douprim.studies.core_ac's loop-break variant of cci_core, in a run folder)"
 PAIR = ("M7", "M8")                         # the degenerated pair, its sources on R1a/R1b to tc
@@ -129,8 +143,22 @@ def false_start(bias, volts: float = -1.26e4) -> str:
     return " ".join(f"v(xbias.{n})={volts:g}" for n in nets)
 
 
+def bench_cores(core, folder: Path, source: str = cob.CORE_SOURCE, pairs: dict | None = None) -> tuple[Path, Path]:
+    """Core B's and core A's (the loop-break variant's) bench copies with the extracted wiring
+    (douprim.studies.parasitics.wired) in the run folder: (core, loop-break core)."""
+    pairs = parasitics.read() if pairs is None else pairs
+    path = cob.core_copy(core, folder, source, pairs)
+    lb = folder / "cci_core_lb.spice"
+    try:
+        lb.write_text(parasitics.wired(loop_break_core(core), LB_SOURCE, pairs))
+    except parasitics.ParasiticsError as exc:
+        raise StudyError(str(exc)) from None
+    return path, lb
+
+
 def deck(corner: str, core, bias, core_lb: Path, units: list[dict], start: str | None = None,
-         analyses: bool = True, core_path: Path | None = None) -> str:
+         analyses: bool = True, core_path: Path | None = None, bias_path: Path | None = None,
+         pairs: dict | None = None, closed: bool = False) -> str:
     """The bench's deck; start: start values in place of the bench's .nodeset (a note in the deck says
     so); analyses False: the operating point only; core_path: core B's netlist (default the cell's)."""
     s = core.sizes
@@ -145,14 +173,16 @@ def deck(corner: str, core, bias, core_lb: Path, units: list[dict], start: str |
     nodes = cob.bench_nodes(core, bias)
     ac_nodes = ["v(ina)", "v(isnk1_a)", "v(xa.d8)", "v(vca)"]
     return spice.bench_template("core_ac.sp.j2").render(
-        corner=corner, header=spice.header(spice.corners()[corner]),
-        core=str(core_path or ROOT / "cells" / "cci_core.spice"), core_lb=str(core_lb), bias=str(ROOT / "cells" / "cci_bias.spice"), vout=s["vout_v"], vicm=cob.VICM,
-        croute=f"{ROUTE_F:g}", cvc=f"{parasitics.vc_wiring():.6g}", routed=[f"{n}_{x}" for x in "ab" for n in ROUTED], probes=probes,
-        nodeset=start if start is not None else cob.nodeset(core, bias, corner),
+        corner=corner, header=spice.header(spice.corner(corner)),
+        core=str(core_path or ROOT / "cells" / "cci_core.spice"), core_lb=str(core_lb),
+        bias=str(bias_path or ROOT / "cells" / "cci_bias.spice"), vout=s["vout_v"], vicm=cob.VICM,
+        croute=f"{ROUTE_F:g}", wiring=cob.wiring_note(parasitics.read() if pairs is None else pairs), routed=[f"{n}_{x}" for x in "ab" for n in ROUTED], probes=probes,
+        nodeset=start if start is not None else cob.nodeset(core, bias, spice.base(corner)),
         start_note="; here the false state's of design review D6, not the bench's" if start is not None else "",
         analyses=analyses, nodes=[f"v({n})" for n in nodes],
         prints=cp.wanted(wanted), ppd=PPD, fstart=f"{FSTART:g}", fstop=f"{FSTOP:g}", m_sub=s["m_sub"],
-        ac_nodes=ac_nodes, pole_fstop=f"{LOOP_FSTOP:g}", loops_bare=bare, loops_route=route)
+        ac_nodes=ac_nodes, pole_fstop=f"{LOOP_FSTOP:g}", loops_bare=bare, loops_route=route, closed=closed,
+        step_na=f"{STEP_NA:g}", step_us=STEP_US, tstep_ns=f"{TSTEP_NS:g}", tstop_us=f"{TSTOP_US:g}")
 
 
 # -- the operating point ---------------------------------------------------------------------------
@@ -161,7 +191,7 @@ def budget(corner: str) -> float:
     two sinks' currents less the output current that the output source gives (I0 at the flat law)."""
     data = load(kcal_csv=None)
     d = build(data, read_choice())
-    law = bias_laws(data, corner, read_bias())
+    law = bias_laws(data, spice.base(corner), read_bias())
     return 2 * (d.itail * law["tail"] + (2 * d.isnk - d.i0) * law["flat"])
 
 
@@ -179,15 +209,15 @@ def op_state(corner: str, folder: Path, start: str | None = None, core=None, bia
     core = core or cells.load()
     bias = bias or cells.load(cells.DESIGN, "bias")
     folder.mkdir(parents=True, exist_ok=True)
-    lb = folder / "cci_core_lb.spice"
-    lb.write_text(loop_break_core(core).netlist(source=LB_SOURCE))
+    core_path, lb = bench_cores(core, folder)
     names = cob.bench_nodes(core, bias)
     try:
-        vals = spice.run(deck(corner, core, bias, lb, bench_units(core, bias), start, analyses=False), folder,
+        vals = spice.run(deck(corner, core, bias, lb, bench_units(core, bias), start, analyses=False,
+                              core_path=core_path), folder,
                          [f"v({n})" for n in names] + ["i(vdd)"])
     except spice.SimError as exc:
         raise StudyError(f"{corner}: {exc}") from None
-    op = check_op(vals, names, spice.corners()[corner]["vdd"], budget(corner), corner)
+    op = check_op(vals, names, spice.corner(corner)["vdd"], budget(corner), corner)
     return dict(op, v={n: vals[f"v({n})"] for n in names})
 
 
@@ -237,41 +267,72 @@ def pair_well(core) -> str:
     return wells.pop()
 
 
-def hand(vals: dict, units: list[dict], f, well: str = "tc", r_side: float | None = None) -> dict:
+COMP_PARTS = {"m1side": ("CC1", "RZ1", "CS1"), "m2side": ("CC2", "RZ2", "CS2")}
+
+
+def compensation(core, corner: str) -> dict:
+    """loop -> (miller, c1_extra) of the core's compensation parts at a corner: the Miller MiM's C by the kit
+    run's area and perimeter coefficients with its nulling xhigh_po's nominal body resistance (the
+    primitive's sheet; heads and TC left out), or None; a MiM from the gate node to vdd as node 1's extra C."""
+    k = load(kcal_csv=None).kit[spice.base(corner)]
+    prims = {n: i.primitive for i in core.instances for n in i.names}
+
+    def mim_f(m):
+        return m.multiplier * (k.c_mim_area_f_per_um2 * m.w * m.l + k.c_mim_perim_f_per_um * 2 * (m.w + m.l))
+    out = {}
+    for loop, (cc, rz, cs) in COMP_PARTS.items():
+        miller = (mim_f(prims[cc]), prims[rz].nominal_ohm() if rz in prims else 0.0) if cc in prims else None
+        out[loop] = (miller, mim_f(prims[cs]) if cs in prims else 0.0)
+    return out
+
+
+ZNODE = {"m1side": "z1", "m2side": "z2"}     # the nulling resistor's node of each loop
+
+
+def hand(vals: dict, units: list[dict], f, well: str = "tc", r_side: float | None = None,
+         comp: dict | None = None, pairs: dict | None = None) -> dict:
+    """The poles by hand (douprim.studies.core_poles); comp: the loops' compensation (compensation());
+    pairs: the core's wiring (data/core_parasitics.csv), each net's whole wiring counted to ground on its
+    node, but for the coupling of a Miller MiM's own plates (its node to the source node), counted in Cc."""
+    pairs = pairs or {}
+    tot = parasitics.totals(pairs)
     a = [u for u in units if u["path"].startswith("m.xa.")]
     boot = cp.bootstrap(vals, a, PAIR, f"xa.{well}", r_side)
-    d8 = cp.d8_pole(vals, a, "xa.d8")
-    inn = cp.in_pole(vals, a, "ina", boot=boot)
+    d8 = cp.d8_pole(vals, a, "xa.d8", tot.get("d8", 0.0))
+    inn = cp.in_pole(vals, a, "ina", boot=boot, extra=tot.get("in", 0.0))
     loops = {}
     for tag, route in (("", 0.0), ("_route", ROUTE_F)):
         for k, (node, fol, pmos, src, branch) in LOOPS.items():
+            miller, c1_extra = (comp or {}).get(k, (None, 0.0))
+            plates = pairs.get(tuple(sorted((ZNODE[k], src))), 0.0) if miller is not None else 0.0
+            if miller is not None:
+                miller = (miller[0] + plates, miller[1])
             loops[k + tag] = cp.follower_loop(vals, units, f, fol, pmos, {f"{node}_a", f"{node}_ga"}, f"{src}_a",
-                                              branch, "ina", route, boot)
+                                              branch, "ina", route, boot, miller, c1_extra + tot.get(node, 0.0),
+                                              tot.get(src, 0.0) - plates)
     return {"d8": d8, "in": inn, "loops": loops, "boot": boot}
 
 
 def run_corner(corner: str, core=None, bias=None, folder: Path | None = None, tran: bool = True,
-               own_core: bool = False) -> dict:
-    """One corner; own_core: `core` is a copy other than the cell's (the sense run), netlisted into the run
-    folder for core B as core A's loop-break variant is."""
+               own_core: bool = False, pairs: dict | None = None, bias_path: Path | None = None,
+               source: str | None = None, poles: bool = True) -> dict:
+    """One corner (poles False: no hand poles and no AC poles); own_core: `core` is a copy other than the cell's (the sense run, a study's form), source
+    naming it in its netlist's header; pairs: the wiring (default the committed table); bias_path: the bias
+    cell's netlist when `bias` is a copy."""
     core = core or cells.load()
     bias = bias or cells.load(cells.DESIGN, "bias")
     folder = folder or RUNS / corner
     folder.mkdir(parents=True, exist_ok=True)
-    lb = folder / "cci_core_lb.spice"
-    lb.write_text(loop_break_core(core).netlist(source=LB_SOURCE))
-    core_path = None
-    if own_core:
-        core_path = folder / "cci_core.spice"
-        core_path.write_text(core.netlist(source=SENSE_SOURCE))
+    core_path, lb = bench_cores(core, folder, source or (SENSE_SOURCE if own_core else cob.CORE_SOURCE), pairs)
     units = bench_units(core, bias)
     names = cob.bench_nodes(core, bias)
     want = [f"v({n})" for n in names] + ["i(vouta)", "i(voutb)", "i(vicm)", "i(vdd)"]
     try:
-        vals = spice.run(deck(corner, core, bias, lb, units, core_path=core_path), folder, want)
+        vals = spice.run(deck(corner, core, bias, lb, units, core_path=core_path, bias_path=bias_path, pairs=pairs),
+                         folder, want)
     except spice.SimError as exc:
         raise StudyError(f"{corner}: {exc}") from None
-    op = check_op(vals, names, spice.corners()[corner]["vdd"], budget(corner), corner)
+    op = check_op(vals, names, spice.corner(corner)["vdd"], budget(corner), corner)
     try:
         f, h = acfit.read_record(folder / "h.dat")
         _, hf = acfit.read_record(folder / "h_frozen.dat")
@@ -280,13 +341,17 @@ def run_corner(corner: str, core=None, bias=None, folder: Path | None = None, tr
         vs1 = acfit.read_record(folder / "poles.dat", "v(isnk1_a)")[1]
         vd8 = acfit.read_record(folder / "poles.dat", "v(xa.d8)")[1]
         fig, fig_route = acfit.fit(f, h), acfit.fit(f, hr)
+        fig["peak_db"], fig["peak_hz"] = acfit.peak_above(f, h, fig["fu_hz"])
+        fig_route["peak_db"], fig_route["peak_hz"] = acfit.peak_above(f, hr, fig_route["fu_hz"])
         f1_own = acfit.lf_pole(f, hf)
         (loops, f_loop), (loops_route, _) = loop_figures(folder), loop_figures(folder, "_route")
-        byhand = hand(vals, units, f_loop, pair_well(core), degeneration_side(corner))
+        byhand = (hand(vals, units, f_loop, pair_well(core), degeneration_side(spice.base(corner)),
+                       compensation(core, corner), parasitics.read() if pairs is None else pairs) if poles else None)
     except (acfit.AcFitError, loopgain.LoopGainError, cp.PoleError) as exc:
         raise StudyError(f"{corner}: {exc}") from None
     vds1 = vin - vs1
-    ac_poles = {"d8": minus3db(fp, vd8 / vds1, POLE_REF_HZ), "in": minus3db(fp, vds1, POLE_REF_HZ)}
+    ac_poles = ({"d8": minus3db(fp, vd8 / vds1, POLE_REF_HZ), "in": minus3db(fp, vds1, POLE_REF_HZ)} if poles
+                else None)
     res = {"corner": corner, "m_sub": core.sizes["m_sub"], "op": op, "fig": fig, "fig_route": fig_route, "f1_own": f1_own,
            "servo": servo_effect(f, h, hf), "loops": loops, "loops_route": loops_route, "hand": byhand,
            "ac_poles": ac_poles, "iout_a": -vals["i(vouta)"], "iout_b": -vals["i(voutb)"]}
@@ -296,17 +361,85 @@ def run_corner(corner: str, core=None, bias=None, folder: Path | None = None, tr
     return res
 
 
-def run_all(corners: list[str], jobs: int = 4, sense: bool = True) -> tuple[list[dict], dict | None]:
-    """Every corner, and (sense) the sense copy at tt without its transient: (results, sense's result)."""
+def z_reference(f, z, band: tuple[float, float] = Z_REF_BAND) -> float:
+    """The point of the record in band where |z| rises at the slope nearest +20 dB/decade (the inductive
+    part of the closed-loop impedance, between the loop's low pole and its crossover)."""
+    f, z = np.asarray(f, dtype=float), np.asarray(z, dtype=complex)
+    inside = np.nonzero((f >= band[0]) & (f <= band[1]))[0]
+    inside = inside[(inside > 0) & (inside < len(f) - 1)]
+    if not len(inside):
+        raise StudyError(f"the impedance record has no inner point in {band[0]:g}-{band[1]:g} Hz")
+    lm, lf = 20 * np.log10(np.abs(z)), np.log10(f)
+    slope = (lm[inside + 1] - lm[inside - 1]) / (lf[inside + 1] - lf[inside - 1])
+    return float(f[inside[int(np.argmin(np.abs(slope - 20.0)))]])
+
+
+def run_closed(corner: str, core=None, bias=None, folder: Path | None = None, pairs: dict | None = None,
+               bias_path: Path | None = None, source: str | None = None) -> dict:
+    """The M1-side loop of core A left closed (the deck's part 5 alone): the impedance at isnk1 and a
+    STEP_NA step into it, their figures and implied phase margins (douprim.measure.closedloop)."""
+    core = core or cells.load()
+    bias = bias or cells.load(cells.DESIGN, "bias")
+    folder = folder or RUNS / f"{corner}_closed"
+    folder.mkdir(parents=True, exist_ok=True)
+    core_path, lb = bench_cores(core, folder, source or cob.CORE_SOURCE, pairs)
+    names = cob.bench_nodes(core, bias)
+    try:
+        vals = spice.run(deck(corner, core, bias, lb, bench_units(core, bias), analyses=False, core_path=core_path,
+                              bias_path=bias_path, pairs=pairs, closed=True), folder,
+                         [f"v({n})" for n in names] + ["i(vdd)"])
+    except spice.SimError as exc:
+        raise StudyError(f"{corner}: {exc}") from None
+    check_op(vals, names, spice.corner(corner)["vdd"], budget(corner), corner)
+    try:
+        f, z = closedloop.read_record(folder / "zcl.dat", "frequency")
+        t, x = closedloop.read_record(folder / "step.dat", "time")
+        zf = closedloop.z_peaking(f, z, z_reference(f, z))
+        sf = closedloop.step_figures(t, x, STEP_US * 1e-6)
+    except closedloop.ClosedLoopError as exc:
+        raise StudyError(f"{corner}: the closed loop: {exc}") from None
+    return {"corner": corner, "z": zf, "step": sf, "pm_peaking": closedloop.implied_pm_peaking(zf["peaking_db"]),
+            "pm_overshoot": closedloop.implied_pm_overshoot(sf["overshoot"])}
+
+
+def sense_wiring(core, copy) -> dict:
+    """The wiring of the sense copy: M2's inner nodes that the copy lacks taken onto its last one."""
+    pairs = parasitics.read()
+    have = parasitics.netlist_nets(copy.netlist(source=SENSE_SOURCE))
+    inner = sorted(n for n in have if n.startswith("M2_x"))
+    gone = {n for ab in pairs for n in ab if n.startswith("M2_x") and n not in have}
+    if gone and not inner:
+        raise StudyError(f"the sense copy has no inner node of M2 to take {sorted(gone)} onto")
+    return parasitics.rejoin(pairs, {n: inner[-1] for n in gone})
+
+
+def least_m1side(results: list[dict]) -> str:
+    """The corner whose M1-side loop (no routing capacitance) has the least phase margin (the first on a tie)."""
+    if not results:
+        raise StudyError("no corner to pick the least margin from")
+    return min(results, key=lambda r: r["loops"]["m1side"]["pm_deg"])["corner"]
+
+
+def run_all(corners: list[str], jobs: int = 4, sense: bool = True,
+            closed: bool = True) -> tuple[list[dict], dict | None, list[dict]]:
+    """Every corner, (sense) the sense copy at tt without its transient, and (closed) the M1-side loop left
+    closed at tt and at the corner of its least phase margin: (results, sense's result, closed results)."""
     core, bias = cells.load(), cells.load(cells.DESIGN, "bias")
     copy, factor = kcal.sense_core(core) if sense else (None, None)
     jobs_ = [lambda c=c: run_corner(c, core, bias) for c in corners]
     if sense:
-        jobs_.append(lambda: dict(run_corner("tt", copy, bias, RUNS / "sense_tt", tran=False, own_core=True),
+        pairs = sense_wiring(core, copy)
+        jobs_.append(lambda: dict(run_corner("tt", copy, bias, RUNS / "sense_tt", tran=False, own_core=True,
+                                             pairs=pairs),
                                   factor=factor))
     with ThreadPoolExecutor(max(1, jobs)) as pool:
         out = list(pool.map(lambda f: f(), jobs_))
-    return (out[:-1], out[-1]) if sense else (out, None)
+        results, sensed = (out[:-1], out[-1]) if sense else (out, None)
+        shut = []
+        if closed:
+            where = sorted({c for c in ("tt", least_m1side(results)) if c in corners})
+            shut = list(pool.map(lambda c: run_closed(c, core, bias), where))
+    return results, sensed, shut
 
 
 # -- judging and the document -----------------------------------------------------------------------
@@ -314,7 +447,69 @@ def agree(hand_x: float, ac_x: float) -> bool:
     return abs(hand_x / ac_x - 1) <= HAND_AGREE
 
 
-def judge(results: list[dict], sense: dict | None = None) -> dict:
+def room(fu: float, window: tuple[float, float]) -> float:
+    """f_u's room to the nearer end of the window, as a fraction of that end."""
+    lo, hi = window
+    return min(fu / lo - 1, 1 - fu / hi)
+
+
+def loop_verdict(results: list[dict]) -> tuple[bool, str]:
+    """Both loops' phase margin at least PM_AIM_DEG and gain margin at least GM_AIM_DB at every corner, with
+    and without the routing capacitance."""
+    items = [(r["corner"], k + (" +200 fF" if tag else ""), m) for r in results
+             for tag, ls in (("", r["loops"]), ("_route", r["loops_route"])) for k, m in ls.items()]
+    if not items:
+        raise StudyError("no loop to judge")
+    for c, k, m in items:
+        finite(f"{c} {k} phase margin", m["pm_deg"], StudyError)
+        if math.isinf(m["gm_db"]) and m["gm_db"] > 0:
+            finite(f"{c} {k} gain margin's floor", m["gm_floor_db"], StudyError)
+        else:
+            finite(f"{c} {k} gain margin", m["gm_db"], StudyError)
+    pm = min(items, key=lambda x: x[2]["pm_deg"])
+    gm = min(items, key=lambda x: x[2]["gm_db"])
+    def gm_low(m):
+        return m["gm_floor_db"] < GM_AIM_DB if math.isinf(m["gm_db"]) else m["gm_db"] < GM_AIM_DB
+    bad = [f"{c} {k}" for c, k, m in items if m["pm_deg"] < PM_AIM_DEG or gm_low(m)]
+    gm_text = (f"over {gm[2]['gm_floor_db']:.0f} dB (no phase crossover)" if math.isinf(gm[2]["gm_db"])
+               else f"{gm[2]['gm_db']:.1f} dB ({gm[1]}, {gm[0]})")
+    return not bad, (f"least PM {pm[2]['pm_deg']:.1f} deg ({pm[1]}, {pm[0]}), least GM {gm_text}; at least "
+                     f"{PM_AIM_DEG:g} deg and {GM_AIM_DB:g} dB asked" + (f"; under: {', '.join(bad)}" if bad else ""))
+
+
+def closed_verdict(results: list[dict], closed: list[dict]) -> tuple[bool, str]:
+    """Each closed-loop run's implied phase margins (peaking, overshoot) against the loop break's M1-side
+    margin at its corner, within CLOSED_TOL_DEG (a bound agrees when the margin is above it less the
+    tolerance)."""
+    if not closed:
+        raise StudyError("no closed-loop run to judge")
+    parts, ok = [], True
+    for c in closed:
+        r = next((x for x in results if x["corner"] == c["corner"]), None)
+        if r is None:
+            raise StudyError(f"no loop break at {c['corner']} for its closed-loop run")
+        pm = r["loops"]["m1side"]["pm_deg"]
+        for what in ("pm_peaking", "pm_overshoot"):
+            good = closedloop.agree(pm, c[what], CLOSED_TOL_DEG)
+            ok &= good
+            x = c[what]
+            parts.append(f"{c['corner']} {what[3:]} {'at least ' if x.at_least else ''}{x.value:.1f} deg against "
+                         f"{pm:.1f}{'' if good else ' (off)'}")
+    return ok, "; ".join(parts) + f"; within {CLOSED_TOL_DEG:g} deg asked"
+
+
+def hand_loop_verdict(r: dict) -> tuple[bool, str]:
+    """Each loop's crossover by hand (its two poles and the compensation) against the loop break's at one
+    corner, without the routing capacitance, within HAND_AGREE."""
+    parts, ok = [], True
+    for k in LOOPS:
+        h, a = r["hand"]["loops"][k]["fc_hz"], r["loops"][k]["fc_hz"]
+        ok &= agree(h, a)
+        parts.append(f"{k} {h / 1e6:.3g} MHz against {a / 1e6:.3g} MHz ({h / a:.2f})")
+    return ok, f"{r['corner']}: " + "; ".join(parts) + f"; within {HAND_AGREE:.0%} asked"
+
+
+def judge(results: list[dict], sense: dict | None = None, closed: list[dict] | None = None) -> dict:
     data = load(kcal_csv=None)
     lo, hi = window(data.spec)
     pred, _, d = cob.predictions()
@@ -325,6 +520,15 @@ def judge(results: list[dict], sense: dict | None = None) -> dict:
     pm = [(r["corner"], k + tag, m) for r in results for tag, ls in (("", r["loops"]), ("_route", r["loops_route"]))
           for k, m in ls.items()]
     least = min(pm, key=lambda x: x[2]["pm_deg"])
+    for r in results:
+        for tag in ("fig", "fig_route"):
+            for what in ("fu_hz", "dev_db", "peak_db"):
+                finite(f"{r['corner']} {tag} {what}", r[tag][what], StudyError)
+    least_room = min(((r["corner"], room(r["fig"]["fu_hz"], (lo, hi))) for r in results), key=lambda x: x[1])
+    dev_core = max(((r["corner"], max(abs(r["fig"]["dev_db"]), abs(r["fig_route"]["dev_db"]))) for r in results),
+                   key=lambda x: x[1])
+    peak = max(((r["corner"], max(r["fig"]["peak_db"], r["fig_route"]["peak_db"])) for r in results),
+               key=lambda x: x[1])
     hand_off = [(r["corner"], what) for r in results for what, ok in checks(r).items() if not ok]
     servo = max(r["servo"]["db"] for r in results)
     servo_deg = max(r["servo"]["deg"] for r in results)
@@ -336,8 +540,18 @@ def judge(results: list[dict], sense: dict | None = None) -> dict:
                     f"largest {worst['dev_db']:+.2f} dB ({worst['corner']}), {worst_route['dev_db']:+.2f} dB with "
                     f"+{ROUTE_F * 1e15:.0f} fF ({worst_route['corner']}); at most {MAG_LIMIT_DB:g} dB"),
         "fu_window": (not outside, f"outside {lo / 1e3:g}-{hi / 1e3:g} kHz: {', '.join(outside) or 'none'}"),
+        "fu_room": (least_room[1] >= ROOM_AIM, f"least room {least_room[1] * 100:+.1f}% ({least_room[0]}); at least "
+                                               f"{ROOM_AIM:.0%} asked"),
+        "mag_core": (dev_core[1] <= MAG_CORE_DB, f"largest {dev_core[1]:.2f} dB ({dev_core[0]}), with and without "
+                                                 f"+{ROUTE_F * 1e15:.0f} fF; at most {MAG_CORE_DB:g} dB asked"),
+        "peak_2_10mhz": (peak[1] <= PEAK_MAX_DB, f"largest rise over the line {peak[1]:+.2f} dB ({peak[0]}), with and "
+                                                 f"without +{ROUTE_F * 1e15:.0f} fF; at most {PEAK_MAX_DB:g} dB"),
+        "follower_loops": loop_verdict(results),
     }
+    if closed:
+        verdicts["closed_loop"] = closed_verdict(results, closed)
     if any(r["corner"] == "tt" for r in results):
+        verdicts["hand_loops_tt"] = hand_loop_verdict(next(r for r in results if r["corner"] == "tt"))
         verdicts["fu_sizer_tt"] = kcal.sizer_verdict(krows)
         verdicts["pole_sizer_tt"] = pole_verdict(next(r for r in results if r["corner"] == "tt"), d)
     if sense is not None:
@@ -348,7 +562,7 @@ def judge(results: list[dict], sense: dict | None = None) -> dict:
     return {"rows": results, "window": (lo, hi), "worst": worst, "worst_route": worst_route,
             "outside": outside, "least_pm": least, "verdicts": verdicts, "hand_off": hand_off, "kcal": krows,
             "sense": sense, "basis": f"MiM {d.mim_units} x {d.mim_side:g} um, tail share {d.tail_veb:g}",
-            "cvc": parasitics.vc_wiring()}
+            "closed": closed or [], "wiring": parasitics.read()}
 
 
 def pole_verdict(r: dict, d) -> tuple[bool, str]:
@@ -399,8 +613,11 @@ def doc(j: dict, seconds: float, corners_run: list[str]) -> str:
          "ad/as/pd/ps. Bench elements (named in the deck's header): each core's output held at the subtractor's "
          f"level, icm held at {cob.VICM:g} V, a servo at each input that holds the output at half of icm's current "
          "(clamped to +-5 uA), the input as one floating AC source from inb to ina (architecture 2.2), the "
-         "routing capacitors and the loop-break probes. Convergence aids: start values (.nodeset) of every "
-         "inner net of both cores and of the bias cell, and the servo's clamp.",
+         "routing capacitors, the loop-break probes and the closed-loop source at isnk1. Each core carries its "
+         f"wiring from the drawn core's own extraction ({cob.wiring_note(j['wiring'])}; data/core_parasitics.csv, "
+         "`make parasitics`): every pair of nets as one capacitor inside the core's copy in the run folder. "
+         "Convergence aids: start values (.nodeset) of every inner net of both cores and of the bias cell, and "
+         "the servo's clamp.",
          "",
          f"H = M (iA - iB) / iin with M = {rows[0]['m_sub']}, AC {FSTART:g} Hz-"
          f"{FSTOP / 1e6:g} MHz at {PPD} points a decade; its figures by douprim.measure.acfit: f_u at the unity "
@@ -415,16 +632,13 @@ def doc(j: dict, seconds: float, corners_run: list[str]) -> str:
          "| target | met | figure |",
          "|---|---|---|"]
     L += [f"| {k} | {'yes' if ok else '**no**'} | {why} |" for k, (ok, why) in j["verdicts"].items()]
-    lows = [r["fig"]["fu_hz"] / j["window"][0] - 1 for r in rows]
-    highs = [1 - r["fig"]["fu_hz"] / j["window"][1] for r in rows]
-    dev_all = [max(abs(r["fig"]["dev_db"]), abs(r["fig_route"]["dev_db"])) for r in rows]
     L += ["",
-          f"Aims: f_u {ROOM_AIM:.0%} or more inside each end of the window (least room {min(lows) * 100:+.1f}% to "
-          f"{lo:g} kHz, {min(highs) * 100:+.1f}% to {hi:g} kHz: {'met' if min(lows + highs) >= ROOM_AIM else 'not met'}); "
-          f"the deviation within {MAG_AIM_DB:g} dB at every corner with and without the routing capacitance "
-          f"(largest {max(dev_all):.2f} dB: {'met' if max(dev_all) <= MAG_AIM_DB else 'not met'}). vc carries "
-          f"{j['cvc'] * 1e15:.1f} fF of wiring from the core's own extraction (data/core_parasitics.csv, "
-          "`python3 -m douprim.studies.parasitics`), as one capacitor on each core's vc.",
+          f"Targets of this study: f_u {ROOM_AIM:.0%} or more inside each end of the window; H within "
+          f"{MAG_CORE_DB:g} dB of the ideal line to 2 MHz and no rise over it past {PEAK_MAX_DB:g} dB from 2 to 10 MHz, "
+          f"with and without +{ROUTE_F * 1e15:.0f} fF on the follower nets; both follower loops at least "
+          f"{PM_AIM_DEG:g} deg of phase margin and {GM_AIM_DB:g} dB of gain margin at every corner, with and without "
+          "it; the closed-loop second opinion within "
+          f"{CLOSED_TOL_DEG:g} deg of the loop break; the hand poles within {HAND_AGREE:.0%} of the AC.",
           "",
           "## Operating point",
          "",
@@ -449,8 +663,9 @@ def doc(j: dict, seconds: float, corners_run: list[str]) -> str:
           "## H at every corner",
           "",
           f"| corner | f_u AC, kHz | room to {lo:g} / {hi:g} kHz | f_u transient, kHz | transient vs AC | phase at f_u, deg | "
-          "largest deviation, dB | at, kHz | f1, Hz | with +200 fF: deviation, dB | at, kHz |",
-          "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|"]
+          "largest deviation, dB | at, kHz | f1, Hz | with +200 fF: deviation, dB | at, kHz | peak 2-10 MHz, dB | at, MHz | "
+          "with +200 fF: peak, dB | at, MHz |",
+          "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|"]
     for r in rows:
         g, gr = r["fig"], r["fig_route"]
         fu = g["fu_hz"] / 1e3
@@ -458,7 +673,8 @@ def doc(j: dict, seconds: float, corners_run: list[str]) -> str:
         L.append(f"| {r['corner']} | {fu:.2f} | {(fu / lo - 1) * 100:+.1f}% / {(1 - fu / hi) * 100:+.1f}% | "
                  f"{(format(tr / 1e3, '.2f') if tr else 'not run')} | {(_pct(tr, g['fu_hz']) if tr else '')} | "
                  f"{g['phase_deg']:.2f} | {g['dev_db']:+.2f} | {g['dev_hz'] / 1e3:.0f} | {r['f1_own']:.1f} | "
-                 f"{gr['dev_db']:+.2f} | {gr['dev_hz'] / 1e3:.0f} |")
+                 f"{gr['dev_db']:+.2f} | {gr['dev_hz'] / 1e3:.0f} | {g['peak_db']:+.2f} | {g['peak_hz'] / 1e6:.2f} | "
+                 f"{gr['peak_db']:+.2f} | {gr['peak_hz'] / 1e6:.2f} |")
     fus = [r["fig"]["fu_hz"] / 1e3 for r in rows]
     L += ["",
           f"f_u by the AC crossing spans {min(fus):.2f}-{max(fus):.2f} kHz; "
@@ -466,8 +682,9 @@ def doc(j: dict, seconds: float, corners_run: list[str]) -> str:
              f"every corner run is inside {lo:g}-{hi:g} kHz.")
           + f" The largest deviation is {w['dev_db']:+.2f} dB at {w['dev_hz'] / 1e3:.0f} kHz ({w['corner']}); with "
           f"+{ROUTE_F * 1e15:.0f} fF on isnk1, isnk2, ib1a and ib1b of both cores {wr['dev_db']:+.2f} dB at "
-          f"{wr['dev_hz'] / 1e3:.0f} kHz ({wr['corner']}); row mag_dev allows 1 dB. f1 is taken with the servos "
-          "frozen (the core's own damping).",
+          f"{wr['dev_hz'] / 1e3:.0f} kHz ({wr['corner']}); row mag_dev allows 1 dB. The peak is H's largest rise over "
+          "the same line from 2 to 10 MHz (douprim.measure.acfit.peak_above; negative where H stays under it). f1 is "
+          "taken with the servos frozen (the core's own damping).",
           "",
           f"The servos: with their integrators at 1e12 F instead of 1 F (frozen), |H| moves by at most "
           f"{max(r['servo']['db'] for r in rows):.2g} dB and arg H by {max(r['servo']['deg'] for r in rows):.2g} deg "
@@ -516,22 +733,48 @@ def doc(j: dict, seconds: float, corners_run: list[str]) -> str:
                  + f" | {', '.join(f'{b:.2f}' for b in boots)} | "
                  f"{'; '.join(miss) if miss else 'none'} |")
     L += ["",
+          "## The loops' poles by hand",
+          "",
+          "With the compensation, each loop is a two-stage loop: the follower (its source transconductance a_f) "
+          "drives the gate node, the PMOS (gm_p) drives the source node, and the Miller MiM (in series with its "
+          "nulling resistor) joins the two. Its poles by hand: the gate node's, Miller-multiplied, "
+          "p_gate = G1 / 2 pi (C1 + Cc (1 + gm_p / G2)), the source node's, split off, p_src = gm_p Cc / "
+          "2 pi (C1 C2 + Cc (C1 + C2)), and the crossover near a_f / 2 pi Cc; the crossover is taken from the whole "
+          "hand T(s) (douprim.studies.core_poles.follower_loop). The MiM's C is the kit run's at the corner, the "
+          "resistor its nominal body. At tt:",
+          "",
+          "| loop | a_f, uS | gm_p, uS | C1, fF | C2, fF | p_gate, kHz | p_src, MHz | a_f / 2 pi Cc, MHz | fc hand, MHz | "
+          "fc loop break, MHz | hand / break |",
+          "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|"]
+    for r in rows:
+        if r["corner"] != "tt":
+            continue
+        for k in LOOPS:
+            h = r["hand"]["loops"][k]
+            if "p_gate_hz" not in h:
+                continue
+            a = r["loops"][k]["fc_hz"]
+            L.append(f"| {k} | {h['a_f'] * 1e6:.1f} | {h['gm_p'] * 1e6:.1f} | {h['c1'] * 1e15:.0f} | {h['c2'] * 1e15:.0f} | "
+                     f"{h['p_gate_hz'] / 1e3:.3g} | {h['p_src_hz'] / 1e6:.3g} | {h['gbw_hz'] / 1e6:.3g} | "
+                     f"{h['fc_hz'] / 1e6:.3g} | {a / 1e6:.3g} | {h['fc_hz'] / a:.2f} |")
+    L += ["",
           "## The follower loops",
           "",
           "Broken at the PMOS gates by Middlebrook's double injection (douprim.measure.loopgain; probes named in "
           f"the deck's header), AC {FSTART:g} Hz-{LOOP_FSTOP / 1e9:g} GHz: the M1-side loop (M4, M6; node ib1b, "
           "source isnk1) and the M2-side loop (M3, M5; node ib1a, source isnk2) of core A, with no added "
           f"capacitance and with +{ROUTE_F * 1e15:.0f} fF on isnk1, isnk2, ib1a and ib1b (design review D5). "
-          "Gain crossover fc, phase margin PM and low-frequency loop gain T0.",
+          "Gain crossover fc, phase margin PM, gain margin GM (at the phase crossover; 'over' the margin at the "
+          "sweep's last point where the phase never reaches -180 deg) and low-frequency loop gain T0.",
           "",
-          "| corner | M1 side: fc, MHz | PM, deg | T0, dB | +200 fF: fc, MHz | PM, deg | M2 side: fc, MHz | PM, deg | "
-          "T0, dB | +200 fF: fc, MHz | PM, deg |",
-          "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|"]
+          "| corner | M1 side: fc, MHz | PM, deg | GM, dB | T0, dB | +200 fF: fc, MHz | PM, deg | GM, dB | "
+          "M2 side: fc, MHz | PM, deg | GM, dB | T0, dB | +200 fF: fc, MHz | PM, deg | GM, dB |",
+          "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|"]
     for r in rows:
         a, b = r["loops"], r["loops_route"]
         L.append(f"| {r['corner']} | " + " | ".join(
-            f"{_mhz(a[k]['fc_hz'])} | {a[k]['pm_deg']:.1f} | {a[k]['t0_db']:.1f} | {_mhz(b[k]['fc_hz'])} | "
-            f"{b[k]['pm_deg']:.1f}" for k in LOOPS) + " |")
+            f"{_mhz(a[k]['fc_hz'])} | {a[k]['pm_deg']:.1f} | {gm_text(a[k])} | {a[k]['t0_db']:.1f} | "
+            f"{_mhz(b[k]['fc_hz'])} | {b[k]['pm_deg']:.1f} | {gm_text(b[k])}" for k in LOOPS) + " |")
     low = [(r["corner"], k + t, m["pm_deg"]) for r in rows for t, ls in (("", r["loops"]), (" +200 fF", r["loops_route"]))
            for k, m in ls.items() if m["pm_deg"] < PM_AIM_DEG]
     L += ["",
@@ -540,7 +783,49 @@ def doc(j: dict, seconds: float, corners_run: list[str]) -> str:
           + (f"Under {PM_AIM_DEG:g} deg: " + "; ".join(f"{c} {k} {p:.1f}" for c, k, p in low) + "."
              if low else f"Every loop holds {PM_AIM_DEG:g} deg or more."),
           ""]
+    L += closed_section(j)
     return "\n".join(L)
+
+
+def gm_text(m: dict) -> str:
+    return f"over {m['gm_floor_db']:.0f}" if math.isinf(m["gm_db"]) else f"{m['gm_db']:.1f}"
+
+
+def closed_section(j: dict) -> list[str]:
+    """The closed-loop second opinion's section of the document (none when it was not run)."""
+    if not j["closed"]:
+        return []
+    L = ["## The M1-side loop closed: a second opinion",
+         "",
+         f"The loop is left closed (the probes at 0) and core A's isnk1 is driven by a current source: in AC "
+         f"(1 A) for the impedance Z seen there, and in a transient by a {STEP_NA:g} nA step at {STEP_US:g} us "
+         f"(1 ns edge, {TSTEP_NS:g} ns fixed step to {TSTOP_US:g} us) whose answer is read at the PMOS gate node "
+         "ib1b (the loop's correction, a closed-loop low-pass). douprim.measure.closedloop takes Z's peaking over "
+         f"its +20 dB/decade asymptote (through the point of {Z_REF_BAND[0] / 1e6:g}-{Z_REF_BAND[1] / 1e6:g} MHz where |Z| "
+         "rises nearest that slope) and the step's overshoot and ringing, and turns "
+         "each into the phase margin that a two-pole loop with that peaking or overshoot has; beside them stands "
+         "what the loop break's margin and crossover predict for a two-pole loop. Run at tt and at the corner of "
+         "the M1-side loop's least margin, without the routing capacitance.",
+         "",
+         "| corner | loop break: PM, deg | fc, MHz | Z peaking, dB | at, MHz | predicted, dB | implied PM, deg | "
+         "overshoot | predicted | ringing, MHz | predicted, MHz | cycles over 5% | implied PM, deg |",
+         "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|"]
+    for c in j["closed"]:
+        r = next(x for x in j["rows"] if x["corner"] == c["corner"])
+        m = r["loops"]["m1side"]
+        p = closedloop.predict(m["fc_hz"], m["pm_deg"])
+        z, st = c["z"], c["step"]
+
+        def pm(x):
+            return f"{'at least ' if x.at_least else ''}{x.value:.1f}"
+        ring = f"{st['ring_hz'] / 1e6:.2f}" if st["ring_hz"] else "none"
+        ring_p = f"{p['fd_hz'] / 1e6:.2f}" if p["fd_hz"] else "none"
+        L.append(f"| {c['corner']} | {m['pm_deg']:.1f} | {_mhz(m['fc_hz'])} | {z['peaking_db']:.2f} | "
+                 f"{z['f_peak_hz'] / 1e6:.2f} | {p['peaking_db']:.2f} | {pm(c['pm_peaking'])} | "
+                 f"{st['overshoot'] * 100:.1f}% | {p['overshoot'] * 100:.1f}% | {ring} | {ring_p} | {st['excursions']} | "
+                 f"{pm(c['pm_overshoot'])} |")
+    L.append("")
+    return L
 
 
 def main(argv=None) -> int:
@@ -555,7 +840,7 @@ def main(argv=None) -> int:
         return 1
     t0 = time.time()
     try:
-        j = judge(*run_all(names, args.jobs, sense="tt" in names))
+        j = judge(*run_all(names, args.jobs, sense="tt" in names, closed="tt" in names))
     except (StudyError, cob.StudyError, spice.SimError, SizerError, cells.DesignError, parasitics.ParasiticsError) as exc:
         print(f"douprim.studies.core_ac: {exc}", file=sys.stderr)
         return 1

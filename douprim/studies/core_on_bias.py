@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------
+# core_on_bias.py the two cores on the bias cell
+# ---------------------------------------------------------------------------
 """The two cores fed by the bias cell at every corner (benches/core_bias.sp.j2): every region
 margin of both cells, and K_core of each core from the integration transient, so f_u = M (K_A +
 K_B) / 2 pi per corner against the sizer's prediction and the specification's window (row fu).
@@ -36,6 +39,7 @@ from douprim.sizer.bias import bias_laws, read_bias
 RUNS = ROOT / "build" / "bench" / "core_bias"
 DOC = ROOT / "docs" / "core-on-bias.md"
 COMMAND = "python3 -m douprim.studies.core_on_bias"
+CORE_SOURCE = "design/integrator.toml (a bench copy: cci_core with its extracted wiring, douprim.studies.parasitics)"
 VICM = 0.9                      # V: icm's level (the common-mode loop is the subtractor issue's)
 RAIL_V = 0.05                   # V past the rails at which a node makes the operating point false
 FU_AGREE = 0.10                 # the issue's agreement of f_u with the sizer's prediction
@@ -73,13 +77,31 @@ def nodeset(core, bias, corner: str | None = None) -> str:
     return " ".join(cores) + " " + biasbench.nodeset(bias, corner=corner)
 
 
-def deck(corner: str, tran: bool, core, bias, prints: list[str]) -> str:
+def wiring_note(pairs: dict) -> str:
+    """The wiring's size for a bench header: pairs, and vc's share."""
+    return (f"{len(pairs)} pairs, {sum(pairs.values()) * 1e12:.2f} pF in all, "
+            f"{parasitics.totals(pairs).get('vc', 0.0) * 1e15:.0f} fF on vc")
+
+
+def core_copy(core, folder: Path, source: str = CORE_SOURCE, pairs: dict | None = None) -> Path:
+    """The core's bench copy with its extracted wiring (douprim.studies.parasitics.wired), in the run folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "cci_core.spice"
+    try:
+        path.write_text(parasitics.wired(core, source, pairs))
+    except parasitics.ParasiticsError as exc:
+        raise StudyError(str(exc)) from None
+    return path
+
+
+def deck(corner: str, tran: bool, core, bias, prints: list[str], core_path: Path,
+         bias_path: Path | None = None) -> str:
     s = core.sizes
     return spice.bench_template("core_bias.sp.j2").render(
-        corner=corner, header=spice.header(spice.corners()[corner]), core=str(ROOT / "cells" / "cci_core.spice"),
-        bias=str(ROOT / "cells" / "cci_bias.spice"), vout=s["vout_v"], vicm=VICM, tran=tran,
-        cvc=f"{parasitics.vc_wiring():.6g}",
-        nodes=[f"v({n})" for n in bench_nodes(core, bias)], prints=prints, nodeset=nodeset(core, bias, corner))
+        corner=corner, header=spice.header(spice.corner(corner)), core=str(core_path),
+        bias=str(bias_path or ROOT / "cells" / "cci_bias.spice"), vout=s["vout_v"], vicm=VICM, tran=tran,
+        wiring=wiring_note(parasitics.read()),
+        nodes=[f"v({n})" for n in bench_nodes(core, bias)], prints=prints, nodeset=nodeset(core, bias, spice.base(corner)))
 
 
 def k_cores(vals: dict) -> dict:
@@ -102,7 +124,9 @@ def k_cores(vals: dict) -> dict:
     return out
 
 
-def run_corner(corner: str, tran: bool = True, core=None, bias=None, folder: Path | None = None) -> dict:
+def run_corner(corner: str, tran: bool = True, core=None, bias=None, folder: Path | None = None,
+               bias_path: Path | None = None) -> dict:
+    """One corner; bias_path: the bias cell's netlist when `bias` is a copy other than the cell's."""
     core = core or cells.load()
     bias = bias or cells.load(cells.DESIGN, "bias")
     us = {s: vdsat.units(core, f"x{s}") for s in ("a", "b")}
@@ -113,8 +137,8 @@ def run_corner(corner: str, tran: bool = True, core=None, bias=None, folder: Pat
     if tran:
         want += [f"i{s}_{d}{k}" for s in "ab" for d in ("up", "dn") for k in "12"] + ["iin_up", "iin_dn"]
     folder = folder or RUNS / (corner + ("_tran" if tran else ""))
-    vals = spice.run(deck(corner, tran, core, bias, prints), folder, want)
-    vdd = spice.corners()[corner]["vdd"]
+    vals = spice.run(deck(corner, tran, core, bias, prints, core_copy(core, folder), bias_path), folder, want)
+    vdd = spice.corner(corner)["vdd"]
     try:
         wild = opcheck.rails(vals, vdd, RAIL_V, names)
     except opcheck.OpError as exc:
@@ -131,7 +155,7 @@ def run_corner(corner: str, tran: bool = True, core=None, bias=None, folder: Pat
         res["ngspice"][s] = vdsat.margins(vals, us[s])
     for s, cell, prefix, ports in (("a", core, "xa.", port_names("a")), ("b", core, "xb.", port_names("b")),
                                    ("bias", bias, "xbias.", None)):
-        det = regions.judge_file(text, corner, cell, fit, prefix, ports)
+        det = regions.judge_file(text, spice.base(corner), cell, fit, prefix, ports)
         res["acm"][s] = {k: r["margin"] for k, r in det.items()}
     if tran:
         res.update(k_cores(vals))
@@ -212,7 +236,9 @@ def doc(j: dict, seconds: float) -> str:
          "each core's output held at the subtractor's level, icm held at "
          f"{VICM:g} V and measured, a servo at each input that holds the core's output at half of icm's current "
          "(the common-mode loop's task; frozen during the transient), the test input: a 1 uA square as one "
-         "floating source from inb to ina (architecture 2.2). The card's xhigh_po TC is restored in every deck.",
+         "floating source from inb to ina (architecture 2.2). Each core carries every pair of its nets' wiring "
+         f"from the drawn core's extraction ({wiring_note(parasitics.read())}; data/core_parasitics.csv) inside its "
+         "copy in the run folder. The card's xhigh_po TC is restored in every deck.",
          "",
          "K_core of each core = the slope of its output over 3 us of each half of the square, over the input "
          f"(both halves averaged); f_u = M (K_A + K_B) / 2 pi with M = {j['m_sub']}. The sizer's prediction is its "

@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------
+# core_poles.py   the core's poles by hand
+# ---------------------------------------------------------------------------
 """Poles of the core by hand, from the operating point's small-signal values (douprim.studies.core_ac).
 
 Each MOS unit's gm, gds, gmbs and capacitances are ngspice's own at the operating point (BSIM4's
@@ -21,7 +24,10 @@ only (1 - A) of it counts. A hand estimate.
   `in` floating behind C_in (Y = a1 s C_in / (gds1 + s C_in)), or M2's series stack with its drain
   held at `out` (the chain's source conductance). G1, G2 are the output conductances on the nodes.
   The crossover and phase margin of T come from douprim.measure.loopgain.margins on the study's
-  frequency grid.
+  frequency grid. With the compensation a Miller branch Yc = s Cc / (1 + s Cc Rz) joins node 1 to
+  node 2, and T = gm_p (a_f + Yc) / ((Y1 + Yc)(Y2 + Yc) - (gds_f + Yc)(a_f + Yc)); its two poles by
+  hand are the gate node's, Miller-multiplied, G1 / 2 pi (C1 + Cc (1 + gm_p / G2)), and the source
+  node's, split off, gm_p Cc / 2 pi (C1 C2 + Cc (C1 + C2)).
 """
 from __future__ import annotations
 
@@ -166,35 +172,40 @@ def pole(g: float, c: float) -> float:
     return g / (2 * math.pi * c)
 
 
-def d8_pole(vals: dict, core: list[dict], d8: str) -> dict:
-    """The load mirror's pole at d8 and the doublet's zero (module docstring)."""
+def d8_pole(vals: dict, core: list[dict], d8: str, extra: float = 0.0) -> dict:
+    """The load mirror's pole at d8 and the doublet's zero (module docstring); extra: wiring on d8."""
     diode = [u for u in core if u["d"] == d8 and u["g"] == d8]
     if not diode:
         raise PoleError(f"no diode-connected unit on {d8}")
     g = total(vals, diode, "gm") + total(vals, diode, "gds") + drain_gds(vals, [u for u in core if u not in diode], d8)
-    c = node_cap(vals, core, d8)
+    c = node_cap(vals, core, d8, extra)
     p = pole(g, c)
     return {"g": g, "c": c, "p_hz": p, "z_hz": 2 * p}
 
 
-def in_pole(vals: dict, core: list[dict], node_in: str, m1: str = "M1", boot: dict | None = None) -> dict:
+def in_pole(vals: dict, core: list[dict], node_in: str, m1: str = "M1", boot: dict | None = None,
+            extra: float = 0.0) -> dict:
+    """The `in` node's pole (module docstring); extra: wiring on the node."""
     units = member(core, m1)
     g = total(vals, units, "gds")
-    c = node_cap(vals, core, node_in, boot=boot)
+    c = node_cap(vals, core, node_in, extra, boot)
     return {"g": g, "c": c, "p_hz": pole(g, c)}
 
 
 def follower_loop(vals: dict, units: list[dict], f, follower: str, pmos: str, node1, node2: str,
-                  branch: str, node_in: str | None = None, route: float = 0.0, boot: dict | None = None) -> dict:
+                  branch: str, node_in: str | None = None, route: float = 0.0, boot: dict | None = None,
+                  miller: tuple[float, float] | None = None, c1_extra: float = 0.0, c2_extra: float = 0.0) -> dict:
     """The hand loop gain T(f) of one flipped-follower loop and its margins (module docstring).
     units: every unit of the bench with a terminal on the loop's nodes (the core's and the bias
-    cell's); branch 'M1' (its drain on node_in, floating) or 'M2' (a stack to a held drain)."""
+    cell's); branch 'M1' (its drain on node_in, floating) or 'M2' (a stack to a held drain); miller:
+    the compensation (Cc in F, its series Rz in ohm) from node 1 to node 2; c1_extra, c2_extra: more
+    capacitance on node 1 (a MiM to vdd, wiring) and node 2 (wiring)."""
     fol, pm = member(units, follower), member(units, pmos)
     a_f = total(vals, fol, "gm") + total(vals, fol, "gmbs") + total(vals, fol, "gds")
     gds_f = total(vals, fol, "gds")
     gm_p = total(vals, pm, "gm")
-    c1 = node_cap(vals, units, node1, route, boot)
-    c2 = node_cap(vals, units, node2, route, boot)
+    c1 = node_cap(vals, units, node1, route + c1_extra, boot)
+    c2 = node_cap(vals, units, node2, route + c2_extra, boot)
     g1 = drain_gds(vals, units, node1)
     g2 = drain_gds(vals, units, node2)         # the PMOS's and the sink's (no follower or branch drain is there)
     s = 2j * math.pi * np.asarray(f, dtype=float)
@@ -204,8 +215,23 @@ def follower_loop(vals: dict, units: list[dict], f, follower: str, pmos: str, no
         gds1 = total(vals, x, "gds")
         c_in = node_cap(vals, units, node_in, boot=boot)
         y_x = a1 * s * c_in / (gds1 + s * c_in)
+        g_x = a1                                # the branch at high frequency (`in` held by its capacitance)
     else:
         y_x = chain_conductance(vals, x)
-    t = a_f * gm_p / ((g1 + s * c1) * (s * c2 + g2 + a_f + y_x) - a_f * gds_f)
+        g_x = y_x
+    yc = 0.0
+    out = {}
+    if miller is not None:
+        cc, rz = miller
+        if not (cc > 0 and rz >= 0):
+            raise PoleError(f"a Miller branch needs Cc > 0 and Rz >= 0, not {cc:.3g} F, {rz:.3g} ohm")
+        yc = s * cc / (1 + s * cc * rz)
+        g2_mid = g2 + a_f + g_x
+        out = {"p_gate_hz": pole(g1, c1 + cc * (1 + gm_p / g2_mid)),
+               "p_src_hz": gm_p * cc / (2 * math.pi * (c1 * c2 + cc * (c1 + c2))),
+               "gbw_hz": a_f / (2 * math.pi * cc)}
+    y1 = g1 + s * c1
+    y2 = s * c2 + g2 + a_f + y_x
+    t = gm_p * (a_f + yc) / ((y1 + yc) * (y2 + yc) - (gds_f + yc) * (a_f + yc))
     m = loopgain.margins(f, t)
-    return {"t": t, "c1": c1, "c2": c2, "g1": g1, "g2": g2, "a_f": a_f, "gm_p": gm_p, **m}
+    return {"t": t, "c1": c1, "c2": c2, "g1": g1, "g2": g2, "a_f": a_f, "gm_p": gm_p, **out, **m}

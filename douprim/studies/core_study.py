@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------
+# core_study.py   the core against its share of the specification
+# ---------------------------------------------------------------------------
 """The core judged by simulation against its share of the specification (design review,
 findings C1-C4 and C8; architecture, sections 2.2, 2.4 and 8):
 
@@ -45,11 +48,12 @@ from douprim.sizer.data import DESIGN, SizerError, load, window
 from douprim.sizer.devices import tail_law
 from douprim.sizer.core import im3_tanh_dbc
 from douprim.sizer.core_search import read_choice
-from douprim.studies import finish
+from douprim.studies import finish, parasitics
 
 RUNS = ROOT / "build" / "study" / "core"
 DOC = ROOT / "docs" / "core-study.md"
 COMMAND = "python3 -m douprim.studies.core_study (make core-study)"
+WIRED_SOURCE = "design/integrator.toml (a bench copy: cci_core with its extracted wiring, douprim.studies.parasitics)"
 
 # targets of the core (the core study issue; architecture, sections 2.4 and 8)
 IM3_TARGET_DBC = -46.0          # one core: the block's goal -50 less 6 dB kept for subtractor, bias, extraction
@@ -348,7 +352,8 @@ def sweep_deck(cell, corner: str, bias: Bias, netlist: Path | None = None, sweep
         ib1=s["ib1_ua"], isnk=s["isnk_ua"], itail=s["itail_ref_ua"],
         start=f"{sweep[0]:g}", stop=f"{sweep[1]:g}", step=f"{sweep[2]:g}", mid=f"{sweep_mid(s['i0_ua'] * bias.flat, sweep):g}",
         nodeset=corebench.nodeset(cell, corner, bias.flat, bias.tail),
-        saves=cols + ["i(vout)", "i(vdd)"], columns=cols, record_lo="sweep_lo.txt", record_hi="sweep_hi.txt")
+        saves=cols + ["i(vout)", "i(vdd)"], columns=cols, record_lo="sweep_lo.txt", record_hi="sweep_hi.txt",
+        record_lo_back="sweep_lo_back.txt", record_hi_back="sweep_hi_back.txt")
 
 
 def sweep_mid(i0_ua: float, sweep=SWEEP_UA) -> float:
@@ -370,10 +375,37 @@ def check_sweep_op(op: dict, vdd: float, names: list[str], where: str):
                          f"outside the rails, {bad[0][0][2:-1]} at {bad[0][1]:.4g} V (design review D6)")
 
 
-def read_halves(folder: Path) -> list[dict]:
-    """Both halves of the sweep as one table, lowest output first; the shared first point once."""
+def read_halves(folder: Path, vdd: float | None = None, names: list[str] = ()) -> list[dict]:
+    """Both halves of the sweep as one table, lowest output first; the shared first point once. With vdd
+    and names, a point of the halves with one of those nodes outside the rails (RAIL_V) is taken from the
+    sweeps run back from the far ends where that point is inside them (back_point); its row is marked
+    'from_back'."""
     lo, hi = read_sweep(folder / "sweep_lo.txt"), read_sweep(folder / "sweep_hi.txt")
-    return list(reversed(lo)) + hi[1:]
+    rows = list(reversed(lo)) + hi[1:]
+    if vdd is None:
+        return rows
+    back = read_sweep(folder / "sweep_lo_back.txt") + read_sweep(folder / "sweep_hi_back.txt")
+    return [back_point(r, back, vdd, names) for r in rows]
+
+
+def _wild(row: dict, vdd: float, names: list[str]) -> bool:
+    try:
+        return bool(opcheck.rails(row, vdd, RAIL_V, names))
+    except opcheck.OpError as exc:
+        raise StudyError(f"a sweep point: {exc}") from None
+
+
+def back_point(row: dict, back: list[dict], vdd: float, names: list[str]) -> dict:
+    """A sweep point, or, when one of its nodes is outside the rails, the point of the back sweeps at the
+    same swept current whose nodes are all inside them (marked 'from_back'); the point itself otherwise."""
+    if not _wild(row, vdd, names):
+        return row
+    key = "i-sweep"
+    if key not in row:
+        raise StudyError("the sweep table has no i-sweep column")
+    same = [b for b in back if key in b and abs(b[key] - row[key]) <= 1e-3 * abs(row[key]) + 1e-15]
+    good = [b for b in same if not _wild(b, vdd, names)]
+    return dict(good[0], from_back=1.0) if good else row
 
 
 def read_sweep(path: Path) -> list[dict]:
@@ -431,13 +463,14 @@ def run_sweep(corner: str, bias: Bias, cell=None, netlist: Path | None = None,
               folder: Path | None = None, sweep=SWEEP_UA) -> dict:
     cell = cell or cells.load()
     folder = folder or RUNS / "sweep" / f"{corner}_{bias.name}"
-    for stale in ("sweep_lo.txt", "sweep_hi.txt"):
+    for stale in ("sweep_lo.txt", "sweep_hi.txt", "sweep_lo_back.txt", "sweep_hi_back.txt"):
         (folder / stale).unlink(missing_ok=True)
     spice.run(sweep_deck(cell, corner, bias, netlist, sweep), folder)
-    rows = read_halves(folder)
     op = read_sweep(folder / "sweep_hi.txt")[0]          # both halves start at the operating point
-    check_sweep_op(op, spice.corners()[corner]["vdd"], [n for n in corebench.nodes(cell) if f"v({n})" in op],
-                   str(folder))
+    vdd = spice.corners()[corner]["vdd"]
+    names = [n for n in corebench.nodes(cell) if f"v({n})" in op]
+    check_sweep_op(op, vdd, names, str(folder))
+    rows = read_halves(folder, vdd, names)
     devs = regions.devices(cell)
     fit_rows = regions.fit_rows(regions.load_fit(), corner, devs)
     points = []
@@ -446,7 +479,7 @@ def run_sweep(corner: str, bias: Bias, cell=None, netlist: Path | None = None,
             raise StudyError(f"{folder}: the sweep table has no iout column")
         j = judge_point(cell, corner, row, devs, fit_rows, bias)
         points.append({"iout": row["iout"], "idd": row.get("idd", math.nan), **j,
-                       "vs": row.get("v(isnk2)", row.get("isnk2", math.nan))})
+                       "vs": row.get("v(isnk2)", row.get("isnk2", math.nan)), "from_back": bool(row.get("from_back"))})
     return {"corner": corner, "bias": bias, "points": points, "folder": folder}
 
 
@@ -529,13 +562,16 @@ def run_all(corners: list[str], jobs: int, full: bool = True, design: Path | Non
     """Every run of the study at the given corners (tt only: the tt points). full adds the offset
     runs per device group and the second core (tt only otherwise: the main run and the pair).
     design: another design file (an earlier attempt), netlisted into its run folders."""
-    netlist = None
+    runs.mkdir(parents=True, exist_ok=True)
+    netlist = runs / "cci_core.spice"
     if design is None:
         cell = cells.load()
+        try:
+            netlist.write_text(parasitics.wired(cell, WIRED_SOURCE))
+        except parasitics.ParasiticsError as exc:
+            raise StudyError(str(exc)) from None
     else:
         cell = cells.load(design)
-        runs.mkdir(parents=True, exist_ok=True)
-        netlist = runs / "cci_core.spice"
         netlist.write_text(cell.netlist(str(design)))
     data = load()
     share = read_choice(design or DESIGN).tail_veb
@@ -609,7 +645,9 @@ def report(f: Findings, cell, corners: list[str], design: Path | None = None) ->
     v = verdicts(f, cell)
     out = ["<!-- generated by douprim.studies.core_study (make core-study); do not edit -->",
            "# cci_core against its share of the specification: IM3, offset, swing, bias spread", "",
-           (f"Run: `{COMMAND}` on cells/cci_core.spice (design/integrator.toml, the sizer's core); corners "
+           (f"Run: `{COMMAND}` on cells/cci_core.spice (design/integrator.toml, the sizer's core) with every pair "
+            "of its nets' wiring from the drawn core's extraction inside it (data/core_parasitics.csv, in the run "
+            "folder's copy); corners "
             if design is None else
             f"Run: `python3 -m douprim.studies.core_study --design {design}` (an earlier attempt); corners ")
            + f"{', '.join(corners)}. One ngspice thread a run, one folder a run (build/study/core/). "
@@ -692,7 +730,10 @@ def report(f: Findings, cell, corners: list[str], design: Path | None = None) ->
             f"{SWEEP_UA[1]:g} uA in {SWEEP_UA[2]:g} uA steps. A margin is the lesser of the ACM check's "
             "(node voltages) and ngspice's vdsat, every transistor; the range is the unbroken run of points "
             f"around I0 = {i0 * 1e6:g} uA with every margin at least {MARGIN_AIM_V * 1e3:g} mV; it must hold "
-            f"I0 +- 0.5/M = {(i0 - half) * 1e6:g}-{(i0 + half) * 1e6:g} uA.", "",
+            f"I0 +- 0.5/M = {(i0 - half) * 1e6:g}-{(i0 + half) * 1e6:g} uA. A point where the sweeps from the "
+            "operating point landed on a state with a node outside the rails is taken from the sweeps run back from "
+            f"the far ends where it is inside them: {sum(p.get('from_back', False) for r in f.swing + f.spread for p in r['points'])} "
+            "points of this study's sweeps.", "",
             "| corner | range, uA | least margin at I0 - 0.5/M | at I0 + 0.5/M | holds |", "|---|---|---|---|---|"]
     for r in f.swing:
         rng = swing_range(r["points"], i0)

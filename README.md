@@ -20,12 +20,17 @@ schematic alone (`docs/bias-study.md`) and feeding both cores at every corner
 (`docs/core-on-bias.md`), with the card's xhigh_po temperature coefficient restored in every
 deck (`douprim.spice`); what changed and why is in `docs/bias-study-notes.md`. Its layout is not
 drawn yet. The two cores on the bias cell are also run in small-signal AC at every corner
-(`docs/core-ac.md`), with the wiring capacitance on vc from the core's own extraction: the core
-was re-sized for bandwidth and the device set (`docs/core-resize-notes.md`): its degeneration is
-now res_xhigh_po, the load mirror's pole is past 4 MHz, H stays within 0.4 dB of the -20
-dB/decade line to 2 MHz, and f_u by the AC crossing sits 4.2-4.3% inside each end of the window;
-the K calibration that centres it comes from the AC crossing. The follower loop at M1's source
-holds only about 8-10 degrees of phase margin. Every MOS of the netlists carries its drawn drain
+(`docs/core-ac.md`), each core with every pair of its nets' wiring from its own extraction
+(`make parasitics`); the core was re-sized for bandwidth and the device set
+(`docs/core-resize-notes.md`), and its two flipped-follower loops are compensated
+(`docs/follower-loop-notes.md`): a Miller MiM with a nulling xhigh_po in each loop, the followers'
+and sinks' currents raised, and a MiM across the pair's degeneration, chosen among the forms of
+`docs/follower-comp.md` (`make follower-comp`). In `make core-ac` both loops hold at least 48.5
+degrees of phase margin and 17.8 dB of gain margin at every corner, with and without +200 fF on
+their nets; H stays within 0.65 dB of the -20 dB/decade line to 2 MHz and rises at most 0.35 dB
+over it from 2 to 10 MHz; f_u by the AC crossing sits at least 4.0% inside each end of the window.
+The supply crossings at 1.62 V and 1.98 V are in `docs/core-supply.md` (`make core-supply`, run
+once, outside CI). Every MOS of the netlists carries its drawn drain
 and source junctions (`docs/junctions.md`), and every cell uses only the specification's device
 set (`tests/test_device_set.py`). Everything not built or not met yet is listed
 in `signoff/pending`.
@@ -74,8 +79,11 @@ ngspice's vdsat, `docs/region-check.md`), `make core-study` (the core's IM3 in a
 `docs/core-study.md`; `make test` runs its tt points), `make core-ac` (the two cores on the bias
 cell in small-signal AC at every corner: H's figures, the poles by hand, the follower loops broken,
 `docs/core-ac.md` and the K calibration `data/k_calibration.csv`; `make test` runs its tt point),
-`make parasitics` (the drawn core's wiring per net from `signoff extract`,
-`data/core_parasitics.csv`, which the core benches add on vc), `make core-startup`, `make probe`.
+`make parasitics` (the drawn core's wiring between every pair of its nets from `signoff extract`,
+`data/core_parasitics.csv`, which the core benches put inside their copies of the core and the sizer reads),
+`make follower-comp` (the follower loops' compensation forms at every corner, `docs/follower-comp.md` and
+the chosen form `data/follower_comp.toml`, which the sizer builds into the core), `make core-supply` (the core
+AC study and the region check at VDD 1.62 V and 1.98 V, `docs/core-supply.md`), `make core-startup`, `make probe`.
 
 ## Layout of the repository
 
@@ -90,8 +98,8 @@ cell in small-signal AC at every corner: H's figures, the poles by hand, the fol
 | `douprim/acm.py`, `douprim/fit.py`, `douprim/avt.py` | ACM equations, the fit, A_VT |
 | `douprim/sizer/` | the core and bias sizer, one module a cell with its report beside it (`core.py`, `core_search.py`, `core_report.py`; `bias.py`, `bias_report.py`), the per-corner device and kit helpers (`devices.py`), the readers of the committed data (`data.py`), the text the reports share (`writers.py`), the command (`cli.py`) |
 | `douprim/project.py` | what `pyproject.toml` names: the requirement list `make` installs, the package list against the folders |
-| `douprim/spice.py`, `douprim/corebench.py`, `douprim/biasbench.py`, `douprim/measure/` | our own ngspice runs (every header restores the card's xhigh_po TC) and figures (`measure/regions.py`: the region check from node voltages; `measure/im3.py`: IM3 from a coherent two-tone record; `measure/netcap.py`: a net's wiring capacitance in an extracted netlist) |
-| `douprim/studies/` | design studies run by make targets (the region check's second opinion, the core study, the bias study, the cores on the bias cell) |
+| `douprim/spice.py`, `douprim/corebench.py`, `douprim/biasbench.py`, `douprim/measure/` | our own ngspice runs (every header restores the card's xhigh_po TC) and figures (`measure/regions.py`: the region check from node voltages; `measure/im3.py`: IM3 from a coherent two-tone record; `measure/netcap.py`: the wiring capacitance of an extracted netlist by net and by pair of nets; `measure/acfit.py`, `measure/loopgain.py`, `measure/closedloop.py`: H's figures, a loop's margins by the loop break, and the phase margin a closed loop's peaking or step implies) |
+| `douprim/studies/` | design studies run by make targets (the region check's second opinion, the core study, the bias study, the cores on the bias cell, their AC, the follower loops' compensation, the supply crossings) |
 | `cells/` | generated SPICE of the cells (committed, header names the generator) |
 | `benches/` | ngspice decks |
 | `docs/` | the core's and the bias cell's sizing and studies, the core's operating point, the ACM fit, the region check, the review table |

@@ -5,15 +5,15 @@ Run: `python3 -m douprim.corebench --startup` (bench benches/core_startup.sp.j2)
 
 | corner | ramp | DC loop | vc at op, V | vc at end, V | I(out) at end, uA | vc settles, us | I(out) settles, us |
 |---|---|---|---:|---:|---:|---:|---:|
-| tt | 10 us | PI servo | 0.938 | 0.938 | 1.249 | 423 | 634 |
-| tt | 10 us | none | 0.938 | 0.699 | 2.017 | never (within 1 ms) | never (within 1 ms) |
-| tt | 1000 us | PI servo | 0.938 | 0.938 | 1.250 | 317 | 351 |
-| tt | 1000 us | none | 0.938 | 0.708 | 1.985 | never (within 1 ms) | never (within 1 ms) |
-| ss_cold_rclow | 10 us | PI servo | 1.042 | 1.042 | 1.250 | 399 | 574 |
-| ss_cold_rclow | 10 us | none | 1.042 | 0.742 | 2.417 | never (within 1 ms) | never (within 1 ms) |
-| ss_cold_rclow | 1000 us | PI servo | 1.042 | 1.042 | 1.250 | 290 | 333 |
-| ss_cold_rclow | 1000 us | none | 1.042 | 0.749 | 2.389 | never (within 1 ms) | never (within 1 ms) |
-| ff_hot_rclow | 10 us | PI servo | 0.860 | 0.860 | 1.250 | 382 | 404 |
-| ff_hot_rclow | 10 us | none | 0.860 | 0.676 | 1.769 | never (within 1 ms) | never (within 1 ms) |
-| ff_hot_rclow | 1000 us | PI servo | 0.860 | 0.860 | 1.250 | 251 | 291 |
-| ff_hot_rclow | 1000 us | none | 0.860 | 0.679 | 1.761 | never (within 1 ms) | never (within 1 ms) |
+| tt | 10 us | PI servo | 0.983 | 0.983 | 1.246 | 424 | 660 |
+| tt | 10 us | none | 0.983 | 0.700 | 2.175 | never (within 1 ms) | never (within 1 ms) |
+| tt | 1000 us | PI servo | 0.983 | 0.983 | 1.250 | 320 | 353 |
+| tt | 1000 us | none | 0.983 | 0.709 | 2.148 | never (within 1 ms) | never (within 1 ms) |
+| ss_cold_rclow | 10 us | PI servo | 1.080 | 1.080 | 1.250 | 394 | 595 |
+| ss_cold_rclow | 10 us | none | 1.080 | 0.742 | 2.600 | never (within 1 ms) | never (within 1 ms) |
+| ss_cold_rclow | 1000 us | PI servo | 1.080 | 1.080 | 1.250 | 290 | 332 |
+| ss_cold_rclow | 1000 us | none | 1.080 | 0.749 | 2.565 | never (within 1 ms) | never (within 1 ms) |
+| ff_hot_rclow | 10 us | PI servo | 0.913 | 0.913 | 1.250 | 385 | 408 |
+| ff_hot_rclow | 10 us | none | 0.913 | 0.678 | 1.931 | never (within 1 ms) | never (within 1 ms) |
+| ff_hot_rclow | 1000 us | PI servo | 0.913 | 0.913 | 1.250 | 255 | 298 |
+| ff_hot_rclow | 1000 us | none | 0.913 | 0.679 | 1.925 | never (within 1 ms) | never (within 1 ms) |

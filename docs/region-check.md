@@ -11,23 +11,23 @@ The ACM margin is the check of the op bench's row "regions" (douprim.measure.reg
 |---|---|---|---:|---:|---|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|
 | M1 | nfet | triode | 3 | 407 | strong | 0.001 | M1_0 | 0.001 | 697 | 600 | -97 | +696 | +599 | -97 | +545 |
 | M2 | nfet | saturation | 3 series | 405 | strong | 1.036 | M2_0 | 0.730 | 406 | 599 | n/a | +324 | +437 | +113 | +491 |
-| M3 | nfet | saturation | 2 | 0.216 | weak | 0.595 | M3_0 | 0.595 | 47 | 106 | +59 | +548 | +489 | -59 | +491 |
-| M4 | nfet | saturation | 2 | 0.217 | weak | 0.560 | M4_0 | 0.560 | 47 | 106 | +59 | +512 | +454 | -59 | +456 |
-| M5 | pfet | saturation | 4 | 0.0721 | weak | 1.436 | M5_0 | 1.436 | 48 | 104 | +56 | +1387 | +1331 | -56 | +1331 |
-| M6 | pfet | saturation | 4 | 0.137 | weak | 1.436 | M6_0 | 1.436 | 52 | 105 | +53 | +1384 | +1331 | -53 | +1331 |
-| M7 | pfet | saturation | 32 | 0.0986 | weak | 0.343 | M7_0 | 0.343 | 47 | 105 | +58 | +296 | +238 | -58 | +238 |
-| M8 | pfet | saturation | 32 | 0.0972 | weak | 0.571 | M8_0 | 0.571 | 47 | 105 | +58 | +525 | +467 | -58 | +467 |
+| M3 | nfet | saturation | 2 | 0.69 | weak | 0.566 | M3_0 | 0.566 | 53 | 111 | +58 | +513 | +454 | -58 | +461 |
+| M4 | nfet | saturation | 2 | 0.693 | weak | 0.542 | M4_0 | 0.542 | 53 | 111 | +58 | +489 | +431 | -58 | +437 |
+| M5 | pfet | saturation | 4 | 0.123 | weak | 1.436 | M5_0 | 1.436 | 51 | 105 | +54 | +1384 | +1331 | -54 | +1331 |
+| M6 | pfet | saturation | 4 | 0.189 | weak | 1.436 | M6_0 | 1.436 | 54 | 106 | +51 | +1381 | +1330 | -51 | +1330 |
+| M7 | pfet | saturation | 32 | 0.0989 | weak | 0.297 | M7_0 | 0.297 | 47 | 105 | +58 | +250 | +193 | -58 | +193 |
+| M8 | pfet | saturation | 32 | 0.0971 | weak | 0.572 | M8_0 | 0.572 | 47 | 105 | +58 | +525 | +467 | -58 | +467 |
 | M11 | pfet | saturation | 1 | 2.91 | moderate | 1.141 | M11_0 | 1.141 | 115 | 129 | +14 | +1026 | +1012 | -14 | +1012 |
 | M12 | pfet | saturation | 8 | 2.91 | moderate | 0.519 | M12_0 | 0.519 | 115 | 129 | +14 | +405 | +391 | -14 | +391 |
 | M13 | pfet | saturation | 8 | 2.91 | moderate | 0.519 | M13_0 | 0.519 | 115 | 129 | +14 | +404 | +390 | -14 | +390 |
-| M9 | nfet | saturation | 1 | 20.6 | moderate | 0.709 | M9_0 | 0.709 | 165 | 198 | +33 | +545 | +512 | -33 | +512 |
-| M10 | nfet | saturation | 1 | 20.6 | moderate | 0.938 | M10_0 | 0.938 | 165 | 198 | +33 | +773 | +740 | -33 | +740 |
+| M9 | nfet | saturation | 1 | 20.5 | moderate | 0.709 | M9_0 | 0.709 | 165 | 198 | +33 | +545 | +512 | -33 | +512 |
+| M10 | nfet | saturation | 1 | 20.5 | moderate | 0.983 | M10_0 | 0.983 | 165 | 198 | +33 | +818 | +785 | -33 | +785 |
 
 ## What the difference means
 
 The two VDSsat are two definitions. The ACM's (the dissertation's appendix A, eq. A10) is the VDS at which the drain's inversion charge has fallen to e^-4 (about 2%) of the source's: phi_t (q + 4), with q = sqrt(1 + i_f) - 1 the source's normalised charge. BSIM4's vdsat is (Vgsteff + 2 phi_t)/Abulk on a long channel: in weak inversion it tends to about 2 phi_t, where the ACM's tends to 4 phi_t. So in weak inversion the ACM's VDSsat is larger by about 2 phi_t (52 mV at 27 C), whatever the device; in moderate inversion the charge terms grow at different rates (n q in Vgsteff against q) and the two meet; in strong inversion they part again through the slope: the ACM divides the gate overdrive by its constant n, BSIM4 by Abulk and the body effect at the device's own VSB.
 
-At tt: weak inversion (i_f < 1): M3, M4, M5, M6, M7, M8, VDSsat ACM - ngspice +53 to +59 mV (+2.1 to +2.3 phi_t). Moderate inversion (1 <= i_f <= 100): M11, M12, M13, M9, M10, +14 to +33 mV (+0.5 to +1.3 phi_t). Strong inversion (i_f > 100): M1, -97 mV (-3.8 phi_t).
+At tt: weak inversion (i_f < 1): M3, M4, M5, M6, M7, M8, VDSsat ACM - ngspice +51 to +58 mV (+2.0 to +2.2 phi_t). Moderate inversion (1 <= i_f <= 100): M11, M12, M13, M9, M10, +14 to +33 mV (+0.5 to +1.3 phi_t). Strong inversion (i_f > 100): M1, -97 mV (-3.8 phi_t).
 
 A series group's margin is compared with its drain-end unit's: the ACM judges the whole channel (VDS from the group's drain to its source), ngspice one unit (VDS from the group's drain to the first inner node), so only the margins compare, not VDS or VDSsat. On the long-channel model the two margins both measure the drain's distance from pinch-off, VD - VP, and differ by phi_t ln(q_group/q_unit) (of order phi_t). At tt: M2 margin ACM - ngspice +113 mV, plain ACM +167 mV.
 
@@ -37,12 +37,12 @@ The column 'plain ACM' repeats the margin with the fit's n for the source too, V
 
 - M1 (nfet, triode, i_f 407, strong inversion): margin ACM +599 mV, ngspice +696 mV, difference -97 mV; VDSsat ACM 600 mV against ngspice 697 mV; the ACM is the more cautious. Plain ACM: +545 mV (difference -151 mV).
 - M2 (nfet, saturation, i_f 405, strong inversion): margin ACM +437 mV, ngspice +324 mV, difference +113 mV; whole group against its drain-end unit M2_0; the ACM is the less cautious: it sees more margin than ngspice. Plain ACM: +491 mV (difference +167 mV).
-- M3 (nfet, saturation, i_f 0.216, weak inversion): margin ACM +489 mV, ngspice +548 mV, difference -59 mV; VDSsat ACM 106 mV against ngspice 47 mV; the ACM is the more cautious. Plain ACM: +491 mV (difference -57 mV).
-- M4 (nfet, saturation, i_f 0.217, weak inversion): margin ACM +454 mV, ngspice +512 mV, difference -59 mV; VDSsat ACM 106 mV against ngspice 47 mV; the ACM is the more cautious. Plain ACM: +456 mV (difference -57 mV).
-- M5 (pfet, saturation, i_f 0.0721, weak inversion): margin ACM +1331 mV, ngspice +1387 mV, difference -56 mV; VDSsat ACM 104 mV against ngspice 48 mV; the ACM is the more cautious. Plain ACM: +1331 mV (difference -56 mV).
-- M6 (pfet, saturation, i_f 0.137, weak inversion): margin ACM +1331 mV, ngspice +1384 mV, difference -53 mV; VDSsat ACM 105 mV against ngspice 52 mV; the ACM is the more cautious. Plain ACM: +1331 mV (difference -53 mV).
-- M7 (pfet, saturation, i_f 0.0986, weak inversion): margin ACM +238 mV, ngspice +296 mV, difference -58 mV; VDSsat ACM 105 mV against ngspice 47 mV; the ACM is the more cautious. Plain ACM: +238 mV (difference -58 mV).
-- M8 (pfet, saturation, i_f 0.0972, weak inversion): margin ACM +467 mV, ngspice +525 mV, difference -58 mV; VDSsat ACM 105 mV against ngspice 47 mV; the ACM is the more cautious. Plain ACM: +467 mV (difference -58 mV).
+- M3 (nfet, saturation, i_f 0.69, weak inversion): margin ACM +454 mV, ngspice +513 mV, difference -58 mV; VDSsat ACM 111 mV against ngspice 53 mV; the ACM is the more cautious. Plain ACM: +461 mV (difference -52 mV).
+- M4 (nfet, saturation, i_f 0.693, weak inversion): margin ACM +431 mV, ngspice +489 mV, difference -58 mV; VDSsat ACM 111 mV against ngspice 53 mV; the ACM is the more cautious. Plain ACM: +437 mV (difference -52 mV).
+- M5 (pfet, saturation, i_f 0.123, weak inversion): margin ACM +1331 mV, ngspice +1384 mV, difference -54 mV; VDSsat ACM 105 mV against ngspice 51 mV; the ACM is the more cautious. Plain ACM: +1331 mV (difference -54 mV).
+- M6 (pfet, saturation, i_f 0.189, weak inversion): margin ACM +1330 mV, ngspice +1381 mV, difference -51 mV; VDSsat ACM 106 mV against ngspice 54 mV; the ACM is the more cautious. Plain ACM: +1330 mV (difference -51 mV).
+- M7 (pfet, saturation, i_f 0.0989, weak inversion): margin ACM +193 mV, ngspice +250 mV, difference -58 mV; VDSsat ACM 105 mV against ngspice 47 mV; the ACM is the more cautious. Plain ACM: +193 mV (difference -58 mV).
+- M8 (pfet, saturation, i_f 0.0971, weak inversion): margin ACM +467 mV, ngspice +525 mV, difference -58 mV; VDSsat ACM 105 mV against ngspice 47 mV; the ACM is the more cautious. Plain ACM: +467 mV (difference -58 mV).
 
 The pytest cases in tests/test_regions.py run the operating point at tt once and hold every device in moderate inversion (not a series group) to |ACM VDSsat - ngspice vdsat| <= 45 mV (the largest at tt: 33 mV); that tolerance, under the issue's 50 mV, was set after this comparison was first run at tt. They also hold that a 50 mV shift of a device's drain voltage moves its ACM margin by 50 mV (every device whose drain is not also its gate or bulk), and that each weak-inversion device's ACM VDSsat lies above ngspice's.
 
@@ -50,12 +50,12 @@ The pytest cases in tests/test_regions.py run the operating point at tt once and
 
 | device | tt | ss_hot_rchigh | ss_cold_rclow | ff_hot_rclow | ff_cold_rchigh | sf_cold | fs_hot |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| M1 | -97 / -151 | -79 / -103 | -123 / -209 | -86 / -126 | -115 / -225 | -122 / -231 | -76 / -103 |
+| M1 | -97 / -151 | -79 / -103 | -123 / -209 | -86 / -126 | -115 / -225 | -122 / -231 | -77 / -103 |
 | M2 | +113 / +167 | +102 / +126 | +139 / +226 | +104 / +144 | +128 / +240 | +137 / +246 | +96 / +123 |
-| M3 | -59 / -57 | -71 / -70 | -45 / -43 | -70 / -69 | -45 / -43 | -45 / -43 | -71 / -70 |
-| M4 | -59 / -57 | -71 / -70 | -45 / -43 | -70 / -69 | -45 / -43 | -45 / -43 | -71 / -70 |
-| M5 | -56 / -56 | -68 / -68 | -43 / -43 | -68 / -68 | -43 / -43 | -43 / -43 | -68 / -68 |
-| M6 | -53 / -53 | -65 / -65 | -40 / -40 | -65 / -65 | -40 / -40 | -40 / -40 | -65 / -65 |
+| M3 | -58 / -52 | -71 / -67 | -44 / -38 | -70 / -65 | -43 / -38 | -43 / -38 | -71 / -67 |
+| M4 | -58 / -52 | -71 / -67 | -44 / -38 | -70 / -65 | -43 / -38 | -43 / -38 | -71 / -67 |
+| M5 | -54 / -54 | -66 / -66 | -41 / -41 | -66 / -66 | -41 / -41 | -41 / -41 | -66 / -66 |
+| M6 | -51 / -51 | -63 / -63 | -38 / -38 | -64 / -64 | -38 / -38 | -38 / -38 | -63 / -63 |
 | M7 | -58 / -58 | -70 / -70 | -44 / -44 | -70 / -70 | -44 / -44 | -44 / -44 | -70 / -70 |
 | M8 | -58 / -58 | -70 / -70 | -44 / -44 | -70 / -70 | -44 / -44 | -44 / -44 | -70 / -70 |
 | M11 | -14 / -14 | -24 / -24 | -7 / -7 | -24 / -24 | -7 / -7 | -7 / -7 | -24 / -24 |
@@ -69,18 +69,18 @@ Inversion level at each corner (i_f of the check):
 
 | device | tt | ss_hot_rchigh | ss_cold_rclow | ff_hot_rclow | ff_cold_rchigh | sf_cold | fs_hot |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| M1 | 407 | 472 | 427 | 364 | 329 | 363 | 426 |
+| M1 | 407 | 472 | 427 | 365 | 329 | 363 | 426 |
 | M2 | 405 | 471 | 425 | 363 | 326 | 360 | 425 |
-| M3 | 0.216 | 0.209 | 0.218 | 0.199 | 0.201 | 0.21 | 0.204 |
-| M4 | 0.217 | 0.211 | 0.22 | 0.2 | 0.202 | 0.212 | 0.205 |
-| M5 | 0.0721 | 0.0746 | 0.103 | 0.0697 | 0.0943 | 0.0966 | 0.0733 |
-| M6 | 0.137 | 0.136 | 0.204 | 0.127 | 0.188 | 0.192 | 0.133 |
-| M7 | 0.0986 | 0.0966 | 0.136 | 0.0926 | 0.13 | 0.133 | 0.0953 |
-| M8 | 0.0972 | 0.0964 | 0.134 | 0.0916 | 0.126 | 0.129 | 0.0947 |
+| M3 | 0.69 | 0.7 | 0.679 | 0.649 | 0.618 | 0.643 | 0.683 |
+| M4 | 0.693 | 0.702 | 0.682 | 0.652 | 0.621 | 0.647 | 0.686 |
+| M5 | 0.123 | 0.123 | 0.18 | 0.115 | 0.164 | 0.169 | 0.121 |
+| M6 | 0.189 | 0.186 | 0.281 | 0.174 | 0.259 | 0.265 | 0.182 |
+| M7 | 0.0989 | 0.097 | 0.137 | 0.093 | 0.13 | 0.133 | 0.0958 |
+| M8 | 0.0971 | 0.0963 | 0.134 | 0.0915 | 0.126 | 0.129 | 0.0947 |
 | M11 | 2.91 | 2.72 | 4.14 | 2.65 | 4.03 | 4.14 | 2.68 |
 | M12 | 2.91 | 2.72 | 4.14 | 2.65 | 4.03 | 4.14 | 2.68 |
 | M13 | 2.91 | 2.72 | 4.14 | 2.65 | 4.03 | 4.14 | 2.68 |
-| M9 | 20.6 | 21.1 | 20 | 19.9 | 18.9 | 18.8 | 20.8 |
-| M10 | 20.6 | 21.1 | 20 | 19.9 | 18.9 | 18.8 | 20.8 |
+| M9 | 20.5 | 21 | 20 | 19.9 | 18.9 | 18.8 | 20.8 |
+| M10 | 20.5 | 21 | 20 | 19.9 | 18.9 | 18.8 | 20.8 |
 
-Weak-inversion devices at every corner: VDSsat ACM - ngspice from 2.0 to 2.3 phi_t (40 to 71 mV): the difference scales with temperature as phi_t does, as a difference of definitions should.
+Weak-inversion devices at every corner: VDSsat ACM - ngspice from 1.9 to 2.3 phi_t (38 to 71 mV): the difference scales with temperature as phi_t does, as a difference of definitions should.

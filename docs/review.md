@@ -1,7 +1,7 @@
 # Review table
 
 The project's answer to each finding of the plan's design review (*Design review of the
-Douprim plan (release 1)*, findings R1-R10, its review of the first cell, C1-C8, and its review of the core and the bias cell, D1-D7), to the
+Douprim plan (release 1)*, findings R1-R10, its review of the first cell, C1-C8, its review of the core and the bias cell, D1-D7, and its review of the re-sized core, E1-E7), to the
 cases of the second review of the plan (S1, S2), and the project's own cases where a simulation
 disagreed with the plan or the model (P1-P9). Status is `done` only where the finding's whole fix is built and run; a
 finding that a later issue covers stays `open`, with its row in `signoff/pending`.
@@ -21,9 +21,16 @@ finding that a later issue covers stays `open`, with its row in `signoff/pending
 | D1 the load mirror's pole bends the -20 dB/decade line by 6 dB at 1-2 MHz | The core was re-sized (core re-size notes): the sizer now asks the load mirror's pole, gm9 over d8's capacitance from the ACM's gate capacitance and the kit run's C'ox, overlap and junction coefficients, to be at least 5 MHz at every corner (5.07-8.30 MHz for the sized core; tests hold the pole to a term-by-term hand sum and the condition just inside and past 5 MHz). The load is now 4/8 a side (was 2 x 16/20), the tail 4 uA, D 2.0. The core AC study (two cores on cci_bias, vc's extracted wiring on) gives the largest deviation -0.40 dB (ss_hot_rchigh, 2 MHz) and +0.21 dB with +200 fF on the follower nets: within the row's 1 dB and the 0.5 dB aim at every corner. The sizer's pole at tt (6.45 MHz) is 1.36 times the AC's d8 figure (4.75 MHz), past the 30% asked; ngspice's own capacitances give 6.89 MHz, so the AC figure, which also holds the pair's input pole, is the one the hand models do not describe (a listed miss). | `make size` (core sizing document), `make core-ac` (core AC document); `tests/test_sizer_bandwidth.py`, `tests/test_core_ac.py` (tt); pending `todo:miss:sizer_load_pole`, `integrator:spec:mag_dev` | met on the two cores; the block's ac bench is Part 3's |
 | D2 f_u centred on a figure that is not the specification's | f_u is now measured by the AC unity crossing (douprim.measure.acfit, tested against an ideal integrator, an extra pole and a doublet by hand): 29.66-51.20 kHz over the seven corners, inside 28-52 kHz, 1.5% from 52 kHz at ss_cold_rclow and ff_hot_rclow and 5.9% from 28 kHz at ff_cold_rchigh; the transient slopes of the core-on-bias bench read 0.7-4.9% lower on the same netlists (most at ff_cold_rchigh), the sense and size the review found. The review's 52.10 and 52.22 kHz at ss_cold_rclow and ff_hot_rclow were not reproduced: the project's bench reads at most 51.60 kHz over the corners on the netlists before the junctions (junctions document) and 51.18 and 51.20 kHz there with them. The drains now on vc lower the AC f_u by 0.5-0.8%. With the core re-sized (core re-size notes), the K calibration comes from the AC crossing (the core AC study writes data/k_calibration.csv; the transient is a second opinion, now -0.3 to +0.0% of the AC), and the benches carry vc's wiring from the core's own extraction (1.41 pF, `signoff extract`, held to a fresh extraction by a test): f_u runs 29.18-49.77 kHz, 4.2% inside 28 kHz (ff_cold_rchigh) and 4.3% inside 52 kHz (ff_hot_rclow), past the 3% aimed at; f_u at tt is 0.941 of the sizer's, and a copy with M2's W/L 1.5 times larger crosses 1.523 times higher. The bias cell's multi-unit references are its layout's. | `make core-ac` (core AC document), `make parasitics`; `tests/test_core_ac.py` (tt), `tests/test_core_kcal.py`; pending `integrator:spec:fu` | met on the two cores; the block's ac bench is Part 3's |
 | D3 a resistor outside the device set sets Gm | R1a/R1b are now strings of res_xhigh_po_5p73 (3 x 20.68 um a side, 21.9 kOhm at tt); the sizer's R carries the card's TC with and without it, as the tail does, and the tail's VEB/R share is searched (0-1): the bias stage takes 1, and only shares from 0.8 up leave the calibrated f_u room in the window (bias sizing document), as the review foresaw. tests/test_device_set.py passes on every cell netlist (its listed miss is gone); a copy of the core with res_high_po fails on each of its six units. | `tests/test_device_set.py`, `tests/test_sizer_bandwidth.py`; bias sizing document | met |
-| D5 the flipped-follower loops are not analysed | Both follower loops of core A are broken at the PMOS gates by Middlebrook's double injection (douprim.measure.loopgain, tested on a linear two-pole loop against its hand crossover and margin, where voltage injection alone is shown wrong) at every corner, with no added capacitance and with +200 fF on isnk1, isnk2, ib1a and ib1b: the M1-side loop (M4, M6) holds 16.3-17.3 deg at 15-25 MHz (21.9-23.3 deg with +200 fF), the M2-side loop (M3, M5) 37.8-43.2 deg (45.6-49.6 deg). The +200 fF moves H's largest deviation by +0.08 to +0.20 dB (toward the line; H's peak near 10 MHz lies outside the row's band). The hand loop (two nodes, from the operating point's gm and device capacitances) matches the M2-side crossover within 11% and the M1-side only to 0.62-0.72 (a listed miss). No share of the 1 dB is assigned yet: the load mirror alone takes all of it today. After the re-size (pair 2.3 times larger on isnk1, followers 16/1) the M1-side loop holds 8.3-9.7 deg (13.8-16.1 deg with +200 fF), the M2-side 32.9-37.6 deg (43.5-47.5 deg); H is within -0.40 dB without and +0.21 dB with the routing capacitance to 2 MHz, so the load mirror and the followers share the 1 dB with room for the subtractor's 0.3 dB. The loops' margin is not yet a condition of the sizer. | `make core-ac` (core AC document, 'The follower loops'); `tests/test_loopgain.py`; `tests/test_core_ac.py`; pending `todo:core:follower_loop_stability`, `todo:miss:core_hand_poles` | open: the M1-side loop's margin |
+| D5 the flipped-follower loops are not analysed | Both follower loops of core A are broken at the PMOS gates by Middlebrook's double injection (douprim.measure.loopgain, tested on a linear two-pole loop; gain margin at the phase crossover since the follower-loop repair) at every corner, with every pair of the drawn core's wiring in the bench and with +200 fF more on isnk1, isnk2, ib1a and ib1b. Uncompensated, after the re-size, the M1-side loop held 8.3-9.7 deg. The loops are now compensated (follower loop notes): a Miller MiM of 0.51 pF with a 14.5 kOhm nulling xhigh_po in each loop, the followers at 1.5 uA and the sinks at 5.25 uA, and a 0.41 pF MiM across the degeneration, chosen among fifteen forms by the follower compensation study. The M1-side loop holds 54.9-60.8 deg (48.5-54.4 deg with +200 fF), the M2-side 68.6-74.0 deg (65.5-70.0 deg), every gain margin 17.8 dB or more (core AC document). The 1 dB of row mag_dev is split: the core keeps 0.7 dB (H within 0.65 dB of the line to 2 MHz at every corner, with and without the +200 fF), the subtractor 0.3 dB. The loops are not a condition of the sizer; the study chooses the form and the sizer builds it (data/follower_comp.toml). | `make follower-comp` (follower compensation document); `make core-ac` (core AC document, 'The follower loops'); `tests/test_loopgain.py`; `tests/test_core_ac.py`; `tests/test_follower_comp.py` | done on the schematic with the extracted wiring |
 | D6 the operating point is not unique; damping of either sign | The core AC study checks each corner's operating point against the running state (every node within 50 mV of the rails, I(vdd) within 0.5-2 of the sizer's budget of the cores' branches) and fails a false one; tests hold the check to D6's false state (-12.6 kV, 6.7 mA), a zero-current state, nodes just past each rail and a supply just past each end of the band, and run the bench started from D6's false state at ff_hot_rclow, which lands on the running state. No false state was found on this bench (the bench's start values, none, and D6's, at the corners tried). The damping pole f1 is measured at every corner: 238-1092 Hz, and -0.5 Hz at ff_cold_rchigh (a right-half-plane pole, as the review found near 0.9 Hz) before the re-size; 105-626 Hz, positive at every corner, after it. With xhigh_po strings in the core, ngspice's first Newton step was singular at the cold corners and the core study's DC sweeps landed twice on a state with the tail nodes at -5 kV: the core benches now start from the sizer's stack at the corner and name `.option rshunt=1e15`, and the sweeps start at the output's operating point and fail when it is outside the rails. The convergence aids (start values, the servo's clamp) are named in the deck's header. The block's op bench and its loops for either damping sign are the subtractor issue's. | `make core-ac` (core AC document, 'Operating point'); `tests/test_core_ac.py` | open: the signoff benches' own checks (subtractor issue, Part 3) |
 | D7 what the four-sided trade can reach | The sizer searched toward the review's point (tail to 4 uA, D 1.5-2.5, the pair to 512 um2 a side, short loads that meet the bandwidth condition, the MiM to 30 pF) and took tail 4 uA, D 2.0, pair 32 x 8/2 a side, load 4/8, R 21.9 kOhm a side, MiM 26.1 pF, gms1/Gm 2.3. In simulation every target holds at every corner: magnitude -0.40 dB (+0.21 with +200 fF), f_u 29.18-49.77 kHz with 4.2% and 4.3% of room, IM3 -50.9 dBc, one core's offset 104.5 nA against its 106.1 nA share (the load 95.7 of it), swing and bias spread (+56 mV), 10.75 uA a core. The sizer's closed forms are pessimistic by about 1.5 on the offset and 1 dB on IM3. D7's 1.3 on the load's offset (taken into the sizer's load term) is not borne out here: the core study's hand budget, from the kit's own coefficients with its geometry factor, gives the load 32.0 nA sigma against 31.9 nA simulated, and the sizer's load term is 1.16 times that hand term. | `make size`, `make core-study`, `make core-ac` (core sizing, core study, core AC documents; core re-size notes) | met |
+| E1 the M1-side follower loop rings at every corner | Compensated (row D5). The second opinion keeps the loop closed and drives isnk1 at tt and at the M1-side loop's corner of least margin (ff_hot_rclow): the impedance at isnk1 peaks 0.48 and 0.96 dB over its inductive asymptote, which a two-pole loop has at 57.9 and 53.9 deg against the loop break's 58.0 and 54.9 deg; a 10 nA step overshoots 21.9% and 24.4% with one excursion over 5%, which a two-pole loop has at 46.4 and 44.0 deg, 11.6 deg under the loop break (past the 10 deg asked: the compensated loop is not two-pole, follower loop notes, section 4). On the uncompensated core both methods see the low margin: loop break 18.2 deg, impedance 18.3 deg, step 15.4 deg at tt. | `make core-ac` (core AC document, 'The M1-side loop closed'); `tests/test_core_ac.py` (the uncompensated and compensated closed-loop runs); `tests/test_closedloop.py`; pending `todo:miss:closed_loop_overshoot` | done; the step's second opinion is a listed miss |
+| E2 the in-band figure with +200 fF is the skirt of a peak above the band | H is read to 10 MHz at every corner: its largest rise over the ideal line from 2 to 10 MHz (douprim.measure.acfit.peak_above) is at most +0.35 dB (ff_cold_rchigh, +200 fF), against the study's 1 dB; uncompensated it reached +12.1 dB (follower compensation document, form `none`). With +200 fF H's largest deviation to 2 MHz is -0.40 dB (ss_hot_rchigh), below the line, no longer lifted by a resonance. | `make core-ac` (core AC document, 'H at every corner'); `tests/test_acfit.py`; `tests/test_core_ac.py` | done |
+| E3 only vc's extracted wiring reaches the benches | Every pair of the drawn core's nets (125 pairs, 4.0 pF) from `signoff extract` (data/core_parasitics.csv, `make parasitics`) goes inside each core's copy in the core AC, core-on-bias and core studies; a bench copy that lacks a pair fails (douprim.studies.parasitics.check). The sizer reads the nets' totals: vc's in its C as before, d8's in its load-mirror pole as a reported column (core sizing document). Kept as pairs, the wiring cost more than the totals to ground: the couplings into ib1a and ib1b reach the output, and the floor plan now puts the gate nodes' spines between quiet nets and the bottom group under the spines (follower loop notes, section 2). H stays within 0.65 dB of the line to 2 MHz at every corner with the full wiring. | `tests/test_parasitics.py` (a net of the extraction missing from the benches fails; the committed table against a fresh extraction); `make core-ac`; `make core-study` | done |
+| E4 f_u has 2% of room left at the supply crossings | The core AC study at the crossings (supply crossings document): f_u 28.45 kHz at ff_cold_rchigh at 1.62 V (1.6% inside 28 kHz), 50.88 and 50.54 kHz at ff_hot_rclow and ss_cold_rclow at 1.98 V (2.1% and 2.8% inside 52 kHz), before the subtractor and the common-mode loop. | `make core-supply` (supply crossings document) | open: the block's ac bench |
+| E5 the region check and ngspice disagree on the bias cell's sinks at 1.62 V | At VDD 1.62 V at ff_hot_rclow the core sinks (NISNK1A, 21 units of 5/2 at 0.25 uA) hold -9 mV by the ACM and +64 mV by ngspice's vdsat, with isnk1 at 0.125 V, and at ss_hot_rchigh -5 and +69 mV (supply crossings document). The units run in weak inversion (i_f about 0.6), where the drain current saturates only once VDS passes about 3-4 phi_t (the reverse current falls as exp(-VDS/phi_t)); the ACM's VDSsat = phi_t (sqrt(1 + i_f) + 3) holds that term (about 130 mV at 85 C), BSIM4's vdsat does not (it tends to a small multiple of phi_t in weak inversion), so ngspice's margin is the optimistic one, and the units lose current there as the review saw. VS = VDD - VGS2 falls with VDD, and no sink can saturate below about 4 phi_t, so the mend is a lower VGS2 (a wider M1 and M2 at the same ratio), which raises gms1 and with it the offset; not done here. | `make core-supply` (supply crossings document, 'Regions'); pending `todo:crossing:sinks_1v62` | open: listed |
+| E6 module entry points fail with tracebacks or stale output on bad input | Not taken up yet. | none yet | open |
+| E7 the core studies run at another current than the bias cell gives | Not taken up yet: the core study still runs on ideal bias sources at the design file's currents; the block's benches on the whole schematic are to judge IM3 and offset. | none yet | open |
 | S1 no bench drives the output to 1 uA (second review, case 1) | Holds for the plan: the cores clip at 2 M I0 and no planned bench drives a 1 uA-peak in-band sine. The sizer must require 2 M I0 above 1 uA with margin at the lowest bias corner, and an own check must run the lossy bench with a 1 uA-peak 5 kHz sine at every corner. Neither is built. | pending `todo:check:output_swing` | open |
 | S2 start-up judged on bias currents only (second review, case 2) | Holds in part. The dead state the case describes (an NMOS pair with its gates near 0 V) does not occur in this core, whose PMOS pair conducts at power-up and charges vc; but the core reaches its running state only through the block's DC loops, in up to 327 us after a 10 us ramp with a 5 kHz stand-in loop, so bias currents alone cannot show start-up. The startup bench must judge both cores' vc and output currents, for both ramps at every corner. | `make core-startup` (`docs/core-startup.md`); pending `todo:bench:startup_core_states` | open |
 | C1 the stack breaks at the top of the bias spread | The core study sweeps the output current at every corner with the sinks, the followers' sources and the tail's reference mirrored by transistors (bench 5/2 um units at 0.25 uA), the flat currents and I0 at 0.8 and 1.25, the tail at its law with and without the card's TC: the sized core of the ACM sizer issue failed at sf_cold (M12 -67 mV) and lost its range above 1.25 uA at ss_hot_rchigh; the re-sized core (tail units for headroom, M2 3 in series, I0 1.25 uA) holds every region by +51 mV at least at the operating point of every case, the bench sinks by +81 mV at VS 0.143 V (ss_hot_rchigh, flat 1.25). The sizer's closed form still reads -20 mV for the sinks there (P5). The bias cell's own outputs now feed both cores at all seven corners: every region of both cores and of the cell holds (least +81 mV by the ACM, M7 at fs_hot; ngspice's least is the cell's start-up sense NS2, +30 mV at ff_cold_rchigh), the cores' VS at the bias cell's sinks as the sizer's compliance has it, and the sinks' 1% knee 41-51 mV under the voltage the core puts on them (bias study document). | `make core-study` (core study document, 'Bias spread'; core study notes, 'Attempts'); `tests/test_core_study.py` (tt cases) | done on the schematic (core-on-bias document); the swing at the bias cell's own flat law is not swept (pending `todo:check:output_swing`) |
