@@ -16,7 +16,7 @@ finding that a later issue covers stays `open`, with its row in `signoff/pending
 | R6 R-C extraction of the top with PNPs could be lost | Probe cell with one nfet_01v8, one res_xhigh_po_0p69 and one pnp_05v5 through `signoff extract`: "rc" and "c" both work and match (Core operating point, section "Extraction probe"). The core is signed with `parasitics = "rc"`. | `make probe` (`tests/probe/run.sh`, record `tests/probe/RESULT.md`); `signoff run` pex of cci_core | done |
 | R7 start-up bench could pass a cell stuck at zero | The bias cell has a start-up branch (a 10 x 0.5/20 um PMOS trickle charges `su`; NST and NST2 pull both mirrors' diodes down while `su` is high; NS2, four PTAT units, holds `su` at vss once the cell runs, 3 or more times the trickle at every corner by the sizer). The bias study ramps the supply from 0 V in 10 us and 1 ms at all seven corners and measures each output's settling into 2% of its operating point (itself at least half the typical nominal), and runs a copy with NST and NST2 removed, which stays near zero (bias study document). The first start-up (a 30-unit trickle, one pull-down) left zero 25 us after a 10 us ramp and the flat loop 30 us later (bias study notes). | `make bias-study` (bias study document, 'Power-up'); `tests/test_bias_study.py`; pending `integrator:spec:startup`, `todo:fault:startup_branch_open`, `todo:bench:startup_core_states` | open: the signoff startup bench with the cores' states and the planted fault (Part 3) |
 | R8 the ratio-halved fault could vanish | The fit runs on a fixed W/L grid, one deck a corner, independent of any sizing (`make fit`); the sizer reads only the committed data files (`make size`) and records its choice in the design file, which a test rebuilds and compares; `make` neither refits nor resizes (a test reads the Makefile's `all`). `make size` and `python3 -m douprim.sizer --bias-only` both rewrite design/integrator.toml and the two sizing documents byte for byte (run in the set-up and sizer repair issue: an empty git diff after each); before that repair `make size` printed the bias sizing document's candidate table judged on the uncentred core, so the committed document was the --bias-only pass; the bias stage is now repeated until its choice settles. The planted fault itself is not built. | `tests/test_sizer.py` (`test_committed_design_is_the_build_of_its_recorded_choice`, `test_the_bias_stage_settles_from_the_search_s_uncentred_choice_on_the_committed_files`, `test_the_sizer_reads_only_committed_data`); pending `todo:fault:ratio_halved` | open: the fault comes with the ac bench |
-| R9 CI gate at the wrong core count | `.ci/run` is timed on this machine and once on two cores (`taskset -c 0,1`); each signoff check's seconds go into the closing note. For the first cell: 13.5 s wall on eight cores, and 14.9 s on two cores from a clean clone with an empty HOME (`.ci/run`, signoff drc 5-6 s, pex 2-3 s, lvs 1 s). For the sized core (ACM sizer issue): 45.5 s on eight cores and 48.4 s on two cores (`taskset -c 0,1`), clean clone, empty HOME; pytest 27 s, signoff drc 8-12 s, pex 11-13 s, lvs 3-4 s. For the re-sized core (core study issue): 61 s on eight cores and 110 s on two cores, clean clone, empty HOME; pytest 47 s and 90 s (the core study's tt points included), signoff drc 7/10 s, pex 8/12 s, lvs 2/3 s. `make core-study` alone (not in CI): 85 s on eight cores. For the bias cell issue: 99 s on eight cores and 166 s on two cores (`taskset -c 0,1`), clean clone, empty HOME; pytest 85 s on eight cores (the bias study's and the cores-on-bias tt points add about 25 s), signoff drc 9-12 s, pex 9-15 s, lvs 2-3 s; `make bias-study` is not in CI (435 s for the bias study with 6 jobs, 35 s for the cores on the bias cell with 4). For the set-up and sizer repair issue (CI now makes build/venv from pyproject.toml first): 84 s on eight cores and 134 s on two cores (`taskset -c 0,1`), clean clone, empty HOME; pytest 59 s and 107 s; signoff drc 6/11 s, pex 6/10 s, lvs 2/2 s. A clean clone under `env -i` (empty HOME, PATH /usr/local/bin:/usr/bin:/bin, the system's Python 3.13): `make` 12 s (the venv about 10 s of it), `make test` 62 s. For the core AC issue (the AC study's tt point with its transient, the junction, device-set, acfit and loop-break tests added): 116 s on eight cores and 134 s on two cores (`taskset -c 0,1`), clean clone, empty HOME; pytest 92 s and 107 s; signoff drc 5/6 s, pex 5/9 s, lvs 1/2 s; `make core-ac` alone (not in CI) 25 s with 7 jobs. For the core's re-size for bandwidth (a larger core: 144 devices, 66,451 um2; the fresh extraction of vc's wiring added to the tests): 186 s on eight cores, clean clone, empty HOME (the machine partly busy with other runs); pytest 152 s; signoff drc 9 s, pex 18 s, lvs 3 s; `make core-ac` alone about 20 s with 8 jobs, `make core-study` about 2 minutes with 5, `make size` about 2.5-3 minutes with 7-8. | `.ci/run`; the closing note of each issue | open: it is a standing budget, checked again each layout issue |
+| R9 CI gate at the wrong core count | `.ci/run` is timed on this machine and once on two cores (`taskset -c 0,1`); each signoff check's seconds go into the closing note. For the first cell: 13.5 s wall on eight cores, and 14.9 s on two cores from a clean clone with an empty HOME (`.ci/run`, signoff drc 5-6 s, pex 2-3 s, lvs 1 s). For the sized core (ACM sizer issue): 45.5 s on eight cores and 48.4 s on two cores (`taskset -c 0,1`), clean clone, empty HOME; pytest 27 s, signoff drc 8-12 s, pex 11-13 s, lvs 3-4 s. For the re-sized core (core study issue): 61 s on eight cores and 110 s on two cores, clean clone, empty HOME; pytest 47 s and 90 s (the core study's tt points included), signoff drc 7/10 s, pex 8/12 s, lvs 2/3 s. `make core-study` alone (not in CI): 85 s on eight cores. For the bias cell issue: 99 s on eight cores and 166 s on two cores (`taskset -c 0,1`), clean clone, empty HOME; pytest 85 s on eight cores (the bias study's and the cores-on-bias tt points add about 25 s), signoff drc 9-12 s, pex 9-15 s, lvs 2-3 s; `make bias-study` is not in CI (435 s for the bias study with 6 jobs, 35 s for the cores on the bias cell with 4). For the set-up and sizer repair issue (CI now makes build/venv from pyproject.toml first): 84 s on eight cores and 134 s on two cores (`taskset -c 0,1`), clean clone, empty HOME; pytest 59 s and 107 s; signoff drc 6/11 s, pex 6/10 s, lvs 2/2 s. A clean clone under `env -i` (empty HOME, PATH /usr/local/bin:/usr/bin:/bin, the system's Python 3.13): `make` 12 s (the venv about 10 s of it), `make test` 62 s. For the core AC issue (the AC study's tt point with its transient, the junction, device-set, acfit and loop-break tests added): 116 s on eight cores and 134 s on two cores (`taskset -c 0,1`), clean clone, empty HOME; pytest 92 s and 107 s; signoff drc 5/6 s, pex 5/9 s, lvs 1/2 s; `make core-ac` alone (not in CI) 25 s with 7 jobs. For the core's re-size for bandwidth (a larger core: 144 devices, 66,451 um2; the fresh extraction of vc's wiring added to the tests): 186 s on eight cores, clean clone, empty HOME (the machine partly busy with other runs); pytest 152 s; signoff drc 9 s, pex 18 s, lvs 3 s; `make core-ac` alone about 20 s with 8 jobs, `make core-study` about 2 minutes with 5, `make size` about 2.5-3 minutes with 7-8. With the follower loops compensated (the core AC study's tt point and the closed-loop runs of the compensated and uncompensated core in the tests): 304 s on eight cores (pytest 264 s) and 334 s on two cores (pytest 294 s; signoff drc 13 s, pex 23 s, lvs 3 s), clean clones with an empty HOME. | `.ci/run`; the closing note of each issue | open: it is a standing budget, checked again each layout issue |
 | R10 work items far larger than three hours | Work follows architecture section 10; this issue is its item 1. | the issue list | done |
 | D1 the load mirror's pole bends the -20 dB/decade line by 6 dB at 1-2 MHz | The core was re-sized (core re-size notes): the sizer now asks the load mirror's pole, gm9 over d8's capacitance from the ACM's gate capacitance and the kit run's C'ox, overlap and junction coefficients, to be at least 5 MHz at every corner (5.07-8.30 MHz for the sized core; tests hold the pole to a term-by-term hand sum and the condition just inside and past 5 MHz). The load is now 4/8 a side (was 2 x 16/20), the tail 4 uA, D 2.0. The core AC study (two cores on cci_bias, vc's extracted wiring on) gives the largest deviation -0.40 dB (ss_hot_rchigh, 2 MHz) and +0.21 dB with +200 fF on the follower nets: within the row's 1 dB and the 0.5 dB aim at every corner. The sizer's pole at tt (6.45 MHz) is 1.36 times the AC's d8 figure (4.75 MHz), past the 30% asked; ngspice's own capacitances give 6.89 MHz, so the AC figure, which also holds the pair's input pole, is the one the hand models do not describe (a listed miss). | `make size` (core sizing document), `make core-ac` (core AC document); `tests/test_sizer_bandwidth.py`, `tests/test_core_ac.py` (tt); pending `todo:miss:sizer_load_pole`, `integrator:spec:mag_dev` | met on the two cores; the block's ac bench is Part 3's |
 | D2 f_u centred on a figure that is not the specification's | f_u is now measured by the AC unity crossing (douprim.measure.acfit, tested against an ideal integrator, an extra pole and a doublet by hand): 29.66-51.20 kHz over the seven corners, inside 28-52 kHz, 1.5% from 52 kHz at ss_cold_rclow and ff_hot_rclow and 5.9% from 28 kHz at ff_cold_rchigh; the transient slopes of the core-on-bias bench read 0.7-4.9% lower on the same netlists (most at ff_cold_rchigh), the sense and size the review found. The review's 52.10 and 52.22 kHz at ss_cold_rclow and ff_hot_rclow were not reproduced: the project's bench reads at most 51.60 kHz over the corners on the netlists before the junctions (junctions document) and 51.18 and 51.20 kHz there with them. The drains now on vc lower the AC f_u by 0.5-0.8%. With the core re-sized (core re-size notes), the K calibration comes from the AC crossing (the core AC study writes data/k_calibration.csv; the transient is a second opinion, now -0.3 to +0.0% of the AC), and the benches carry vc's wiring from the core's own extraction (1.41 pF, `signoff extract`, held to a fresh extraction by a test): f_u runs 29.18-49.77 kHz, 4.2% inside 28 kHz (ff_cold_rchigh) and 4.3% inside 52 kHz (ff_hot_rclow), past the 3% aimed at; f_u at tt is 0.941 of the sizer's, and a copy with M2's W/L 1.5 times larger crosses 1.523 times higher. The bias cell's multi-unit references are its layout's. | `make core-ac` (core AC document), `make parasitics`; `tests/test_core_ac.py` (tt), `tests/test_core_kcal.py`; pending `integrator:spec:fu` | met on the two cores; the block's ac bench is Part 3's |
