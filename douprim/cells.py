@@ -60,11 +60,15 @@ class Cell:
 
 
 def _primitive(section: str, index: int, entry: dict) -> Instance:
-    where = f"{section}.device[{index}]"
-    kind = entry.get("primitive")
+    return device(entry.get("primitive"), entry.get("params", {}), entry.get("members", []),
+                  f"{section}.device[{index}]")
+
+
+def device(kind, params: dict, members_: list, where: str) -> Instance:
+    """One instance of a design file's device table: its primitive (kind, params) and members [name, [nets]]."""
     if kind not in KINDS:
         raise DesignError(f"{where}: primitive {kind!r} is not one of {list(KINDS)}")
-    params = dict(entry.get("params", {}))
+    params = dict(params)
     if "ratio" in params:
         params["ratio"] = tuple(params["ratio"])
     try:
@@ -74,7 +78,7 @@ def _primitive(section: str, index: int, entry: dict) -> Instance:
     except ParameterError as exc:
         raise DesignError(f"{where}: {exc}") from None
     members = []
-    for m in entry.get("members", []):
+    for m in members_:
         if (not isinstance(m, list) or len(m) != 2 or not isinstance(m[0], str)
                 or not isinstance(m[1], list)):
             raise DesignError(f"{where}: member {m!r} is not [name, [nets...]]")

@@ -189,7 +189,7 @@ def test_a_form_lacking_another_net_of_the_table_fails(core, monkeypatch):
     table = dict(parasitics.read())
     table[("nonet", "vss")] = 1e-15
     monkeypatch.setattr(parasitics, "read", lambda *a, **k: table)
-    with pytest.raises(fc.StudyError, match=r"lacks the drawn core's nets \['nonet'\]"):
+    with pytest.raises(fc.StudyError, match=r"lacks the drawn core's nets: .*\['nonet'\]"):
         fc.wiring(fc.core_form(core, FORM["nulled_0p5"]))
 
 
@@ -197,7 +197,7 @@ def test_a_form_lacking_ta_fails_on_the_drawn_core_s_wiring(core):
     """A core without the split tail's ta (its devices on ta taken out) is no copy of the drawn core."""
     cell = fc.core_form(core, FORM["none"])
     kept = [i for i in cell.instances if not any("ta" in nets for _, nets in i.members)]
-    with pytest.raises(fc.StudyError, match="lacks the drawn core's nets .*'ta'"):
+    with pytest.raises(fc.StudyError, match="lacks the drawn core's nets: .*'ta'"):
         fc.wiring(cells.Cell(cell.name, cell.ports, kept, cell.sizes))
 
 

@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------
+# test_netcap.py  tests of the wiring capacitance by net and by pair
+# ---------------------------------------------------------------------------
 """douprim.measure.netcap: the wiring capacitance on one net of an extracted netlist."""
 import pytest
 
@@ -55,3 +58,21 @@ def test_a_missing_or_empty_file_or_an_untouched_net_fails(tmp_path):
         netcap.total(_write(tmp_path, "\n"), "vc")
     with pytest.raises(netcap.NetCapError, match="no C element touches net d8"):
         netcap.total(_write(tmp_path), "d8")
+
+
+def test_pairs_sum_each_pair_of_nets_in_either_order_and_leave_one_net_out(tmp_path):
+    got = netcap.pairs(_write(tmp_path, NETLIST.replace("Cw3 in__l0 vss__l1 5e-15", "Cw3 vss__l1 in__l0 5e-15\nCw5 in vss 1e-15")))
+    assert set(got) == {("vc", "vss"), ("in", "vc"), ("in", "vss"), ("vcx", "vss")}
+    assert got[("in", "vss")]["c_f"] == pytest.approx(6e-15) and got[("in", "vss")]["elements"] == 2
+    assert got[("vc", "vss")]["c_f"] == pytest.approx(7.5e-14) and got[("in", "vc")]["c_f"] == pytest.approx(2e-15)
+
+
+def test_pairs_fail_on_a_missing_or_garbled_netlist_or_one_with_no_pair(tmp_path):
+    with pytest.raises(netcap.NetCapError, match="no extracted netlist"):
+        netcap.pairs(tmp_path / "none.spice")
+    with pytest.raises(netcap.NetCapError, match="two nodes and a value"):
+        netcap.pairs(_write(tmp_path, NETLIST.replace("Cw1 in__l0 vc 2f", "Cw1 in__l0 2f")))
+    with pytest.raises(netcap.NetCapError, match="not a capacitance"):
+        netcap.pairs(_write(tmp_path, NETLIST.replace("Cw1 in__l0 vc 2f", "Cw1 in__l0 vc two")))
+    with pytest.raises(netcap.NetCapError, match="no C element between two nets"):
+        netcap.pairs(_write(tmp_path, ".subckt x a\nC0 a__1 a__2 1f\n.ends\n"))

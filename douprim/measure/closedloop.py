@@ -11,7 +11,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from douprim.measure import finite
+from douprim.measure import acfit, finite
 
 # A slope off 20 dB/decade by d at f_ref sets the asymptote off by about d/4.6 dB: at 1 dB/decade
 # 0.22 dB of peaking, 1.3 deg of margin at 45 deg and 3.2 deg at 60 deg (synthetic loops, tried).
@@ -278,36 +278,48 @@ def step_figures(t, x, t_step, settle_frac=SETTLE_FRAC) -> dict:
 
 
 # -- records ---------------------------------------------------------------------------------
-def read_record(path, scale: str, vector: str | None = None) -> tuple[np.ndarray, np.ndarray]:
-    """(scale, values) of one vector of a wrdata file written with wr_vecnames and
-    wr_singlescale: scale 'frequency' (an AC run, complex values from re and im columns) or
-    'time' (a transient run, real values). vector None needs exactly one in the file. Fails on
-    a missing or empty file, another header, a missing vector, a short or non-numeric row, a
-    non-finite field or fewer than 2 rows."""
-    if scale not in ("frequency", "time"):
-        raise ClosedLoopError(f"scale {scale!r} is neither 'frequency' nor 'time'")
-    path = Path(path)
+def _lines(path: Path) -> list[tuple[int, list[str]]]:
     try:
-        text = path.read_text()
+        text = Path(path).read_text()
     except OSError as exc:
         raise ClosedLoopError(f"cannot read the record {path}: {exc.strerror or exc}") from None
     lines = [(no, ln.split()) for no, ln in enumerate(text.splitlines(), 1) if ln.strip()]
     if not lines:
         raise ClosedLoopError(f"the record {path} is empty")
+    return lines
+
+
+def _vector(path, names: list[str], vector: str | None) -> str:
+    if vector is None:
+        if len(names) != 1:
+            raise ClosedLoopError(f"{path}: {len(names)} vectors {names}; name the one to take")
+        return names[0]
+    if vector.lower() not in names:
+        raise ClosedLoopError(f"{path}: no column {vector.lower()!r}; the record holds {names}")
+    return vector.lower()
+
+
+def read_record(path, scale: str, vector: str | None = None) -> tuple[np.ndarray, np.ndarray]:
+    """(scale, values) of one vector of a wrdata file written with wr_vecnames and
+    wr_singlescale: scale 'frequency' (an AC run, complex values: douprim.measure.acfit.read_record)
+    or 'time' (a transient run, real values). vector None needs exactly one in the file. Fails on
+    a missing or empty file, another header, a missing vector, a short or non-numeric row, a
+    non-finite field or too few rows."""
+    if scale not in ("frequency", "time"):
+        raise ClosedLoopError(f"scale {scale!r} is neither 'frequency' nor 'time'")
+    lines = _lines(path)
     no, head = lines[0]
     head = [h.lower() for h in head]
     if head[0] != scale:
         raise ClosedLoopError(f"{path}, line {no}: the header starts {head[0][:40]!r}, not {scale!r}")
-    width = 2 if scale == "frequency" else 1
-    names = head[1::width]
-    if (len(head) - 1) % width or (width == 2 and head[1::2] != head[2::2]):
-        raise ClosedLoopError(f"{path}, line {no}: the columns are not re and im pairs of an AC run")
-    if vector is None:
-        if len(names) != 1:
-            raise ClosedLoopError(f"{path}: {len(names)} vectors {names}; name the one to take")
-        vector = names[0]
-    if vector.lower() not in names:
-        raise ClosedLoopError(f"{path}: no column {vector.lower()!r}; the record holds {names}")
+    if scale == "frequency":
+        if len(head) % 2 == 0 or head[1::2] != head[2::2]:
+            raise ClosedLoopError(f"{path}, line {no}: the columns are not re and im pairs of an AC run")
+        try:
+            return acfit.read_record(path, _vector(path, head[1::2], vector))
+        except acfit.AcFitError as exc:
+            raise ClosedLoopError(str(exc)) from None
+    vector = _vector(path, head[1:], vector)
     rows = []
     for no, fields in lines[1:]:
         if len(fields) != len(head):
@@ -322,9 +334,7 @@ def read_record(path, scale: str, vector: str | None = None) -> tuple[np.ndarray
     if len(rows) < 2:
         raise ClosedLoopError(f"the record {path} has {len(rows)} rows; at least 2 are needed")
     data = np.array(rows)
-    col = 1 + width * names.index(vector.lower())
-    values = data[:, col] + 1j * data[:, col + 1] if width == 2 else data[:, col]
-    return data[:, 0], values
+    return data[:, 0], data[:, 1 + head[1:].index(vector)]
 
 
 # -- command line ----------------------------------------------------------------------------

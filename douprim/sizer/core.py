@@ -146,10 +146,39 @@ def wiring_vc(data, d: Design) -> float:
     return VC_WIRING_F_PER_UM2 * d.mim_units * d.mim_side ** 2
 
 
-def c_mim(data, corner, d: Design) -> float:
+def mim_f(data, corner, w: float, l: float, units: int = 1) -> float:
+    """A MiM of `units` units of w x l um at a corner, by the kit run's area and perimeter coefficients, F."""
     k = data.kit[corner]
-    s = d.mim_side
-    return d.mim_units * (k.c_mim_area_f_per_um2 * s * s + k.c_mim_perim_f_per_um * 4 * s)
+    return units * (k.c_mim_area_f_per_um2 * w * l + k.c_mim_perim_f_per_um * 2 * (w + l))
+
+
+def c_mim(data, corner, d: Design) -> float:
+    return mim_f(data, corner, d.mim_side, d.mim_side, d.mim_units)
+
+
+def compensation_parts(cc, rz, cs, cb, tail_form: str = "split") -> list[tuple[str, dict, list]]:
+    """The follower loops' compensation as (primitive, params, members) of the design file's devices: for
+    each loop (ib1b onto isnk1, ib1a onto isnk2) the Miller MiM CCk from the gate node (through the nulling
+    resistor RZk and its node zk) to the follower's source, the MiM CSk from the gate node to vdd; CB1 across
+    the degeneration (ta to tb). cc, cb: (w, l) um; rz: (units, l) um of res_xhigh_po RZ_W wide; cs: (w, l)
+    or (w, l, units); None leaves a part out."""
+    out = []
+    for k, gate, src in (("1", "ib1b", "isnk1"), ("2", "ib1a", "isnk2")):
+        if cc is not None:
+            node = gate
+            if rz is not None:
+                node = f"z{k}"
+                out.append(("resistor", {"kind": "xhigh_po", "w": RZ_W, "l": float(rz[1]), "multiplier": 1,
+                                         "ratio": [int(rz[0])]}, [[f"RZ{k}", [gate, node, "vss"]]]))
+            out.append(("mim", {"w": cc[0], "l": cc[1], "multiplier": 1}, [[f"CC{k}", [node, src]]]))
+        if cs is not None:
+            out.append(("mim", {"w": cs[0], "l": cs[1], "multiplier": int(cs[2]) if len(cs) > 2 else 1},
+                        [[f"CS{k}", [gate, "vdd"]]]))
+    if cb is not None:
+        if tail_form != "split":
+            raise SizerError("a MiM across the degeneration needs the split tail's ta and tb")
+        out.append(("mim", {"w": cb[0], "l": cb[1], "multiplier": 1}, [["CB1", ["ta", "tb"]]]))
+    return out
 
 
 # -- K_core and f_u ---------------------------------------------------------------------------------

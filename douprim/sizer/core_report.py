@@ -8,10 +8,11 @@ import math
 
 from douprim import ROOT
 
-from douprim.sizer.data import SizerError, read_parasitics, window
+from douprim.primitives import ResistorString
+from douprim.sizer.data import read_parasitics, window
 from douprim.sizer.devices import flat_scale, gm_over_id, highest, i_f, lowest, tail_law
 from douprim.sizer.writers import COMMAND, device_tables, inline_table, micro, names_toml
-from douprim.sizer.core import (A0_ASSUMED, BW_POLE_MIN_HZ, RZ_W, Design, FLAT_SPREAD, IM3_PAIR_TARGET_DBC, LOAD_SI,
+from douprim.sizer.core import (A0_ASSUMED, BW_POLE_MIN_HZ, compensation_parts, mim_f, Design, FLAT_SPREAD, IM3_PAIR_TARGET_DBC, LOAD_SI,
                                 OFFSET_TARGET_NA, REGION_MARGIN_V, TONES_PEAK_A, VDS1_MAX_V, VOUT_V, Verdict,
                                 c_mim, wiring_vc, least_margin, sink_device, stack_cases)
 from douprim.sizer.core_search import Choice, LOAD_UNIT_W_MAX, choice_toml, sink_current
@@ -254,48 +255,25 @@ PORTS = ["in", "out", "vc", "ib1a", "ib1b", "isnk1", "isnk2", "itail", "vdd", "v
 
 def compensation_rows(data, d: Design) -> list[str]:
     """The compensation parts' rows of the report's device table."""
-    k = data.kit["tt"]
-
-    def pf(size):
-        n = int(size[2]) if len(size) > 2 else 1
-        return n * (k.c_mim_area_f_per_um2 * size[0] * size[1] + k.c_mim_perim_f_per_um * 2 * (size[0] + size[1])) * 1e12
-
     out = []
-    if d.cc is not None:
-        out.append(f"| CC1, CC2 | Miller MiM of each follower loop | {d.cc[0]:g} x {d.cc[1]:g} um | {pf(d.cc):.2f} pF at tt |")
-    if d.rz is not None:
-        out.append(f"| RZ1, RZ2 | nulling resistor in series with CC1, CC2 | {int(d.rz[0])} x res_xhigh_po_0p69 "
-                   f"{d.rz[1]:g} um | {int(d.rz[0]) * 2000 * d.rz[1] / RZ_W / 1e3:.1f} kOhm body, nominal |")
-    if d.cs is not None:
-        units = int(d.cs[2]) if len(d.cs) > 2 else 1
-        out.append(f"| CS1, CS2 | MiM from each loop's gate node to vdd | {units} x {d.cs[0]:g} x {d.cs[1]:g} um | "
-                   f"{pf(d.cs):.2f} pF at tt |")
-    if d.cb is not None:
-        out.append(f"| CB1 | MiM across the degeneration (ta to tb) | {d.cb[0]:g} x {d.cb[1]:g} um | {pf(d.cb):.2f} pF at tt |")
+    for prim, p, members in compensation_parts(d.cc, d.rz, d.cs, d.cb, d.tail_form):
+        names, nets = ", ".join(m[0] for m in members), members[0][1]
+        if prim == "resistor":
+            r = ResistorString(kind=p["kind"], w=p["w"], l=p["l"], ratio=tuple(p["ratio"])).nominal_ohm()
+            out.append(f"| {names} | nulling resistor in series with the Miller MiM | {p['ratio'][0]} x "
+                       f"res_xhigh_po_{p['w']:g} {p['l']:g} um | {r / 1e3:.1f} kOhm body, nominal |")
+        else:
+            what = {"CC": "Miller MiM of each follower loop", "CS": "MiM from each loop's gate node to vdd",
+                    "CB": "MiM across the degeneration (ta to tb)"}[members[0][0][:2]]
+            c = mim_f(data, "tt", p["w"], p["l"], p["multiplier"])
+            out.append(f"| {names} | {what} | {p['multiplier']} x {p['w']:g} x {p['l']:g} um | {c * 1e12:.2f} pF at tt |")
     return out
 
 
 def compensation_devices(d: Design) -> list:
-    """The follower loops' compensation parts of the design file: for each loop (ib1b onto isnk1, ib1a onto
-    isnk2) the Miller MiM CCk from the gate node (through the nulling resistor RZk and its node zk) to the
-    follower's source, the MiM CSk from the gate node to vdd; CB1 across the degeneration (ta to tb)."""
-    out = []
-    for k, gate, src in (("1", "ib1b", "isnk1"), ("2", "ib1a", "isnk2")):
-        if d.cc is not None:
-            node = gate
-            if d.rz is not None:
-                node = f"z{k}"
-                out.append(("resistor", inline_table(kind="xhigh_po", w=RZ_W, l=float(d.rz[1]), multiplier=1,
-                                                     ratio=[int(d.rz[0])]), [[f"RZ{k}", [gate, node, "vss"]]]))
-            out.append(("mim", inline_table(w=d.cc[0], l=d.cc[1], multiplier=1), [[f"CC{k}", [node, src]]]))
-        if d.cs is not None:
-            out.append(("mim", inline_table(w=d.cs[0], l=d.cs[1], multiplier=int(d.cs[2]) if len(d.cs) > 2 else 1),
-                        [[f"CS{k}", [gate, "vdd"]]]))
-    if d.cb is not None:
-        if d.tail_form != "split":
-            raise SizerError("a MiM across the degeneration needs the split tail's ta and tb")
-        out.append(("mim", inline_table(w=d.cb[0], l=d.cb[1], multiplier=1), [["CB1", ["ta", "tb"]]]))
-    return out
+    """The compensation parts of the design file (douprim.sizer.core.compensation_parts), as device tables."""
+    return [(prim, inline_table(**p), members) for prim, p, members in compensation_parts(d.cc, d.rz, d.cs, d.cb,
+                                                                                          d.tail_form)]
 
 
 def design_toml(d: Design, v: Verdict, ch: Choice | None = None) -> str:

@@ -42,7 +42,7 @@ import numpy as np
 from douprim import ROOT, biasbench, cells, spice
 from douprim.measure import acfit, closedloop, finite, loopgain, opcheck
 from douprim.sizer.bias import bias_laws, read_bias
-from douprim.sizer.core import fu_terms, load_pole, r_degen
+from douprim.sizer.core import fu_terms, load_pole, mim_f, r_degen
 from douprim.sizer.core_search import build, read_choice
 from douprim.sizer.data import KCAL_CSV, SizerError, load, window
 from douprim.studies import core_on_bias as cob
@@ -274,15 +274,15 @@ def compensation(core, corner: str) -> dict:
     """loop -> (miller, c1_extra) of the core's compensation parts at a corner: the Miller MiM's C by the kit
     run's area and perimeter coefficients with its nulling xhigh_po's nominal body resistance (the
     primitive's sheet; heads and TC left out), or None; a MiM from the gate node to vdd as node 1's extra C."""
-    k = load(kcal_csv=None).kit[spice.base(corner)]
+    data = load(kcal_csv=None)
     prims = {n: i.primitive for i in core.instances for n in i.names}
 
-    def mim_f(m):
-        return m.multiplier * (k.c_mim_area_f_per_um2 * m.w * m.l + k.c_mim_perim_f_per_um * 2 * (m.w + m.l))
+    def c_of(m):
+        return mim_f(data, spice.base(corner), m.w, m.l, m.multiplier)
     out = {}
     for loop, (cc, rz, cs) in COMP_PARTS.items():
-        miller = (mim_f(prims[cc]), prims[rz].nominal_ohm() if rz in prims else 0.0) if cc in prims else None
-        out[loop] = (miller, mim_f(prims[cs]) if cs in prims else 0.0)
+        miller = (c_of(prims[cc]), prims[rz].nominal_ohm() if rz in prims else 0.0) if cc in prims else None
+        out[loop] = (miller, c_of(prims[cs]) if cs in prims else 0.0)
     return out
 
 
@@ -405,12 +405,15 @@ def run_closed(corner: str, core=None, bias=None, folder: Path | None = None, pa
 def sense_wiring(core, copy) -> dict:
     """The wiring of the sense copy: M2's inner nodes that the copy lacks taken onto its last one."""
     pairs = parasitics.read()
-    have = parasitics.netlist_nets(copy.netlist(source=SENSE_SOURCE))
+    have = parasitics.cell_nets(copy, SENSE_SOURCE)
     inner = sorted(n for n in have if n.startswith("M2_x"))
     gone = {n for ab in pairs for n in ab if n.startswith("M2_x") and n not in have}
     if gone and not inner:
         raise StudyError(f"the sense copy has no inner node of M2 to take {sorted(gone)} onto")
-    return parasitics.rejoin(pairs, {n: inner[-1] for n in gone})
+    try:
+        return parasitics.for_copy(copy, SENSE_SOURCE, {n: inner[-1] for n in gone}, pairs)
+    except parasitics.ParasiticsError as exc:
+        raise StudyError(str(exc)) from None
 
 
 def least_m1side(results: list[dict]) -> str:
@@ -453,27 +456,47 @@ def room(fu: float, window: tuple[float, float]) -> float:
     return min(fu / lo - 1, 1 - fu / hi)
 
 
+def loop_items(results: list[dict]) -> list[tuple[str, str, str, dict]]:
+    """(corner, loop, 'bare' | '+200 fF', margins) of both loops of every result, each margin checked: a
+    phase margin, and a gain margin or, where the phase never reached -180 deg, its floor, must be numbers
+    (StudyError otherwise); fails on no loop."""
+    items = [(r["corner"], k, tag, m) for r in results
+             for tag, ls in (("bare", r["loops"]), ("+200 fF", r["loops_route"])) for k, m in ls.items()]
+    if not items:
+        raise StudyError("no loop to judge")
+    for c, k, t, m in items:
+        finite(f"{c} {k} {t} phase margin", m["pm_deg"], StudyError)
+        if math.isinf(m["gm_db"]) and m["gm_db"] > 0:
+            finite(f"{c} {k} {t} gain margin's floor", m["gm_floor_db"], StudyError)
+        else:
+            finite(f"{c} {k} {t} gain margin", m["gm_db"], StudyError)
+    return items
+
+
+def gm_value(m: dict) -> float:
+    """A loop's gain margin, or its floor where the phase never reached -180 deg within the sweep (the margin
+    is at least that)."""
+    return m["gm_floor_db"] if math.isinf(m["gm_db"]) else m["gm_db"]
+
+
+def least_margins(items) -> tuple[tuple, tuple]:
+    """The loop items (loop_items) of the least phase margin and of the least gain margin (gm_value); the
+    first on a tie."""
+    return min(items, key=lambda x: x[3]["pm_deg"]), min(items, key=lambda x: gm_value(x[3]))
+
+
 def loop_verdict(results: list[dict]) -> tuple[bool, str]:
     """Both loops' phase margin at least PM_AIM_DEG and gain margin at least GM_AIM_DB at every corner, with
     and without the routing capacitance."""
-    items = [(r["corner"], k + (" +200 fF" if tag else ""), m) for r in results
-             for tag, ls in (("", r["loops"]), ("_route", r["loops_route"])) for k, m in ls.items()]
-    if not items:
-        raise StudyError("no loop to judge")
-    for c, k, m in items:
-        finite(f"{c} {k} phase margin", m["pm_deg"], StudyError)
-        if math.isinf(m["gm_db"]) and m["gm_db"] > 0:
-            finite(f"{c} {k} gain margin's floor", m["gm_floor_db"], StudyError)
-        else:
-            finite(f"{c} {k} gain margin", m["gm_db"], StudyError)
-    pm = min(items, key=lambda x: x[2]["pm_deg"])
-    gm = min(items, key=lambda x: x[2]["gm_db"])
-    def gm_low(m):
-        return m["gm_floor_db"] < GM_AIM_DB if math.isinf(m["gm_db"]) else m["gm_db"] < GM_AIM_DB
-    bad = [f"{c} {k}" for c, k, m in items if m["pm_deg"] < PM_AIM_DEG or gm_low(m)]
-    gm_text = (f"over {gm[2]['gm_floor_db']:.0f} dB (no phase crossover)" if math.isinf(gm[2]["gm_db"])
-               else f"{gm[2]['gm_db']:.1f} dB ({gm[1]}, {gm[0]})")
-    return not bad, (f"least PM {pm[2]['pm_deg']:.1f} deg ({pm[1]}, {pm[0]}), least GM {gm_text}; at least "
+    items = loop_items(results)
+    pm, gm = least_margins(items)
+
+    def name(x):
+        return x[1] + ("" if x[2] == "bare" else f" {x[2]}")
+    bad = [f"{x[0]} {name(x)}" for x in items if x[3]["pm_deg"] < PM_AIM_DEG or gm_value(x[3]) < GM_AIM_DB]
+    gm_text = (f"over {gm[3]['gm_floor_db']:.0f} dB (no phase crossover)" if math.isinf(gm[3]["gm_db"])
+               else f"{gm[3]['gm_db']:.1f} dB ({name(gm)}, {gm[0]})")
+    return not bad, (f"least PM {pm[3]['pm_deg']:.1f} deg ({name(pm)}, {pm[0]}), least GM {gm_text}; at least "
                      f"{PM_AIM_DEG:g} deg and {GM_AIM_DB:g} dB asked" + (f"; under: {', '.join(bad)}" if bad else ""))
 
 

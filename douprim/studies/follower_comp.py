@@ -20,7 +20,7 @@ from pathlib import Path
 from douprim import ROOT, cells, spice
 from douprim.cells import Instance
 from douprim.measure import acfit, finite
-from douprim.primitives import MimArray, ResistorString
+from douprim.sizer.core import RZ_W, compensation_parts, mim_f
 from douprim.sizer.data import SizerError, load
 from douprim.studies import core_ac as ca
 from douprim.studies import core_on_bias as cob
@@ -32,15 +32,14 @@ DATA = ROOT / "data" / "follower_comp.toml"
 COMMAND = "python3 -m douprim.studies.follower_comp"
 SOURCE = "design/integrator.toml (a compensation form of douprim.studies.follower_comp, in a run folder)"
 
-# targets
-PM_MIN_DEG, GM_MIN_DB = 45.0, 10.0      # both loops, every corner, with and without the routing capacitance
+# targets: the core AC study's
+PM_MIN_DEG, GM_MIN_DB = ca.PM_AIM_DEG, ca.GM_AIM_DB   # both loops, every corner, with and without the routing C
 PM_AIM_DEG = 60.0                       # the project's aim
-MAG_AIM_DB = 0.7                        # H within this of the ideal line to 2 MHz (the subtractor keeps 0.3)
-PEAK_MAX_DB = 1.0                       # no rise of H over the line from 2 to 10 MHz past this
-ROOM_MIN = 0.03                         # f_u's room to each end of row fu's window
+MAG_AIM_DB = ca.MAG_CORE_DB             # H within this of the ideal line to 2 MHz (the subtractor keeps 0.3)
+PEAK_MAX_DB = ca.PEAK_MAX_DB            # no rise of H over the line from 2 to 10 MHz past this
+ROOM_MIN = ca.ROOM_AIM                  # f_u's room to each end of row fu's window
 
 UNIT_A = 0.25e-6                        # one unit of the bias cell's ib1 sources and sinks
-RZ_W = 0.69                             # um, the nulling resistor's xhigh_po width
 COMP_NAMES = ("CC1", "CC2", "RZ1", "RZ2", "CS1", "CS2", "CB1")
 JOIN = {"z1": "ib1b", "z2": "ib1a"}     # a form without the nulling resistors: their nodes' wiring goes here
 
@@ -95,32 +94,19 @@ def strip(core) -> list[Instance]:
     return [i for i in core.instances if not set(i.names) & set(COMP_NAMES)]
 
 
-def _mim(size, name, top, bottom) -> Instance:
-    """A MiM of size (w, l) or (w, l, units)."""
-    return Instance(MimArray(w=size[0], l=size[1], multiplier=size[2] if len(size) > 2 else 1), [(name, (top, bottom))])
-
-
 def core_form(core, form: Form) -> cells.Cell:
-    """The core with the form's parts (and M5/M6's units) in place of the design's compensation."""
+    """The core with the form's parts (douprim.sizer.core.compensation_parts, as the sizer builds them) and
+    M5/M6's units in place of the design's compensation."""
     inst = []
     for i in strip(core):
         if form.shunt_units is not None and "M5" in i.names:
             i = Instance(replace(i.primitive, multiplier=form.shunt_units), i.members)
         inst.append(i)
-    loops = (("1", "ib1b", "isnk1"), ("2", "ib1a", "isnk2"))
-    for k, gate, src in loops:
-        if form.cc is not None:
-            node = gate
-            if form.rz is not None:
-                node = f"z{k}"
-                units, length = form.rz
-                inst.append(Instance(ResistorString(kind="xhigh_po", w=RZ_W, l=length, ratio=(units,)),
-                                     [(f"RZ{k}", (gate, node, "vss"))]))
-            inst.append(_mim(form.cc, f"CC{k}", node, src))
-        if form.cs is not None:
-            inst.append(_mim(form.cs, f"CS{k}", gate, "vdd"))
-    if form.cb is not None:
-        inst.append(_mim(form.cb, "CB1", "ta", "tb"))
+    try:
+        parts = compensation_parts(form.cc, form.rz, form.cs, form.cb, core.sizes.get("tail_form", "split"))
+        inst += [cells.device(prim, p, members, f"form {form.name}") for prim, p, members in parts]
+    except (SizerError, cells.DesignError) as exc:
+        raise StudyError(str(exc)) from None
     sizes = dict(core.sizes, ib1_ua=form.ib1_ua, isnk_ua=form.isnk_ua)
     return cells.Cell(core.name, core.ports, inst, sizes)
 
@@ -156,23 +142,16 @@ def bias_form(bias, form: Form) -> cells.Cell:
 def wiring(core_v) -> dict:
     """The drawn core's wiring for a form: nodes the form lacks (the nulling resistors' z1, z2) taken onto
     the gate nodes; any other net of the table that the form lacks fails."""
-    pairs = parasitics.read()
-    have = parasitics.netlist_nets(core_v.netlist(source=SOURCE))
-    join = {n: g for n, g in JOIN.items() if n not in have}
-    pairs = parasitics.rejoin(pairs, join)
-    missing = sorted({n for ab in pairs for n in ab} - have)
-    if missing:
-        raise StudyError(f"the form lacks the drawn core's nets {missing}")
-    return pairs
+    try:
+        return parasitics.for_copy(core_v, SOURCE, JOIN)
+    except parasitics.ParasiticsError as exc:
+        raise StudyError(f"the form lacks the drawn core's nets: {exc}") from None
 
 
 # -- costs ------------------------------------------------------------------------------------------
 def mim_pf(data, size) -> float:
-    """A MiM of size (w, l) or (w, l, units) at tt by the kit run's area and perimeter coefficients, pF."""
-    k = data.kit["tt"]
-    w, l = size[:2]
-    n = size[2] if len(size) > 2 else 1
-    return n * (k.c_mim_area_f_per_um2 * w * l + k.c_mim_perim_f_per_um * 2 * (w + l)) * 1e12
+    """A MiM of size (w, l) or (w, l, units) at tt (douprim.sizer.core.mim_f), pF."""
+    return mim_f(data, "tt", size[0], size[1], size[2] if len(size) > 2 else 1) * 1e12
 
 
 def area_um2(form: Form) -> float:
@@ -220,33 +199,24 @@ def run_all(forms, corners, jobs: int) -> dict:
 
 
 # -- judging ----------------------------------------------------------------------------------------
-def loop_items(rows: list[dict]) -> list[tuple[str, str, str, dict]]:
-    """(corner, loop, 'bare' | '+200 fF', margins) of every loop of every row."""
-    return [(r["corner"], k, tag, m) for r in rows for tag, ls in (("bare", r["loops"]), ("+200 fF", r["loops_route"]))
-            for k, m in ls.items()]
-
-
 def summary(rows: list[dict], window: tuple[float, float]) -> dict:
-    """A form's worst figures over its rows, and whether it meets every target."""
+    """A form's worst figures over its rows, and whether it meets every target (the core AC study's loop
+    margins, douprim.studies.core_ac.loop_items and least_margins)."""
     if not rows:
         raise StudyError("a form with no corner run")
     for r in rows:
         for what in ("fu_hz", "dev", "dev_route", "peak", "peak_route"):
             finite(f"{r.get('form', '')} {r['corner']} {what}", r[what], StudyError)
-    items = loop_items(rows)
-    for c, k, t, m in items:
-        finite(f"{c} {k} {t} phase margin", m["pm_deg"], StudyError)
-        if not (math.isinf(m["gm_db"]) and m["gm_db"] > 0):
-            finite(f"{c} {k} {t} gain margin", m["gm_db"], StudyError)
-    pm = min(items, key=lambda x: x[3]["pm_deg"])
-    gm = min(items, key=lambda x: x[3]["gm_db"])
+    try:
+        pm, gm = ca.least_margins(ca.loop_items(rows))
+    except ca.StudyError as exc:
+        raise StudyError(str(exc)) from None
     dev = max(rows, key=lambda r: max(abs(r["dev"]), abs(r["dev_route"])))
     peak = max(rows, key=lambda r: max(r["peak"], r["peak_route"]))
-    lo, hi = window
-    room = min(min(r["fu_hz"] / lo - 1, 1 - r["fu_hz"] / hi) for r in rows)
+    room = min(ca.room(r["fu_hz"], window) for r in rows)
     worst_dev = max(abs(dev["dev"]), abs(dev["dev_route"]))
     worst_peak = max(peak["peak"], peak["peak_route"])
-    ok = {"pm": pm[3]["pm_deg"] >= PM_MIN_DEG, "gm": gm[3]["gm_db"] >= GM_MIN_DB, "dev": worst_dev <= MAG_AIM_DB,
+    ok = {"pm": pm[3]["pm_deg"] >= PM_MIN_DEG, "gm": ca.gm_value(gm[3]) >= GM_MIN_DB, "dev": worst_dev <= MAG_AIM_DB,
           "peak": worst_peak <= PEAK_MAX_DB, "room": room >= ROOM_MIN}
     return {"pm": pm, "gm": gm, "dev": (dev["corner"], worst_dev), "peak": (peak["corner"], worst_peak),
             "room": room, "ok": ok, "met": all(ok.values())}

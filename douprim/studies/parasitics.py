@@ -204,14 +204,34 @@ def wiring_lines(pairs: dict) -> str:
     return "\n".join(lines) + "\n"
 
 
+def cell_nets(cell, source: str) -> set[str]:
+    """Every net of a cell's netlist (its ports and its devices' nets, inner nodes of series groups and
+    strings included)."""
+    return netlist_nets(cell.netlist(source=source)) | set(cell.ports)
+
+
+def _own(pairs: dict, cell, source: str) -> None:
+    missing = sorted({n for ab in pairs for n in ab} - cell_nets(cell, source))
+    if missing:
+        raise ParasiticsError(f"the extraction's nets {missing} are no nets of {cell.name}")
+
+
+def for_copy(cell, source: str, join: dict, pairs: dict | None = None) -> dict:
+    """The wiring for a copy of the core that lacks some of the drawn core's nodes: each net of join that
+    the copy lacks taken onto the net it names (rejoin); fails when a net of the table is still no net of
+    the copy."""
+    pairs = read() if pairs is None else pairs
+    have = cell_nets(cell, source)
+    out = rejoin(pairs, {n: m for n, m in join.items() if n not in have})
+    _own(out, cell, source)
+    return out
+
+
 def wired(cell, source: str, pairs: dict | None = None) -> str:
     """The cell's netlist with every pair's wiring inside its subcircuit (a bench copy). Fails when a
     net of the table is no net of the cell."""
     pairs = read() if pairs is None else pairs
-    nets = netlist_nets(cell.netlist(source=source)) | set(cell.ports)
-    missing = sorted({n for ab in pairs for n in ab} - nets)
-    if missing:
-        raise ParasiticsError(f"the extraction's nets {missing} are no nets of {cell.name}")
+    _own(pairs, cell, source)
     text_ = cell.netlist(source=source, extra=wiring_lines(pairs))
     check(text_, pairs)
     return text_
