@@ -29,6 +29,9 @@ and sinks' currents raised, and a MiM across the pair's degeneration, chosen amo
 degrees of phase margin and 17.8 dB of gain margin at every corner, with and without +200 fF on
 their nets; H stays within 0.65 dB of the -20 dB/decade line to 2 MHz and rises at most 0.35 dB
 over it from 2 to 10 MHz; f_u by the AC crossing sits at least 4.0% inside each end of the window.
+These figures are for an ideal input source. The block's rows hold with at most 0.1 pF from each
+of `inp` and `inn` to vss, and a larger source capacitance fails the magnitude row at ss_hot_rchigh.
+The ac bench, when it is built, carries that capacitance.
 The supply crossings at 1.62 V and 1.98 V are in `docs/core-supply.md` (`make core-supply`, run
 once, outside CI). Every MOS of the netlists carries its drawn drain
 and source junctions (`docs/junctions.md`), and every cell uses only the specification's device

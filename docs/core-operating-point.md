@@ -70,8 +70,10 @@ mirror's reference out of itail; the subtractor (not built yet) holds `out`. Wit
    two tail sources' mismatch through R1 (20.6 nA of the core's 104.5 nA at 3 sigma, core study).
    Simulated on the bias cell with vc's extracted wiring, f_u spans 29.2-49.8 kHz by the AC
    crossing (core AC document).
-5. **The output needs 1.2 V or more** (unchanged): the subtractor needs a low-voltage input; the
-   bench holds `out` at 1.4 V.
+5. **The output needs 1.2 V or more at VDD 1.8 V** (unchanged): the subtractor needs a low-voltage
+   input; the bench holds `out` at 1.4 V. M2's gate is at VDD, so its source follows VDD and the
+   level M2's drain needs rises with VDD. At 1.98 V, 1.2 V is not enough at ff_hot_rclow and
+   fs_hot. The subtractor's input is then referenced to VDD.
 
 ## Operating point at the corners
 
