@@ -50,4 +50,4 @@ finding that a later issue covers stays `open`, with its row in `signoff/pending
 | P7 the sizer's gms1 is a third above ngspice's (core study) | At tt on the re-sized core the sizer's ACM gms1 is 42.2 uS, ngspice's gds of M1's units 31.5 uS (M1 in triode with about 1.4 V on its gate: the constant-IS ACM leaves out the mobility's fall with the gate field). vDS1 a tone is then 31.8 mV, not 23.7 mV: the sizer's closed-form IM3 is optimistic (-60.8 dBc at tt against -57.8 simulated, -63.5 against -54.3 at ff_hot_rclow) and its offset pessimistic (74.9 nA block against 62 nA from the simulated one-core 87.7 nA). The core study's hand IM3 takes ngspice's gds1 (-56.5 dBc at tt, 1.3 dB from the simulation). | core study document ('IM3', 'Offset'); core sizing document ('Linearity') | open: the sizer's gms1 is not fitted to the triode device |
 | P8 an OTA driving the bias mirror rang on the cores | The bias cell's first form (an OTA per loop, an NMOS driver into the mirror's diode, 1 pF at the OTA's output) had the right operating point at every corner, but on the two cores' integration transient its flat loop swung the 1.4 MOhm string between 0.09 and 1.77 V (two high-impedance nodes, about 20 of gain after the OTA). Replaced by self-biased pairs steering into the diodes (one high-impedance node a loop): a 0.2 uA kick settles in 1.2-4.6 us at four corners, without a compensation capacitor. | bias study notes, 'Attempts'; `make bias-study` | done on the schematic; no loop analysis (the kick and the ramps only) |
 | P9 ngspice's operating point lands on xhigh_po strings at -1e4 V | The xhigh_po body's voltage law turns negative far outside the rails; with the input servo unbounded, the operating point of the cores on the bias cell settled at ff_hot_rclow and ff_cold_rchigh with a string node near -7e3 V (and the transient then ran for minutes). The benches give the bias nets and the strings' inner nodes start values, clamp the servo to +-5 uA (named in the headers), and every study refuses an operating point with a node outside the rails. | douprim.biasbench (NODESET), benches/core_bias.sp.j2; the rails checks of both studies | done |
-| P10 figures lacked conditions | H and f_u hold with at most 0.1 pF per input. Stretch IM3 misses on the bias cell at ss_hot_rchigh. Output 1.2 V is too low at 1.98 V. | README, pending, core operating point document | open |
+| P10 figures lacked conditions | H and f_u hold with at most 0.1 pF per input. Stretch IM3 misses on the bias cell at ss_hot_rchigh. Output 1.2 V is too low at 1.98 V. | none yet (documents only) | open |
